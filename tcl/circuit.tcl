@@ -1,0 +1,111 @@
+# ------------------------------------------------------------------
+#  circuit.tcl  Circuit descriptions of the Uskel cells
+# ------------------------------------------------------------------
+
+# A circuit is a dict: ports (ordered), devices (name model nets
+# params) and the drawn figures for the datasheet. The CDL writer and
+# the layout procedures both read it, but the CDL is written from here
+# alone, never from the layout. Instance names must not be prefixes of
+# one another, because Magic finds an instance by its name's prefix.
+
+namespace eval uskel::circuit {
+    # widest finger drawn for each device role, um
+    variable finger_max {tail 4.0 pair 1.0 reference 4.0 cap 4.0}
+}
+
+# ---- finger choice ------------------------------------------------
+
+# Smallest even finger count that keeps each finger within the limit,
+# so that both outer diffusions are sources.
+proc uskel::circuit::fingers {width role} {
+    variable finger_max
+    set limit [dict get $finger_max $role]
+    set count [expr {int(ceil($width / $limit - 1e-9))}]
+    if {$count < 2} { set count 2 }
+    if {$count % 2} { incr count }
+    return $count
+}
+
+# Total width rounded so that every finger lies on the 5 nm grid.
+proc uskel::circuit::grid_width {width count} {
+    set finger [expr {ceil($width / $count * 200.0 - 1e-6) / 200.0}]
+    return [expr {$finger * $count}]
+}
+
+proc uskel::circuit::nmos {name drain gate source width length count} {
+    return [list $name sg13_lv_nmos [list $drain $gate $source VSS] \
+                [list w $width l $length ng $count]]
+}
+
+proc uskel::circuit::rppd {name end_a end_b bulk width length} {
+    return [list $name rppd [list $end_a $end_b $bulk] [list w $width l $length]]
+}
+
+# ---- cells --------------------------------------------------------
+
+proc uskel::circuit::uskel_buf_2 {record} {
+    set tail_count [fingers [dict get $record wtail] tail]
+    set tail_width [grid_width [dict get $record wtail] $tail_count]
+    set pair_count [fingers [dict get $record wpair] pair]
+    set pair_width [grid_width [dict get $record wpair] $pair_count]
+    set ltail [dict get $record ltail]
+    set lpair [dict get $record lpair]
+    set rw [dict get $record rppd_w]
+    set rl [dict get $record rppd_l]
+
+    set devices [list \
+        [nmos MT   TAIL VBN VSS  $tail_width $ltail $tail_count] \
+        [nmos MSW1 Y_N  A   TAIL $pair_width $lpair $pair_count] \
+        [nmos MSW2 Y    A_N TAIL $pair_width $lpair $pair_count] \
+        [rppd RL1  VDD  Y   VDD  $rw $rl] \
+        [rppd RL2  VDD  Y_N VDD  $rw $rl]]
+
+    return [dict create \
+        name     uskel_buf_2 \
+        ports    {A A_N Y Y_N VBN VDD VSS} \
+        inputs   {A A_N} \
+        outputs  {Y Y_N} \
+        devices  $devices \
+        record   $record \
+        shape    [dict create tail_fingers $tail_count tail_finger_w [expr {$tail_width / $tail_count}] \
+                      pair_fingers $pair_count pair_finger_w [expr {$pair_width / $pair_count}]]]
+}
+
+proc uskel::circuit::uskel_bias {record} {
+    set wref [dict get $record wref]
+    set ref_count [fingers $wref reference]
+    set ref_width [grid_width $wref $ref_count]
+    set lref [dict get $record lref]
+    set cap_count 2
+    set cap_width 8.0
+    set cap_length 2.0
+
+    # The diode node feeds VBN through an rppd that, with the gate
+    # capacitor, filters the bias line. It carries no DC current.
+    set devices [list \
+        [nmos MREF IREF IREF VSS $ref_width $lref $ref_count] \
+        [rppd RF   IREF VBN  VSS 0.5 4.0] \
+        [nmos MC   VSS  VBN  VSS $cap_width $cap_length $cap_count]]
+
+    return [dict create \
+        name     uskel_bias \
+        ports    {IREF VBN VDD VSS} \
+        inputs   {IREF} \
+        outputs  {VBN} \
+        devices  $devices \
+        record   $record \
+        shape    [dict create ref_fingers $ref_count ref_finger_w [expr {$ref_width / $ref_count}] \
+                      cap_fingers $cap_count cap_finger_w [expr {$cap_width / $cap_count}] \
+                      cap_l $cap_length filter_w 0.5 filter_l 4.0]]
+}
+
+proc uskel::circuit::filler {sites} {
+    return [dict create \
+        name     uskel_fill_$sites \
+        ports    {VBN VDD VSS} \
+        inputs   {} \
+        outputs  {} \
+        devices  {} \
+        record   {} \
+        shape    {}]
+}
