@@ -72,9 +72,15 @@ proc uskel::circuit::uskel_buf_2 {record} {
 }
 
 proc uskel::circuit::uskel_bias {record} {
+    # reference fingers as wide as the tail's, for matching
+    set tail_count [fingers [dict get $record wtail] tail]
+    set tail_finger [expr {[grid_width [dict get $record wtail] $tail_count] / $tail_count}]
     set wref [dict get $record wref]
-    set ref_count [fingers $wref reference]
-    set ref_width [grid_width $wref $ref_count]
+    set ref_count [expr {max(1, int(round($wref / $tail_finger)))}]
+    set ref_width [expr {$tail_finger * $ref_count}]
+    if {abs($ref_width / $wref - 1.0) > 0.01} {
+        error "uskel_bias: reference width $wref um is no whole number of $tail_finger um tail fingers"
+    }
     set lref [dict get $record lref]
     set cap_count 2
     set cap_width 8.0

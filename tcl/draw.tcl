@@ -105,8 +105,8 @@ proc uskel::draw::boundary {width} {
 }
 
 # Port indices follow the circuit's order: VBN, VDD, VSS last.
-proc uskel::draw::supply_ports {width first} {
-    pin_label VBN metal2 [uskel::template::bias_rail $width] $first input signal
+proc uskel::draw::supply_ports {width first {bias_direction input}} {
+    pin_label VBN metal2 [uskel::template::bias_rail $width] $first $bias_direction signal
     pin_label VDD metal1 [uskel::template::vdd_rail $width] [expr {$first + 1}] inout power
     pin_label VSS metal1 [uskel::template::vss_rail $width] [expr {$first + 2}] inout ground
 }
@@ -164,8 +164,9 @@ proc uskel::draw::column_strap {x y1 y2} {
                            [expr {$x + 0.13}] [expr {max($y1, $y2)}]]
 }
 
-# Poly bar joining gate ends, with a contact, pad and via1 at x_contact.
-proc uskel::draw::gate_bar {geometry y1 x_contact} {
+# Poly bar joining gate ends, with a contact and pad at x_contact, and
+# a via1 up to Metal2 unless via is 0.
+proc uskel::draw::gate_bar {geometry y1 x_contact {via 1}} {
     set spans [dict get $geometry gates]
     set x_left  [expr {min($x_contact - 0.15, [lindex $spans 0 0])}]
     set x_right [expr {max($x_contact + 0.15, [lindex $spans end 1])}]
@@ -174,7 +175,12 @@ proc uskel::draw::gate_bar {geometry y1 x_contact} {
     set yc [expr {$y1 + 0.15}]
     paint_box pc     [list [expr {$x_contact - 0.08}] [expr {$yc - 0.08}] \
                            [expr {$x_contact + 0.08}] [expr {$yc + 0.08}]]
-    via_pad $x_contact $yc
+    if {$via} {
+        via_pad $x_contact $yc
+    } else {
+        paint_box metal1 [list [expr {$x_contact - 0.145}] [expr {$yc - 0.17}] \
+                               [expr {$x_contact + 0.145}] [expr {$yc + 0.17}]]
+    }
     return $yc
 }
 
