@@ -10,7 +10,29 @@
 
 namespace eval uskel::circuit {
     # widest finger drawn for each device role, um
-    variable finger_max {tail 4.0 pair 1.0 reference 4.0 cap 4.0}
+    variable finger_max {tail 5.0 pair 1.0}
+}
+
+# ---- mirror -------------------------------------------------------
+
+# The tail is drawn as iss / iref copies of the reference device of
+# uskel_bias, finger for finger, so that the mirror ratio rests on
+# device count and not on width. Returns finger width and both counts.
+proc uskel::circuit::mirror {record} {
+    variable finger_max
+    set ratio [expr {[dict get $record iss] / [dict get $record iref]}]
+    if {abs($ratio - round($ratio)) > 1e-6 || round($ratio) < 1} {
+        error "mirror ratio iss / iref = $ratio is not a whole number"
+    }
+    set ratio [expr {int(round($ratio))}]
+    set wref [dict get $record wref]
+    set ref_count [expr {int(ceil($wref / [dict get $finger_max tail] - 1e-9))}]
+    set finger [expr {ceil($wref / $ref_count * 100.0 - 1e-6) / 100.0}]
+    set tail_count [expr {$ratio * $ref_count}]
+    if {$tail_count % 2} {
+        error "the tail would have an odd number ($tail_count) of fingers"
+    }
+    return [dict create finger $finger ref_count $ref_count tail_count $tail_count]
 }
 
 # ---- finger choice ------------------------------------------------
@@ -26,9 +48,10 @@ proc uskel::circuit::fingers {width role} {
     return $count
 }
 
-# Total width rounded so that every finger lies on the 5 nm grid.
+# Total width rounded so that every finger is a whole number of 10 nm:
+# the generator draws contact rows on that grid.
 proc uskel::circuit::grid_width {width count} {
-    set finger [expr {ceil($width / $count * 200.0 - 1e-6) / 200.0}]
+    set finger [expr {ceil($width / $count * 100.0 - 1e-6) / 100.0}]
     return [expr {$finger * $count}]
 }
 
@@ -44,8 +67,9 @@ proc uskel::circuit::rppd {name end_a end_b bulk width length} {
 # ---- cells --------------------------------------------------------
 
 proc uskel::circuit::uskel_buf_2 {record} {
-    set tail_count [fingers [dict get $record wtail] tail]
-    set tail_width [grid_width [dict get $record wtail] $tail_count]
+    set mirror [mirror $record]
+    set tail_count [dict get $mirror tail_count]
+    set tail_width [expr {[dict get $mirror finger] * $tail_count}]
     set pair_count [fingers [dict get $record wpair] pair]
     set pair_width [grid_width [dict get $record wpair] $pair_count]
     set ltail [dict get $record ltail]
@@ -72,15 +96,9 @@ proc uskel::circuit::uskel_buf_2 {record} {
 }
 
 proc uskel::circuit::uskel_bias {record} {
-    # reference fingers as wide as the tail's, for matching
-    set tail_count [fingers [dict get $record wtail] tail]
-    set tail_finger [expr {[grid_width [dict get $record wtail] $tail_count] / $tail_count}]
-    set wref [dict get $record wref]
-    set ref_count [expr {max(1, int(round($wref / $tail_finger)))}]
-    set ref_width [expr {$tail_finger * $ref_count}]
-    if {abs($ref_width / $wref - 1.0) > 0.01} {
-        error "uskel_bias: reference width $wref um is no whole number of $tail_finger um tail fingers"
-    }
+    set mirror [mirror $record]
+    set ref_count [dict get $mirror ref_count]
+    set ref_width [expr {[dict get $mirror finger] * $ref_count}]
     set lref [dict get $record lref]
     set cap_count 2
     set cap_width 8.0

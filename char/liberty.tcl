@@ -1,0 +1,389 @@
+# ------------------------------------------------------------------
+#  liberty.tcl  Liberty writer for the Uskel cells
+# ------------------------------------------------------------------
+
+# Run from the project root:
+#   tclsh char/liberty.tcl ?-lef DIR? ?-cin FILE? CORNER OUT.lib
+# Defaults: -lef build/lef, -cin build/char/cin_CORNER.txt.
+
+source [file join [file dirname [file normalize [info script]]] cells.tcl]
+
+namespace eval uskel::liberty {
+    variable max_transition_ps 500
+    variable number_pattern {^[+-]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][+-]?[0-9]+)?$}
+}
+
+# ---- numbers ------------------------------------------------------
+
+proc uskel::liberty::number {value} {
+    if {$value != 0 && abs($value) < 1e-3} {
+        return [format %.6g $value]
+    }
+    set text [format %.6f $value]
+    return [string trimright [string trimright $text 0] .]
+}
+
+# Threshold percentages of VDD at the CML levels of one corner.
+proc uskel::liberty::thresholds {vdd} {
+    set swing     $::uskel::char::swing
+    set slew_low  $::uskel::char::slew_low
+    set slew_high $::uskel::char::slew_high
+    if {![string is double -strict $vdd] || $vdd <= $swing} {
+        error "VDD '$vdd' does not hold a $swing V swing"
+    }
+    set low [expr {$vdd - $swing}]
+    return [dict create \
+        middle [expr {100.0 * ($low + 0.5 * $swing) / $vdd}] \
+        lower  [expr {100.0 * ($low + $slew_low * $swing) / $vdd}] \
+        upper  [expr {100.0 * ($low + $slew_high * $swing) / $vdd}]]
+}
+
+# ---- LEF ----------------------------------------------------------
+
+# Returns width, height and pins {name {direction DIR use USE}}.
+proc uskel::liberty::read_lef {path cell} {
+    if {![file isfile $path] || ![file readable $path]} {
+        error "LEF $path of $cell is missing"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+
+    set macro ""
+    set pin ""
+    set size {}
+    set pins {}
+    set count 0
+    foreach line [split $text \n] {
+        set words [regexp -all -inline {\S+} $line]
+        if {[llength $words] == 0} {
+            continue
+        }
+        set key [lindex $words 0]
+        if {$macro eq ""} {
+            if {$key eq "MACRO"} {
+                set macro [lindex $words 1]
+                incr count
+            }
+            continue
+        }
+        if {$pin ne ""} {
+            switch -- $key {
+                DIRECTION { dict set pins $pin direction [lindex $words 1] }
+                USE       { dict set pins $pin use [lindex $words 1] }
+                END {
+                    if {[lindex $words 1] eq $pin} {
+                        set pin ""
+                    }
+                }
+            }
+            continue
+        }
+        switch -- $key {
+            PIN {
+                set pin [lindex $words 1]
+                if {[dict exists $pins $pin]} {
+                    error "$path: pin $pin appears twice"
+                }
+                dict set pins $pin [dict create direction "" use SIGNAL]
+            }
+            SIZE {
+                if {![regexp {^\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;} $line -> width height]
+                    || ![string is double -strict $width] || ![string is double -strict $height]
+                    || $width <= 0 || $height <= 0} {
+                    error "$path: unreadable SIZE line '[string trim $line]'"
+                }
+                set size [list $width $height]
+            }
+            END {
+                if {[lindex $words 1] eq $macro} {
+                    if {$macro ne $cell} {
+                        error "$path: holds MACRO $macro, expected $cell"
+                    }
+                    set macro ""
+                }
+            }
+        }
+    }
+
+    if {$count == 0} {
+        error "$path: no MACRO $cell"
+    }
+    if {$count > 1} {
+        error "$path: more than one MACRO"
+    }
+    if {$macro ne "" || $pin ne ""} {
+        error "$path: MACRO $cell is not closed"
+    }
+    if {[llength $size] != 2} {
+        error "$path: MACRO $cell has no SIZE"
+    }
+    return [dict create width [lindex $size 0] height [lindex $size 1] pins $pins]
+}
+
+# Pin names and directions of the LEF must match the cell table.
+proc uskel::liberty::check_lef_pins {cell lef path} {
+    set lef_pins [dict get $lef pins]
+    set expected [uskel::char::port_names $cell]
+    set extra {}
+    foreach name [dict keys $lef_pins] {
+        if {$name ni $expected} {
+            lappend extra $name
+        }
+    }
+    if {[llength $extra]} {
+        error "$path: pins [join $extra {, }] are not ports of $cell"
+    }
+    foreach pin [uskel::char::pins $cell] {
+        lassign $pin name direction role
+        if {![dict exists $lef_pins $name]} {
+            error "$path: $cell has no pin $name"
+        }
+        set lef_direction [dict get $lef_pins $name direction]
+        set lef_use [dict get $lef_pins $name use]
+        switch -- $role {
+            power   { set wanted {INOUT POWER} }
+            ground  { set wanted {INOUT GROUND} }
+            default { set wanted [list [string toupper $direction] SIGNAL] }
+        }
+        if {[list $lef_direction $lef_use] ne $wanted} {
+            error "$path: pin $name of $cell is DIRECTION $lef_direction USE $lef_use, expected [lindex $wanted 0] [lindex $wanted 1]"
+        }
+    }
+}
+
+# ---- input capacitance --------------------------------------------
+
+# Returns a dict {cell {pin cap_ff}} holding every measured pin.
+proc uskel::liberty::read_cin {path} {
+    variable number_pattern
+    if {![file isfile $path] || ![file readable $path]} {
+        error "capacitance file $path is missing"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+
+    set measured [uskel::char::measured_pins]
+    set cin {}
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "#"} {
+            continue
+        }
+        set where "$path:$number"
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] != 3} {
+            error "$where: expected 'CELL PIN CAP_FF', got '$line'"
+        }
+        lassign $fields cell pin value
+        if {$cell ni [uskel::char::cell_names]} {
+            error "$where: unknown cell '$cell'"
+        }
+        if {[list $cell $pin] ni $measured} {
+            error "$where: '$pin' is not a measured input of $cell"
+        }
+        if {![regexp $number_pattern $value] || $value > 1e300} {
+            error "$where: capacitance '$value' is not a number"
+        }
+        if {$value <= 0} {
+            error "$where: capacitance $value fF of $cell $pin is not positive"
+        }
+        if {[dict exists $cin $cell $pin]} {
+            error "$where: $cell $pin appears twice"
+        }
+        dict set cin $cell $pin $value
+    }
+
+    foreach entry $measured {
+        lassign $entry cell pin
+        if {![dict exists $cin $cell $pin]} {
+            error "$path: no capacitance for $cell $pin"
+        }
+    }
+    return $cin
+}
+
+# ---- Liberty text -------------------------------------------------
+
+proc uskel::liberty::pin_group {cell pin cin} {
+    lassign $pin name direction role function
+    set lines [list \
+        "    pin ($name) \{" \
+        "      direction : $direction ;" \
+        "      related_power_pin : VDD ;" \
+        "      related_ground_pin : VSS ;"]
+    if {$direction eq "input"} {
+        # A filler's VBN is bare Metal2 with no gate on it, so it is
+        # given no capacitance of its own.
+        if {$role eq "rail"} {
+            set cap 0
+        } else {
+            set cap [number [dict get $cin $cell $name]]
+        }
+        lappend lines \
+            "      capacitance : $cap ;" \
+            "      rise_capacitance : $cap ;" \
+            "      fall_capacitance : $cap ;"
+    }
+    if {$function ne ""} {
+        lappend lines "      function : \"$function\" ;"
+    }
+    lappend lines "    \}"
+    return $lines
+}
+
+proc uskel::liberty::cell_group {cell lef cin} {
+    set area [expr {[dict get $lef width] * [dict get $lef height]}]
+    set lines [list "  cell ($cell) \{" "    area : [number $area] ;"]
+    switch -- [uskel::char::cell_kind $cell] {
+        bias {
+            lappend lines "    dont_touch : true ;" "    dont_use : true ;"
+        }
+        filler {
+            lappend lines "    dont_touch : true ;" "    dont_use : true ;" "    is_filler_cell : true ;"
+        }
+    }
+    lappend lines \
+        "    pg_pin (VDD) \{" \
+        "      pg_type : primary_power ;" \
+        "      voltage_name : VDD ;" \
+        "    \}" \
+        "    pg_pin (VSS) \{" \
+        "      pg_type : primary_ground ;" \
+        "      voltage_name : VSS ;" \
+        "    \}"
+    foreach pin [uskel::char::pins $cell] {
+        if {[lindex $pin 2] in {power ground}} {
+            continue
+        }
+        lappend lines {*}[pin_group $cell $pin $cin]
+    }
+    lappend lines "  \}"
+    return $lines
+}
+
+proc uskel::liberty::library_text {corner_name lefs cin command sources} {
+    variable max_transition_ps
+    set corner [uskel::char::corner $corner_name]
+    set library [dict get $corner library]
+    set vdd [dict get $corner vdd]
+    set temperature [dict get $corner temperature]
+    set process [dict get $corner process]
+    set levels [thresholds $vdd]
+    set middle [number [dict get $levels middle]]
+    set lower [number [dict get $levels lower]]
+    set upper [number [dict get $levels upper]]
+    set conditions [string range $library [string length uskel_] end]
+
+    set lines [list \
+        "/* Written by $command" \
+        "   from $sources." \
+        "   Corner $corner_name: [dict get $corner mos], [dict get $corner res], VDD [format %.2f $vdd] V, $temperature C." \
+        "   No timing or power tables yet: the cells have not been characterised," \
+        "   so this library carries areas, pins, functions and input capacitances only. */" \
+        "" \
+        "library ($library) \{" \
+        "  delay_model : table_lookup ;" \
+        "  technology (cmos) ;" \
+        "" \
+        "  time_unit : \"1ps\" ;" \
+        "  voltage_unit : \"1V\" ;" \
+        "  current_unit : \"1uA\" ;" \
+        "  pulling_resistance_unit : \"1kohm\" ;" \
+        "  leakage_power_unit : \"1nW\" ;" \
+        "  capacitive_load_unit (1, ff) ;" \
+        "" \
+        "  nom_process : $process ;" \
+        "  nom_voltage : [number $vdd] ;" \
+        "  nom_temperature : $temperature ;" \
+        "  operating_conditions ($conditions) \{" \
+        "    process : $process ;" \
+        "    voltage : [number $vdd] ;" \
+        "    temperature : $temperature ;" \
+        "  \}" \
+        "  default_operating_conditions : $conditions ;" \
+        "  voltage_map (VDD, [number $vdd]) ;" \
+        "  voltage_map (VSS, 0) ;" \
+        "" \
+        "  /* CML levels: midpoint and 20% / 80% points of the [number $::uskel::char::swing] V swing below VDD */" \
+        "  input_threshold_pct_rise : $middle ;" \
+        "  input_threshold_pct_fall : $middle ;" \
+        "  output_threshold_pct_rise : $middle ;" \
+        "  output_threshold_pct_fall : $middle ;" \
+        "  slew_lower_threshold_pct_rise : $lower ;" \
+        "  slew_lower_threshold_pct_fall : $lower ;" \
+        "  slew_upper_threshold_pct_rise : $upper ;" \
+        "  slew_upper_threshold_pct_fall : $upper ;" \
+        "  slew_derate_from_library : 1 ;" \
+        "" \
+        "  default_max_transition : $max_transition_ps ;" \
+        "  default_fanout_load : 1 ;" \
+        "  default_input_pin_cap : 0 ;" \
+        "  default_output_pin_cap : 0 ;" \
+        "  default_inout_pin_cap : 0 ;" \
+        "  default_cell_leakage_power : 0 ;" \
+        "  default_leakage_power_density : 0 ;" \
+        ""]
+    foreach cell [uskel::char::cell_names] {
+        lappend lines {*}[cell_group $cell [dict get $lefs $cell] $cin] ""
+    }
+    lappend lines "\}"
+    return "[join $lines \n]\n"
+}
+
+# ---- command line -------------------------------------------------
+
+proc uskel::liberty::main {arguments} {
+    set lef_folder [file join build lef]
+    set cin_file ""
+    set rest {}
+    for {set index 0} {$index < [llength $arguments]} {incr index} {
+        set word [lindex $arguments $index]
+        switch -- $word {
+            -lef - -cin {
+                if {$index + 1 >= [llength $arguments]} {
+                    error "$word needs a value"
+                }
+                set value [lindex $arguments [incr index]]
+                if {$word eq "-lef"} { set lef_folder $value } else { set cin_file $value }
+            }
+            default {
+                if {[string index $word 0] eq "-"} {
+                    error "unknown option '$word'"
+                }
+                lappend rest $word
+            }
+        }
+    }
+    if {[llength $rest] != 2} {
+        error "usage: tclsh char/liberty.tcl ?-lef DIR? ?-cin FILE? CORNER OUT.lib"
+    }
+    lassign $rest corner_name out
+    uskel::char::corner $corner_name
+    if {$cin_file eq ""} {
+        set cin_file [file join build char cin_$corner_name.txt]
+    }
+
+    set lefs {}
+    foreach cell [uskel::char::cell_names] {
+        set path [file join $lef_folder $cell.lef]
+        set lef [read_lef $path $cell]
+        check_lef_pins $cell $lef $path
+        dict set lefs $cell $lef
+    }
+    set cin [read_cin $cin_file]
+
+    set command [join [concat tclsh char/liberty.tcl $arguments]]
+    set sources "[file join $lef_folder *.lef] and $cin_file"
+    uskel::char::write_file $out [library_text $corner_name $lefs $cin $command $sources]
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[catch {uskel::liberty::main $argv} message]} {
+        puts stderr "liberty.tcl: $message"
+        exit 1
+    }
+}

@@ -1,0 +1,105 @@
+# ------------------------------------------------------------------
+#  test_cdl.tcl  Tests of the circuit descriptions and CDL writer
+# ------------------------------------------------------------------
+
+package require tcltest
+::tcltest::configure -verbose e
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root tcl template.tcl]
+source [file join $root tcl circuit.tcl]
+source [file join $root tcl views.tcl]
+
+# Fixed record, so the test needs no simulator. The tail is four copies
+# of the 2.4 um reference; the pair's 6.3 um rounds up to eight fingers
+# of 0.79 um.
+set record {iss 200e-6 swing 0.4 fanout 4 ltail 1.0 levels 1 wtail 9.605
+            wpair 6.3 lpair 0.13 rl 2000.0 rppd_w 1.0 rppd_l 7.47
+            iref 50e-6 wref 2.4 lref 1.0}
+
+proc lines_of {text} {
+    set result {}
+    foreach line [split $text \n] {
+        if {$line ne "" && ![string match {\**} $line]} { lappend result $line }
+    }
+    return $result
+}
+
+# ---- buffer -------------------------------------------------------
+
+::tcltest::test buffer-1 {buffer netlist holds five devices on the right nets} -body {
+    lines_of [uskel::views::cdl_text [uskel::circuit::uskel_buf_2 $record] test]
+} -result [list \
+    ".SUBCKT uskel_buf_2 A A_N Y Y_N VBN VDD VSS" \
+    "XMT TAIL VBN VSS VSS sg13_lv_nmos w=9.6u l=1u ng=4" \
+    "XMSW1 Y_N A TAIL VSS sg13_lv_nmos w=6.32u l=0.13u ng=8" \
+    "XMSW2 Y A_N TAIL VSS sg13_lv_nmos w=6.32u l=0.13u ng=8" \
+    "XRL1 VDD Y VDD rppd w=1u l=7.47u" \
+    "XRL2 VDD Y_N VDD rppd w=1u l=7.47u" \
+    ".ENDS uskel_buf_2"]
+
+::tcltest::test buffer-2 {true input switches the complement output} -body {
+    set devices [dict get [uskel::circuit::uskel_buf_2 $record] devices]
+    set switch [lsearch -inline -index 0 $devices MSW1]
+    lrange [lindex $switch 2] 0 1
+} -result {Y_N A}
+
+::tcltest::test buffer-3 {tail is iss / iref copies of the reference finger} -body {
+    set shape [dict get [uskel::circuit::uskel_buf_2 $record] shape]
+    list [dict get $shape tail_fingers] [dict get $shape tail_finger_w]
+} -result {4 2.4}
+
+# ---- bias ---------------------------------------------------------
+
+::tcltest::test bias-1 {reference is one tail finger for a ratio of 4} -body {
+    set devices [dict get [uskel::circuit::uskel_bias $record] devices]
+    lindex [lsearch -inline -index 0 $devices MREF] 3
+} -result {w 2.4 l 1.0 ng 1}
+
+::tcltest::test bias-2 {reference over 5 um splits into two fingers} -body {
+    set shape [dict get [uskel::circuit::uskel_bias [dict replace $record wref 5.01]] shape]
+    list [dict get $shape ref_fingers] [dict get $shape ref_finger_w]
+} -result {2 2.51}
+
+::tcltest::test bias-3 {mirror ratio off a whole number is refused} -body {
+    uskel::circuit::uskel_bias [dict replace $record iss 210e-6]
+} -returnCodes error -match glob -result {*not a whole number*}
+
+::tcltest::test bias-4 {an odd tail finger count is refused} -body {
+    uskel::circuit::uskel_buf_2 [dict replace $record iss 150e-6]
+} -returnCodes error -match glob -result {*odd number*}
+
+# ---- writer refusals ----------------------------------------------
+
+::tcltest::test writer-1 {unknown model is refused} -body {
+    uskel::views::cdl_text {name x ports {A} devices {{M1 nfet {a b c d} {w 1 l 1 ng 1}}}} test
+} -returnCodes error -match glob -result {*unknown model*}
+
+::tcltest::test writer-2 {duplicate instance is refused} -body {
+    set device {M1 sg13_lv_nmos {a b c d} {w 1 l 1 ng 1}}
+    uskel::views::cdl_text [list name x ports {A} devices [list $device $device]] test
+} -returnCodes error -match glob -result {*twice*}
+
+::tcltest::test writer-3 {garbled width is refused} -body {
+    uskel::views::cdl_text {name x ports {A} devices {{M1 sg13_lv_nmos {a b c d} {w 1x l 1 ng 1}}}} test
+} -returnCodes error -match glob -result {*bad device dimension*}
+
+::tcltest::test writer-4 {missing ports are refused} -body {
+    uskel::views::cdl_text {name x devices {}} test
+} -returnCodes error -match glob -result {*no 'ports'*}
+
+::tcltest::test writer-5 {wrong net count is refused} -body {
+    uskel::views::cdl_text {name x ports {A} devices {{R1 rppd {a b} {w 1 l 1}}}} test
+} -returnCodes error -match glob -result {*needs 3 nets*}
+
+# ---- datasheet ----------------------------------------------------
+
+# 260 * 7.47 / 1.006 + 70 = 1930.6 + 70 = 2000.6 ohm by hand.
+::tcltest::test datasheet-1 {drawn load matches the hand figure} -body {
+    lindex [uskel::views::datasheet_row [uskel::circuit::uskel_buf_2 $record] 10.56] 5
+} -result 2001
+
+set total  $::tcltest::numTests(Total)
+set failed $::tcltest::numTests(Failed)
+puts "cdl: [expr {$total - $failed}] passed, $failed failed"
+exit [expr {$failed ? 1 : 0}]
