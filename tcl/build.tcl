@@ -60,6 +60,7 @@ foreach cell $cells {
 
         gds write [file join $build gds $cell.magic.gds]
         lef write [file join $build lef $cell.lef] -hide
+        uskel::views::stamp_lef [file join $build lef $cell.lef] $command
         uskel::views::write_cdl $circuit [file join $build cdl $cell.cdl] $command
         uskel::views::write_text [file join $build datasheet $cell.row] \
             "[join [uskel::views::datasheet_row $circuit $width] \t]\n"

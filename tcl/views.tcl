@@ -72,6 +72,14 @@ proc uskel::views::write_text {path text} {
     close $channel
 }
 
+# Magic's LEF writer names no generator, so the first line is added.
+proc uskel::views::stamp_lef {path command} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    write_text $path "# Written by $command with Magic's lef write.\n$text"
+}
+
 proc uskel::views::write_cdl {circuit path command} {
     write_text $path [cdl_text $circuit $command]
 }

@@ -1,0 +1,5 @@
+* uskel_fill_2
+* Written by tcl/build.tcl from the circuit description in tcl/circuit.tcl.
+
+.SUBCKT uskel_fill_2 VBN VDD VSS
+.ENDS uskel_fill_2

@@ -1,0 +1,31 @@
+// Written by tclsh char/verilog.tcl build/verilog from the cell table in char/cells.tcl.
+// Behaviour only: delays come with characterisation.
+
+`timescale 1ns/10ps
+`celldefine
+module uskel_buf_2 (
+    A,
+    A_N,
+    Y,
+    Y_N,
+    VBN
+`ifdef USE_POWER_PINS
+    , VDD
+    , VSS
+`endif
+);
+
+    input  A;
+    input  A_N;
+    output Y;
+    output Y_N;
+    input  VBN;
+`ifdef USE_POWER_PINS
+    inout  VDD;
+    inout  VSS;
+`endif
+
+    assign Y   = A;
+    assign Y_N = ~A;
+endmodule
+`endcelldefine

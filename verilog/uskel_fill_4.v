@@ -1,0 +1,20 @@
+// Written by tclsh char/verilog.tcl build/verilog from the cell table in char/cells.tcl.
+// Behaviour only: delays come with characterisation.
+
+`timescale 1ns/10ps
+`celldefine
+module uskel_fill_4 (
+    VBN
+`ifdef USE_POWER_PINS
+    , VDD
+    , VSS
+`endif
+);
+
+    input  VBN;
+`ifdef USE_POWER_PINS
+    inout  VDD;
+    inout  VSS;
+`endif
+endmodule
+`endcelldefine
