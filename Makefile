@@ -16,7 +16,7 @@ CORNERS := tt ss
 LIBS    := build/lib/uskel_tt_1p20V_27C.lib build/lib/uskel_ss_1p08V_120C.lib
 SOURCES := $(wildcard tcl/*.tcl tcl/cells/*.tcl)
 
-.PHONY: all cells views check test signoff clean
+.PHONY: all cells views contacts check test signoff clean
 .DELETE_ON_ERROR:
 
 all: $(LIBS) build/verilog/stamp
@@ -74,8 +74,14 @@ test:
 signoff: all
 	$(SIGNOFF) run signoff/uskel.toml
 
+# Two contact cuts per 200 uA on every terminal that carries tail current.
+contacts: build/mag/stamp
+	$(PYTHON) submit/contacts.py build/gds/uskel_buf_2.gds build/gds/uskel_bias.gds \
+	  --iss uskel_buf_2=200e-6 --iss uskel_bias=50e-6
+
 check: all
 	bash tests/run.sh
+	$(MAKE) --no-print-directory contacts
 	$(SIGNOFF) run signoff/uskel.toml
 	bash tests/run.sh --summary
 

@@ -47,7 +47,7 @@ library (uskel_ss_1p08V_120C) {
   default_leakage_power_density : 0 ;
 
   cell (uskel_bias) {
-    area : 108.864 ;
+    area : 125.1936 ;
     dont_touch : true ;
     dont_use : true ;
     pg_pin (VDD) {
@@ -62,9 +62,9 @@ library (uskel_ss_1p08V_120C) {
       direction : input ;
       related_power_pin : VDD ;
       related_ground_pin : VSS ;
-      capacitance : 202.89 ;
-      rise_capacitance : 202.89 ;
-      fall_capacitance : 202.89 ;
+      capacitance : 207.973 ;
+      rise_capacitance : 207.973 ;
+      fall_capacitance : 207.973 ;
     }
     pin (VBN) {
       direction : output ;
@@ -74,7 +74,7 @@ library (uskel_ss_1p08V_120C) {
   }
 
   cell (uskel_buf_2) {
-    area : 163.296 ;
+    area : 185.0688 ;
     pg_pin (VDD) {
       pg_type : primary_power ;
       voltage_name : VDD ;
@@ -87,17 +87,17 @@ library (uskel_ss_1p08V_120C) {
       direction : input ;
       related_power_pin : VDD ;
       related_ground_pin : VSS ;
-      capacitance : 16.497 ;
-      rise_capacitance : 16.497 ;
-      fall_capacitance : 16.497 ;
+      capacitance : 18.741 ;
+      rise_capacitance : 18.741 ;
+      fall_capacitance : 18.741 ;
     }
     pin (A_N) {
       direction : input ;
       related_power_pin : VDD ;
       related_ground_pin : VSS ;
-      capacitance : 15.801 ;
-      rise_capacitance : 15.801 ;
-      fall_capacitance : 15.801 ;
+      capacitance : 17.779 ;
+      rise_capacitance : 17.779 ;
+      fall_capacitance : 17.779 ;
     }
     pin (Y) {
       direction : output ;
@@ -115,9 +115,9 @@ library (uskel_ss_1p08V_120C) {
       direction : input ;
       related_power_pin : VDD ;
       related_ground_pin : VSS ;
-      capacitance : 170.657 ;
-      rise_capacitance : 170.657 ;
-      fall_capacitance : 170.657 ;
+      capacitance : 233.261 ;
+      rise_capacitance : 233.261 ;
+      fall_capacitance : 233.261 ;
     }
   }
 

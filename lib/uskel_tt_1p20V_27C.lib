@@ -47,7 +47,7 @@ library (uskel_tt_1p20V_27C) {
   default_leakage_power_density : 0 ;
 
   cell (uskel_bias) {
-    area : 108.864 ;
+    area : 125.1936 ;
     dont_touch : true ;
     dont_use : true ;
     pg_pin (VDD) {
@@ -62,9 +62,9 @@ library (uskel_tt_1p20V_27C) {
       direction : input ;
       related_power_pin : VDD ;
       related_ground_pin : VSS ;
-      capacitance : 209.705 ;
-      rise_capacitance : 209.705 ;
-      fall_capacitance : 209.705 ;
+      capacitance : 215.178 ;
+      rise_capacitance : 215.178 ;
+      fall_capacitance : 215.178 ;
     }
     pin (VBN) {
       direction : output ;
@@ -74,7 +74,7 @@ library (uskel_tt_1p20V_27C) {
   }
 
   cell (uskel_buf_2) {
-    area : 163.296 ;
+    area : 185.0688 ;
     pg_pin (VDD) {
       pg_type : primary_power ;
       voltage_name : VDD ;
@@ -87,17 +87,17 @@ library (uskel_tt_1p20V_27C) {
       direction : input ;
       related_power_pin : VDD ;
       related_ground_pin : VSS ;
-      capacitance : 16.63 ;
-      rise_capacitance : 16.63 ;
-      fall_capacitance : 16.63 ;
+      capacitance : 18.896 ;
+      rise_capacitance : 18.896 ;
+      fall_capacitance : 18.896 ;
     }
     pin (A_N) {
       direction : input ;
       related_power_pin : VDD ;
       related_ground_pin : VSS ;
-      capacitance : 15.927 ;
-      rise_capacitance : 15.927 ;
-      fall_capacitance : 15.927 ;
+      capacitance : 17.927 ;
+      rise_capacitance : 17.927 ;
+      fall_capacitance : 17.927 ;
     }
     pin (Y) {
       direction : output ;
@@ -115,9 +115,9 @@ library (uskel_tt_1p20V_27C) {
       direction : input ;
       related_power_pin : VDD ;
       related_ground_pin : VSS ;
-      capacitance : 169.511 ;
-      rise_capacitance : 169.511 ;
-      fall_capacitance : 169.511 ;
+      capacitance : 237.528 ;
+      rise_capacitance : 237.528 ;
+      fall_capacitance : 237.528 ;
     }
   }
 

@@ -19,20 +19,24 @@ namespace eval uskel::circuit {
 # uskel_bias, finger for finger, so that the mirror ratio rests on
 # device count and not on width. Returns finger width and both counts.
 proc uskel::circuit::mirror {record} {
-    variable finger_max
     set ratio [expr {[dict get $record iss] / [dict get $record iref]}]
     if {abs($ratio - round($ratio)) > 1e-6 || round($ratio) < 1} {
         error "mirror ratio iss / iref = $ratio is not a whole number"
     }
     set ratio [expr {int(round($ratio))}]
     set wref [dict get $record wref]
-    set ref_count [expr {int(ceil($wref / [dict get $finger_max tail] - 1e-9))}]
+    set ref_count [reference_fingers $wref]
     set finger [expr {ceil($wref / $ref_count * 100.0 - 1e-6) / 100.0}]
     set tail_count [expr {$ratio * $ref_count}]
     if {$tail_count % 2} {
         error "the tail would have an odd number ($tail_count) of fingers"
     }
     return [dict create finger $finger ref_count $ref_count tail_count $tail_count]
+}
+
+proc uskel::circuit::reference_fingers {wref} {
+    variable finger_max
+    return [expr {max(1, int(ceil($wref / [dict get $finger_max tail] - 1e-9)))}]
 }
 
 # ---- finger choice ------------------------------------------------

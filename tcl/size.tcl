@@ -11,6 +11,9 @@
 # meets its rule, and every rule is monotonic in width.
 
 namespace eval uskel {}
+if {[info commands ::uskel::circuit::fingers] eq ""} {
+    source [file join [file dirname [file normalize [info script]]] circuit.tcl]
+}
 
 namespace eval uskel::sizing {
     # drawing grid, um
@@ -32,6 +35,8 @@ namespace eval uskel::sizing {
     variable leak_max    0.02
     variable stack_gap   0.1
     variable wire_cap    2e-15
+    # tail copies of the reference, iss / iref, for the call under way
+    variable ratio       1
     # rppd, resistors_mod.lib subckt rppd with res_typ
     variable rppd_w      1.0
     variable rppd_rsh    260.0
@@ -41,6 +46,7 @@ namespace eval uskel::sizing {
     # sg13_lv_nmos, ng = 1 junction geometry (sg13g2_moslv_mod.lib)
     variable wmin        0.15
     variable z1          0.34
+    variable z2          0.38
     # widest device the search will draw, um
     variable wmax        500.0
     # parameter ranges
@@ -459,18 +465,42 @@ proc uskel::sizing::batch {corner cmds} {
 
 # alter the width of DEVICES (instance names) to W um in both circuits,
 # with as/ad/ps/pd from the kit's formula for ng = 1
+# Devices are simulated with the finger count that tcl/circuit.tcl draws:
+# at these widths narrow fingers move gm by some 25% and the tail's
+# V_DSAT by some 10%. The tail is ratio copies of the reference.
 proc uskel::sizing::set_width {devices w {where {tt ss}}} {
     variable wmin
     variable z1
-    set we [expr {max($w, $wmin) * 1e-6}]
-    set as [expr {$we * $z1 * 1e-6}]
-    set ps [expr {2.0 * ($we + $z1 * 1e-6)}]
+    variable z2
+    variable iref
+    variable ratio
     set cmds {}
     foreach d $devices {
+        if {$d in {XT XTC XBT XBTC}} {
+            set ng [expr {$ratio * [uskel::circuit::reference_fingers [expr {$w / $ratio}]]}]
+        } else {
+            set ng [uskel::circuit::fingers $w pair]
+        }
+        set wf [expr {max($w / $ng, $wmin) * 1e-6}]
+        set z1m [expr {$z1 * 1e-6}]
+        set z2m [expr {$z2 * 1e-6}]
+        if {$ng % 2} {
+            set as [expr {$wf * ($z1m + ($ng - 1) / 2.0 * $z2m)}]
+            set ad $as
+            set ps [expr {2.0 * ($wf * (($ng - 1) / 2.0 + 1) + $z1m + ($ng - 1) / 2.0 * $z2m)}]
+            set pd $ps
+        } else {
+            set as [expr {$wf * (2 * $z1m + max(0, ($ng - 2) / 2.0) * $z2m)}]
+            set ad [expr {$wf * $z2m / 2.0 * $ng}]
+            set ps [expr {2.0 * ($wf * (2 + max($ng - 2, 0) / 2.0) + 2 * $z1m \
+                                 + max($ng - 2, 0) / 2.0 * $z2m)}]
+            set pd [expr {($wf + $z2m) * $ng}]
+        }
         set inst "@n.[string tolower $d].nsg13_lv_nmos"
-        lappend cmds "alter $inst\[w\] = [expr {$w * 1e-6}]"
-        foreach k {as ad} { lappend cmds "alter $inst\[$k\] = $as" }
-        foreach k {ps pd} { lappend cmds "alter $inst\[$k\] = $ps" }
+        lappend cmds "alter $inst\[w\] = [expr {$w * 1e-6}]" "alter $inst\[nf\] = $ng"
+        foreach {k v} [list as $as ad $ad ps $ps pd $pd] {
+            lappend cmds "alter $inst\[$k\] = $v"
+        }
     }
     foreach corner $where {
         batch $corner $cmds
@@ -673,6 +703,7 @@ proc uskel::sizing::run {p} {
     set ltail [snap [dict get $p ltail] near]
     set rl [expr {$swing / $iss}]
     set scale [expr {$iss / 200e-6}]
+    variable ratio [expr {max(1, int(round($iss / $iref)))}]
 
     # 5. the load needs no search: R = swing / iss at w = 1.0 um
     set rppd_l [snap [rppd_length $rl $rppd_w] near]

@@ -46,13 +46,12 @@ proc uskel::cells::uskel_bias {circuit} {
     set filter_y [expr {$::uskel::template::bias_centre - 0.15}]
     set filter [rppd RF $filter_x $filter_y $filter_w $filter_l]
     set y_head [dict get $filter top_head]
-    if {$y_head > $node_top} {
-        error "uskel_bias: the filter head at $y_head um lies above the reference node"
-    }
     paint_box metal1 [list [expr {$x_iref - 0.145}] $node_bottom \
                            [expr {[dict get $filter right] - 0.02}] $node_top]
-    paint_box metal1 [list [expr {[dict get $filter left] + 0.02}] [expr {$y_head - 0.08}] \
-                           [expr {[dict get $filter right] - 0.02}] $node_top]
+    paint_box metal1 [list [expr {[dict get $filter left] + 0.02}] \
+                           [expr {min($y_head - 0.08, $node_bottom)}] \
+                           [expr {[dict get $filter right] - 0.02}] \
+                           [expr {max($y_head + 0.08, $node_top)}]]
     via_pad [expr {([dict get $filter left] + [dict get $filter right]) / 2.0}] \
         [dict get $filter bottom_head]
 

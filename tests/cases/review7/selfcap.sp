@@ -1,0 +1,68 @@
+* ------------------------------------------------------------------
+*  selfcap.sp  Output node capacitance and load resistance
+* ------------------------------------------------------------------
+* A 1 A AC current is pushed into one output of each unloaded cell at
+* 1 GHz, and C = Im(1 / Z) / (2 pi f). Each cell sits in one DC state
+* (all its inputs at 1, the D pin of the latch with CLK = 1), so the
+* high output and the low output are each measured once. VBN is held
+* by a large capacitor, so that the AC currents of one cell cannot
+* reach another through the shared bias.
+
+.include corner.sp
+.include sizes.sp
+.include cells.sp
+
+VDD VDD 0 {vh}
+VSS VSS 0 0
+XBIAS VBN VSS bias
+CVBN  VBN 0 1n
+VHI HI 0 {vh}
+VLO LO 0 {vl}
+
+* ---- cells, one injected output each ---------------------------------
+XBUF_H HI LO BH BHN VBN VDD VSS buf2
+XBUF_L HI LO BL BLN VBN VDD VSS buf2
+XAND_H HI LO HI LO AH AHN VBN VDD VSS and2
+XAND_L HI LO HI LO AL ALN VBN VDD VSS and2
+XAND_M HI LO LO HI AM AMN VBN VDD VSS and2
+XLAT_H HI LO HI LO DH DHN VBN VDD VSS dlat
+XLAT_L HI LO HI LO DL DLN VBN VDD VSS dlat
+XMUX_H LO HI HI LO HI LO MH MHN VBN VDD VSS mux2
+XMUX_L LO HI HI LO HI LO ML MLN VBN VDD VSS mux2
+
+* buf2 Y high, Y_N low; and2 Y high (A = B = 1), Y_N low, Y low
+* through M3 (B = 0); dlat Q high, Q_N low; mux2 Y high, Y_N low
+IBH  0 BH  dc 0 ac 1
+IBL  0 BLN dc 0 ac 1
+IAH  0 AH  dc 0 ac 1
+IAL  0 ALN dc 0 ac 1
+IAM  0 AM  dc 0 ac 1
+IDH  0 DH  dc 0 ac 1
+IDL  0 DLN dc 0 ac 1
+IMH  0 MH  dc 0 ac 1
+IML  0 MLN dc 0 ac 1
+
+* ---- load resistor alone at the swing ---------------------------------
+VR  RP 0 0.4
+XRC RP 0 VDD rppd w=1u l={rl}
+
+.control
+set num_threads=1
+op
+let r_load = 0.4 / abs(i(VR))
+print r_load v(bh) v(bln) v(ah) v(aln) v(am) v(dh) v(dln) v(mh) v(mln)
+ac lin 1 1g 1g
+let w = 2 * pi * 1e9
+let c_buf2_high = imag(1 / v(bh)) / w * 1e15
+let c_buf2_low  = imag(1 / v(bln)) / w * 1e15
+let c_and2_high = imag(1 / v(ah)) / w * 1e15
+let c_and2_low  = imag(1 / v(aln)) / w * 1e15
+let c_and2_m3   = imag(1 / v(am)) / w * 1e15
+let c_dlat_high = imag(1 / v(dh)) / w * 1e15
+let c_dlat_low  = imag(1 / v(dln)) / w * 1e15
+let c_mux2_high = imag(1 / v(mh)) / w * 1e15
+let c_mux2_low  = imag(1 / v(mln)) / w * 1e15
+print c_buf2_high c_buf2_low c_and2_high c_and2_low c_and2_m3 c_dlat_high c_dlat_low c_mux2_high c_mux2_low
+quit
+.endc
+.end
