@@ -94,7 +94,7 @@ proc lines_of {text} {
 
 # ---- datasheet ----------------------------------------------------
 
-# 260 * 7.47 / 1.006 + 70 = 1930.6 + 70 = 2000.6 ohm by hand.
+# Hand formula: 260 * 7.47 / 1.006 + 70 = 1930.6 + 70 = 2000.6 ohm.
 ::tcltest::test datasheet-1 {drawn load matches the hand figure} -body {
     lindex [uskel::views::datasheet_row [uskel::circuit::uskel_buf_2 $record] 10.56] 5
 } -result 2001

@@ -13,18 +13,10 @@ import klayout.db as db
 ROOT = Path(__file__).resolve().parents[1]
 CHECK = ROOT / "submit" / "contacts.py"
 WORK = Path(tempfile.mkdtemp(prefix="uskel_contacts_"))
-results = []
+sys.path.insert(0, str(ROOT / "tests"))
+from cases_run import Cases  # noqa: E402
 
-
-def case(name):
-    def wrap(function):
-        try:
-            function()
-            results.append((name, None))
-        except Exception as error:  # a failed case is reported, not raised
-            results.append((name, f"{type(error).__name__}: {error}"))
-        return function
-    return wrap
+case = Cases("contacts")
 
 
 # ---- drawn test cells ----------------------------------------------
@@ -259,11 +251,5 @@ def _():
 
 # ---- summary --------------------------------------------------------
 
-failed = [(name, message) for name, message in results if message]
-for name, message in results:
-    print(f"{'ok  ' if message is None else 'FAIL'} {name}")
-    if message:
-        print(f"     {message}")
 shutil.rmtree(WORK, ignore_errors=True)
-print(f"contacts: {len(results) - len(failed)} passed, {len(failed)} failed")
-sys.exit(1 if failed else 0)
+case.finish()

@@ -15,18 +15,10 @@ import template_check as check  # noqa: E402
 TEMPLATE = check.read_template(ROOT / "tcl" / "template.tcl")
 CELLS = ["uskel_bias", "uskel_buf_2", "uskel_fill_1", "uskel_fill_2", "uskel_fill_4"]
 WORK = Path(tempfile.mkdtemp(prefix="uskel_template_"))
-results = []
+sys.path.insert(0, str(ROOT / "tests"))
+from cases_run import Cases  # noqa: E402
 
-
-def case(name):
-    def wrap(function):
-        try:
-            function()
-            results.append((name, None))
-        except Exception as error:  # a failed case is reported, not raised
-            results.append((name, f"{type(error).__name__}: {error}"))
-        return function
-    return wrap
+case = Cases("template")
 
 
 # ---- a small drawn cell -------------------------------------------
@@ -199,8 +191,4 @@ for cell in CELLS:
 
 # ---- report -------------------------------------------------------
 
-failed = [(name, why) for name, why in results if why]
-for name, why in results:
-    print(f"{'FAIL' if why else 'ok  '} {name}" + (f": {why}" if why else ""))
-print(f"template: {len(results) - len(failed)} passed, {len(failed)} failed")
-sys.exit(1 if failed else 0)
+case.finish()

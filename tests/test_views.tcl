@@ -469,8 +469,8 @@ test cin-2.2 {VBN and A within 30% of the hand estimate, A_N equal to A} -body {
     set vbn [dict get $measured uskel_buf_2 VBN]
     set a [dict get $measured uskel_buf_2 A]
     set a_n [dict get $measured uskel_buf_2 A_N]
-    puts "    VBN [format %.1f $vbn] fF against [format %.1f $vbn_hand] fF by hand,\
-        A [format %.2f $a] fF against [format %.2f $a_hand] fF by hand"
+    puts "    VBN [format %.1f $vbn] fF against [format %.1f $vbn_hand] fF estimated,\
+        A [format %.2f $a] fF against [format %.2f $a_hand] fF estimated"
     list [near [expr {$vbn / $vbn_hand}] 1 0.3] [near [expr {$a / $a_hand}] 1 0.3] \
         [near [expr {$a_n / $a}] 1 0.02]
 } -result {1 1 1}

@@ -4,12 +4,12 @@ Uskel is a library of MOS current-mode logic (MCML) cells for IHP SG13G2. Every 
 
 ## 1. Cells
 
-The cells below are drawn, extracted and signed off in this release. The figures come from `make views` (doc/cells.rst).
+The cells below are drawn, extracted and signed off in this release. The sizes are those that `make views` writes into the datasheet.
 
 | Cell | Function | Tail current | Size (um) |
 |---|---|---|---|
-| uskel_bias | VBN for a row from a 50 uA reference into IREF | 50 uA reference | 9.60 x 11.34 |
-| uskel_buf_2 | Y = A, Y_N = !A (an inverter by crossing Y and Y_N) | 200 uA | 14.40 x 11.34 |
+| uskel_bias | VBN for a row from a 50 uA reference into IREF | 50 uA reference | 11.04 x 11.34 |
+| uskel_buf_2 | Y = A, Y_N = !A (an inverter by crossing Y and Y_N) | 200 uA | 16.32 x 11.34 |
 | uskel_fill_1, _2, _4 | rails, bias rail and substrate ties only | none | 0.48, 0.96, 1.92 x 11.34 |
 
 The AND2, OR2, latch, MUX2, XOR2, flip-flop and drive-4 buffer, the demonstrator decoder and the timing views are not built yet. `signoff/pending` lists each of them with its reason.
@@ -23,7 +23,7 @@ A logic 1 on pin A means A is at VDD and A_N at VDD - 0.4 V. The table below giv
 | VDD | 1.20 V nominal, 1.08 V to 1.32 V |
 | Temperature | -40 C to 120 C |
 | Swing | 400 mV, load rppd 2.0 kohm at 200 uA |
-| Reference current into uskel_bias | 50 uA, mirrored 4 to 1 into each drive-2 tail |
+| Reference current into uskel_bias | 50 uA, mirrored to 200 uA in each drive-2 tail |
 | Corners signed off | tt (1.20 V, 27 C) and ss (1.08 V, 120 C, res_wcs, cap_wcs) |
 
 Every row cell sits on `uskel_site`, 0.48 um by 11.34 um. VSS and VDD are 1.44 um Metal1 rails on the bottom and top edges, VBN is a 0.48 um Metal2 rail centred 1.44 um above the bottom edge, and signal pins are 0.20 um Metal2 stripes on the 0.48 um tracks from y = 2.40 um to 9.60 um. Inputs enter on the left and outputs leave on the right, each true pin on the track left of its complement. One uskel_bias drives VBN for a block.
