@@ -183,3 +183,81 @@ Drawing and checking the first cells showed faults that no reading had found. Th
      - Placing MA after MAN moved MAN, and the buffer lost half of its pair.
      - high
      - No instance name is a prefix of another (tcl/circuit.tcl); signoff ``lvs``
+
+4. Fresh review of the plan changes
+-----------------------------------
+
+One reader who had seen only the architecture plan, the locked limits and the Uskel plan changes tried to break the changes with failing cases, on schematic decks of the kit's models. The table below gives each finding, its fix and what covers it. The reader found no fault in the substrate-tie inset, the load well spacing, the EXTBlock step, the tail contact fault, the level-matching fault (78 mV to 92 mV of tail spread without M3 against 1.1 mV with it), the test-pattern logic and the strap arithmetic, and found the other DC rows of an AND2 at these sizes within their limits.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 18 32 8 20 18
+
+   * - No.
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - The conducting switch misses the 50 mV margin at tt, 120 C
+     - 25.4 mV in buf_2 and 27.6 mV in an AND2's M3 (schematic). A 5.5 um pair gives 52 mV but gm R_L 2.04 and a lower tail node; only a 360 mV swing closed every DC row of an AND2.
+     - high
+     - Not fixed: the 400 mV swing with inputs high at VDD puts V_GD at the swing, above V_TH at 120 C. The conflict goes to the owner of the specification, with the figures in Uskel plan changes, section 1.
+     - open: ``uskel:spec:buf_2_margin`` on the pending list with the figure; bench ``buf_2_dc`` (issue 3)
+   * - F2
+     - A tail sized on the one-level stack can starve a two-level cell
+     - The 27.8 um tail with a 12.2 um lower pair leaves 48 mV in an AND2 at ss, 120 C.
+     - high
+     - All drive-2 tails copy one reference, so the build sizes both stacks and draws the wider tail (``drive_record`` in ``tcl/build.tcl``). The two-level record's wider pair (14.7 um, for the 0.72 V budget) gives it a 26.5 um tail, so the one-level tail binds today.
+     - ``make`` (both records per drive); ``and2_2_margin`` planned in issue 3
+   * - F3
+     - dff_2 cannot reach 5 GHz at ss
+     - 320 mV peak against 336 mV (80% of 420 mV) at 5 GHz with an ideal 10 ps clock (schematic).
+     - high
+     - The latch is to be resized in phase 7; the row carries the figure meanwhile.
+     - open: ``uskel:spec:dff_2_toggle`` on the pending list
+   * - F4
+     - Delay rows can be met by lowering the rated fan-out, and the input capacitance was stated three ways
+     - buf_2 takes 36.5 ps at fan-out 1 and 96.6 ps at fan-out 4 at ss; 17.1 fF, 18.9 fF and 11.8 fF were all quoted.
+     - medium
+     - Rated fan-out fixed at 4; one Liberty definition of pin capacitance (Uskel plan changes, section 6.1).
+     - open: ``uskel:spec:buf_2_delay`` with 94 ps; planned: bench ``buf_2_ac`` and signoff ``arcs`` (issue 5)
+   * - F5
+     - The decoder budget left out b2 and the register pins
+     - b2 comes to 313 ps to 328 ps; register pins raise the mux stage to 83 ps to 114 ps.
+     - medium
+     - Budget extended to all three inputs; ``dec3`` to print each input's delay.
+     - open: ``uskel:spec:dec3_delay``; planned: bench ``dec3`` (issue 4)
+   * - F6
+     - The load strap and heads do not scale to drive 4
+     - A 0.5 um strap is rated 0.30 mA at 120 C against 400 uA; a 1.0 um head holds three cuts against four.
+     - medium
+     - Metal1 widths for tail current now follow iss in ``tcl/cells/buf.tcl``; the drive-4 heads stand on the pending list.
+     - ``submit/contacts.py`` (``tests/test_contacts.py`` fails 2 cuts at 400 uA); ``unbuilt:review:drive4_heads``
+   * - F7
+     - The margin figure fails on idle devices
+     - An AND2's M3 at 1.8 uA reads -131 mV at tt, 120 C.
+     - medium
+     - ``margin_mv`` is taken over devices that carry at least half of the tail (Uskel plan changes, section 6.6).
+     - planned: the DC bench tests of issue 3 (``unbuilt:review:margin_conducting``)
+   * - F8
+     - The strap rule was ambiguous
+     - Read as written it fails the plan's own pitch (1.73 mA into a strap); read per side it never checks the strap or its vias.
+     - medium
+     - Per side against 0.86 mA, plus each strap and its via stacks against their own ratings.
+     - planned: block build (``unbuilt:review:strap_share``, issue 4)
+   * - F9
+     - The divide-by-two rule accepted a free-running output
+     - Half periods of 0.80 T and 0.95 T passed the crossing count.
+     - low
+     - Exactly one crossing per clock period at a constant lag.
+     - planned: phase 7 (``unbuilt:review:dff_toggle_count``)
+   * - F10
+     - The gain floor ignores output conductance
+     - The swept differential gain of the sized buffer is 1.98 at tt, 27 C and 1.77 at tt, 120 C against a floor of 2.
+     - low
+     - The floor is stated as gm R_L and the swept gain is given beside it (Uskel plan changes, section 1).
+     - ``tests/test_size.tcl`` size-nominal-7 (gm R_L); the swept gain planned with ``buf_2_dc`` (issue 3)
+
+One claim of the plan changes did not reproduce in the reader's run: ten 0.834 um fingers lowered gm by 6.5% at 100 uA and V_DS = 0.3 V, not by 25%. The 25% came from an operating point at 0.6 V of drain and 0.7 V of gate (``XM1`` against ``XM2`` in a two-device deck); both are bias-dependent, and the sizing simulates the drawn fingers either way.

@@ -8,14 +8,18 @@ The library follows its architecture plan except where the first layouts and sim
 
 The plan sizes the upper pairs for an overdrive near 0.2 V at tt, states that this gives gm R_L of at least 3, and makes them no wider than that. On the kit's models the two cannot both hold. At the crossing point each device carries iss / 2, so gm R_L = (gm / I_D) x swing / 2, and 3 at a 400 mV swing needs gm / I_D of 15 per volt. ``uskel::size`` with that rule gave a 16.3 um pair at 200 uA, 32 fF on each input pin, and an upper device 48 mV into triode at tt, 120 C.
 
-The rule is now the plan's overdrive. The upper pair is the narrowest whose conducting device, carrying the whole tail current, has V_GS - V_TH of at most 0.2 V at tt, 27 C. gm R_L at the crossing point, tt, 27 C, must then be at least 2, or ``uskel::size`` refuses the record. At 200 uA and 400 mV this gives an 8.34 um pair in ten fingers, 17.1 fF per input pin on the schematic (18.9 fF on the extracted cell) and gm R_L = 2.30 (``uskel::size iss 200e-6 swing 0.4 fanout 4``). A gain of 2 still regenerates a degraded level, and a 400 mV input steers the tail fully, because the crossing-point overdrive (0.11 V) is well under swing / sqrt(2).
+The rule is now the plan's overdrive. The upper pair is the narrowest whose conducting device, carrying the whole tail current, has V_GS - V_TH of at most 0.2 V at tt, 27 C. gm R_L at the crossing point, tt, 27 C, must then be at least 2, or ``uskel::size`` refuses the record. At 200 uA and 400 mV this gives an 8.34 um pair in ten fingers, 17.1 fF per input pin on the schematic (18.9 fF on the extracted cell) and gm R_L = 2.30 (``uskel::size iss 200e-6 swing 0.4 fanout 4``). The floor is gm R_L from the model's own gm, without the devices' output conductance: a DC sweep of the sized buffer gives a differential gain of 1.98 at tt, 27 C and 1.77 at tt, 120 C. Either still regenerates a degraded level, and a 400 mV input steers the tail fully, because the crossing-point overdrive (0.11 V) is well under swing / sqrt(2).
 
-``uskel::size`` simulates every device with the finger count that the layout draws. Against one wide finger, ten 0.84 um fingers lower gm by about 25% at the same width, and eight tail fingers lower V_DSAT by about 10%.
+The overdrive rule leaves the conducting switch 25 mV of V_DS - V_DSAT at tt, 120 C on a schematic buffer, against the 50 mV of row ``buf_2_margin``. A narrower pair gains margin (52 mV at 5.5 um) but loses gain (gm R_L 2.04) and lowers the tail node, and the only set found that meets every DC row of a two-level cell has a 360 mV swing. The input high is VDD and the output low VDD - swing, so the conducting switch sees V_GD equal to the swing, which is above V_TH at 120 C. This conflicts with the stated 400 mV swing and is left to the owner of the specification; the row stays on ``signoff/pending`` with the schematic figure until the DC bench of issue 3 measures it on the extracted cell.
+
+``uskel::size`` simulates every device with the finger count that the layout draws. Against one wide finger at the same width, eight 1 um fingers lowered gm by 24% at 0.7 V of gate and 0.6 V of drain, and ten 0.83 um fingers by 6.5% at 100 uA and 0.3 V of drain; eight tail fingers lower V_DSAT by about 10%.
 
 2. Sizing of the tail
 ---------------------
 
 The tail is the narrowest that leaves 100 mV between its V_DSAT and the tail node at ss, 1.08 V, at both -40 C and 120 C. The plan names -40 C, where the node is lowest, but V_DSAT is largest at 120 C and binds there: the 200 uA tail is 27.7 um at 1.0 um length, and the stack margin at ss, 120 C is zero by construction (44 mV at -40 C).
+
+One uskel_bias feeds every cell of a block, so every drive-2 tail is a copy of the same reference, and the tail must leave its margin in the deepest stack that the drive draws. The build sizes the one-level and the two-level stacks and takes the wider tail of the two. With the two-level pair widened to meet the 0.72 V budget of architecture section 8, the one-level tail (27.7 um) is the wider one today.
 
 The tail is drawn as iss / iref copies of the reference device of uskel_bias, finger for finger: two 3.47 um fingers in uskel_bias and eight in uskel_buf_2. A single wide tail mirrored from a narrow reference gave 245.7 uA for 200 uA at ss, -40 C in the sizing bench; the copies give 186.3 uA to 204.6 uA over tt and ss from -40 C to 120 C, a mirror error of 6.9% at most (``signoff sim signoff/uskel.toml bias --corner tt`` and ``--corner ss``).
 
@@ -41,7 +45,9 @@ The template of the plan holds: site, rails, bias rail and pin tracks are unchan
    * - Gates
      - Wired by poly bars outside the diffusion, with one contact each. The generator's own gate contacts would sit within 0.08 um of the source straps.
    * - Contacts
-     - Every terminal that carries tail current has at least two cuts per 200 uA (each rppd head has two, each pair source or drain column at least two).
+     - Every terminal that carries tail current has at least two cuts per 200 uA. A 1.0 um rppd head drawn with ``bar 0`` holds three cuts, so a drive-4 load needs a wider head or a second contact row.
+   * - Metal1 for tail current
+     - Every Metal1 path that can carry the whole tail current is at least iss / (0.6 mA per um) wide: the drain buses and the tail bus 0.34 um, the VDD strap 0.50 um and the foot bar 0.40 um at 200 uA. The widths follow iss, so a drive-4 cell draws them wider.
    * - Bias cell
      - A diode-connected reference, a 0.5 um by 4 um rppd from the diode node to VBN and an 8 um by 2 um gate capacitor on VBN. The resistor and capacitor filter the bias line; the resistor carries no DC current, so VBN equals the diode voltage.
 
@@ -62,6 +68,8 @@ A second reading of the plan raised five cases (issue 7). Each was run as the sh
 
 6.1 Decoder delay budget
 ~~~~~~~~~~~~~~~~~~~~~~~~
+
+The rated load of a drive-2 output is fan-out 4, as ``uskel::size`` is called with, so that a delay row cannot be met by a smaller fan-out. The input capacitance in the Liberty is the charge into the pin over the swing on the extracted cell with the complementary pin moving the other way (18.9 fF for A of uskel_buf_2); the figures of this section are schematic charges of the review record's 8.0 um pairs, taken with a 0.4 V differential step.
 
 At ss each stage costs about 0.69 R_L C, where R_L is 2216 ohm and C is the sum of the driven pins, 2 fF of wire per pin and the driving cell's own output (about 10 fF for a two-level gate and 20 fF for the latch). A stage whose input is a lower-pair pin costs about 30 ps more, because the lower drains and the upper common source must slew first. An upper-pair pin measured 11.8 fF and a lower-pair pin 18.0 fF at ss (``pins.sp``). The table below is the simulated b0 path at ss with b0 and the first-level nets on upper-pair pins (``chain.sp``).
 
@@ -90,7 +98,7 @@ At ss each stage costs about 0.69 R_L C, where R_L is 2216 ohm and C is the sum 
      - 51 ps
      - 65 to 67 ps
 
-Every two-input gate has one lower-pair pin, so each input reaches at most one of them on its way to a latch: b0 and the first-level nets use upper-pair pins, b1 uses lower-pair pins at the first level, and b2 uses lower-pair pins at the second level through buffers with a fan-out of 2 or less. The budget at ss is then 160 ps from b0 and 190 ps from b1 to the latch outputs, plus 57 ps for the test mux. ``dec3_delay`` (50 ps) cannot be met with three CML stages at these currents, and it stays on ``signoff/pending`` with this budget until the stage count or the device changes. The same arithmetic gives ``buf_2_delay`` about 94 ps at its rated load of fan-out 4 (``fanout.sp``), against 50 ps.
+Every two-input gate has one lower-pair pin, so each input reaches at most one of them on its way to a latch: b0 and the first-level nets use upper-pair pins, b1 uses lower-pair pins at the first level, and b2 uses lower-pair pins at the second level through buffers with a fan-out of 2 or less. The budget at ss is then 160 ps from b0 and 190 ps from b1 to the latch outputs, plus 57 ps for the test mux. b2 is slower still: through its buffers to six lower-pair pins, one gate and the latch it comes to about 313 ps to 328 ps by the same stage figures, and the register pins that section 6.2 adds to every mux output raise the mux stage from 62 ps to 83 ps to 114 ps. The ``dec3`` bench prints the delay of each input bit. ``dec3_delay`` (50 ps) cannot be met with three CML stages at these currents, and it stays on ``signoff/pending`` with this budget until the stage count or the device changes. The same arithmetic gives ``buf_2_delay`` about 94 ps at its rated load of fan-out 4 (``fanout.sp``), against 50 ps.
 
 6.2 Test pattern source
 ~~~~~~~~~~~~~~~~~~~~~~~
@@ -100,14 +108,19 @@ The register's shift and XOR inputs are the three mux outputs, not the flip-flop
 6.3 Supply straps
 ~~~~~~~~~~~~~~~~~
 
-A 1.44 um Metal1 rail carries 0.864 mA into each strap at 120 C (1 mA/um, 60% at 120 C). At the plan's 40 uA per um over both rows, 50 um puts 1.00 mA into each strap, over the rating, while the drop is only 1.6 mV. Straps are therefore at most 43.2 um (90 sites) apart, where the drop is 1.2 mV, and the block build computes each strap's share of every tail between it and its neighbours (both rows, each tail split between the two straps in inverse proportion to its distance from them) and fails when a share exceeds 0.86 mA. This is arithmetic only; the block's ``analyze_power_grid`` run comes with the block.
+A 1.44 um Metal1 rail carries 0.864 mA into each strap at 120 C (1 mA/um, 60% at 120 C). At the plan's 40 uA per um over both rows, 50 um puts 1.00 mA into each strap, over the rating, while the drop is only 1.6 mV. Straps are therefore at most 43.2 um (90 sites) apart, where the drop is 1.2 mV. The block build computes, for each rail segment between two straps, the share of every tail on it that flows to each end (both rows, each tail split in inverse proportion to its distance from the two straps) and fails when the current into a strap from one side exceeds 0.86 mA. It also checks each strap's total, up to 1.73 mA per shared rail, against the strap's own width and the cut count of its via stack at each rail crossing at 0.18 mA a cut. This is arithmetic only; the block's ``analyze_power_grid`` run comes with the block.
 
 6.4 Divide-by-two toggle rate
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-A flip-flop whose master misses every third clock edge still shows 91% of its DC swing, so a swing test alone accepts a clock that is too fast (``tests/cases/review7/divider.py``, a behavioural model). ``toggle_ghz`` of uskel_dff_2 accepts a clock frequency only when, over 16 clock periods after 8 settling periods, successive crossings of the differential output are between 0.5 and 1.5 clock periods apart, at least 16 crossings occur, and between every two crossings the output reaches 80% of its DC swing.
+A flip-flop whose master misses every third clock edge still shows 91% of its DC swing, so a swing test alone accepts a clock that is too fast (``tests/cases/review7/divider.py``, a behavioural model). ``toggle_ghz`` of uskel_dff_2 accepts a clock frequency only when, over 16 clock periods after 8 settling periods, the differential output crosses zero exactly once in each clock period, the lag of each crossing after its clock edge is constant to within 10% of a period, and between every two crossings the output reaches 80% of its DC swing. A looser count (crossings 0.5 to 1.5 periods apart) also accepted a divider that runs free of the clock. A schematic dff_2 reaches only 76% of its swing at 5 GHz at ss with an ideal clock, so row ``dff_2_toggle`` is expected to be missed until the latch is resized.
 
 6.5 Contacts on tail current
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 Every source or drain column and every rppd head of a cell that carries tail current has at least two contact cuts per 200 uA, checked by ``submit/contacts.py`` on the built GDS in ``make check``. The fault of section 5 disconnects all of the tail's drain columns, so it is caught by ``lvs`` without a single-contact layout.
+
+6.6 The margin figure
+~~~~~~~~~~~~~~~~~~~~~
+
+``margin_mv`` is the least V_DS - V_DSAT, by the model's own V_DSAT, over the tail and the upper devices that carry at least half of the tail current in the vector. Taken over every upper device it fails every two-level cell, because a device that carries 1% of the tail sits 131 mV below saturation at tt, 120 C.

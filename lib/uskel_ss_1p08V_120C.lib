@@ -87,17 +87,17 @@ library (uskel_ss_1p08V_120C) {
       direction : input ;
       related_power_pin : VDD ;
       related_ground_pin : VSS ;
-      capacitance : 18.741 ;
-      rise_capacitance : 18.741 ;
-      fall_capacitance : 18.741 ;
+      capacitance : 18.755 ;
+      rise_capacitance : 18.755 ;
+      fall_capacitance : 18.755 ;
     }
     pin (A_N) {
       direction : input ;
       related_power_pin : VDD ;
       related_ground_pin : VSS ;
-      capacitance : 17.779 ;
-      rise_capacitance : 17.779 ;
-      fall_capacitance : 17.779 ;
+      capacitance : 17.787 ;
+      rise_capacitance : 17.787 ;
+      fall_capacitance : 17.787 ;
     }
     pin (Y) {
       direction : output ;
@@ -115,9 +115,9 @@ library (uskel_ss_1p08V_120C) {
       direction : input ;
       related_power_pin : VDD ;
       related_ground_pin : VSS ;
-      capacitance : 233.261 ;
-      rise_capacitance : 233.261 ;
-      fall_capacitance : 233.261 ;
+      capacitance : 233.27 ;
+      rise_capacitance : 233.27 ;
+      fall_capacitance : 233.27 ;
     }
   }
 

@@ -87,17 +87,17 @@ library (uskel_tt_1p20V_27C) {
       direction : input ;
       related_power_pin : VDD ;
       related_ground_pin : VSS ;
-      capacitance : 18.896 ;
-      rise_capacitance : 18.896 ;
-      fall_capacitance : 18.896 ;
+      capacitance : 18.909 ;
+      rise_capacitance : 18.909 ;
+      fall_capacitance : 18.909 ;
     }
     pin (A_N) {
       direction : input ;
       related_power_pin : VDD ;
       related_ground_pin : VSS ;
-      capacitance : 17.927 ;
-      rise_capacitance : 17.927 ;
-      fall_capacitance : 17.927 ;
+      capacitance : 17.934 ;
+      rise_capacitance : 17.934 ;
+      fall_capacitance : 17.934 ;
     }
     pin (Y) {
       direction : output ;
@@ -115,9 +115,9 @@ library (uskel_tt_1p20V_27C) {
       direction : input ;
       related_power_pin : VDD ;
       related_ground_pin : VSS ;
-      capacitance : 237.528 ;
-      rise_capacitance : 237.528 ;
-      fall_capacitance : 237.528 ;
+      capacitance : 237.539 ;
+      rise_capacitance : 237.539 ;
+      fall_capacitance : 237.539 ;
     }
   }
 

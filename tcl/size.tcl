@@ -466,8 +466,8 @@ proc uskel::sizing::batch {corner cmds} {
 # alter the width of DEVICES (instance names) to W um in both circuits,
 # with as/ad/ps/pd from the kit's formula for ng = 1
 # Devices are simulated with the finger count that tcl/circuit.tcl draws:
-# at these widths narrow fingers move gm by some 25% and the tail's
-# V_DSAT by some 10%. The tail is ratio copies of the reference.
+# narrow fingers move gm by 6% to 25%, with bias, and the tail's V_DSAT
+# by some 10%. The tail is ratio copies of the reference.
 proc uskel::sizing::set_width {devices w {where {tt ss}}} {
     variable wmin
     variable z1

@@ -22,6 +22,9 @@ namespace eval uskel::template {
     variable pin_top       9.60
     variable track_offset  0.24
     variable track_pitch   0.48
+
+    # Metal1 rating at 120 C: 1 mA/um at 105 C, taken at 60%
+    variable metal1_amps_per_um 0.6e-3
 }
 
 # ---- geometry helpers ---------------------------------------------
@@ -79,4 +82,12 @@ proc uskel::template::pin_box {index} {
     set x [track_x $index]
     set half [expr {$pin_width / 2.0}]
     return [list [expr {$x - $half}] $pin_bottom [expr {$x + $half}] $pin_top]
+}
+
+# Least Metal1 width, on a 10 nm step and no less than floor, that
+# carries the current within the rating.
+proc uskel::template::current_width {amps {floor 0.30}} {
+    variable metal1_amps_per_um
+    set width [expr {ceil($amps / $metal1_amps_per_um * 100.0 - 1e-6) / 100.0}]
+    return [expr {max($width, $floor)}]
 }

@@ -34,8 +34,14 @@ proc uskel::cells::uskel_buf_2 {circuit} {
     if {$y_head + 0.10 > $::uskel::template::pin_top - 0.05} {
         error "uskel_buf_2: a $rl um load does not fit under the pin tracks"
     }
-    set y1 [list [expr {$y_head - 0.15}] [expr {$y_head + 0.15}]]
-    set y2 [list [expr {[lindex $y1 0] - 0.52}] [expr {[lindex $y1 0] - 0.22}]]
+    # every Metal1 path that can carry the whole tail current
+    set iss [dict get $record iss]
+    set bus_height [current_width $iss]
+    set strap_width [current_width $iss 0.50]
+    set foot_height [current_width $iss 0.40]
+
+    set y1 [list [expr {$y_head - $bus_height / 2.0}] [expr {$y_head + $bus_height / 2.0}]]
+    set y2 [list [expr {[lindex $y1 0] - 0.22 - $bus_height}] [expr {[lindex $y1 0] - 0.22}]]
     set pair_top [expr {[lindex $y2 0] - 0.27}]
     set pair_bottom [snap [expr {$pair_top - $pair_finger}]]
     set tail_bottom [expr {$::uskel::template::bias_centre + 0.33}]
@@ -59,7 +65,7 @@ proc uskel::cells::uskel_buf_2 {circuit} {
     gate_bar $ma [expr {$pair_top + 0.36}] $x_a
 
     # tail sources to VSS, tail drains and pair sources on the tail bus
-    set bus [list [expr {$pair_bottom - 0.41}] [expr {$pair_bottom - 0.11}]]
+    set bus [list [expr {$pair_bottom - 0.11 - $bus_height}] [expr {$pair_bottom - 0.11}]]
     foreach x [sources $tail] {
         column_strap $x [dict get $tail contact_top] 0.0
     }
@@ -106,9 +112,9 @@ proc uskel::cells::uskel_buf_2 {circuit} {
     # bottom heads to VDD through a strap right of the loads
     set y_foot [dict get $ry bottom_head]
     set strap_left [expr {[dict get $ryn right] + 0.20}]
-    set strap_right [expr {$strap_left + 0.50}]
+    set strap_right [expr {$strap_left + $strap_width}]
     paint_box metal1 [list [expr {[dict get $ry left] + 0.02}] [expr {$y_foot - 0.08}] \
-                           $strap_right [expr {$y_foot + 0.32}]]
+                           $strap_right [expr {$y_foot - 0.08 + $foot_height}]]
     paint_box metal1 [list $strap_left [expr {$y_foot - 0.08}] $strap_right $site_height]
 
     # load well and its tie under the VDD rail
