@@ -209,8 +209,8 @@ One reader who had seen only the architecture plan, the locked limits and the Us
      - A tail sized on the one-level stack can starve a two-level cell
      - The 27.8 um tail with a 12.2 um lower pair leaves 48 mV in an AND2 at ss, 120 C.
      - high
-     - All drive-2 tails copy one reference, so the build sizes both stacks and draws the wider tail (``drive_record`` in ``tcl/build.tcl``). The two-level record's wider pair (14.7 um, for the 0.72 V budget) gives it a 26.5 um tail, so the one-level tail binds today.
-     - ``make`` (both records per drive); ``and2_2_margin`` planned in issue 3
+     - All drive-2 tails copy one reference, so the build sizes both stacks and draws the wider tail (``uskel::circuit::shared_tail``). The two-level record's wider pair (14.7 um, for the 0.72 V budget) gives it a 26.5 um tail, so the one-level tail binds today.
+     - ``tests/test_cdl.tcl`` cases tail-1 to tail-4 (both orders, 10 nm apart, garbled); ``and2_2_margin`` planned in issue 3
    * - F3
      - dff_2 cannot reach 5 GHz at ss
      - 320 mV peak against 336 mV (80% of 420 mV) at 5 GHz with an ideal 10 ps clock (schematic).

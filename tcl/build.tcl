@@ -19,26 +19,14 @@ if {[info exists env(USKEL_CELLS)] && $env(USKEL_CELLS) ne ""} {
 # ---- sizing records -----------------------------------------------
 
 # One uskel_bias feeds every cell of a block, so all drive-2 tails are
-# copies of one reference. The tail is the wider of the one-level and
-# two-level records', so that it leaves its margin in either stack.
+# copies of one reference, sized on both stacks.
 proc drive_record {iss levels} {
     global drive_records
     set key $iss/$levels
     if {![info exists drive_records($key)]} {
         set own [uskel::size iss $iss swing 0.4 fanout 4 ltail 1.0 levels $levels]
         set other [uskel::size iss $iss swing 0.4 fanout 4 ltail 1.0 levels [expr {3 - $levels}]]
-        if {[dict get $other wtail] > [dict get $own wtail]} {
-            foreach key_tail {wtail wref lref vtail_ss_m40 vdsat_tail_ss_m40 vtail_ss_120 vdsat_tail_ss_120} {
-                dict set own $key_tail [dict get $other $key_tail]
-            }
-            dict set own tail_stack [dict get $other levels]
-            foreach stale {stack_margin_ss_m40 stack_margin_ss_120} {
-                dict unset own $stale
-            }
-        } else {
-            dict set own tail_stack $levels
-        }
-        set drive_records($key) $own
+        set drive_records($key) [uskel::circuit::shared_tail $own $other]
     }
     return $drive_records($key)
 }

@@ -39,6 +39,31 @@ proc uskel::circuit::reference_fingers {wref} {
     return [expr {max(1, int(ceil($wref / [dict get $finger_max tail] - 1e-9)))}]
 }
 
+# The record OWN with the wider of its own and OTHER's tail, so that the
+# tail leaves its margin in either stack. Stack margins computed with a
+# narrower tail no longer apply and are dropped.
+proc uskel::circuit::shared_tail {own other} {
+    foreach record [list $own $other] {
+        if {![dict exists $record wtail] || ![string is double -strict [dict get $record wtail]]} {
+            error "sizing record without a numeric wtail"
+        }
+    }
+    if {[dict get $other wtail] > [dict get $own wtail]} {
+        foreach key {wtail wref lref vtail_ss_m40 vdsat_tail_ss_m40 vtail_ss_120 vdsat_tail_ss_120} {
+            if {[dict exists $other $key]} {
+                dict set own $key [dict get $other $key]
+            }
+        }
+        foreach key {stack_margin_ss_m40 stack_margin_ss_120} {
+            dict unset own $key
+        }
+        dict set own tail_stack [dict get $other levels]
+    } else {
+        dict set own tail_stack [dict get $own levels]
+    }
+    return $own
+}
+
 # ---- finger choice ------------------------------------------------
 
 # Smallest even finger count that keeps each finger within the limit,

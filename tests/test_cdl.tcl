@@ -69,6 +69,31 @@ proc lines_of {text} {
     uskel::circuit::uskel_buf_2 [dict replace $record iss 150e-6]
 } -returnCodes error -match glob -result {*odd number*}
 
+# ---- shared tail --------------------------------------------------
+
+set one {levels 1 wtail 27.7 wref 6.9 lref 1.0 stack_margin_ss_120 0.0}
+set two {levels 2 wtail 30.1 wref 7.5 lref 1.0 stack_margin_ss_120 0.0}
+
+::tcltest::test tail-1 {wider two-level tail replaces the one-level tail} -body {
+    set r [uskel::circuit::shared_tail $one $two]
+    list [dict get $r wtail] [dict get $r wref] [dict get $r tail_stack] \
+        [dict exists $r stack_margin_ss_120]
+} -result {30.1 7.5 2 0}
+
+::tcltest::test tail-2 {narrower other tail leaves the own tail} -body {
+    set r [uskel::circuit::shared_tail $two $one]
+    list [dict get $r wtail] [dict get $r wref] [dict get $r tail_stack] \
+        [dict exists $r stack_margin_ss_120]
+} -result {30.1 7.5 2 1}
+
+::tcltest::test tail-3 {tail 0.01 um wider is taken} -body {
+    dict get [uskel::circuit::shared_tail $one [dict replace $one wtail 27.71 levels 2]] wtail
+} -result 27.71
+
+::tcltest::test tail-4 {garbled tail width is refused} -body {
+    uskel::circuit::shared_tail $one [dict replace $two wtail 30.1x]
+} -returnCodes error -match glob -result {*numeric wtail*}
+
 # ---- writer refusals ----------------------------------------------
 
 ::tcltest::test writer-1 {unknown model is refused} -body {
