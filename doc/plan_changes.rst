@@ -39,7 +39,7 @@ The template of the plan holds: site, rails, bias rail and pin tracks are unchan
    * - Load well
      - One n-well over both loads, 0.31 um inside the cell outline on every side, so that two cells' wells are either 0.62 um apart or none is near the edge (NW.b).
    * - Well tie
-     - Drawn as Magic's nsubdiff inside the load well under the VDD rail's lower edge. The kit's KLayout decks read it as ntap1. Magic's own ntap type writes an nBuLay under the whole well, which fails NBL.e.
+     - Drawn as Magic's nsubdiff (n+ Activ in NWell) inside the load well under the VDD rail's lower edge, which the kit's KLayout LVS deck reads as a well tap. Magic's own ntap type, which it extracts as the ntap1 device, writes an nBuLay under the whole well, which fails NBL.e. No sg13g2:: generator draws ptap1 or ntap1, so both ties are painted.
    * - Loads
      - Vertical rppd, 1.0 um wide. The output is the top head, at the level of the drain buses, and the bottom heads reach VDD through a 0.5 um Metal1 strap right of the loads, so the whole DC path runs on Metal1 and contacts with no via.
    * - Gates

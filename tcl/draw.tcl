@@ -82,8 +82,9 @@ proc uskel::draw::substrate_ties {width} {
 
 # Well tie strip at the VDD rail's lower edge, inside a resistor well
 # that stays 0.31 um clear of the cell outline. It is drawn as Magic's
-# nsubdiff, which the kit's decks read as ntap1: Magic's own ntap type
-# writes an nBuLay under the whole well and fails NBL.e.
+# nsubdiff, n+ Activ in NWell, which the kit's KLayout LVS deck reads as
+# a well tap. Magic's own ntap type, its ntap1 device, writes an nBuLay
+# under the whole well and fails NBL.e.
 proc uskel::draw::well_ties {x1 x2} {
     set top [expr {$uskel::template::site_height - 0.55}]
     set bottom [expr {$uskel::template::site_height - 0.95}]
