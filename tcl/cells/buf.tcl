@@ -34,6 +34,7 @@ proc uskel::cells::uskel_buf_2 {circuit} {
     if {$y_head + 0.10 > $::uskel::template::pin_top - 0.05} {
         error "uskel_buf_2: a $rl um load does not fit under the pin tracks"
     }
+
     # every Metal1 path that can carry the whole tail current
     set iss [dict get $record iss]
     set bus_height [current_width $iss]
@@ -57,12 +58,12 @@ proc uskel::cells::uskel_buf_2 {circuit} {
     # switch pair: MSW2 (A_N) on the left with its bar below, MSW1 (A)
     # on the right with its bar above, reached over MSW2 by lengthened gates
     set width_pair [expr {$pair_finger * $pair_count}]
-    set man [nmos MSW2 1.03 [expr {$pair_bottom - 0.18}] $width_pair $lpair $pair_count]
-    set ma  [nmos MSW1 [expr {[dict get $man right] + 0.21}] [expr {$pair_bottom - 0.18}] \
+    set sw2 [nmos MSW2 1.03 [expr {$pair_bottom - 0.18}] $width_pair $lpair $pair_count]
+    set sw1 [nmos MSW1 [expr {[dict get $sw2 right] + 0.21}] [expr {$pair_bottom - 0.18}] \
                  $width_pair $lpair $pair_count]
-    gate_bar $man [expr {$pair_bottom - 0.48}] $x_an
-    gate_extensions $ma [expr {$pair_top + 0.18}] [expr {$pair_top + 0.36}]
-    gate_bar $ma [expr {$pair_top + 0.36}] $x_a
+    gate_bar $sw2 [expr {$pair_bottom - 0.48}] $x_an
+    gate_extensions $sw1 [expr {$pair_top + 0.18}] [expr {$pair_top + 0.36}]
+    gate_bar $sw1 [expr {$pair_top + 0.36}] $x_a
 
     # tail sources to VSS, tail drains and pair sources on the tail bus
     set bus [list [expr {$pair_bottom - 0.11 - $bus_height}] [expr {$pair_bottom - 0.11}]]
@@ -72,9 +73,9 @@ proc uskel::cells::uskel_buf_2 {circuit} {
     foreach x [drains $tail] {
         column_strap $x [dict get $tail contact_bottom] [lindex $bus 1]
     }
-    set pair_sources [concat [sources $man] [sources $ma]]
+    set pair_sources [concat [sources $sw2] [sources $sw1]]
     foreach x $pair_sources {
-        column_strap $x [dict get $ma contact_top] [lindex $bus 0]
+        column_strap $x [dict get $sw1 contact_top] [lindex $bus 0]
     }
     set bus_xs [concat [drains $tail] $pair_sources]
     set bus_box [list [expr {[tcl::mathfunc::min {*}$bus_xs] - 0.13}] [lindex $bus 0] \
@@ -83,42 +84,42 @@ proc uskel::cells::uskel_buf_2 {circuit} {
     net_label TAIL metal1 $bus_box
 
     # output tracks and loads
-    set devices_right [expr {max([dict get $tail right], [dict get $ma right])}]
+    set devices_right [expr {max([dict get $tail right], [dict get $sw1 right])}]
     set k_y [expr {int(ceil(($devices_right + 0.20 - $::uskel::template::track_offset) \
                             / $::uskel::template::track_pitch - 1e-9))}]
     set x_y  [track_x $k_y]
     set x_yn [track_x [expr {$k_y + 1}]]
     set load_x [snap [expr {$devices_right + 0.61}]]
-    set ry  [rppd RL1 $load_x $load_y $rw $rl]
-    set ryn [rppd RL2 [expr {[dict get $ry right] + 0.70}] $load_y $rw $rl]
+    set rl1 [rppd RL1 $load_x $load_y $rw $rl]
+    set rl2 [rppd RL2 [expr {[dict get $rl1 right] + 0.70}] $load_y $rw $rl]
 
     # drain buses: Y high from MSW2 to the RL1 head, Y_N low from MSW1
     # under the RL1 head and up into the RL2 head
-    foreach x [drains $man] {
-        column_strap $x [dict get $man contact_bottom] [lindex $y1 1]
+    foreach x [drains $sw2] {
+        column_strap $x [dict get $sw2 contact_bottom] [lindex $y1 1]
     }
-    foreach x [drains $ma] {
-        column_strap $x [dict get $ma contact_bottom] [lindex $y2 1]
+    foreach x [drains $sw1] {
+        column_strap $x [dict get $sw1 contact_bottom] [lindex $y2 1]
     }
-    paint_box metal1 [list [expr {[lindex [drains $man] 0] - 0.13}] [lindex $y1 0] \
-                           [expr {[dict get $ry right] - 0.02}] [lindex $y1 1]]
-    paint_box metal1 [list [expr {[lindex [drains $ma] 0] - 0.13}] [lindex $y2 0] \
-                           [expr {[dict get $ryn right] - 0.02}] [lindex $y2 1]]
-    paint_box metal1 [list [expr {[dict get $ryn left] + 0.02}] [lindex $y2 0] \
-                           [expr {[dict get $ryn right] - 0.02}] [expr {$y_head + 0.08}]]
+    paint_box metal1 [list [expr {[lindex [drains $sw2] 0] - 0.13}] [lindex $y1 0] \
+                           [expr {[dict get $rl1 right] - 0.02}] [lindex $y1 1]]
+    paint_box metal1 [list [expr {[lindex [drains $sw1] 0] - 0.13}] [lindex $y2 0] \
+                           [expr {[dict get $rl2 right] - 0.02}] [lindex $y2 1]]
+    paint_box metal1 [list [expr {[dict get $rl2 left] + 0.02}] [lindex $y2 0] \
+                           [expr {[dict get $rl2 right] - 0.02}] [expr {$y_head + 0.08}]]
     via_pad $x_y $y_head
     via_pad $x_yn [expr {([lindex $y2 0] + [lindex $y2 1]) / 2.0}]
 
     # bottom heads to VDD through a strap right of the loads
-    set y_foot [dict get $ry bottom_head]
-    set strap_left [expr {[dict get $ryn right] + 0.20}]
+    set y_foot [dict get $rl1 bottom_head]
+    set strap_left [expr {[dict get $rl2 right] + 0.20}]
     set strap_right [expr {$strap_left + $strap_width}]
-    paint_box metal1 [list [expr {[dict get $ry left] + 0.02}] [expr {$y_foot - 0.08}] \
+    paint_box metal1 [list [expr {[dict get $rl1 left] + 0.02}] [expr {$y_foot - 0.08}] \
                            $strap_right [expr {$y_foot - 0.08 + $foot_height}]]
     paint_box metal1 [list $strap_left [expr {$y_foot - 0.08}] $strap_right $site_height]
 
     # load well and its tie under the VDD rail
-    set well_right [expr {[dict get $ryn right] + 0.30}]
+    set well_right [expr {[dict get $rl2 right] + 0.30}]
     set width [expr {ceil((max($well_right + 0.31, $strap_right + 0.09)) \
                           / $::uskel::template::site_width - 1e-9) * $::uskel::template::site_width}]
     paint_box nwell [list [expr {$load_x - 0.30}] [expr {$load_y - 0.30}] \
