@@ -26,7 +26,7 @@ proc uskel::circuit::mirror {record} {
     set ratio [expr {int(round($ratio))}]
     set wref [dict get $record wref]
     set ref_count [reference_fingers $wref]
-    set finger [expr {ceil($wref / $ref_count * 100.0 - 1e-6) / 100.0}]
+    set finger [finger_width $wref $ref_count]
     set tail_count [expr {$ratio * $ref_count}]
     if {$tail_count % 2} {
         error "the tail would have an odd number ($tail_count) of fingers"
@@ -77,10 +77,14 @@ proc uskel::circuit::fingers {width role} {
     return $count
 }
 
-# Total width rounded so that every finger is a whole number of 10 nm:
-# the generator draws contact rows on that grid.
+# Finger width rounded up to a whole number of 10 nm: the generator
+# draws contact rows on that grid.
+proc uskel::circuit::finger_width {width count} {
+    return [expr {ceil($width / $count * 100.0 - 1e-6) / 100.0}]
+}
+
 proc uskel::circuit::grid_width {width count} {
-    set finger [expr {ceil($width / $count * 100.0 - 1e-6) / 100.0}]
+    set finger [finger_width $width $count]
     return [expr {$finger * $count}]
 }
 

@@ -16,12 +16,6 @@ proc uskel::draw::paint_box {layer rect} {
     paint $layer
 }
 
-proc uskel::draw::grow {rect amount} {
-    lassign $rect x1 y1 x2 y2
-    return [list [expr {$x1 - $amount}] [expr {$y1 - $amount}] \
-                 [expr {$x2 + $amount}] [expr {$y2 + $amount}]]
-}
-
 # Snap to the 5 nm manufacturing grid.
 proc uskel::draw::snap {value} {
     return [expr {round($value * 200.0) / 200.0}]

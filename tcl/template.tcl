@@ -29,13 +29,10 @@ namespace eval uskel::template {
 
 # ---- geometry helpers ---------------------------------------------
 
-proc uskel::template::sites {width} {
+# Cell width that holds everything up to x = right, in whole sites.
+proc uskel::template::cell_width {right} {
     variable site_width
-    set count [expr {round($width / $site_width)}]
-    if {abs($count * $site_width - $width) > 1e-6} {
-        error "cell width $width um is not a multiple of $site_width um"
-    }
-    return $count
+    return [expr {ceil($right / $site_width - 1e-9) * $site_width}]
 }
 
 proc uskel::template::track_x {index} {

@@ -64,8 +64,7 @@ proc uskel::cells::uskel_bias {circuit} {
         column_strap $x [dict get $cap contact_top] 0.0
     }
 
-    set width [expr {ceil(([dict get $cap right] + 0.11) / $::uskel::template::site_width - 1e-9) \
-                     * $::uskel::template::site_width}]
+    set width [cell_width [expr {[dict get $cap right] + 0.11}]]
     rails $width
     substrate_ties $width
 

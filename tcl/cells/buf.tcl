@@ -120,8 +120,7 @@ proc uskel::cells::uskel_buf_2 {circuit} {
 
     # load well and its tie under the VDD rail
     set well_right [expr {[dict get $rl2 right] + 0.30}]
-    set width [expr {ceil((max($well_right + 0.31, $strap_right + 0.09)) \
-                          / $::uskel::template::site_width - 1e-9) * $::uskel::template::site_width}]
+    set width [cell_width [expr {max($well_right + 0.31, $strap_right + 0.09)}]]
     paint_box nwell [list [expr {$load_x - 0.30}] [expr {$load_y - 0.30}] \
                           $well_right [expr {$site_height - 0.31}]]
     well_ties [expr {$load_x - 0.06}] [expr {$well_right - 0.24}]
