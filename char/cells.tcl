@@ -13,7 +13,7 @@ namespace eval uskel::char {
 
     # ---- signal levels --------------------------------------------
 
-    variable swing     0.4
+    variable swing     0.35
     variable iref      50e-6
     variable slew_low  0.2
     variable slew_high 0.8

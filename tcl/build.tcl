@@ -24,8 +24,8 @@ proc drive_record {iss levels} {
     global drive_records
     set key $iss/$levels
     if {![info exists drive_records($key)]} {
-        set own [uskel::size iss $iss swing 0.4 fanout 4 ltail 1.0 levels $levels]
-        set other [uskel::size iss $iss swing 0.4 fanout 4 ltail 1.0 levels [expr {3 - $levels}]]
+        set own [uskel::size iss $iss swing 0.35 fanout 4 ltail 1.0 levels $levels]
+        set other [uskel::size iss $iss swing 0.35 fanout 4 ltail 1.0 levels [expr {3 - $levels}]]
         set drive_records($key) [uskel::circuit::shared_tail $own $other]
     }
     return $drive_records($key)
