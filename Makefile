@@ -16,7 +16,7 @@ CORNERS := tt ss
 LIBS    := build/lib/uskel_tt_1p20V_27C.lib build/lib/uskel_ss_1p08V_120C.lib
 SOURCES := $(wildcard tcl/*.tcl tcl/cells/*.tcl)
 
-.PHONY: all cells views contacts check test signoff clean
+.PHONY: all cells views contacts pincap stripes check test signoff clean
 .DELETE_ON_ERROR:
 
 all: $(LIBS) build/verilog/stamp
@@ -45,6 +45,10 @@ NETLISTS := build/extracted/uskel_buf_2.spice build/extracted/uskel_bias.spice
 build/char/cin_%.txt: build/extracted/stamp char/cin.tcl char/cells.tcl
 	$(TCLSH) char/cin.tcl $* $(NETLISTS)
 
+build/char/cin_schematic_tt.txt: build/mag/stamp char/cin.tcl char/cells.tcl
+	$(TCLSH) char/cin.tcl -out $@ -work build/char/spice_schematic_tt tt \
+	  build/cdl/uskel_buf_2.cdl build/cdl/uskel_bias.cdl
+
 build/lib/uskel_tt_1p20V_27C.lib: build/char/cin_tt.txt build/mag/stamp char/liberty.tcl char/cells.tcl
 	$(TCLSH) char/liberty.tcl tt $@
 
@@ -65,6 +69,7 @@ views: all
 	cp build/lib/*.lib lib/
 	cp build/verilog/*.v verilog/
 	$(TCLSH) doc/cells_table.tcl build/datasheet > doc/cells.rst
+	cp build/datasheet/sizing.rst doc/sizing.rst
 
 # ---- checks -----------------------------------------------------------
 
@@ -79,9 +84,24 @@ contacts: build/mag/stamp
 	$(PYTHON) submit/contacts.py build/gds/uskel_buf_2.gds build/gds/uskel_bias.gds \
 	  --iss uskel_buf_2=200e-6 --iss uskel_bias=50e-6
 
+# Input pins of the drawn buffer against its schematic.
+pincap: build/char/cin_tt.txt build/char/cin_schematic_tt.txt
+	bash tests/listed.sh own:pincap:uskel_buf_2 \
+	  $(PYTHON) char/pincap.py --cell uskel_buf_2 --pins A,A_N --outputs Y,Y_N \
+	  --extracted build/char/cin_tt.txt --schematic build/char/cin_schematic_tt.txt \
+	  --netlist build/extracted/uskel_buf_2.spice
+
+# Capacitance of the two input pin stripes alone, as the template
+# draws them.
+stripes:
+	cd build && mkdir -p study
+	$(MAGIC) doc/study/pin_stripes.tcl > build/study/stripes.log 2>&1
+	grep -i '^C' build/study/stripes/pin_stripes.spice
+
 check: all
 	bash tests/run.sh
 	$(MAKE) --no-print-directory contacts
+	$(MAKE) --no-print-directory pincap
 	$(SIGNOFF) run signoff/uskel.toml
 	bash tests/run.sh --summary
 

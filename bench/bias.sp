@@ -12,7 +12,7 @@ iref  VDD IREF 50u
 xrep  A A_N Y Y_N VBN VDDR VSS uskel_buf_2
 vddr  VDDR 0 {vdd}
 va    A    0 {vdd}
-van   A_N  0 {vdd - 0.4}
+van   A_N  0 {vdd - 0.35}
 
 vdd   VDD 0 {vdd}
 vss   VSS 0 0

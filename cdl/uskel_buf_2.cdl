@@ -2,9 +2,9 @@
 * Written by tcl/build.tcl from the circuit description in tcl/circuit.tcl.
 
 .SUBCKT uskel_buf_2 A A_N Y Y_N VBN VDD VSS
-XMT TAIL VBN VSS VSS sg13_lv_nmos w=27.76u l=1u ng=8
-XMSW1 Y_N A TAIL VSS sg13_lv_nmos w=8.4u l=0.13u ng=10
-XMSW2 Y A_N TAIL VSS sg13_lv_nmos w=8.4u l=0.13u ng=10
-XRL1 VDD Y VDD rppd w=1u l=7.47u
-XRL2 VDD Y_N VDD rppd w=1u l=7.47u
+XMT TAIL VBN VSS VSS sg13_lv_nmos w=33.28u l=1u ng=8
+XMSW1 Y_N A TAIL VSS sg13_lv_nmos w=7.28u l=0.13u ng=8
+XMSW2 Y A_N TAIL VSS sg13_lv_nmos w=7.28u l=0.13u ng=8
+XRL1 VDD Y VDD rppd w=1u l=6.5u
+XRL2 VDD Y_N VDD rppd w=1u l=6.5u
 .ENDS uskel_buf_2

@@ -1,7 +1,7 @@
 Uskel datasheet
 ===============
 
-Uskel cells are MOS current-mode logic gates for IHP SG13G2 on a 0.48 um by 11.34 um site. Each gate steers a constant tail current between two rppd loads, so its outputs swing 400 mV below VDD, and all tails of a block mirror one 50 uA reference through the VBN rail.
+Uskel cells are MOS current-mode logic gates for IHP SG13G2 on a 0.48 um by 11.34 um site. Each gate steers a constant tail current between two rppd loads, so its outputs swing 350 mV below VDD, and all tails of a block mirror one 50 uA reference through the VBN rail.
 
 1. Cells
 --------
@@ -13,80 +13,95 @@ The table below is written by ``make views`` from the built cells. The current i
 2. Sizing of drive 2
 --------------------
 
-``uskel::size iss 200e-6 swing 0.4 fanout 4 ltail 1.0`` gives the record below, on the kit's models with every device at the finger count that the layout draws. The voltages are at ss, 1.08 V, with the input high at VDD.
+``uskel::size iss 200e-6 swing 0.35 fanout 4 ltail 1.0`` sizes the buffer on the kit's models, with every device at the finger count that the layout draws and every rule checked at tt and ss, at -40 C, 27 C and 120 C. The switch pair is the narrowest drawn width that keeps a DC gain of 1.5 at the crossing point, 50 mV of V_DS - V_DSAT on the conducting switch and the tail, and the off switch within 2% of the tail current. The tail is shared with the two-level record so that one bias serves both kinds of cell. The table below is generated from the record by ``tcl/build.tcl`` and copied by ``make views``.
+
+.. include:: sizing.rst
+
+The pair is 7.28 um in 8 fingers, bound by the gain at tt, 120 C. One drawn step narrower (7.20 um) gives a gain of 1.498 there. Section 5 sweeps the width further down.
+
+3. Layout of uskel_buf_2
+------------------------
+
+The switch pair is one row of sixteen fingers in groups of two, A and A_N in turn, so that every drain column belongs to one output and every source column to the tail. The A gates meet a poly bar below the row and the A_N gates one above it. The Y drains run down across the A bar to a Metal2 bus and the Y_N drains up across the A_N bar to another, so each input sees the same bar, crossings and bus. Nothing but an input's own via pad lies under its pin stripe. The load heads sit above the pin tracks, which leaves the height under the pair to the shared tail of 8 fingers of 4.16 um.
+
+The pin capacitances below come from ``make pincap``, which runs ``char/cin.tcl`` on the extracted netlist and on the CDL at tt, 27 C (charge over the swing with the pair driven differentially) and ``char/pincap.py`` on both.
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 20 40
+   :widths: 40 20 20 20
 
-   * - Quantity
-     - Value
-     - Rule
-   * - Tail, W / L
-     - 27.7 um / 1.0 um
-     - V_DSAT + 100 mV within the tail node at -40 C and 120 C
-   * - Reference in uskel_bias, W / L
-     - 6.93 um / 1.0 um
-     - a quarter of the tail, drawn as two of its eight fingers
-   * - Switch pair, W / L
-     - 8.34 um / 0.13 um
-     - overdrive 0.2 V at tt, 27 C with the whole tail current
-   * - gm R_L at the crossing point, tt, 27 C
-     - 2.30
-     - at least 2
-   * - Load, rppd W / L
-     - 1.0 um / 7.47 um
-     - 2.0 kohm (1989 ohm simulated at tt, 27 C)
-   * - V_GS of the conducting switch, -40 C / 120 C
-     - 0.767 V / 0.715 V
-     -
-   * - Tail node, -40 C / 120 C
-     - 0.313 V / 0.365 V
-     -
-   * - Tail V_DSAT, -40 C / 120 C
-     - 0.169 V / 0.265 V
-     -
-   * - Stack margin, -40 C / 120 C
-     - 44 mV / 0 mV
-     - at least 0
-   * - Input capacitance of A, schematic
-     - 17.1 fF
-     - charge over swing at tt, 27 C
-   * - Rated load at fan-out 4
-     - 76.6 fF
-     - 4 x (17.1 fF + 2 fF of wire)
+   * - Pin
+     - Extracted (fF)
+     - Schematic (fF)
+     - Ratio
+   * - A
+     - 16.74
+     - 11.38
+     - 1.47
+   * - A_N
+     - 16.68
+     - 11.38
+     - 1.47
 
-3. Measured figures
+A and A_N agree within 0.4%. The two 0.20 um Metal2 pin stripes that the template places on adjacent tracks from y = 2.40 um to 9.60 um couple 1.18 fF to each other and 0.31 fF each to the substrate (``make stripes``, a Magic extraction of the two stripes alone). Driven in antiphase they add 2.67 fF to each pin, and each poly gate bar adds about 0.9 fF, so the 1.25 ratio that the redraw aimed for is not reached on this template. The item stands on ``signoff/pending`` as ``own:pincap:uskel_buf_2``.
+
+The Y output carries 6.4 fF of wiring against 4.5 fF on Y_N in the extracted netlist, most of it as coupling to the tail net where the Y drain straps run down beside the source straps.
+
+4. Measured figures
 -------------------
 
-The figures below were measured on the extracted cells from ``signoff extract`` in the run of ``make check`` that closed this release. The bias figure comes from ``signoff sim signoff/uskel.toml bias --corner tt`` and ``--corner ss``, the capacitances from ``char/cin.tcl`` at each corner.
+The figures below were measured on the extracted cells from ``signoff extract``. The DC figures come from ``signoff sim signoff/uskel.toml buf_2_dc --corner tt`` and ``--corner ss``, which run -40 C, 27 C and 120 C. The transient figures come from ``signoff sim signoff/uskel.toml buf_2_ac`` at each corner's own temperature. Inputs reach the buffer through an extracted uskel_buf_2, and VBN comes from uskel_bias fed with 50 uA.
 
 .. list-table::
    :header-rows: 1
-   :widths: 50 25 25
+   :widths: 40 30 30
 
-   * - Figure
-     - tt, 1.20 V
-     - ss, 1.08 V
-   * - Mirrored tail current, -40 C / 27 C / 120 C
-     - 200.8 / 202.7 / 204.6 uA
-     - 186.3 / 189.6 / 193.1 uA
-   * - Mirror error, largest over temperature (limit 10%)
-     - 2.3%
-     - 6.9%
-   * - Input capacitance of uskel_buf_2 A / A_N
-     - 18.9 / 17.9 fF
-     - 18.7 / 17.8 fF
-   * - Capacitance of the VBN pin of uskel_buf_2
-     - 238 fF
-     - 233 fF
-   * - Leakage between the rails of the three fillers
-     - 0 nA
-     - 0 nA
+   * - Figure (limit)
+     - tt, 1.20 V, -40 / 27 / 120 C
+     - ss, 1.08 V, -40 / 27 / 120 C
+   * - ``swing_mv`` (315 to 385)
+     - 347.7 / 352.5 / 356.0
+     - 352.2 / 361.1 / 371.1
+   * - ``swing_error_pct`` (at most 10)
+     - 0.23 / 0.63 / 2.14
+     - 0.07 / 0.25 / 1.05
+   * - ``tail_error_pct`` (at most 10)
+     - 0.82 / 1.94 / 3.00
+     - 6.96 / 5.09 / 3.16
+   * - ``margin_mv`` (at least 50)
+     - 188.6 / 146.5 / 84.5
+     - 153.1 / 137.4 / 106.4
+   * - ``off_share_pct``, nominal input
+     - 0.12 / 0.31 / 1.07
+     - 0.04 / 0.12 / 0.52
+   * - ``off_share_low_pct``, input 315 mV
+     - 0.35 / 0.87 / 2.42
+     - 0.15 / 0.49 / 1.77
+   * - ``gain`` at the crossing point
+     - 1.81 / 1.70 / 1.53
+     - 1.95 / 1.84 / 1.65
+   * - ``delay_ps`` at fan-out 4 (at most 50)
+     - 107.8 at 27 C
+     - 117.8 at 120 C
+   * - ``toggle_ghz`` at fan-out 1 (at least 5)
+     - 3.30 at 27 C
+     - 2.96 at 120 C
+   * - ``bias.mirror_error_pct`` (at most 10)
+     - 0.82 / 1.97 / 3.07
+     - 6.95 / 5.08 / 3.09
 
-A is 1 fF larger than A_N because its gate bar runs over the A_N device to reach track 0. The filler leakage is zero because a filler holds no device between its rails; the bench is there to catch a short or a stray device.
+``swing_mv`` is the least over the two input vectors of the swing in the expected direction. ``swing_error_pct`` compares it with R_L times the measured tail current, where R_L is recomputed from the extracted rppd's width and length and the kit's sheet and end resistance at the corner and temperature. ``margin_mv`` is the least V_DS - V_DSAT over the tail fingers and the switch that carries at least half of the tail. ``delay_ps`` is the larger of the rise and fall delays between the 50% differential crossings of the input and output, with four buffer inputs and 8 fF of wire on each output. ``toggle_ghz`` is the highest square-wave rate at which half the peak-to-peak differential output stays at 80% of the DC swing, with one buffer input and 2 fF on each output, from a geometric bisection in 10 steps between 0.5 GHz and 20 GHz. Off share, its value at a 315 mV input and gain gate nothing.
 
-4. Not yet measured
+The same bench on the schematic netlists (``signoff sim signoff/uskel.toml buf_2_ac --corner tt --schematic``) gives 73.4 ps and 6.03 GHz. The extracted pins, 1.47 times the schematic ones, account for most of the difference.
+
+The mirror error comes from ``signoff sim signoff/uskel.toml bias``, which feeds uskel_bias with 50 uA and measures the supply current of one uskel_buf_2 on its VBN. The filler leakage from bench ``fill_leak`` reads 0 nA because a filler holds no device between its rails. That bench is there to catch a short.
+
+5. Pair width study
 -------------------
 
-The DC benches (swing, swing error, tail current and headroom margin), the transient benches (delay and toggle rate), the Liberty timing tables and the comparison with the kit's sg13g2_stdcell cells are not built yet. Each stands on ``signoff/pending`` with its reason.
+.. include:: pair_sweep.rst
+
+6. Not yet measured
+-------------------
+
+The Liberty timing tables and the comparison with the kit's sg13g2_stdcell cells are not built yet. Each stands on ``signoff/pending`` with its reason.

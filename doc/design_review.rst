@@ -261,3 +261,47 @@ One reader who had seen only the architecture plan, the locked limits and the Us
      - ``tests/test_size.tcl`` size-nominal-7 (gm R_L); the swept gain planned with ``buf_2_dc`` (issue 3)
 
 One claim of the plan changes did not reproduce in the reader's run: ten 0.834 um fingers lowered gm by 6.5% at 100 uA and V_DS = 0.3 V, not by 25%. The 25% came from an operating point at 0.6 V of drain and 0.7 V of gate (``XM1`` against ``XM2`` in a two-device deck); both are bias-dependent, and the sizing simulates the drawn fingers either way.
+
+5. The 350 mV change
+--------------------
+
+The plan's review of the swing change (findings 12 to 18 of the architecture's design review, section 3) was built into the sizing, the buffer and its benches. The table below gives what covers each finding now. The measured figures are those of the datasheet, section 4, from ``signoff sim signoff/uskel.toml buf_2_dc`` and ``buf_2_ac``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 24 35 35
+
+   * - No.
+     - Finding
+     - Fix here
+     - Covered by
+   * - 12
+     - 400 mV leaves no margin when hot
+     - The swing is 350 mV in the sizing, the views and the signoff levels.
+     - Row ``buf_2_margin`` met with 84.5 mV at tt, 120 C; ``tests/test_size.tcl`` refuses swing 0.40 on the switch margin (45.4 mV at tt, 120 C with the pair that the gain rule then allows)
+   * - 13
+     - The two-level record loses its margin to wide upper devices
+     - The upper pair and M3 are the narrowest drawn width that meets the rules, and the 0.72 V V_GS budget is gone. The two-level record gives 10.80 um with 66.3 mV on M3 at tt, 120 C.
+     - ``tests/test_size.tcl``: the nominal levels 2 record meets every rule at all six points, and the judgement refuses an M3 margin 0.1 mV short
+   * - 14
+     - The sizing records saturation but never checks it
+     - ``uskel::sizing::judge`` checks every device that carries half the tail or more, M3 included, at the final widths, and the record is refused on any miss.
+     - ``tests/test_size.tcl`` cases just past each limit of the judgement
+   * - 15
+     - A gm R_L floor of 2 refuses swings below about 352 mV
+     - The rule is a DC differential gain of at least 1.5 from a sweep at the crossing point, at every corner and temperature.
+     - ``tests/test_size.tcl`` gain 1.49 refused and 1.51 accepted; ``buf_2_dc`` prints ``gain``, 1.53 at tt, 120 C
+   * - 16
+     - Margin and lower-pair steering trade one for one
+     - The 2% rule holds at the nominal input, and the DC bench prints the share at a 315 mV input.
+     - ``buf_2_dc`` ``off_share_low_pct``, 2.42% at tt, 120 C for the buffer's switch
+   * - 17
+     - The overdrive rule does not give the least input capacitance
+     - The pair is 7.28 um in 8 fingers, bound by the gain at tt, 120 C.
+     - The pair width study of the datasheet, section 5 (``make study``)
+   * - 18
+     - The drawn input pin is half again the schematic pin
+     - The pair is one interleaved row with mirrored gate bars and buses. A and A_N now agree within 0.4%, but the ratio to the schematic is 1.47, because the template's adjacent pin stripes alone add 2.67 fF to each pin.
+     - ``make pincap`` in ``make check``, a listed miss as ``own:pincap:uskel_buf_2``; ``make stripes``
+
+The sizing departs from the plan's wording in three places. The margin and off-share benches of ``uskel::size`` use the drawn rppd loads and a tail mirrored from the 50 uA reference, because an ideal load ignores the res_wcs corner and the real mirror moved the switch margin at tt, 120 C by about 8 mV. Each pair width tried gets its own lower pair and tail, because alternating the three searches flipped between neighbouring drawn widths. The tail is searched over whole copies of the drawn reference finger.

@@ -27,15 +27,15 @@ library (uskel_ss_1p08V_120C) {
   voltage_map (VDD, 1.08) ;
   voltage_map (VSS, 0) ;
 
-  /* CML levels: midpoint and 20% / 80% points of the 0.4 V swing below VDD */
-  input_threshold_pct_rise : 81.481481 ;
-  input_threshold_pct_fall : 81.481481 ;
-  output_threshold_pct_rise : 81.481481 ;
-  output_threshold_pct_fall : 81.481481 ;
-  slew_lower_threshold_pct_rise : 70.37037 ;
-  slew_lower_threshold_pct_fall : 70.37037 ;
-  slew_upper_threshold_pct_rise : 92.592593 ;
-  slew_upper_threshold_pct_fall : 92.592593 ;
+  /* CML levels: midpoint and 20% / 80% points of the 0.35 V swing below VDD */
+  input_threshold_pct_rise : 83.796296 ;
+  input_threshold_pct_fall : 83.796296 ;
+  output_threshold_pct_rise : 83.796296 ;
+  output_threshold_pct_fall : 83.796296 ;
+  slew_lower_threshold_pct_rise : 74.074074 ;
+  slew_lower_threshold_pct_fall : 74.074074 ;
+  slew_upper_threshold_pct_rise : 93.518519 ;
+  slew_upper_threshold_pct_fall : 93.518519 ;
   slew_derate_from_library : 1 ;
 
   default_max_transition : 500 ;
@@ -62,9 +62,9 @@ library (uskel_ss_1p08V_120C) {
       direction : input ;
       related_power_pin : VDD ;
       related_ground_pin : VSS ;
-      capacitance : 207.973 ;
-      rise_capacitance : 207.973 ;
-      fall_capacitance : 207.973 ;
+      capacitance : 211.479 ;
+      rise_capacitance : 211.479 ;
+      fall_capacitance : 211.479 ;
     }
     pin (VBN) {
       direction : output ;
@@ -74,7 +74,7 @@ library (uskel_ss_1p08V_120C) {
   }
 
   cell (uskel_buf_2) {
-    area : 185.0688 ;
+    area : 190.512 ;
     pg_pin (VDD) {
       pg_type : primary_power ;
       voltage_name : VDD ;
@@ -87,17 +87,17 @@ library (uskel_ss_1p08V_120C) {
       direction : input ;
       related_power_pin : VDD ;
       related_ground_pin : VSS ;
-      capacitance : 18.755 ;
-      rise_capacitance : 18.755 ;
-      fall_capacitance : 18.755 ;
+      capacitance : 16.557 ;
+      rise_capacitance : 16.557 ;
+      fall_capacitance : 16.557 ;
     }
     pin (A_N) {
       direction : input ;
       related_power_pin : VDD ;
       related_ground_pin : VSS ;
-      capacitance : 17.787 ;
-      rise_capacitance : 17.787 ;
-      fall_capacitance : 17.787 ;
+      capacitance : 16.492 ;
+      rise_capacitance : 16.492 ;
+      fall_capacitance : 16.492 ;
     }
     pin (Y) {
       direction : output ;
@@ -115,9 +115,9 @@ library (uskel_ss_1p08V_120C) {
       direction : input ;
       related_power_pin : VDD ;
       related_ground_pin : VSS ;
-      capacitance : 233.27 ;
-      rise_capacitance : 233.27 ;
-      fall_capacitance : 233.27 ;
+      capacitance : 272.778 ;
+      rise_capacitance : 272.778 ;
+      fall_capacitance : 272.778 ;
     }
   }
 

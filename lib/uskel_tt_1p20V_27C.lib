@@ -27,15 +27,15 @@ library (uskel_tt_1p20V_27C) {
   voltage_map (VDD, 1.2) ;
   voltage_map (VSS, 0) ;
 
-  /* CML levels: midpoint and 20% / 80% points of the 0.4 V swing below VDD */
-  input_threshold_pct_rise : 83.333333 ;
-  input_threshold_pct_fall : 83.333333 ;
-  output_threshold_pct_rise : 83.333333 ;
-  output_threshold_pct_fall : 83.333333 ;
-  slew_lower_threshold_pct_rise : 73.333333 ;
-  slew_lower_threshold_pct_fall : 73.333333 ;
-  slew_upper_threshold_pct_rise : 93.333333 ;
-  slew_upper_threshold_pct_fall : 93.333333 ;
+  /* CML levels: midpoint and 20% / 80% points of the 0.35 V swing below VDD */
+  input_threshold_pct_rise : 85.416667 ;
+  input_threshold_pct_fall : 85.416667 ;
+  output_threshold_pct_rise : 85.416667 ;
+  output_threshold_pct_fall : 85.416667 ;
+  slew_lower_threshold_pct_rise : 76.666667 ;
+  slew_lower_threshold_pct_fall : 76.666667 ;
+  slew_upper_threshold_pct_rise : 94.166667 ;
+  slew_upper_threshold_pct_fall : 94.166667 ;
   slew_derate_from_library : 1 ;
 
   default_max_transition : 500 ;
@@ -62,9 +62,9 @@ library (uskel_tt_1p20V_27C) {
       direction : input ;
       related_power_pin : VDD ;
       related_ground_pin : VSS ;
-      capacitance : 215.178 ;
-      rise_capacitance : 215.178 ;
-      fall_capacitance : 215.178 ;
+      capacitance : 218.702 ;
+      rise_capacitance : 218.702 ;
+      fall_capacitance : 218.702 ;
     }
     pin (VBN) {
       direction : output ;
@@ -74,7 +74,7 @@ library (uskel_tt_1p20V_27C) {
   }
 
   cell (uskel_buf_2) {
-    area : 185.0688 ;
+    area : 190.512 ;
     pg_pin (VDD) {
       pg_type : primary_power ;
       voltage_name : VDD ;
@@ -87,17 +87,17 @@ library (uskel_tt_1p20V_27C) {
       direction : input ;
       related_power_pin : VDD ;
       related_ground_pin : VSS ;
-      capacitance : 18.909 ;
-      rise_capacitance : 18.909 ;
-      fall_capacitance : 18.909 ;
+      capacitance : 16.742 ;
+      rise_capacitance : 16.742 ;
+      fall_capacitance : 16.742 ;
     }
     pin (A_N) {
       direction : input ;
       related_power_pin : VDD ;
       related_ground_pin : VSS ;
-      capacitance : 17.934 ;
-      rise_capacitance : 17.934 ;
-      fall_capacitance : 17.934 ;
+      capacitance : 16.684 ;
+      rise_capacitance : 16.684 ;
+      fall_capacitance : 16.684 ;
     }
     pin (Y) {
       direction : output ;
@@ -115,9 +115,9 @@ library (uskel_tt_1p20V_27C) {
       direction : input ;
       related_power_pin : VDD ;
       related_ground_pin : VSS ;
-      capacitance : 237.539 ;
-      rise_capacitance : 237.539 ;
-      fall_capacitance : 237.539 ;
+      capacitance : 279.268 ;
+      rise_capacitance : 279.268 ;
+      fall_capacitance : 279.268 ;
     }
   }
 

@@ -77,6 +77,10 @@ foreach cell $cells {
         uskel::views::write_cdl $circuit [file join $build cdl $cell.cdl] $command
         uskel::views::write_text [file join $build datasheet $cell.row] \
             "[join [uskel::views::datasheet_row $circuit $width] \t]\n"
+        if {$cell eq "uskel_buf_2"} {
+            uskel::views::write_text [file join $build datasheet sizing.rst] \
+                [uskel::views::sizing_table $circuit $command]
+        }
         puts "built $cell ([format %.2f $width] um)"
     } message]} {
         puts stderr "build.tcl: $cell failed: $message"

@@ -48,6 +48,7 @@ proc uskel::circuit::shared_tail {own other} {
             error "sizing record without a numeric wtail"
         }
     }
+    dict set own wtail_own [dict get $own wtail]
     if {[dict get $other wtail] > [dict get $own wtail]} {
         foreach key {wtail wref lref vtail_ss_m40 vdsat_tail_ss_m40 vtail_ss_120 vdsat_tail_ss_120} {
             if {[dict exists $other $key]} {

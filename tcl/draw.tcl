@@ -154,9 +154,10 @@ proc uskel::draw::drains {geometry} {
 }
 
 # Metal1 strap on a contact column from y1 to y2.
-proc uskel::draw::column_strap {x y1 y2} {
-    paint_box metal1 [list [expr {$x - 0.13}] [expr {min($y1, $y2)}] \
-                           [expr {$x + 0.13}] [expr {max($y1, $y2)}]]
+proc uskel::draw::column_strap {x y1 y2 {width 0.26}} {
+    set half [expr {$width / 2.0}]
+    paint_box metal1 [list [expr {$x - $half}] [expr {min($y1, $y2)}] \
+                           [expr {$x + $half}] [expr {max($y1, $y2)}]]
 }
 
 # Poly bar joining gate ends, with a contact and pad at x_contact, and
@@ -187,6 +188,18 @@ proc uskel::draw::via_pad {x y} {
                            [expr {$x + 0.145}] [expr {$y + 0.17}]]
     paint_box via1   [list [expr {$x - 0.10}] [expr {$y - 0.10}] \
                            [expr {$x + 0.10}] [expr {$y + 0.10}]]
+}
+
+# The same geometry with only the gates at the given indices, so that
+# one row of fingers can be split between two gate bars.
+proc uskel::draw::gate_subset {geometry indices} {
+    set spans [dict get $geometry gates]
+    set chosen {}
+    foreach index $indices {
+        lappend chosen [lindex $spans $index]
+    }
+    dict set geometry gates $chosen
+    return $geometry
 }
 
 # Extends every gate of a device down (or up) to meet a bar.

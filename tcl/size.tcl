@@ -2,13 +2,20 @@
 #  size.tcl  Operating-point sizing of CML stacks
 # ------------------------------------------------------------------
 
-# One ngspice session holds a tt and an ss copy of a small bench: one
-# upper device at the crossing point (for gm), the stacked pairs with an
-# ideal tail current, the tail biased by a diode copy of itself with its
-# drain held at the stack's tail level, and at tt a schematic buffer for
-# the input charge. Widths change by alter between operating points, so
-# the models load once. Each width is the least on the 5 nm grid that
-# meets its rule, and every rule is monotonic in width.
+# One ngspice session holds a tt and an ss copy of a small bench: the
+# stack in each vector that puts the tail current through an upper
+# device or M3, with drawn rppd loads and a tail mirrored from the
+# reference of uskel_bias; the stack once more with R_L = swing / iss
+# and an ideal tail, its upper inputs swept about the crossing point
+# for the gain; and at tt a schematic buffer for the input charge.
+# Widths change by alter between operating points, so the models load
+# once.
+#
+# Widths are searched over what tcl/circuit.tcl draws, each device at
+# its drawn finger count. A wider pair gains more and leaks less, but
+# its switch and M3 margins fall, so the pair is the narrowest width
+# that meets the rules which fail when it is narrow, and every rule is
+# then checked afresh at the widths found.
 
 namespace eval uskel {}
 if {[info commands ::uskel::circuit::fingers] eq ""} {
@@ -16,55 +23,74 @@ if {[info commands ::uskel::circuit::fingers] eq ""} {
 }
 
 namespace eval uskel::sizing {
-    # drawing grid, um
-    variable grid        0.005
+    # drawing grid for lengths and the reference, um
+    variable grid          0.005
     # corners: name, MOS library, resistor library, VDD
-    variable corners {
+    variable corners       {
         tt {mos mos_tt res res_typ vdd 1.20}
         ss {mos mos_ss res res_wcs vdd 1.08}
     }
-    variable temps       {-40 27 120}
+    variable temps         {-40 27 120}
+    # the stack rule holds at these points only
+    variable stack_at      {ss/-40 ss/120}
     # fixed choices of architecture sections 2 to 4 and 8
-    variable iref        50e-6
-    variable lpair       0.13
-    variable llower      0.13
-    variable vov_on      0.2
-    variable gain_min    2.0
-    variable vgs_budget  0.72
-    variable drop_max    0.05
-    variable leak_max    0.02
-    variable stack_gap   0.1
-    variable wire_cap    2e-15
+    variable iref          50e-6
+    variable lpair         0.13
+    variable llower        0.13
+    variable margin_min    0.05
+    variable off_max       0.02
+    variable gain_min      1.5
+    variable drop_max      0.05
+    variable stack_gap     0.1
+    variable wire_cap      2e-15
+    # half width of the differential sweep for the gain, V
+    variable gain_step     2e-3
     # tail copies of the reference, iss / iref, for the call under way
-    variable ratio       1
+    variable ratio         1
     # rppd, resistors_mod.lib subckt rppd with res_typ
-    variable rppd_w      1.0
-    variable rppd_rsh    260.0
-    variable rppd_dw     0.006
-    variable rppd_rend   35.0
-    variable rppd_tol    0.01
+    variable rppd_w        1.0
+    variable rppd_rsh      260.0
+    variable rppd_dw       0.006
+    variable rppd_rend     35.0
+    variable rppd_tol      0.01
     # sg13_lv_nmos, ng = 1 junction geometry (sg13g2_moslv_mod.lib)
-    variable wmin        0.15
-    variable z1          0.34
-    variable z2          0.38
+    variable wmin          0.15
+    variable z1            0.34
+    variable z2            0.38
     # widest device the search will draw, um
-    variable wmax        500.0
+    variable wmax          500.0
+    # rounds allowed for the lower pair and tail of one pair to settle
+    variable rounds        4
     # parameter ranges
-    variable ranges {
+    variable ranges        {
         iss    {50e-6 1e-3  A}
         swing  {0.2   0.6   V}
         fanout {1     16    {unit loads}}
         ltail  {0.13  4     um}
     }
-    variable defaults {ltail 1.0 levels 1}
-    # the searches aim this far inside each limit (V, and relative for
-    # the gain), more than the solver's tolerance, so that the check at
-    # the chosen widths cannot fail on the last digit
-    variable guard_v     1e-6
-    variable guard_rel   1e-5
+    variable defaults      {ltail 1.0 levels 1}
+    # The searches aim this far inside each limit, relative to the
+    # limit's scale, so that the fresh check at the chosen widths cannot
+    # fail on the last digit of the solver.
+    variable guard         1e-6
     # seconds allowed for one exchange with ngspice
-    variable timeout     60
-    variable counter     0
+    variable timeout       60
+    variable counter       0
+    # figures already simulated in the call under way, and the widths
+    # that the benches hold now
+    variable memo          {}
+    variable applied       {}
+    # drawn widths of the call under way, the lower pair and tail found
+    # for each pair width and where their searches start
+    variable pairs         {}
+    variable tails         {}
+    variable pair_segments {}
+    variable tail_segments {}
+    variable stacks        {}
+    variable lower_ratio   1.6
+    variable tail_hint     0
+    # where each search last failed
+    variable first_point   {}
 }
 
 # ---- small helpers that the tests call directly -------------------
@@ -345,6 +371,66 @@ proc uskel::sizing::parse_values {lines names} {
     return $res
 }
 
+# ---- drawn widths -------------------------------------------------
+
+# Pair widths that tcl/circuit.tcl draws unchanged, in increasing order:
+# an even finger count of at least 2, each finger on the 10 nm grid and
+# within the pair's finger limit.
+proc uskel::sizing::pair_widths {whi} {
+    variable wmin
+    set limit [dict get $uskel::circuit::finger_max pair]
+    set top [expr {int(floor($limit * 100 + 1e-6))}]
+    set least [expr {int(ceil($wmin * 100 - 1e-6))}]
+    set widths {}
+    for {set count 2} {($count - 2) * $limit < $whi} {incr count 2} {
+        set start [expr {max($least, int(floor(($count - 2) * $limit * 100.0 / $count)))}]
+        for {set f $start} {$f <= $top} {incr f} {
+            set w [format %.2f [expr {$count * $f / 100.0}]]
+            if {$w > $whi + 1e-9} break
+            if {[uskel::circuit::fingers $w pair] != $count} continue
+            if {abs([uskel::circuit::grid_width $w $count] - $w) > 1e-6} continue
+            lappend widths $w
+        }
+    }
+    return [lsort -real -unique $widths]
+}
+
+# Tail widths that are RATIO copies of a drawn reference: the reference
+# in whole fingers on the 10 nm grid, each within the tail's limit, and
+# an even finger count in the tail.
+proc uskel::sizing::tail_widths {ratio whi} {
+    variable wmin
+    set limit [dict get $uskel::circuit::finger_max tail]
+    set top [expr {int(floor($limit * 100 + 1e-6))}]
+    set least [expr {int(ceil($wmin * 100 - 1e-6))}]
+    set widths {}
+    for {set count 1} {$ratio * ($count - 1) * $limit < $whi} {incr count} {
+        if {($ratio * $count) % 2} continue
+        set start [expr {max($least, int(floor(($count - 1) * $limit * 100.0 / $count)))}]
+        for {set f $start} {$f <= $top} {incr f} {
+            set wref [format %.2f [expr {$count * $f / 100.0}]]
+            if {[uskel::circuit::reference_fingers $wref] != $count} continue
+            set w [format %.2f [expr {$ratio * $count * $f / 100.0}]]
+            if {$w > $whi + 1e-9} break
+            lappend widths $w
+        }
+    }
+    return [lsort -real -unique $widths]
+}
+
+# index of the entry of the sorted list WIDTHS nearest to W
+proc uskel::sizing::nearest_index {widths w} {
+    set best 0
+    set i 0
+    foreach x $widths {
+        if {abs($x - $w) < abs([lindex $widths $best] - $w)} {
+            set best $i
+        }
+        incr i
+    }
+    return $best
+}
+
 # ---- bench circuits -------------------------------------------------
 
 proc uskel::sizing::um {x} {
@@ -355,8 +441,24 @@ proc uskel::sizing::nmos {name d g s w l} {
     return "$name $d $g $s 0 sg13_lv_nmos w=[um $w] l=[um $l] ng=1"
 }
 
+# device groups that follow one width
+proc uskel::sizing::groups {levels} {
+    if {$levels == 1} {
+        return {
+            pair  {XU1 XU2 XG1 XG2}
+            tail  {XT XR}
+        }
+    }
+    return {
+        pair  {XU1 XU2 XM3 XV1 XV2 XN3 XG1 XG2 XGM3}
+        lower {XL1 XL2 XK1 XK2 XGL1 XGL2}
+        tail  {XT XT2 XR}
+    }
+}
+
 proc uskel::sizing::bench_deck {corner p sz} {
     variable corners
+    variable ratio
     variable lpair
     variable llower
     variable rppd_w
@@ -364,10 +466,14 @@ proc uskel::sizing::bench_deck {corner p sz} {
     set vdd [dict get $c vdd]
     set iss [dict get $p iss]
     set swing [dict get $p swing]
+    set levels [dict get $p levels]
     set rl [expr {$swing / $iss}]
     set ltail [dict get $sz ltail]
     set wpair [dict get $sz wpair]
+    set wlower [dict get $sz wlower]
     set wtail [dict get $sz wtail]
+    set vlo [expr {$vdd - $swing}]
+    set vcm [expr {$vdd - $swing / 2.0}]
     set L {}
     lappend L "* uskel_size $corner"
     lappend L ".lib cornerMOSlv.lib [dict get $c mos]"
@@ -375,41 +481,72 @@ proc uskel::sizing::bench_deck {corner p sz} {
     lappend L ".option reltol=1e-6 vntol=1e-8 abstol=1e-14"
     lappend L "Vdd vdd 0 $vdd"
     lappend L "Vhi hi 0 $vdd"
-    lappend L "Vlo lo 0 [expr {$vdd - $swing}]"
-    lappend L "Vcm cm 0 [expr {$vdd - $swing / 2.0}]"
-    lappend L "* balance: one upper device at the crossing point"
-    lappend L "Ib sb 0 [expr {$iss / 2.0}]"
-    lappend L [nmos XMB cm cm sb $wpair $lpair]
-    lappend L "* stack, vector A = B = 1, ideal tail current"
-    lappend L "RLP vdd outp $rl"
-    lappend L "RLN vdd outn $rl"
-    if {[dict get $p levels] == 1} {
+    lappend L "Vlo lo 0 $vlo"
+    lappend L "Vcm cm 0 $vcm"
+
+    set rlen [dict get $sz rppd_l]
+    set load "vdd rppd w=[um $rppd_w] l=[um $rlen]"
+
+    lappend L "* vector A = B = 1, drawn loads, mirrored tail"
+    lappend L "XRLP vdd outp $load"
+    lappend L "XRLN vdd outn $load"
+    if {$levels == 1} {
         lappend L [nmos XU1 outn hi tail $wpair $lpair]
         lappend L [nmos XU2 outp lo tail $wpair $lpair]
     } else {
         lappend L [nmos XU1 outn hi su $wpair $lpair]
         lappend L [nmos XU2 outp lo su $wpair $lpair]
-        lappend L [nmos XL1 su hi tail [dict get $sz wlower] $llower]
-        lappend L [nmos XL2 sl2 lo tail [dict get $sz wlower] $llower]
+        lappend L [nmos XL1 su hi tail $wlower $llower]
+        lappend L [nmos XL2 sl2 lo tail $wlower $llower]
         lappend L [nmos XM3 outp hi sl2 $wpair $lpair]
     }
-    lappend L "Itail tail 0 $iss"
-    lappend L "* tail: biased at iss by a diode-connected copy, drain at the tail level"
-    lappend L "Icp vdd vbn $iss"
-    lappend L [nmos XTC vbn vbn 0 $wtail $ltail]
-    lappend L "Etd td 0 tail 0 1"
-    lappend L [nmos XT td vbn 0 $wtail $ltail]
-    set ns [list v(sb)=[expr {$vdd - $swing / 2.0 - 0.5}] v(vbn)=0.6 \
-        v(outn)=[expr {$vdd - $swing}] v(outp)=$vdd]
-    if {[dict get $p levels] == 1} {
-        lappend ns v(tail)=[expr {$vdd - 0.6}]
+    lappend L [nmos XT tail vbn 0 $wtail $ltail]
+
+    lappend L "* the reference of uskel_bias, a tail over ratio"
+    lappend L "Iref vdd vbn [expr {$iss / $ratio}]"
+    lappend L [nmos XR vbn vbn 0 [expr {$wtail / $ratio}] $ltail]
+
+    if {$levels == 2} {
+        lappend L "* vector B = 0, where M3 carries the tail current"
+        lappend L "XRBP vdd bp $load"
+        lappend L "XRBN vdd bn $load"
+        lappend L [nmos XV1 bn hi bu $wpair $lpair]
+        lappend L [nmos XV2 bp lo bu $wpair $lpair]
+        lappend L [nmos XK1 bu lo btail $wlower $llower]
+        lappend L [nmos XK2 bs2 hi btail $wlower $llower]
+        lappend L [nmos XN3 bp hi bs2 $wpair $lpair]
+        lappend L [nmos XT2 btail vbn 0 $wtail $ltail]
+    }
+
+    lappend L "* upper inputs swept about the crossing point, loads of swing / iss"
+    lappend L "Vd vd 0 0"
+    lappend L "Egp gp cm vd 0 0.5"
+    lappend L "Egn gn cm vd 0 -0.5"
+    lappend L "RGP vdd gop $rl"
+    lappend L "RGN vdd gon $rl"
+    if {$levels == 1} {
+        lappend L [nmos XG1 gon gp gt $wpair $lpair]
+        lappend L [nmos XG2 gop gn gt $wpair $lpair]
+    } else {
+        lappend L [nmos XG1 gon gp gs $wpair $lpair]
+        lappend L [nmos XG2 gop gn gs $wpair $lpair]
+        lappend L [nmos XGL1 gs hi gt $wlower $llower]
+        lappend L [nmos XGL2 gsl2 lo gt $wlower $llower]
+        lappend L [nmos XGM3 gop hi gsl2 $wpair $lpair]
+    }
+    lappend L "Igt gt 0 $iss"
+
+    set ns [list v(vbn)=0.6 v(outn)=$vlo v(outp)=$vdd v(gop)=$vcm v(gon)=$vcm]
+    if {$levels == 1} {
+        lappend ns v(tail)=[expr {$vdd - 0.6}] v(gt)=[expr {$vcm - 0.55}]
     } else {
         lappend ns v(su)=[expr {$vdd - 0.6}] v(tail)=[expr {$vdd - 0.65}] \
-            v(sl2)=[expr {$vdd - 0.5}]
+            v(sl2)=[expr {$vdd - 0.5}] v(bp)=$vlo v(bn)=$vdd \
+            v(bs2)=[expr {$vdd - 0.6}] v(btail)=[expr {$vdd - 0.65}] \
+            v(bu)=[expr {$vdd - 0.45}] v(gs)=[expr {$vcm - 0.55}] \
+            v(gt)=[expr {$vcm - 0.6}] v(gsl2)=[expr {$vcm - 0.5}]
     }
     if {$corner eq "tt"} {
-        set vlo [expr {$vdd - $swing}]
-        set rlen [dict get $sz rppd_l]
         lappend L "* buffer with this record for the input charge: A rises, A_N falls"
         lappend L "Va a 0 PWL(0 $vlo 100p $vlo 150p $vdd)"
         lappend L "Van an 0 PWL(0 $vdd 100p $vdd 150p $vlo)"
@@ -423,8 +560,7 @@ proc uskel::sizing::bench_deck {corner p sz} {
         lappend L "* the load resistor alone, the swing across it"
         lappend L "Vr rp 0 $swing"
         lappend L "XRC rp 0 vdd rppd w=[um $rppd_w] l=[um $rlen]"
-        lappend ns v(bt)=[expr {$vdd - 0.6}] v(bvbn)=0.6 \
-            v(y)=[expr {$vdd - $swing}] v(yn)=$vdd
+        lappend ns v(bt)=[expr {$vdd - 0.6}] v(bvbn)=0.6 v(y)=$vlo v(yn)=$vdd
     }
     lappend L "* starting guesses only (they speed up the operating point)"
     lappend L ".nodeset [join $ns]"
@@ -463,25 +599,28 @@ proc uskel::sizing::batch {corner cmds} {
     return $out
 }
 
-# alter the width of DEVICES (instance names) to W um in both circuits,
-# with as/ad/ps/pd from the kit's formula for ng = 1
-# Devices are simulated with the finger count that tcl/circuit.tcl draws:
-# narrow fingers move gm by 6% to 25%, with bias, and the tail's V_DSAT
-# by some 10%. The tail is ratio copies of the reference.
+# Alter DEVICES (instance names) to W um in both circuits, at the finger
+# count that tcl/circuit.tcl draws, with as/ad/ps/pd from the kit's own
+# formula for that count. Narrow fingers move gm by 6% to 25% and the
+# tail's V_DSAT by some 10%, so one wide finger would not do. The tail
+# is ratio copies of the reference XR, which is given the tail's width.
 proc uskel::sizing::set_width {devices w {where {tt ss}}} {
     variable wmin
     variable z1
     variable z2
-    variable iref
     variable ratio
     set cmds {}
     foreach d $devices {
-        if {$d in {XT XTC XBT XBTC}} {
+        set wd $w
+        if {$d eq "XR"} {
+            set wd [expr {$w / $ratio}]
+            set ng [uskel::circuit::reference_fingers $wd]
+        } elseif {$d in {XT XT2 XBT XBTC}} {
             set ng [expr {$ratio * [uskel::circuit::reference_fingers [expr {$w / $ratio}]]}]
         } else {
             set ng [uskel::circuit::fingers $w pair]
         }
-        set wf [expr {max($w / $ng, $wmin) * 1e-6}]
+        set wf [expr {max($wd / $ng, $wmin) * 1e-6}]
         set z1m [expr {$z1 * 1e-6}]
         set z2m [expr {$z2 * 1e-6}]
         if {$ng % 2} {
@@ -497,7 +636,7 @@ proc uskel::sizing::set_width {devices w {where {tt ss}}} {
             set pd [expr {($wf + $z2m) * $ng}]
         }
         set inst "@n.[string tolower $d].nsg13_lv_nmos"
-        lappend cmds "alter $inst\[w\] = [expr {$w * 1e-6}]" "alter $inst\[nf\] = $ng"
+        lappend cmds "alter $inst\[w\] = [expr {$wd * 1e-6}]" "alter $inst\[nf\] = $ng"
         foreach {k v} [list as $as ad $ad ps $ps pd $pd] {
             lappend cmds "alter $inst\[$k\] = $v"
         }
@@ -507,152 +646,586 @@ proc uskel::sizing::set_width {devices w {where {tt ss}}} {
     }
 }
 
-# one operating point of the current widths at CORNER and TEMP;
-# returns a dict of figures
-proc uskel::sizing::measure {levels corner temp} {
-    variable corners
-    variable stack_gap
-    set q {
-        gm_bal  @n.xmb.nsg13_lv_nmos[gm]
-        vgt_bal @n.xmb.nsg13_lv_nmos[vgt]
-        vgt_on  @n.xu1.nsg13_lv_nmos[vgt]
-        vds_on  @n.xu1.nsg13_lv_nmos[vds]
-        vdss_on @n.xu1.nsg13_lv_nmos[vdss]
-        vtail   tail
-        vdsat   @n.xt.nsg13_lv_nmos[vdss]
+# SIZES is {wpair wlower wtail}; only groups whose width moved are altered
+proc uskel::sizing::apply_sizes {levels sizes} {
+    variable applied
+    foreach {group devices} [groups $levels] {
+        set w [lindex $sizes [lsearch {pair lower tail} $group]]
+        if {![dict exists $applied $group] || [dict get $applied $group] != $w} {
+            set_width $devices $w
+            dict set applied $group $w
+        }
     }
-    if {$levels == 2} {
-        lappend q vsu su ioff {@n.xl2.nsg13_lv_nmos[ids]}
-    }
-    set out [batch $corner [list "option temp=$temp" "destroy all" "op" \
-        "print [join [dict values $q]]"]]
-    set v [parse_values $out [dict values $q]]
-    set r {}
-    dict for {k name} $q {
-        dict set r $k [dict get $v $name]
-    }
-    set vdd [dict get $corners $corner vdd]
-    set vsu [expr {$levels == 2 ? [dict get $r vsu] : [dict get $r vtail]}]
-    dict set r vgs_upper [expr {$vdd - $vsu}]
-    dict set r vds_lower [expr {$vsu - [dict get $r vtail]}]
-    dict set r margin [expr {$vdd - ([dict get $r vgs_upper]
-        + ($levels == 2 ? [dict get $r vds_lower] : 0.0)
-        + [dict get $r vdsat] + $stack_gap)}]
-    return $r
 }
 
-# least_width METRIC HINT WLO WHI: the least width on the grid in
-# [WLO, WHI] where METRIC (a command prefix called with a width in um,
-# returning a number that falls as the width grows) is <= 0; "" when it
-# is still > 0 at WHI.  The root is bracketed from HINT by doubling or
-# halving, then narrowed by regula falsi (Illinois) in ln(width) on the
-# integer grid, until the bracket is one grid step wide.
-proc uskel::sizing::least_width {metric hint wlo whi} {
-    variable grid
-    set nlo [expr {int(ceil($wlo / $grid - 1e-9))}]
-    set nhi [expr {int(floor($whi / $grid + 1e-9))}]
-    set n [expr {min(max(int(round($hint / $grid)), $nlo), $nhi)}]
-    set g [{*}$metric [expr {$n * $grid}]]
-    # bracket: a is a failing point (g > 0), b a passing one (g <= 0)
+# one operating point of the current widths at CORNER and TEMP, and with
+# GAIN the differential sweep; returns the figures that judge reads,
+# with the stack's parts for the record
+proc uskel::sizing::measure {p corner temp gain} {
+    variable corners
+    variable stack_gap
+    variable gain_step
+    set levels [dict get $p levels]
+    set q {
+        vds_on      @n.xu1.nsg13_lv_nmos[vds]
+        vdss_on     @n.xu1.nsg13_lv_nmos[vdss]
+        ids_off     @n.xu2.nsg13_lv_nmos[ids]
+        vtail       tail
+        ids_tail    @n.xt.nsg13_lv_nmos[ids]
+        vds_tail    @n.xt.nsg13_lv_nmos[vds]
+        vdss_tail   @n.xt.nsg13_lv_nmos[vdss]
+    }
+    if {$levels == 2} {
+        lappend q \
+            vsu         su \
+            drop_a      {@n.xl1.nsg13_lv_nmos[vds]} \
+            ids_lower_a {@n.xl2.nsg13_lv_nmos[ids]} \
+            vds_m3      {@n.xn3.nsg13_lv_nmos[vds]} \
+            vdss_m3     {@n.xn3.nsg13_lv_nmos[vdss]} \
+            vbs2        bs2 \
+            drop_b      {@n.xk2.nsg13_lv_nmos[vds]} \
+            ids_lower_b {@n.xk1.nsg13_lv_nmos[ids]} \
+            vtail_b     btail \
+            ids_tail_b  {@n.xt2.nsg13_lv_nmos[ids]} \
+            vds_tail_b  {@n.xt2.nsg13_lv_nmos[vds]} \
+            vdss_tail_b {@n.xt2.nsg13_lv_nmos[vdss]}
+    }
+    set cmds [list "option temp=$temp" "destroy all" "op" "print [join [dict values $q]]"]
+    set names [dict values $q]
+    if {$gain} {
+        set h $gain_step
+        lappend cmds "destroy all" "dc vd [expr {-$h}] $h $h" \
+            "let usk_gain = ((v(gop)\[2\] - v(gon)\[2\]) - (v(gop)\[0\] - v(gon)\[0\])) / [expr {2 * $h}]" \
+            "print usk_gain"
+        lappend names usk_gain
+    }
+    set v [parse_values [batch $corner $cmds] $names]
+    set m {}
+    dict for {k name} $q {
+        dict set m $k [dict get $v $name]
+    }
+
+    set vdd [dict get $corners $corner vdd]
+    set f [dict create \
+        margin_switch [expr {[dict get $m vds_on] - [dict get $m vdss_on]}] \
+        off_upper [expr {abs([dict get $m ids_off] / [dict get $m ids_tail])}]]
+
+    # the stack of each vector, upper device from VDD down to its source
+    set vectors {}
+    if {$levels == 1} {
+        lappend vectors [list [expr {$vdd - [dict get $m vtail]}] 0.0 \
+            [dict get $m vtail] [dict get $m vds_tail] [dict get $m vdss_tail]]
+    } else {
+        lappend vectors [list [expr {$vdd - [dict get $m vsu]}] \
+            [expr {[dict get $m vsu] - [dict get $m vtail]}] \
+            [dict get $m vtail] [dict get $m vds_tail] [dict get $m vdss_tail]]
+        lappend vectors [list [expr {$vdd - [dict get $m vbs2]}] \
+            [expr {[dict get $m vbs2] - [dict get $m vtail_b]}] \
+            [dict get $m vtail_b] [dict get $m vds_tail_b] [dict get $m vdss_tail_b]]
+        dict set f margin_m3 [expr {[dict get $m vds_m3] - [dict get $m vdss_m3]}]
+        dict set f drop_lower [expr {max([dict get $m drop_a], [dict get $m drop_b])}]
+        dict set f off_lower [expr {max(abs([dict get $m ids_lower_a] / [dict get $m ids_tail]),
+                                        abs([dict get $m ids_lower_b] / [dict get $m ids_tail_b]))}]
+    }
+    set least {}
+    foreach vector $vectors {
+        lassign $vector vgs vds vtail vds_tail vdsat
+        set margin [expr {$vdd - ($vgs + $vds + $vdsat + $stack_gap)}]
+        set tail_margin [expr {$vds_tail - $vdsat}]
+        if {$least eq "" || $margin < [dict get $least stack]} {
+            set least [dict create stack $margin vgs_upper $vgs vds_lower $vds \
+                vtail $vtail vdsat_tail $vdsat]
+        }
+        if {![dict exists $f margin_tail] || $tail_margin < [dict get $f margin_tail]} {
+            dict set f margin_tail $tail_margin
+        }
+    }
+    set f [dict merge $f $least]
+    if {$gain} {
+        dict set f gain [dict get $v usk_gain]
+    }
+    return $f
+}
+
+# figures at each of ATS (corner/temp) for SIZES, from the memo when the
+# same widths were simulated before in this call
+proc uskel::sizing::figures_at {p sizes ats gain} {
+    variable memo
+    set out {}
+    foreach at $ats {
+        set key [list $at {*}$sizes]
+        if {[dict exists $memo $key]
+                && (!$gain || [dict exists [dict get $memo $key] gain])} {
+            dict set out $at [dict get $memo $key]
+            continue
+        }
+        apply_sizes [dict get $p levels] $sizes
+        lassign [split $at /] corner temp
+        set f [measure $p $corner $temp $gain]
+        dict set memo $key $f
+        dict set out $at $f
+    }
+    return $out
+}
+
+proc uskel::sizing::all_points {} {
+    variable corners
+    variable temps
+    set ats {}
+    foreach corner [dict keys $corners] {
+        foreach t $temps {
+            lappend ats $corner/$t
+        }
+    }
+    return $ats
+}
+
+# ---- the rules ----------------------------------------------------
+
+# One rule per figure: the device it belongs to, its name, whether the
+# limit is a floor (min) or a ceiling (max), the limit, the scale that
+# a shortfall is measured in, the unit of the message, the levels it
+# applies to and the points where it holds.
+proc uskel::sizing::rules {levels} {
+    variable margin_min
+    variable off_max
+    variable gain_min
+    variable drop_max
+    variable stack_gap
+    variable stack_at
+    set all [all_points]
+    set table [list \
+        margin_switch "upper switch" "V_DS - V_DSAT"     min $margin_min $margin_min mV {1 2} $all \
+        margin_m3     "M3"           "V_DS - V_DSAT"     min $margin_min $margin_min mV {2}   $all \
+        margin_tail   "tail"         "V_DS - V_DSAT"     min $margin_min $margin_min mV {1 2} $all \
+        stack         "tail"         "stack margin"      min 0.0         $stack_gap  mV {1 2} $stack_at \
+        drop_lower    "lower on"     "V_DS"              max $drop_max   $drop_max   mV {2}   $all \
+        off_upper     "upper off"    "share of tail"     max $off_max    $off_max    %  {1 2} $all \
+        off_lower     "lower off"    "share of tail"     max $off_max    $off_max    %  {2}   $all \
+        gain          "upper pair"   "differential gain" min $gain_min   $gain_min   {} {1 2} $all]
+    set rules {}
+    foreach {key device figure sense limit scale unit lv ats} $table {
+        if {$levels in $lv} {
+            lappend rules [dict create key $key device $device figure $figure \
+                sense $sense limit $limit scale $scale unit $unit at $ats]
+        }
+    }
+    return $rules
+}
+
+proc uskel::sizing::figure_value {figures at key} {
+    if {![dict exists $figures $at]} {
+        error "uskel::size: no figures at $at"
+    }
+    set f [dict get $figures $at]
+    if {[catch {dict exists $f $key} there] || !$there} {
+        error "uskel::size: figure $key is missing at $at"
+    }
+    set v [dict get $f $key]
+    if {![string is double -strict $v] || $v != $v || abs($v) > 1e30} {
+        error "uskel::size: figure $key at $at is not a number: \"$v\""
+    }
+    return $v
+}
+
+# how far VALUE falls short of RULE, in units of the rule's scale; a
+# value that meets the rule gives zero or less
+proc uskel::sizing::shortfall {rule value} {
+    set limit [dict get $rule limit]
+    set scale [dict get $rule scale]
+    if {[dict get $rule sense] eq "min"} {
+        return [expr {($limit - $value) / $scale}]
+    }
+    return [expr {($value - $limit) / $scale}]
+}
+
+# judge LEVELS FIGURES: FIGURES is a dict of corner/temp to a dict of
+# figures, as measure returns them. Returns every miss, each a dict of
+# key, device, at, figure, value, limit and text; an empty list passes.
+# A point or figure that is missing or not a number is an error.
+proc uskel::sizing::judge {levels figures} {
+    if {$levels ni {1 2}} {
+        error "uskel::size: judge needs levels 1 or 2, not \"$levels\""
+    }
+    if {[catch {dict size $figures}]} {
+        error "uskel::size: figures are not a dict"
+    }
+    set misses {}
+    foreach rule [rules $levels] {
+        foreach at [dict get $rule at] {
+            set v [figure_value $figures $at [dict get $rule key]]
+            if {[shortfall $rule $v] > 0} {
+                set miss [dict create key [dict get $rule key] \
+                    device [dict get $rule device] at $at \
+                    figure [dict get $rule figure] value $v \
+                    limit [dict get $rule limit]]
+                dict set miss text [miss_text $rule $at $v]
+                lappend misses $miss
+            }
+        }
+    }
+    return $misses
+}
+
+proc uskel::sizing::at_text {at} {
+    lassign [split $at /] corner temp
+    return "$corner, $temp C"
+}
+
+proc uskel::sizing::value_text {unit v} {
+    switch -- $unit {
+        mV      { return "[format %.2f [expr {1000.0 * $v}]] mV" }
+        %       { return "[format %.3f [expr {100.0 * $v}]]%" }
+        default { return [format %.4f $v] }
+    }
+}
+
+proc uskel::sizing::miss_text {rule at v} {
+    set unit [dict get $rule unit]
+    set bound [expr {[dict get $rule sense] eq "min" ? "at least" : "at most"}]
+    set text "[dict get $rule device] at [at_text $at]: [dict get $rule figure]\
+        [value_text $unit $v], limit $bound [value_text $unit [dict get $rule limit]]"
+    if {[dict get $rule key] eq "stack"} {
+        append text " (VDD - V_GS upper - V_DS lower - V_DSAT tail - 100 mV)"
+    }
+    return $text
+}
+
+# the worst shortfall over RULES (keys) and every point of FIGURES, as
+# {shortfall key at}; ties go to the first rule and point
+proc uskel::sizing::worst_shortfall {levels figures keys} {
+    set best {}
+    foreach rule [rules $levels] {
+        if {[dict get $rule key] ni $keys} continue
+        foreach at [dict get $rule at] {
+            set v [figure_value $figures $at [dict get $rule key]]
+            set g [shortfall $rule $v]
+            if {$best eq "" || $g > [lindex $best 0]} {
+                set best [list $g [dict get $rule key] $at]
+            }
+        }
+    }
+    return $best
+}
+
+# the worst of figure KEY over the points where its rule holds, as
+# {at value}
+proc uskel::sizing::worst_of {levels figures key} {
+    foreach rule [rules $levels] {
+        if {[dict get $rule key] ne $key} continue
+        set pairs {}
+        foreach at [dict get $rule at] {
+            lappend pairs $at [figure_value $figures $at $key]
+        }
+        return [worst [dict get $rule sense] $pairs]
+    }
+    error "uskel::size: no rule for figure $key at levels $levels"
+}
+
+# the worst of every figure, as key -> {at value}
+proc uskel::sizing::summary {levels figures} {
+    set out {}
+    foreach rule [rules $levels] {
+        set key [dict get $rule key]
+        dict set out $key [worst_of $levels $figures $key]
+    }
+    return $out
+}
+
+# ---- searches -----------------------------------------------------
+
+# least_index METRIC COUNT HINT: the least index in 0 .. COUNT-1 at which
+# METRIC (a command prefix called with an index) is <= 0, or "" when it
+# is still > 0 at the last index. METRIC must fall as the index rises.
+# The root is bracketed outwards from HINT, then narrowed by regula
+# falsi (Illinois) on the index, which runs close to ln(width).
+# the next outward step after one of SPAN that took the metric from G0
+# to G1, both on the same side of zero
+proc uskel::sizing::next_step {span g0 g1} {
+    if {abs($g1) < abs($g0)} {
+        set reach [expr {$span * abs($g1) / (abs($g0) - abs($g1))}]
+        return [expr {max(1, min(4 * $span, int(ceil(1.25 * $reach))))}]
+    }
+    return [expr {2 * $span}]
+}
+
+proc uskel::sizing::least_index {metric count hint} {
+    if {$count < 1} {
+        return ""
+    }
+    set last [expr {$count - 1}]
+    set n [expr {min(max($hint, 0), $last)}]
+    set g [{*}$metric $n]
+    # a fails (g > 0), b passes (g <= 0); steps outwards follow the
+    # secant through the last two points, a quarter beyond the root
+    set step 1
     if {$g > 0} {
-        set na $n; set ga $g
+        set a $n
+        set ga $g
         while 1 {
-            if {$na >= $nhi} { return "" }
-            set nb [expr {min(2 * $na, $nhi)}]
-            set gb [{*}$metric [expr {$nb * $grid}]]
+            if {$a >= $last} { return "" }
+            set b [expr {min($a + $step, $last)}]
+            set gb [{*}$metric $b]
             if {$gb <= 0} break
-            set na $nb; set ga $gb
+            set step [next_step [expr {$b - $a}] $ga $gb]
+            set a $b
+            set ga $gb
         }
     } else {
-        set nb $n; set gb $g
+        set b $n
+        set gb $g
         while 1 {
-            if {$nb <= $nlo} { return [format %.3f [expr {$nb * $grid}]] }
-            set na [expr {max($nb / 2, $nlo)}]
-            set ga [{*}$metric [expr {$na * $grid}]]
+            if {$b <= 0} { return 0 }
+            set a [expr {max($b - $step, 0)}]
+            set ga [{*}$metric $a]
             if {$ga > 0} break
-            set nb $na; set gb $ga
+            set step [next_step [expr {$b - $a}] $gb $ga]
+            set b $a
+            set gb $ga
         }
     }
     set side 0
-    while {$nb - $na > 1} {
-        set xa [expr {log($na)}]
-        set xb [expr {log($nb)}]
-        set x [expr {$xa + ($xb - $xa) * $ga / ($ga - $gb)}]
-        set n [expr {int(round(exp($x)))}]
-        if {$n <= $na} { set n [expr {$na + 1}] }
-        if {$n >= $nb} { set n [expr {$nb - 1}] }
-        set g [{*}$metric [expr {$n * $grid}]]
+    while {$b - $a > 1} {
+        set n [expr {int(round($a + ($b - $a) * $ga / ($ga - $gb)))}]
+        if {$n <= $a} { set n [expr {$a + 1}] }
+        if {$n >= $b} { set n [expr {$b - 1}] }
+        set g [{*}$metric $n]
         if {$g > 0} {
-            set na $n; set ga $g
+            set a $n
+            set ga $g
             if {$side == -1} { set gb [expr {$gb / 2.0}] }
             set side -1
         } else {
-            set nb $n; set gb $g
+            set b $n
+            set gb $g
             if {$side == 1} { set ga [expr {$ga / 2.0}] }
             set side 1
         }
     }
-    return [format %.3f [expr {$nb * $grid}]]
+    return $b
 }
 
-# ---- the sizing rules, as metrics of a width (the rule holds at <= 0)
-
-# overdrive of the upper device that carries the whole tail current
-proc uskel::sizing::metric_vov {p w} {
-    variable vov_on
-    variable guard_v
-    set_width {XMB XU1 XU2} $w
-    set m [measure [dict get $p levels] tt 27]
-    return [expr {[dict get $m vgt_on] - $vov_on + $guard_v}]
+# Index ranges {first last} of WIDTHS that share one finger count, as
+# COUNTER (a command prefix called with a width) gives it.
+proc uskel::sizing::segments {widths counter} {
+    set out {}
+    set first 0
+    set i 0
+    set count ""
+    foreach w $widths {
+        set n [{*}$counter $w]
+        if {$count ne "" && $n != $count} {
+            lappend out [list $first [expr {$i - 1}]]
+            set first $i
+        }
+        set count $n
+        incr i
+    }
+    if {[llength $widths]} {
+        lappend out [list $first [expr {$i - 1}]]
+    }
+    return $out
 }
 
-proc uskel::sizing::metric_vgs {p w} {
-    variable vgs_budget
-    variable guard_v
-    set_width {XU1 XU2 XM3} $w
-    set m [measure [dict get $p levels] ss -40]
-    return [expr {[dict get $m vgs_upper] - $vgs_budget + $guard_v}]
+proc uskel::sizing::pair_count {w} {
+    return [uskel::circuit::fingers $w pair]
 }
 
-# worst drop of the conducting lower device and worst current of the
-# off device, as fractions of iss, over all corners and temperatures
-proc uskel::sizing::lower_figures {p} {
-    variable corners
-    variable temps
-    set drops {}
-    set leaks {}
-    foreach corner [dict keys $corners] {
-        foreach t $temps {
-            set m [measure 2 $corner $t]
-            lappend drops $corner/$t [dict get $m vds_lower]
-            lappend leaks $corner/$t [expr {[dict get $m ioff] / [dict get $p iss]}]
+proc uskel::sizing::tail_count {w} {
+    variable ratio
+    return [uskel::circuit::reference_fingers [expr {$w / $ratio}]]
+}
+
+proc uskel::sizing::segment_end_metric {metric segments k} {
+    return [{*}$metric [lindex $segments $k 1]]
+}
+
+proc uskel::sizing::segment_metric {metric first i} {
+    return [{*}$metric [expr {$first + $i}]]
+}
+
+# least_drawn METRIC SEGMENTS HINT: the least index at which METRIC is
+# <= 0, over widths grouped in SEGMENTS, or "" when none passes. A
+# rule only improves as the fingers widen, but a finger more makes
+# every finger narrower and the device weaker for its width, so the
+# metric jumps back at each new count. The first count whose widest
+# fingers pass is found first, then the least width within it.
+proc uskel::sizing::least_drawn {metric segments hint} {
+    set k0 0
+    set i 0
+    foreach seg $segments {
+        if {$hint >= [lindex $seg 0] && $hint <= [lindex $seg 1]} {
+            set k0 $i
+        }
+        incr i
+    }
+    set k [least_index [list segment_end_metric $metric $segments] [llength $segments] $k0]
+    if {$k eq ""} {
+        return ""
+    }
+    lassign [lindex $segments $k] first last
+    set local [expr {$hint >= $first && $hint <= $last ? $hint - $first : $last - $first}]
+    set i [least_index [list segment_metric $metric $first] [expr {$last - $first + 1}] $local]
+    return [expr {$first + $i}]
+}
+
+# The metric of a search: the worst shortfall over KEYS at SIZES, plus
+# the guard. Points are simulated one at a time, starting where the
+# last failure was, and the first failing point ends the count: its
+# sign is all that the search needs.
+proc uskel::sizing::metric_over {p sizes keys gain} {
+    variable guard
+    variable first_point
+    set levels [dict get $p levels]
+    set ats {}
+    foreach rule [rules $levels] {
+        if {[dict get $rule key] in $keys} {
+            foreach at [dict get $rule at] {
+                if {$at ni $ats} { lappend ats $at }
+            }
         }
     }
-    return [list drop [worst max $drops] leak [worst max $leaks]]
-}
-
-proc uskel::sizing::metric_drop {p w} {
-    variable drop_max
-    variable guard_v
-    set_width {XL1 XL2} $w
-    set f [lower_figures $p]
-    return [expr {[lindex [dict get $f drop] 1] - $drop_max + $guard_v}]
-}
-
-# least stack margin at ss over -40 C and 120 C, as {label value}
-proc uskel::sizing::stack_worst {p} {
-    set margins {}
-    foreach t {-40 120} {
-        set m [measure [dict get $p levels] ss $t]
-        lappend margins ss/$t [dict get $m margin]
+    if {[dict exists $first_point $keys]} {
+        set at [dict get $first_point $keys]
+        set ats [linsert [lsearch -all -inline -not -exact $ats $at] 0 $at]
     }
-    return [worst min $margins]
+    set most ""
+    foreach at $ats {
+        set figs [figures_at $p $sizes [list $at] $gain]
+        set g ""
+        foreach rule [rules $levels] {
+            if {[dict get $rule key] ni $keys || $at ni [dict get $rule at]} continue
+            set x [shortfall $rule [figure_value $figs $at [dict get $rule key]]]
+            if {$g eq "" || $x > $g} { set g $x }
+        }
+        if {$g > 0} {
+            dict set first_point $keys $at
+            return [expr {$g + $guard}]
+        }
+        if {$most eq "" || $g > $most} { set most $g }
+    }
+    return [expr {$most + $guard}]
 }
 
-proc uskel::sizing::metric_tail {p w} {
-    variable guard_v
-    set_width {XT XTC} $w
-    return [expr {$guard_v - [lindex [stack_worst $p] 1]}]
+# The rules that a narrow pair misses. The lower pair's off device falls
+# with the pair's width too, because a wider pair lifts the tail node.
+proc uskel::sizing::pair_keys {levels} {
+    if {$levels == 2} {
+        return {gain off_upper off_lower margin_tail}
+    }
+    return {gain off_upper margin_tail}
+}
+
+# Each pair width tried gets its own lower pair and tail. The three lean
+# on one another in opposite ways (a wider pair needs a narrower tail
+# and a wider lower pair, a wider tail and a wider lower pair need a
+# wider pair), so sizing them in turn can swap between neighbouring
+# drawn widths without end. The search then finds the narrowest pair
+# that meets its rules with its own lower pair and tail.
+proc uskel::sizing::pair_metric {p index} {
+    variable pairs
+    variable tails
+    variable guard
+    set wpair [lindex $pairs $index]
+    lassign [stack_for $p $wpair] wlower wtail
+    if {$wtail eq ""} {
+        set figs [figures_at $p [list $wpair $wlower [lindex $tails end]] $::uskel::sizing::stack_at 0]
+        return [expr {[lindex [worst_shortfall [dict get $p levels] $figs stack] 0] + $guard}]
+    }
+    return [metric_over $p [list $wpair $wlower $wtail] [pair_keys [dict get $p levels]] 1]
+}
+
+# {wlower wtail} for WPAIR: the narrowest lower pair that keeps the drop
+# and the narrowest tail that closes the stack, 0 for the lower pair of
+# levels 1 and "" for a tail when none up to the widest closes it. The
+# mirrored tail's current moves the drop and the drop moves the stack,
+# so the two are sized in turn. A wider tail carries more current and
+# needs a wider lower pair, which lets the tail narrow again, so the
+# turns can swap between neighbouring widths; then the wider of each
+# is taken, where both rules are checked once more.
+proc uskel::sizing::stack_for {p wpair} {
+    variable pairs
+    variable tails
+    variable stacks
+    variable tail_hint
+    variable rounds
+    if {[dict exists $stacks $wpair]} {
+        return [dict get $stacks $wpair]
+    }
+    set wtail [lindex $tails $tail_hint]
+    set found {}
+    while 1 {
+        set wlower [lower_for $p $wpair $wtail]
+        dict set found $wtail $wlower
+        set it [least_drawn [list tail_metric $p $wpair $wlower] \
+            $::uskel::sizing::tail_segments $tail_hint]
+        if {$it eq ""} {
+            set result [list $wlower ""]
+            break
+        }
+        set tail_hint $it
+        set next [lindex $tails $it]
+        if {$next == $wtail} {
+            set result [list $wlower $wtail]
+            break
+        }
+        if {[dict exists $found $next]} {
+            set cycle [lrange [dict keys $found] [lsearch -exact [dict keys $found] $next] end]
+            set wtail [lindex [lsort -real $cycle] end]
+            set wlower 0
+            foreach t $cycle {
+                set wlower [expr {max($wlower, [dict get $found $t])}]
+            }
+            if {[lower_metric $p $wpair $wtail [lsearch -exact $pairs $wlower]] > 0
+                    || [tail_metric $p $wpair $wlower [lsearch -exact $tails $wtail]] > 0} {
+                error "uskel::size: the lower pair and tail swap between widths at\
+                    wpair $wpair um, and the wider of each ($wlower um, $wtail um)\
+                    misses the drop or the stack"
+            }
+            set result [list $wlower $wtail]
+            break
+        }
+        if {[dict size $found] >= $rounds} {
+            error "uskel::size: the lower pair and tail do not settle in $rounds rounds\
+                at wpair $wpair um (wlower $wlower um, wtail $next um)"
+        }
+        set wtail $next
+    }
+    dict set stacks $wpair $result
+    return $result
+}
+
+# the narrowest drawn lower pair that keeps the drop at WPAIR and
+# WTAIL; 0 for levels 1
+proc uskel::sizing::lower_for {p wpair wtail} {
+    variable pairs
+    variable pair_segments
+    variable lower_ratio
+    variable drop_max
+    if {[dict get $p levels] == 1} {
+        return 0
+    }
+    set il [least_drawn [list lower_metric $p $wpair $wtail] $pair_segments \
+        [nearest_index $pairs [expr {$wpair * $lower_ratio}]]]
+    if {$il eq ""} {
+        set figs [figures_at $p [list $wpair [lindex $pairs end] $wtail] [all_points] 0]
+        lassign [worst_of 2 $figs drop_lower] at v
+        error "uskel::size: the conducting lower device drops [fmt $v] V\
+            at [at_text $at] even at the widest [lindex $pairs end] um,\
+            limit $drop_max V (wpair $wpair um, wtail $wtail um)"
+    }
+    set lower_ratio [expr {[lindex $pairs $il] / $wpair}]
+    return [lindex $pairs $il]
+}
+
+proc uskel::sizing::lower_metric {p wpair wtail index} {
+    variable pairs
+    return [metric_over $p [list $wpair [lindex $pairs $index] $wtail] drop_lower 0]
+}
+
+proc uskel::sizing::tail_metric {p wpair wlower index} {
+    variable tails
+    return [metric_over $p [list $wpair $wlower [lindex $tails $index]] stack 0]
 }
 
 proc uskel::sizing::ref_width {p wtail} {
@@ -677,24 +1250,34 @@ proc uskel::sizing::fmt {x {digits 4}} {
     return [format %.${digits}f $x]
 }
 
+proc uskel::sizing::rule_name {key} {
+    return [dict get {
+        gain         gain
+        off_upper    "upper off share"
+        off_lower    "lower off share"
+        margin_tail  "tail margin"
+        stack        "stack"
+    } $key]
+}
+
 proc uskel::sizing::run {p} {
     variable iref
     variable lpair
     variable llower
     variable wmax
-    variable wmin
-    variable vov_on
-    variable gain_min
-    variable vgs_budget
-    variable drop_max
-    variable leak_max
-    variable stack_gap
     variable corners
-    variable temps
+    variable stack_at
+    variable stack_gap
+    variable drop_max
     variable rppd_w
     variable rppd_tol
     variable wire_cap
-    variable guard_v
+    variable pairs
+    variable tails
+    variable pair_segments
+    variable tail_segments
+    variable memo
+    variable applied
     variable s
 
     set iss [dict get $p iss]
@@ -705,133 +1288,108 @@ proc uskel::sizing::run {p} {
     set scale [expr {$iss / 200e-6}]
     variable ratio [expr {max(1, int(round($iss / $iref)))}]
 
-    # 5. the load needs no search: R = swing / iss at w = 1.0 um
+    # the load needs no search: R = swing / iss at w = 1.0 um
     set rppd_l [snap [rppd_length $rl $rppd_w] near]
     set rppd_r [rppd_res $rppd_l $rppd_w]
 
-    # starting sizes; every width is searched before it is used
-    set sz [dict create wpair [expr {16.0 * $scale}] wlower [expr {16.0 * $scale}] \
-        wtail [expr {14.0 * $scale}] ltail $ltail rppd_l $rppd_l]
-    set uppers [expr {$levels == 2 ? {XMB XU1 XU2 XM3} : {XMB XU1 XU2}}]
+    set pairs [pair_widths $wmax]
+    set tails [tail_widths $ratio $wmax]
+    set pair_segments [segments $pairs pair_count]
+    set tail_segments [segments $tails tail_count]
+    if {[llength $tails] == 0} {
+        error "uskel::size: no tail of $ratio reference copies can be drawn up to $wmax um"
+    }
+    # starting guesses, from the drive-2 records at 350 mV
+    set ip [nearest_index $pairs [expr {($levels == 1 ? 7.3 : 10.8) * $scale}]]
+    variable lower_ratio 1.6
+    variable tail_hint [nearest_index $tails [expr {($levels == 1 ? 30.0 : 33.0) * $scale}]]
+    variable stacks {}
+    set sz [dict create wpair [lindex $pairs $ip] wlower [expr {17.0 * $scale}] \
+        wtail [lindex $tails $tail_hint] ltail $ltail rppd_l $rppd_l]
+    set all [all_points]
 
+    set memo {}
+    set applied {}
+    variable first_point {}
     set s [session_open]
     try {
         load_deck tt [bench_deck tt $p $sz]
         load_deck ss [bench_deck ss $p $sz]
 
-        # 2. upper pairs and M3: overdrive 0.2 V at tt, 27 C with the
-        # whole tail current, no wider; the gain is checked below
-        set wpair [least_width [list metric_vov $p] [dict get $sz wpair] $wmin $wmax]
-        if {$wpair eq ""} {
-            error "uskel::size: the upper pair cannot reach an overdrive of $vov_on V\
-                at tt, 27 C even at the widest $wmax um (iss $iss A)"
-        }
-        set wpair_rule overdrive
-        set_width $uppers $wpair
-
-        # 3. lower pair (levels 2): the least width that drops <= 50 mV at
-        # every corner and temperature.  Section 8 also holds the upper
-        # V_GS to 0.72 V at ss, -40 C, 1.08 V; if it is over, the upper
-        # pair is widened and the lower pair searched again.
-        if {$levels == 2} {
-            set rounds 0
-            while 1 {
-                set wlower [least_width [list metric_drop $p] $wpair $wmin $wmax]
-                if {$wlower eq ""} {
-                    set_width {XL1 XL2} $wmax
-                    lassign [dict get [lower_figures $p] drop] at v
-                    error "uskel::size: the conducting lower device drops [fmt $v] V\
-                        at $at even at the widest $wmax um, limit $drop_max V"
+        # upper pair and M3, each width with its own lower pair and tail
+        set ip [least_drawn [list pair_metric $p] $pair_segments $ip]
+        if {$ip eq ""} {
+            set wpair [lindex $pairs end]
+            lassign [stack_for $p $wpair] wlower wtail
+            if {$wtail eq ""} {
+                set wtail [lindex $tails end]
+                set figs [figures_at $p [list $wpair $wlower $wtail] $stack_at 0]
+                set at [lindex [worst_shortfall $levels $figs stack] 2]
+                set m [dict get $figs $at]
+                set margin [dict get $m stack]
+                set vdd [dict get $corners ss vdd]
+                set parts "V_GS(upper) [fmt [dict get $m vgs_upper]] V"
+                if {$levels == 2} {
+                    append parts " + V_DS(lower) [fmt [dict get $m vds_lower]] V"
                 }
-                set_width {XL1 XL2} $wlower
-                set m [measure $levels ss -40]
-                if {[dict get $m vgs_upper] <= $vgs_budget - $guard_v} break
-                if {[incr rounds] > 4} {
-                    error "uskel::size: the upper V_GS budget and the lower drop\
-                        do not settle after $rounds rounds (wpair $wpair um,\
-                        wlower $wlower um)"
-                }
-                set w [least_width [list metric_vgs $p] $wpair $wmin $wmax]
-                if {$w eq ""} {
-                    set_width {XU1 XU2 XM3} $wmax
-                    set m [measure $levels ss -40]
-                    error "uskel::size: stack does not close at ss, -40 C, 1.08 V:\
-                        the upper device needs V_GS [fmt [dict get $m vgs_upper]] V\
-                        even at the widest $wmax um, budget $vgs_budget V"
-                }
-                set wpair [expr {max($w, $wpair)}]
-                set wpair_rule vgs
-                set_width $uppers $wpair
+                append parts " + V_DSAT(tail) [fmt [dict get $m vdsat_tail]] V + $stack_gap V"
+                error "uskel::size: stack does not close at [at_text $at], $vdd V:\
+                    $parts = [fmt [expr {$vdd - $margin}]] V > VDD $vdd V\
+                    (margin [fmt $margin] V; tail node [fmt [dict get $m vtail]] V;\
+                    wtail $wtail um at ltail $ltail um and wpair $wpair um,\
+                    the widest drawn up to $wmax um)"
             }
-        }
-
-        # 1. tail: the least width whose V_DSAT leaves 0.1 V to the tail
-        # node at ss, 1.08 V, at -40 C and at 120 C
-        set wtail [least_width [list metric_tail $p] [dict get $sz wtail] $wmin $wmax]
-        if {$wtail eq ""} {
-            set wtail [format %.3f $wmax]
-        }
-        set_width {XT XTC} $wtail
-
-        # 4. every figure at the final sizes, and the stack check
-        set figs {}
-        foreach corner [dict keys $corners] {
-            foreach t $temps {
-                dict set figs $corner/$t [measure $levels $corner $t]
+            set figs [figures_at $p [list $wpair $wlower $wtail] $all 1]
+            set texts {}
+            foreach miss [judge $levels $figs] {
+                if {[dict get $miss key] in [pair_keys $levels]} {
+                    lappend texts [dict get $miss text]
+                }
             }
+            error "uskel::size: no drawn upper pair up to $wpair um\
+                meets its rules (iss $iss A, swing $swing V): [join $texts {; }]"
         }
-        set margins {}
-        foreach t {-40 120} {
-            lappend margins ss/$t [dict get $figs ss/$t margin]
+        set wpair [lindex $pairs $ip]
+        lassign [stack_for $p $wpair] wlower wtail
+
+        # the rule that holds the pair at its width, from the next
+        # narrower drawn width, simulated during the search
+        if {$ip == 0} {
+            set wpair_rule "least drawn width"
+        } else {
+            set narrower [lindex $pairs $ip-1]
+            lassign [stack_for $p $narrower] nlower ntail
+            if {$ntail eq ""} {
+                set figs [figures_at $p [list $narrower $nlower [lindex $tails end]] $stack_at 0]
+                lassign [worst_shortfall $levels $figs stack] g key at
+            } else {
+                set figs [figures_at $p [list $narrower $nlower $ntail] $all 1]
+                lassign [worst_shortfall $levels $figs [pair_keys $levels]] g key at
+            }
+            set wpair_rule "[rule_name $key] at $at"
         }
-        lassign [worst min $margins] at mworst
-        if {$mworst < 0} {
-            set m [dict get $figs $at]
-            set vdd [dict get $corners ss vdd]
-            set parts "V_GS(upper) [fmt [dict get $m vgs_upper]] V"
+
+        # every rule again, simulated afresh at the final widths
+        set memo {}
+        set figs [figures_at $p [list $wpair $wlower $wtail] $all 1]
+        set misses [judge $levels $figs]
+        if {[llength $misses]} {
+            set texts {}
+            foreach miss $misses {
+                lappend texts [dict get $miss text]
+            }
+            set what "wpair $wpair um in [uskel::circuit::fingers $wpair pair] fingers"
             if {$levels == 2} {
-                append parts " + V_DS(lower) [fmt [dict get $m vds_lower]] V"
+                append what ", wlower $wlower um"
             }
-            append parts " + V_DSAT(tail) [fmt [dict get $m vdsat]] V + $stack_gap V"
-            error "uskel::size: stack does not close at ss, [lindex [split $at /] 1] C,\
-                $vdd V: $parts = [fmt [expr {$vdd - $mworst}]] V > VDD $vdd V\
-                (margin [fmt $mworst] V; tail node [fmt [dict get $m vtail]] V;\
-                wtail $wtail um at ltail $ltail um, widths searched up to $wmax um)"
+            append what ", wtail $wtail um"
+            error "uskel::size: refused, [llength $misses] rule(s) missed at $what\
+                (iss $iss A, swing $swing V, levels $levels): [join $texts {; }]"
         }
         set wref [ref_width $p $wtail]
-        set tt27 [dict get $figs tt/27]
-        set gm_rl [expr {[dict get $tt27 gm_bal] * $rl}]
-        if {$gm_rl < $gain_min} {
-            error "uskel::size: the upper pair gives gm*R_L [fmt $gm_rl 3] at the\
-                crossing point, tt, 27 C, below $gain_min ($wpair um, swing $swing V,\
-                iss $iss A)"
-        }
-        set sat {}
-        set drops {}
-        set leaks {}
-        dict for {at m} $figs {
-            lappend sat $at [expr {[dict get $m vds_on] - [dict get $m vdss_on]}]
-            if {$levels == 2} {
-                lappend drops $at [dict get $m vds_lower]
-                lappend leaks $at [expr {[dict get $m ioff] / $iss}]
-            }
-        }
-        if {$levels == 2} {
-            lassign [worst max $leaks] at v
-            if {$v > $leak_max} {
-                error "uskel::size: the lower device that is off carries\
-                    [fmt [expr {100 * $v}] 2]% of iss at $at, limit\
-                    [fmt [expr {100 * $leak_max}] 1]%, at the least width $wlower um\
-                    that keeps the drop within $drop_max V (a wider device leaks more)"
-            }
-            lassign [worst max $drops] at v
-            if {$v > $drop_max} {
-                error "uskel::size: internal: lower drop [fmt $v] V at $at"
-            }
-        }
 
-        # 5. the load, confirmed by the kit's rppd at tt, 27 C, and
-        # 6. the input charge of the buffer with these sizes
+        # the load, confirmed by the kit's rppd at tt, 27 C, and the
+        # input charge of the buffer with these sizes
         set_width {XBA XBAN} $wpair tt
         set_width {XBT XBTC} $wtail tt
         set out [batch tt [list "option temp=27" "destroy all" "op" "print vr#branch"]]
@@ -855,6 +1413,9 @@ proc uskel::sizing::run {p} {
     } finally {
         session_close $s
         set s {}
+        set memo {}
+        set applied {}
+        set stacks {}
     }
 
     # the record, in the order of architecture section 4
@@ -871,16 +1432,21 @@ proc uskel::sizing::run {p} {
         dict set rec wlower $wlower
         dict set rec llower [format %.3f $llower]
     }
-    foreach t {-40 120} {
-        set tag [expr {$t < 0 ? "m40" : $t}]
-        set m [dict get $figs ss/$t]
+    dict set rec tail_fingers [expr {$ratio * [uskel::circuit::reference_fingers $wref]}]
+    dict set rec pair_fingers [uskel::circuit::fingers $wpair pair]
+    if {$levels == 2} {
+        dict set rec lower_fingers [uskel::circuit::fingers $wlower pair]
+    }
+    foreach at $stack_at {
+        set tag [string map {- m} [lindex [split $at /] 1]]
+        set m [dict get $figs $at]
         dict set rec vgs_upper_ss_$tag [fmt [dict get $m vgs_upper]]
         if {$levels == 2} {
             dict set rec vds_lower_ss_$tag [fmt [dict get $m vds_lower]]
         }
         dict set rec vtail_ss_$tag [fmt [dict get $m vtail]]
-        dict set rec vdsat_tail_ss_$tag [fmt [dict get $m vdsat]]
-        dict set rec stack_margin_ss_$tag [fmt [dict get $m margin]]
+        dict set rec vdsat_tail_ss_$tag [fmt [dict get $m vdsat_tail]]
+        dict set rec stack_margin_ss_$tag [fmt [dict get $m stack]]
     }
     dict set rec rl [format %.1f $rl]
     dict set rec rppd_w [format %.3f $rppd_w]
@@ -889,22 +1455,22 @@ proc uskel::sizing::run {p} {
     dict set rec rppd_r_tt [format %.1f $rsim]
     dict set rec cin_upper [format %.4e $cin]
     dict set rec cload [format %.4e [expr {[dict get $p fanout] * ($cin + $wire_cap)}]]
-    dict set rec gm_rl_tt [fmt $gm_rl 3]
-    dict set rec wpair_rule $wpair_rule
-    dict set rec vov_upper_tt_bal [fmt [dict get $tt27 vgt_bal]]
-    dict set rec vov_upper_tt_on [fmt [dict get $tt27 vgt_on]]
-    dict set rec vgs_upper_tt [fmt [dict get $tt27 vgs_upper]]
-    lassign [worst min $sat] at v
-    dict set rec sat_upper [list $at [fmt $v]]
-    if {$levels == 2} {
-        lassign [worst max $drops] at v
-        dict set rec drop_lower [list $at [fmt $v]]
-        lassign [worst max $leaks] at v
-        dict set rec leak_lower [list $at [format %.3e $v]]
+
+    # the worst of each figure, where it is worst
+    dict for {key worst} [summary $levels $figs] {
+        lassign $worst at v
+        switch -- $key {
+            stack   continue
+            gain    { set v [format %.4f $v] }
+            off_upper - off_lower { set v [format %.5f $v] }
+            default { set v [fmt $v 5] }
+        }
+        dict set rec $key [list $at $v]
     }
+    dict set rec wpair_rule $wpair_rule
     set cl {}
     foreach corner [dict keys $corners] {
-        foreach t $temps {
+        foreach t $::uskel::sizing::temps {
             lappend cl [list $corner [dict get $corners $corner vdd] $t]
         }
     }

@@ -132,3 +132,62 @@ proc uskel::views::datasheet_row {circuit width} {
 proc uskel::views::rppd_ohms {width length} {
     return [expr {260.0 * $length / ($width + 0.006) + 2.0 * 35.0 / $width}]
 }
+
+# ---- sizing table -------------------------------------------------
+
+# Datasheet table of the drive-2 record that the buffer is drawn from.
+proc uskel::views::sizing_table {circuit command} {
+    set record [dict get $circuit record]
+    set shape [dict get $circuit shape]
+    foreach key {iss swing wpair lpair ltail wtail_own rppd_w rppd_l rppd_r_tt gain
+                 margin_switch margin_tail off_upper wpair_rule} {
+        if {![dict exists $record $key]} {
+            error "sizing record has no '$key'"
+        }
+    }
+    set tail_width [expr {[dict get $shape tail_finger_w] * [dict get $shape tail_fingers]}]
+    set pair_width [expr {[dict get $shape pair_finger_w] * [dict get $shape pair_fingers]}]
+    set rows [list \
+        [list "Tail, W / L" \
+             "[format %.2f $tail_width] um / [dict get $record ltail] um in [dict get $shape tail_fingers] fingers" \
+             "the wider of the one-level and two-level tails, each with V_DSAT + 100 mV within the tail node at ss, -40 C and 120 C"] \
+        [list "Tail of the one-level record" "[dict get $record wtail_own] um" \
+             "the figures below are simulated with it, not with the wider drawn tail"] \
+        [list "Switch pair, W / L" \
+             "[format %.2f $pair_width] um / [dict get $record lpair] um in [dict get $shape pair_fingers] fingers" \
+             "narrowest drawn width that meets every rule below; bound by [dict get $record wpair_rule]"] \
+        [list "DC gain at the crossing point" \
+             [point_text [dict get $record gain] 1 ""] "at least 1.5"] \
+        [list "Switch V_DS - V_DSAT" \
+             [point_text [dict get $record margin_switch] 1000 " mV"] "at least 50 mV"] \
+        [list "Tail V_DS - V_DSAT" \
+             [point_text [dict get $record margin_tail] 1000 " mV"] "at least 50 mV"] \
+        [list "Off switch share of the tail" \
+             [point_text [dict get $record off_upper] 100 "%"] "at most 2%"] \
+        [list "Load, rppd W / L" \
+             "[dict get $record rppd_w] um / [dict get $record rppd_l] um" \
+             "R_L = swing / iss = [format %.0f [expr {[dict get $record swing] / [dict get $record iss]}]] ohm ([dict get $record rppd_r_tt] ohm simulated at tt, 27 C)"]]
+    set lines [list \
+        ".. Written by $command from the sizing record of [dict get $circuit name]." \
+        "" \
+        ".. list-table::" \
+        "   :header-rows: 1" \
+        "   :widths: 30 30 40" \
+        "" \
+        "   * - Quantity" \
+        "     - Value" \
+        "     - Rule"]
+    foreach row $rows {
+        lassign $row quantity value rule
+        lappend lines "   * - $quantity" "     - $value" "     - $rule"
+    }
+    return [join $lines \n]\n
+}
+
+# "tt/120 0.0826" as "82.6 mV at tt, 120 C"
+proc uskel::views::point_text {figure scale unit} {
+    lassign $figure point value
+    lassign [split $point /] corner temperature
+    set digits [expr {$scale == 1 ? 3 : 1}]
+    return "[format %.${digits}f [expr {$scale * $value}]]$unit at $corner, $temperature C"
+}

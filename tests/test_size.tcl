@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------
-#  test_size.tcl  tests of uskel::size (tcl/size.tcl)
+#  test_size.tcl  Tests of uskel::size (tcl/size.tcl)
 #
 #  run from the project root:  tclsh tests/test_size.tcl
 #  prints "size: N passed, N failed" last and exits non-zero on a failure
@@ -10,7 +10,9 @@ package require tcltest
 namespace import ::tcltest::test
 
 set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root tcl template.tcl]
 source [file join $root tcl size.tcl]
+source [file join $root tcl views.tcl]
 
 # A private temporary folder: every uskel::size call must leave it empty.
 set base /tmp
@@ -54,7 +56,8 @@ proc near {a b rel} {
     return [expr {abs($a / $b - 1.0) <= $rel}]
 }
 
-set nominal {iss 200e-6 swing 0.4 fanout 4 ltail 1.0}
+set nominal {iss 200e-6 swing 0.35 fanout 4 ltail 1.0}
+set points {tt/-40 tt/27 tt/120 ss/-40 ss/27 ss/120}
 
 # ---- worst-picking, with unequal values in both orders -------------
 
@@ -96,6 +99,266 @@ test size-parse-3 {a missing value fails} -body {
     uskel::sizing::parse_values {{Error: no such vector}} tail
 } -returnCodes error -match glob -result {*no value for tail*}
 
+# ---- drawn widths -------------------------------------------------------
+
+test size-drawn-1 {every pair width is drawn unchanged by circuit.tcl, in order} {
+    set widths [uskel::sizing::pair_widths 60]
+    set limit [dict get $uskel::circuit::finger_max pair]
+    set bad {}
+    set last 0
+    foreach w $widths {
+        set n [uskel::circuit::fingers $w pair]
+        if {$n % 2 || $n < 2 || $w / $n > $limit + 1e-9
+                || abs([uskel::circuit::grid_width $w $n] - $w) > 1e-9 || $w <= $last} {
+            lappend bad $w
+        }
+        set last $w
+    }
+    list [llength $bad] [expr {[llength $widths] > 100}]
+} {0 1}
+
+# Within one finger count the widths step by a hundredth of a micron per
+# finger; a new count starts with its least width that is wider than the
+# last count at its widest fingers.
+test size-drawn-2 {no drawn width is left out} {
+    set widths [uskel::sizing::pair_widths 60]
+    set limit [dict get $uskel::circuit::finger_max pair]
+    set bad {}
+    foreach a [lrange $widths 0 end-1] b [lrange $widths 1 end] {
+        set na [uskel::circuit::fingers $a pair]
+        set nb [uskel::circuit::fingers $b pair]
+        if {$na == $nb} {
+            set ok [expr {abs($b - $a - 0.01 * $na) < 1e-9}]
+        } else {
+            set least [expr {(floor($na * $limit * 100.0 / $nb + 1e-9) + 1) * $nb / 100.0}]
+            set ok [expr {$nb == $na + 2 && abs($a - $na * $limit) < 1e-9 && abs($b - $least) < 1e-9}]
+        }
+        if {!$ok} { lappend bad "$a $b" }
+    }
+    list $bad [expr {[lsearch -exact $widths 7.28] >= 0}] [expr {[lsearch -exact $widths 7.21] >= 0}]
+} {{} 1 0}
+
+test size-drawn-3 {every tail width is iss / iref copies of a drawn reference} {
+    set bad {}
+    foreach w [uskel::sizing::tail_widths 4 120] {
+        set record [list iss 200e-6 iref 50e-6 wref [uskel::sizing::snap [expr {$w / 4}] near]]
+        set mirror [uskel::circuit::mirror $record]
+        set drawn [expr {[dict get $mirror finger] * [dict get $mirror tail_count]}]
+        if {abs($drawn - $w) > 1e-9} { lappend bad $w }
+    }
+    set bad
+} {}
+
+test size-drawn-4 {an odd ratio takes only even tail finger counts} -setup {
+    set saved $uskel::sizing::ratio
+    set uskel::sizing::ratio 3
+} -body {
+    set widths [uskel::sizing::tail_widths 3 40]
+    list [lindex $widths 0] [uskel::sizing::tail_count [lindex $widths 0]]
+} -cleanup {
+    set uskel::sizing::ratio $saved
+} -result {15.06 2}
+
+proc whole {w} {
+    return [expr {int($w)}]
+}
+
+test size-segments {widths are grouped by finger count} {
+    list [uskel::sizing::segments {1.2 1.8 2.0 2.5 4.0} whole] \
+        [uskel::sizing::segments {} whole]
+} {{{0 1} {2 3} {4 4}} {}}
+
+# ---- searches, on made-up metrics ---------------------------------------
+
+proc falling {root i} {
+    return [expr {$root - $i + 0.5}]
+}
+
+test size-search-1 {least index from hints below, at and above the root} {
+    set found {}
+    foreach hint {0 10 37 38 90 199} {
+        lappend found [uskel::sizing::least_index {falling 37} 200 $hint]
+    }
+    set found
+} {38 38 38 38 38 38}
+
+test size-search-2 {no passing index, and a pass at the first} {
+    list [uskel::sizing::least_index {falling 500} 200 10] \
+        [uskel::sizing::least_index {falling -5} 200 150]
+} {{} 0}
+
+# Within a finger count the metric falls; a new count jumps it back up,
+# so the last width of a count can pass where the next count fails.
+proc jumpy {i} {
+    set table {5 4 3 -1 -2   2 1 0.5 -0.5 -1   -3 -4}
+    return [lindex $table $i]
+}
+
+test size-search-3 {least drawn width across a jump at a new finger count} {
+    set segments {{0 4} {5 9} {10 11}}
+    set found {}
+    foreach hint {0 3 6 11} {
+        lappend found [uskel::sizing::least_drawn jumpy $segments $hint]
+    }
+    set found
+} {3 3 3 3}
+
+proc late {i} {
+    set table {5 4 3 2 1   2 1 0.5 -0.5 -1   -3 -4}
+    return [lindex $table $i]
+}
+
+test size-search-4 {a count whose widest width fails is skipped} {
+    list [uskel::sizing::least_drawn late {{0 4} {5 9} {10 11}} 0] \
+        [uskel::sizing::least_drawn late {{0 4} {5 9} {10 11}} 11]
+} {8 8}
+
+# ---- the judgement, on made-up figures --------------------------------
+
+proc passing {levels} {
+    set one {margin_switch 0.080 margin_tail 0.150 stack 0.040 off_upper 0.010 gain 1.600}
+    if {$levels == 2} {
+        lappend one margin_m3 0.070 drop_lower 0.045 off_lower 0.015
+    }
+    set figures {}
+    foreach at $::points {
+        dict set figures $at $one
+    }
+    return $figures
+}
+
+# the figures of LEVELS with KEY at AT set to VALUE
+proc with {levels at key value} {
+    set figures [passing $levels]
+    dict set figures $at $key $value
+    return $figures
+}
+
+# device, point, figure and text of each miss
+proc misses {levels figures} {
+    set out {}
+    foreach miss [uskel::sizing::judge $levels $figures] {
+        lappend out [list [dict get $miss device] [dict get $miss at] \
+            [dict get $miss figure] [dict get $miss text]]
+    }
+    return $out
+}
+
+test size-judge-1 {passing figures pass at both levels} {
+    list [misses 1 [passing 1]] [misses 2 [passing 2]]
+} {{} {}}
+
+foreach {name levels at key short long device figure text} {
+    switch   1 tt/120 margin_switch 0.0499 0.0501 {upper switch} {V_DS - V_DSAT}
+        {upper switch at tt, 120 C: V_DS - V_DSAT 49.90 mV, limit at least 50.00 mV}
+    m3       2 tt/120 margin_m3     0.0499 0.0501 M3 {V_DS - V_DSAT}
+        {M3 at tt, 120 C: V_DS - V_DSAT 49.90 mV, limit at least 50.00 mV}
+    tail     1 tt/27  margin_tail   0.0499 0.0501 tail {V_DS - V_DSAT}
+        {tail at tt, 27 C: V_DS - V_DSAT 49.90 mV, limit at least 50.00 mV}
+    stack    2 ss/-40 stack         -0.001 0.001 tail {stack margin}
+        {tail at ss, -40 C: stack margin -1.00 mV, limit at least 0.00 mV*}
+    stack120 1 ss/120 stack         -0.001 0.000 tail {stack margin}
+        {tail at ss, 120 C: stack margin -1.00 mV*}
+    gain     1 tt/120 gain          1.49 1.51 {upper pair} {differential gain}
+        {upper pair at tt, 120 C: differential gain 1.4900, limit at least 1.5000}
+    drop     2 ss/120 drop_lower    0.0501 0.0499 {lower on} V_DS
+        {lower on at ss, 120 C: V_DS 50.10 mV, limit at most 50.00 mV}
+} {
+    test size-judge-$name-miss "$device $figure just past its limit is refused" -body {
+        set m [misses $levels [with $levels $at $key $short]]
+        list [llength $m] [lrange [lindex $m 0] 0 2] [string match $text [lindex $m 0 3]]
+    } -result [list 1 [list $device $at $figure] 1]
+
+    test size-judge-$name-pass "$device $figure just inside its limit passes" -body {
+        misses $levels [with $levels $at $key $long]
+    } -result {}
+}
+
+# In the comparisons that follow, a share shortfall is scaled by the
+# limit, so 2.01% must miss and 1.99% pass.
+foreach {name levels key device} {
+    upper 1 off_upper {upper off}
+    lower 2 off_lower {lower off}
+} {
+    test size-judge-off-$name "$device share 2.01% is refused, 1.99% passes" -body {
+        set m [misses $levels [with $levels ss/120 $key 0.0201]]
+        list [lrange [lindex $m 0] 0 2] [lindex $m 0 3] \
+            [misses $levels [with $levels ss/120 $key 0.0199]]
+    } -result [list [list $device ss/120 {share of tail}] \
+        "$device at ss, 120 C: share of tail 2.010%, limit at most 2.000%" {}]
+}
+
+test size-judge-stack-only-ss {the stack rule holds at ss, -40 C and 120 C only} {
+    misses 1 [with 1 tt/120 stack -0.05]
+} {}
+
+test size-judge-m3-one-level {a one-level record needs no M3 figure} {
+    misses 1 [passing 1]
+} {}
+
+test size-judge-several {every miss is reported, in rule order} {
+    set figures [with 2 ss/120 off_lower 0.03]
+    dict set figures tt/-40 margin_m3 0.01
+    dict set figures tt/120 gain 1.2
+    lmap m [misses 2 $figures] { lrange $m 0 1 }
+} {{M3 tt/-40} {{lower off} ss/120} {{upper pair} tt/120}}
+
+proc without {levels at key} {
+    set figures [passing $levels]
+    dict unset figures $at $key
+    return $figures
+}
+
+foreach {name levels figures pattern} [list \
+    missing-point  1 [dict remove [passing 1] ss/27]      {*no figures at ss/27*} \
+    missing-figure 1 [without 1 tt/120 gain]              {*figure gain is missing at tt/120*} \
+    missing-m3     2 [without 2 tt/27 margin_m3]          {*figure margin_m3 is missing at tt/27*} \
+    missing-stack  1 [without 1 ss/-40 stack]             {*figure stack is missing at ss/-40*} \
+    garbled        1 [with 1 ss/-40 gain 1.5x]            {*gain at ss/-40 is not a number*} \
+    nan            1 [with 1 tt/27 margin_switch NaN]     {*margin_switch at tt/27 is not a number*} \
+    empty          2 [with 2 tt/27 off_lower {}]          {*off_lower at tt/27 is not a number*} \
+    not-a-dict     1 {tt/-40}                             {*not a dict*}] {
+    test size-judge-bad-$name "a $name figure fails" -body {
+        uskel::sizing::judge $levels $figures
+    } -returnCodes error -match glob -result $pattern
+}
+
+test size-judge-bad-levels {levels other than 1 or 2 fail} -body {
+    uskel::sizing::judge 3 [passing 2]
+} -returnCodes error -match glob -result {*levels 1 or 2*}
+
+# ---- the worst of each figure, with unequal values in both orders -----
+
+test size-summary-1 {least switch margin, first order} {
+    set figures [with 1 tt/120 margin_switch 0.06]
+    dict set figures ss/120 margin_switch 0.07
+    dict get [uskel::sizing::summary 1 $figures] margin_switch
+} {tt/120 0.06}
+
+test size-summary-2 {least switch margin, other order} {
+    set figures [with 1 tt/120 margin_switch 0.07]
+    dict set figures ss/120 margin_switch 0.06
+    dict get [uskel::sizing::summary 1 $figures] margin_switch
+} {ss/120 0.06}
+
+test size-summary-3 {largest lower share, both orders} {
+    set a [with 2 tt/120 off_lower 0.019]
+    dict set a ss/120 off_lower 0.018
+    set b [with 2 tt/120 off_lower 0.018]
+    dict set b ss/120 off_lower 0.019
+    list [dict get [uskel::sizing::summary 2 $a] off_lower] \
+        [dict get [uskel::sizing::summary 2 $b] off_lower]
+} {{tt/120 0.019} {ss/120 0.019}}
+
+test size-summary-4 {the binding rule is the largest shortfall, both orders} {
+    set a [with 2 tt/120 gain 1.47]
+    dict set a ss/120 off_lower 0.0202
+    set b [with 2 tt/120 gain 1.497]
+    dict set b ss/120 off_lower 0.0206
+    list [lrange [uskel::sizing::worst_shortfall 2 $a {gain off_upper off_lower margin_tail}] 1 2] \
+        [lrange [uskel::sizing::worst_shortfall 2 $b {gain off_upper off_lower margin_tail}] 1 2]
+} {{gain tt/120} {off_lower ss/120}}
+
 # ---- refusals before any simulation -------------------------------------
 
 foreach {name arglist pattern} {
@@ -127,110 +390,304 @@ foreach {name arglist pattern} {
     } -match glob -result $pattern
 }
 
+# ---- a second simulation, written here ------------------------------------
+
+# Runs DECK (without .end) in ngspice in batch with the kit's models and
+# returns the "name = value" pairs that its .control block prints.
+set spice_runs 0
+proc spice {corner deck} {
+    set dir [file join $::tmp spice_[incr ::spice_runs]]
+    file mkdir $dir
+    file copy [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit] $dir
+    set libs [dict get {tt {mos_tt res_typ} ss {mos_ss res_wcs}} $corner]
+    set f [open [file join $dir deck.cir] w]
+    puts $f "* test_size second simulation"
+    puts $f ".lib cornerMOSlv.lib [lindex $libs 0]"
+    puts $f ".lib cornerRES.lib [lindex $libs 1]"
+    puts $f $deck
+    puts $f ".end"
+    close $f
+    set here [pwd]
+    cd $dir
+    set ::env(PDK) ihp-sg13g2
+    try {
+        set out [exec ngspice -b deck.cir 2>@1]
+    } finally {
+        cd $here
+        file delete -force $dir
+    }
+    set values {}
+    foreach line [split $out \n] {
+        if {[regexp {^\s*(\S+)\s+=\s+(\S+)\s*$} $line -> name value]
+                && [string is double -strict $value]} {
+            dict set values [string tolower $name] $value
+        }
+    }
+    return $values
+}
+
+proc vdd_of {corner} {
+    return [dict get {tt 1.20 ss 1.08} $corner]
+}
+
+# The drawn buffer and bias cell as the CDL writer has them, with an
+# ideal 50 uA reference, inputs at the nominal levels.
+proc buffer_deck {record at} {
+    lassign [split $at /] corner temp
+    set vdd [vdd_of $corner]
+    set low [expr {$vdd - [dict get $record swing]}]
+    return [join [list \
+        [uskel::views::cdl_text [uskel::circuit::uskel_buf_2 $record] test] \
+        [uskel::views::cdl_text [uskel::circuit::uskel_bias $record] test] \
+        "Vdd VDD 0 $vdd" "Va A 0 $vdd" "Van AN 0 $low" \
+        "Iref VDD IREF [dict get $record iref]" \
+        "Xbias IREF VBN VDD 0 uskel_bias" \
+        "Xbuf A AN Y YN VBN VDD 0 uskel_buf_2" \
+        ".control" "option temp=$temp" "op" \
+        "let margin = @n.xbuf.xmsw1.nsg13_lv_nmos\[vds\] - @n.xbuf.xmsw1.nsg13_lv_nmos\[vdss\]" \
+        "let share = abs(@n.xbuf.xmsw2.nsg13_lv_nmos\[ids\] / @n.xbuf.xmt.nsg13_lv_nmos\[ids\])" \
+        "print margin share" ".endc"] \n]
+}
+
+# the buffer's differential gain at the crossing point at tt, 120 C with
+# R_L = swing / iss and an ideal tail, for pair widths WIDTHS
+proc gain_deck {record widths} {
+    set vcm [expr {1.2 - [dict get $record swing] / 2.0}]
+    set rl [dict get $record rl]
+    set L [list "Vdd vdd 0 1.2" "Vcm cm 0 $vcm" "Vd d 0 0" \
+        "Ep p cm d 0 0.5" "En n cm d 0 -0.5"]
+    set lets {}
+    set i 0
+    foreach w $widths {
+        incr i
+        set ng [uskel::circuit::fingers $w pair]
+        lappend L "R${i}p vdd op$i $rl" "R${i}n vdd on$i $rl" \
+            "X${i}p on$i p t$i 0 sg13_lv_nmos w=${w}u l=0.13u ng=$ng" \
+            "X${i}n op$i n t$i 0 sg13_lv_nmos w=${w}u l=0.13u ng=$ng" \
+            "I$i t$i 0 [dict get $record iss]"
+        lappend lets "let gain$i = (v(op$i)\[2\] - v(on$i)\[2\] - v(op$i)\[0\] + v(on$i)\[0\]) / 2m" \
+            "print gain$i"
+    }
+    return [join [concat $L [list ".control" "option temp=120" "dc vd -1m 1m 1m"] $lets .endc] \n]
+}
+
 # ---- the nominal records ----------------------------------------------
 
 set t0 [::tcl::clock::milliseconds]
 set nom1 [run_size {*}$nominal]
 set call_ms [expr {[::tcl::clock::milliseconds] - $t0}]
 set nom1b [run_size {*}$nominal]
+set t0 [::tcl::clock::milliseconds]
 set nom2 [run_size {*}$nominal levels 2]
+set call2_ms [expr {[::tcl::clock::milliseconds] - $t0}]
 
-# the nominal levels 1 record, or an error carrying the refusal
-proc rec1 {} {
-    lassign $::nom1 status r
+# the nominal record of LEVELS, or an error carrying the refusal
+proc rec {{levels 1}} {
+    lassign [expr {$levels == 1 ? $::nom1 : $::nom2}] status r
     if {$status ne "ok"} {
-        error "the nominal record was refused: $r"
+        error "the nominal levels $levels record was refused: $r"
     }
     return $r
 }
 
-test size-nominal-1 {nominal levels 1 returns a record} {
-    lindex $nom1 0
-} ok
+test size-nominal-1 {nominal levels 1 and 2 return records} {
+    list [lindex $nom1 0] [lindex $nom2 0]
+} {ok ok}
 
 test size-nominal-2 {record keys in the order of architecture section 4} {
-    set r [rec1]
-    lrange [dict keys $r] 0 10
+    lrange [dict keys [rec]] 0 10
 } {iss swing fanout levels wtail ltail wref lref iref wpair lpair}
 
-test size-nominal-3 {levels 1 has no lower pair keys} {
-    set r [rec1]
-    list [dict exists $r wlower] [dict exists $r llower] [dict get $r levels]
-} {0 0 1}
+test size-nominal-3 {levels 1 has no lower pair or M3 keys} {
+    set r [rec]
+    list [dict exists $r wlower] [dict exists $r margin_m3] [dict exists $r off_lower] \
+        [dict get $r levels]
+} {0 0 0 1}
 
 test size-nominal-4 {widths and lengths on the 0.005 um grid} {
-    set r [rec1]
     set bad {}
-    foreach k {wtail ltail wref lref wpair lpair rppd_w rppd_l} {
-        if {![on_grid [dict get $r $k]]} { lappend bad $k }
+    foreach levels {1 2} {
+        set r [rec $levels]
+        foreach k {wtail ltail wref lref wpair lpair rppd_w rppd_l} {
+            if {![on_grid [dict get $r $k]]} { lappend bad $levels/$k }
+        }
     }
     set bad
 } {}
 
 test size-nominal-5 {stated parameters and fixed choices} {
-    set r [rec1]
+    set r [rec]
     list [dict get $r ltail] [dict get $r lref] [dict get $r lpair] \
         [dict get $r iref] [dict get $r rl] [dict get $r rppd_w]
-} {1.000 1.000 0.130 5e-05 2000.0 1.000}
+} {1.000 1.000 0.130 5e-05 1750.0 1.000}
 
-test size-nominal-6 {reference width is wtail * iref / iss within a grid step} {
-    set r [rec1]
-    expr {abs([dict get $r wref] - [dict get $r wtail] * 50e-6 / 200e-6) <= 0.0025 + 1e-9}
-} 1
-
-test size-nominal-7 {overdrive, gain, stack margins and stack sums hold} {
-    set r [rec1]
-    set ok {}
-    lappend ok [expr {[dict get $r gm_rl_tt] >= 2.0 && [dict get $r vov_upper_tt_on] <= 0.2}]
-    foreach t {m40 120} {
-        lappend ok [expr {[dict get $r stack_margin_ss_$t] >= 0}]
-        set sum [expr {[dict get $r vgs_upper_ss_$t] + [dict get $r vdsat_tail_ss_$t] + 0.1}]
-        lappend ok [expr {abs(1.08 - $sum - [dict get $r stack_margin_ss_$t]) < 2e-4}]
-        lappend ok [expr {abs(1.08 - [dict get $r vgs_upper_ss_$t] - [dict get $r vtail_ss_$t]) < 2e-4}]
+test size-nominal-6 {circuit.tcl draws the recorded widths and finger counts} {
+    set out {}
+    foreach levels {1 2} {
+        set r [rec $levels]
+        set shape [dict get [uskel::circuit::uskel_buf_2 $r] shape]
+        set pair [expr {[dict get $shape pair_fingers] * [dict get $shape pair_finger_w]}]
+        set tail [expr {[dict get $shape tail_fingers] * [dict get $shape tail_finger_w]}]
+        lappend out [expr {abs($pair - [dict get $r wpair]) < 1e-9}] \
+            [expr {[dict get $shape pair_fingers] == [dict get $r pair_fingers]}] \
+            [expr {abs($tail - [dict get $r wtail]) < 1e-9}] \
+            [expr {[dict get $shape tail_fingers] == [dict get $r tail_fingers]}] \
+            [expr {abs([dict get $r wref] * 4 - [dict get $r wtail]) < 1e-9}]
+        if {$levels == 2} {
+            set n [uskel::circuit::fingers [dict get $r wlower] pair]
+            lappend out [expr {abs([uskel::circuit::grid_width [dict get $r wlower] $n]
+                               - [dict get $r wlower]) < 1e-9}]
+        }
     }
-    # section 8: a 4 um device needs 0.78 V at ss, -40 C; the wider pair less
-    lappend ok [expr {[dict get $r vgs_upper_ss_m40] > 0.55 && [dict get $r vgs_upper_ss_m40] < 0.78}]
+    set out
+} {1 1 1 1 1 1 1 1 1 1 1}
+
+# every figure at its worst point against its limit
+proc meets {r levels} {
+    set out {}
+    foreach {key sense limit} {
+        margin_switch min 0.05  margin_tail min 0.05  off_upper max 0.02  gain min 1.5
+        margin_m3 min 0.05      drop_lower max 0.05   off_lower max 0.02
+    } {
+        if {$levels == 1 && $key in {margin_m3 drop_lower off_lower}} continue
+        lassign [dict get $r $key] at v
+        if {$at ni $::points || ($sense eq "min" ? $v < $limit : $v > $limit)} {
+            lappend out "$key $at $v"
+        }
+    }
+    foreach t {m40 120} {
+        if {[dict get $r stack_margin_ss_$t] < 0} { lappend out "stack $t" }
+    }
+    return $out
+}
+
+test size-nominal-7 {levels 1 meets every rule at its worst point} {
+    meets [rec] 1
+} {}
+
+test size-nominal-8 {levels 2 meets every rule at its worst point} {
+    meets [rec 2] 2
+} {}
+
+test size-nominal-9 {stack sums add up at ss, -40 C and 120 C} {
+    set ok {}
+    foreach levels {1 2} {
+        set r [rec $levels]
+        foreach t {m40 120} {
+            set lower [expr {$levels == 2 ? [dict get $r vds_lower_ss_$t] : 0}]
+            set sum [expr {[dict get $r vgs_upper_ss_$t] + $lower
+                           + [dict get $r vdsat_tail_ss_$t] + 0.1}]
+            lappend ok [expr {abs(1.08 - $sum - [dict get $r stack_margin_ss_$t]) < 3e-4}]
+        }
+    }
     set ok
-} {1 1 1 1 1 1 1 1}
+} {1 1 1 1}
 
-test size-nominal-8 {load resistor agrees with its simulation within 1%} {
-    set r [rec1]
-    near [dict get $r rppd_r_tt] [dict get $r rppd_r] 0.01
-} 1
+test size-nominal-10 {the rule that binds the pair is met with little to spare} {
+    set out {}
+    foreach levels {1 2} {
+        set r [rec $levels]
+        regexp {^(.*) at (\S+)$} [dict get $r wpair_rule] -> rule at
+        set key [dict get {gain gain {upper off share} off_upper {lower off share} off_lower
+                           {tail margin} margin_tail} $rule]
+        lassign [dict get $r $key] worst_at v
+        set limit [dict get {gain 1.5 off_upper 0.02 off_lower 0.02 margin_tail 0.05} $key]
+        lappend out [list $levels $rule $at [expr {$at eq $worst_at}] [near $v $limit 0.03]]
+    }
+    set out
+} {{1 gain tt/120 1 1} {2 {lower off share} tt/120 1 1}}
 
-test size-nominal-9 {rated load is fanout * (cin + 2 fF), cin plausible} {
-    set r [rec1]
+test size-nominal-11 {rated load is fanout * (cin + 2 fF), cin plausible} {
+    set r [rec]
     set cin [dict get $r cin_upper]
     list [near [dict get $r cload] [expr {4 * ($cin + 2e-15)}] 1e-3] \
         [expr {$cin > 5e-15 && $cin < 100e-15}]
 } {1 1}
 
-test size-nominal-10 {the record is deterministic} {
+test size-nominal-12 {the record is deterministic} {
     expr {$nom1 eq $nom1b}
 } 1
 
-test size-nominal-11 {corners checked} {
-    dict get [rec1] corners
+test size-nominal-13 {corners checked} {
+    dict get [rec] corners
 } {{tt 1.20 -40} {tt 1.20 27} {tt 1.20 120} {ss 1.08 -40} {ss 1.08 27} {ss 1.08 120}}
 
-test size-nominal-12 {levels 2 record: lower pair within its limits} {
-    lassign $nom2 status r
-    if {$status ne "ok"} { return $r }
-    list [dict get $r levels] [on_grid [dict get $r wlower]] [dict get $r llower] \
-        [expr {[lindex [dict get $r drop_lower] 1] <= 0.05}] \
-        [expr {[lindex [dict get $r leak_lower] 1] <= 0.02}] \
-        [expr {[dict get $r vgs_upper_ss_m40] <= 0.72}] \
-        [expr {[dict get $r stack_margin_ss_m40] >= 0}] \
-        [expr {[dict get $r stack_margin_ss_120] >= 0}]
-} {2 1 0.130 1 1 1 1 1}
+# ---- second simulations ---------------------------------------------------
+
+# A lone rppd with the record's drawn size, 1 V across it, at tt, 27 C.
+test size-sim-rppd {rppd of the record is R_L within 1% in ngspice} {
+    set r [rec]
+    set v [spice tt [join [list "Vdd vdd 0 1.2" "Va a 0 1" \
+        "XR a 0 vdd rppd w=[dict get $r rppd_w]u l=[dict get $r rppd_l]u" \
+        ".control" "option temp=27" "op" "let ohms = 1 / abs(i(va))" "print ohms" ".endc"] \n]]
+    near [dict get $v ohms] [dict get $r rl] 0.01
+} 1
+
+# The drawn buffer, mirrored from the drawn bias cell, at the record's
+# worst point for the switch margin: the same margin, to 1 mV.
+test size-sim-switch {switch margin and off share of the drawn buffer} {
+    set r [rec]
+    lassign [dict get $r margin_switch] at margin
+    set v [spice [lindex [split $at /] 0] [buffer_deck $r $at]]
+    lassign [dict get $r off_upper] share_at share
+    set w [spice [lindex [split $share_at /] 0] [buffer_deck $r $share_at]]
+    list [expr {abs([dict get $v margin] - $margin) < 1e-3}] \
+        [near [dict get $w share] $share 0.005]
+} {1 1}
+
+# A DC sweep of the pair at the record's width and at the next narrower
+# drawn width (one hundredth of a micron less per finger).
+test size-sim-gain {gain at tt, 120 C meets 1.5 at wpair and not one step narrower} {
+    set r [rec]
+    set w [dict get $r wpair]
+    set n [dict get $r pair_fingers]
+    set narrower [format %.2f [expr {$w - 0.01 * $n}]]
+    set v [spice tt [gain_deck $r [list $w $narrower]]]
+    list [expr {[dict get $v gain1] >= 1.5}] [expr {[dict get $v gain2] < 1.5}] \
+        [expr {abs([dict get $v gain1] - [lindex [dict get $r gain] 1]) < 2e-3}]
+} {1 1 1}
+
+# An AND2 stack written here from the levels 2 record, in vector A = B = 1
+# and vector B = 0, where M3 conducts, each with the drawn loads and a
+# tail mirrored from a 50 uA reference. The off lower device is the B_N
+# device in the first vector and the B device in the second.
+proc and2_deck {r at} {
+    lassign [split $at /] corner temp
+    set vdd [vdd_of $corner]
+    set low [expr {$vdd - [dict get $r swing]}]
+    set pair "sg13_lv_nmos w=[dict get $r wpair]u l=0.13u ng=[dict get $r pair_fingers]"
+    set lower "sg13_lv_nmos w=[dict get $r wlower]u l=0.13u ng=[dict get $r lower_fingers]"
+    set tail "sg13_lv_nmos w=[dict get $r wtail]u l=1u ng=[dict get $r tail_fingers]"
+    set ref "sg13_lv_nmos w=[dict get $r wref]u l=1u ng=[expr {[dict get $r tail_fingers] / 4}]"
+    set load "vdd rppd w=1u l=[dict get $r rppd_l]u"
+    return [join [list "Vdd vdd 0 $vdd" "Vh h 0 $vdd" "Vl l 0 $low" \
+        "Iref vdd vbn 50u" "XR vbn vbn 0 0 $ref" \
+        "XRa1 vdd ya $load" "XRa2 vdd yna $load" \
+        "XUa yna h sa 0 $pair" "XUna ya l sa 0 $pair" \
+        "XLa sa h ta 0 $lower" "XLna ma l ta 0 $lower" "XMa ya h ma 0 $pair" \
+        "XTa ta vbn 0 0 $tail" \
+        "XRb1 vdd yb $load" "XRb2 vdd ynb $load" \
+        "XUb ynb h sb 0 $pair" "XUnb yb l sb 0 $pair" \
+        "XLb sb l tb 0 $lower" "XLnb mb h tb 0 $lower" "XMb yb h mb 0 $pair" \
+        "XTb tb vbn 0 0 $tail" \
+        ".control" "option temp=$temp" "op" \
+        "let m3 = @n.xmb.nsg13_lv_nmos\[vds\] - @n.xmb.nsg13_lv_nmos\[vdss\]" \
+        "let share_a = abs(@n.xlna.nsg13_lv_nmos\[ids\] / @n.xta.nsg13_lv_nmos\[ids\])" \
+        "let share_b = abs(@n.xlb.nsg13_lv_nmos\[ids\] / @n.xtb.nsg13_lv_nmos\[ids\])" \
+        "print m3 share_a share_b" ".endc"] \n]
+}
+
+test size-sim-and2 {M3 margin and lower share of an AND2 stack from the record} {
+    set r [rec 2]
+    lassign [dict get $r margin_m3] at m3
+    set v [spice [lindex [split $at /] 0] [and2_deck $r $at]]
+    lassign [dict get $r off_lower] share_at share
+    set w [spice [lindex [split $share_at /] 0] [and2_deck $r $share_at]]
+    set worst [expr {max([dict get $w share_a], [dict get $w share_b])}]
+    list [expr {abs([dict get $v m3] - $m3) < 1e-3}] [near $worst $share 0.005]
+} {1 1}
 
 # ---- hand calculations ------------------------------------------------
-
-# rppd at w = 1.0 um for 2.0 kohm: R = 260 l / (w + 0.006) + 70 / w, so
-# l = (2000 - 70) * 1.006 / 260 = 7.4676 um.
-test size-hand-rppd {rppd length against the hand calculation} {
-    near [dict get [rec1] rppd_l] 7.4676 0.01
-} 1
 
 # Tail, square law Id = k'/2 (W/L) Vov^2 with V_DSAT = a * Vov.  k' and a
 # from one kit-model operating point of a 10 um / 1 um sg13_lv_nmos,
@@ -239,82 +696,87 @@ test size-hand-rppd {rppd length against the hand calculation} {
 #          k' = 2 * 227.8u / (10 * 0.2955^2) = 521.8 uA/V^2, a = 0.838
 #   120 C: VGS 0.46, vth 0.1920, Vov 0.2680 V, Id 81.70 uA, vdss 0.2663
 #          k' = 2 * 81.70u / (10 * 0.2680^2) = 227.5 uA/V^2, a = 0.994
-#          (taken near the tail's own overdrive: at VGS 0.6 the same
-#          device gives k' = 209.8 uA/V^2 and a = 0.870, and the estimate
-#          moves by 30%)
-# The tail node levels are the record's (vtail, from the stack bench).
-# At 120 C (where V_DSAT is highest, and which sets the nominal width):
-#   V_DSAT = vtail - 0.1 = 0.3654 - 0.1 = 0.2654, Vov = 0.2670 V,
-#   W = 2 * 200u * 1.0 / (227.5u * 0.2670^2) = 24.7 um.
-# At -40 C, where the tail node is lowest, the width that corner alone
-# needs: V_DSAT = 0.3132 - 0.1 = 0.2132, Vov = 0.2544 V,
-#   W = 2 * 200u * 1.0 / (521.8u * 0.2544^2) = 11.8 um,
-# which the record's tail must not fall short of, and the V_DSAT of the
-# record's tail, Vov = sqrt(2 * 200u * 1.0 / (521.8u * W)), V_DSAT = a Vov
-# (0.139 V for W = 27.7 um against 0.169 V simulated).
+# At 120 C the stack rule binds, so V_DSAT = vtail - 0.1 there, and the
+# square law gives the width, about 27 um for the record's 0.356 V tail
+# node. At -40 C the tail node is lower but the device is stronger: the
+# record's width gives Vov = sqrt(2 * 200u * 1.0 / (521.8u * W)) and
+# V_DSAT = a Vov, 0.135 V for 29.5 um against some 0.16 V simulated,
+# which must leave the 100 mV gap as the record says. Either estimate
+# moves by 41% for a width off by a factor of 2.
 proc hand_tail_width {kp a vtail} {
     set vov [expr {($vtail - 0.1) / $a}]
     return [expr {2 * 200e-6 * 1.0 / ($kp * $vov * $vov)}]
 }
 
 test size-hand-tail-120 {tail width against the square law at ss, 120 C} {
-    set r [rec1]
+    set r [rec]
     set w [hand_tail_width 227.5e-6 0.994 [dict get $r vtail_ss_120]]
     set vtail [dict get $r vtail_ss_120]
     list [near [dict get $r wtail] $w 0.25] [expr {$vtail > 0.3 && $vtail < 0.5}]
 } {1 1}
 
-test size-hand-tail-m40 {tail against the square law at ss, -40 C} {
-    set r [rec1]
+test size-hand-tail-m40 {tail V_DSAT against the square law at ss, -40 C} {
+    set r [rec]
     set wtail [dict get $r wtail]
-    set w40 [hand_tail_width 521.8e-6 0.838 [dict get $r vtail_ss_m40]]
     set vdsat [expr {0.838 * sqrt(2 * 200e-6 * 1.0 / (521.8e-6 * $wtail))}]
-    list [expr {$wtail >= 0.75 * $w40}] [near [dict get $r vdsat_tail_ss_m40] $vdsat 0.25]
+    list [near [dict get $r vdsat_tail_ss_m40] $vdsat 0.25] \
+        [expr {[dict get $r vtail_ss_m40] - $vdsat - 0.1 > 0}]
 } {1 1}
+
+# ---- refusals at the limits -----------------------------------------------
+
+# At 400 mV the narrowest pair with a gain of 1.5 is 4.56 um, whose
+# conducting switch keeps too little margin when hot.
+test size-refuse-swing-040 {swing 0.40 is refused on the switch margin} {
+    set m [refusal {*}[dict replace $nominal swing 0.4]]
+    list [string match {*refused*} $m] \
+        [regexp {upper switch at tt, 120 C: V_DS - V_DSAT [0-9.]+ mV, limit at least 50.00 mV} $m]
+} {1 1}
+
+test size-refuse-swing-060 {swing 0.6 with ltail 0.13 is in range but refused} {
+    set m [refusal iss 200e-6 swing 0.6 fanout 4 ltail 0.13]
+    list [string match {*out of range*} $m] [string match {*upper switch at tt, 120 C*} $m]
+} {0 1}
 
 # ---- limits that are in range ----------------------------------------
 
 test size-limit-1 {iss 50e-6 with fanout 1 is accepted} {
-    lassign [run_size iss 50e-6 swing 0.4 fanout 1] status r
+    lassign [run_size iss 50e-6 swing 0.35 fanout 1] status r
     if {$status ne "ok"} { return $r }
-    list [dict get $r rl] [near [dict get $r cload] [expr {[dict get $r cin_upper] + 2e-15}] 1e-3]
-} {8000.0 1}
+    list [dict get $r rl] [dict get $r tail_fingers] \
+        [near [dict get $r cload] [expr {[dict get $r cin_upper] + 2e-15}] 1e-3]
+} {7000.0 2 1}
 
 test size-limit-2 {iss 1e-3 with fanout 16 is accepted} {
-    lassign [run_size iss 1e-3 swing 0.4 fanout 16] status r
+    lassign [run_size iss 1e-3 swing 0.35 fanout 16] status r
     if {$status ne "ok"} { return $r }
-    list [dict get $r rl] [expr {[dict get $r wpair] > [dict get [rec1] wpair]}]
-} {400.0 1}
+    list [dict get $r rl] [expr {[dict get $r wpair] > 4 * [dict get [rec] wpair]}]
+} {350.0 1}
 
-test size-limit-3 {swing 0.6 with ltail 0.13 is accepted} {
-    lassign [run_size iss 200e-6 swing 0.6 fanout 4 ltail 0.13] status r
+test size-limit-3 {swing 0.2 is accepted with a wide pair held by the off share} {
+    lassign [run_size iss 200e-6 swing 0.2 fanout 4] status r
     if {$status ne "ok"} { return $r }
-    list [dict get $r ltail] [dict get $r lref] [dict get $r rl]
-} {0.130 0.130 3000.0}
+    list [dict get $r rl] [dict get $r wpair_rule] [expr {[dict get $r wpair] > 50}]
+} {1000.0 {upper off share at tt/120} 1}
 
-test size-limit-4 {ltail 4 is accepted} {
+test size-limit-4 {ltail 4 is accepted with a wider tail} {
     lassign [run_size {*}[dict replace $nominal ltail 4]] status r
     if {$status ne "ok"} { return $r }
-    list [dict get $r ltail] [expr {[dict get $r wtail] > [dict get [rec1] wtail]}]
-} {4.000 1}
-
-# swing 0.2 is in range, but the pair sized for 0.2 V of overdrive gives
-# gm * R_L = (gm/Id) * swing / 2 near 1: refused by the gain floor
-test size-limit-5 {swing 0.2 is refused by the gain rule, not the range} -body {
-    refusal iss 200e-6 swing 0.2 fanout 4
-} -match glob -result {*gm*R_L * below 2.0*}
+    list [dict get $r ltail] [expr {[dict get $r wtail] > 3 * [dict get [rec] wtail]}] \
+        [expr {[dict get $r wpair] == [dict get [rec] wpair]}]
+} {4.000 1 1}
 
 # ---- a stack that does not close ------------------------------------
 
-# The two-level nominal stack needs a tail of about 29 um at ss, 120 C.
-# With the widest drawn device held to 25 um the tail cannot leave the
-# 100 mV gap, so the stack check must refuse and leave nothing behind.
+# The nominal buffer needs a tail of about 30 um. With the widest drawn
+# device held to 12 um no pair lets the tail leave its 100 mV gap, so
+# the stack check must refuse and leave nothing behind.
 test size-stack-1 {a stack that does not close is refused} -setup {
     set saved $uskel::sizing::wmax
-    set uskel::sizing::wmax 25.0
+    set uskel::sizing::wmax 12.0
 } -body {
     set before [leftovers]
-    lassign [run_size iss 200e-6 swing 0.4 fanout 4 ltail 1.0 levels 2] status r
+    lassign [run_size {*}$nominal] status r
     list $status [string match {*stack does not close at ss, * C, 1.08 V*} $r] \
         [string match {*V_DSAT(tail)*} $r] $before [leftovers]
 } -cleanup {
@@ -352,12 +814,13 @@ test size-ngspice-dies {an ngspice that ends at once fails} -setup {
 } -match glob -result {*ngspice*}
 
 test size-ngspice-garbled {garbled ngspice values fail} -setup {
-    fake_ngspice {while IFS= read -r line; do
+    fake_ngspice {set -f
+while IFS= read -r line; do
   case "$line" in
     "echo "*) printf '%s\n' "${line#echo }" ;;
     "source "*) echo "Circuit: * uskel_size tt" ;;
     "setcirc "*) echo "* uskel_size tt"; echo "* uskel_size ss" ;;
-    "print "*) echo "@n.xmb.nsg13_lv_nmos[gm] = 1.2.3e-4x" ;;
+    "print "*) set -- ${line#print }; echo "$1 = 1.2.3e-4x" ;;
     quit) exit 0 ;;
   esac
 done}
@@ -375,7 +838,7 @@ test size-clean {no temporary folder is left behind} {
 
 # ---- summary --------------------------------------------------------
 
-puts "one uskel::size call (nominal, levels 1): $call_ms ms"
+puts "one uskel::size call (nominal): levels 1 $call_ms ms, levels 2 $call2_ms ms"
 # cleanupTests resets the counts, so read them first
 set passed $::tcltest::numTests(Passed)
 set failed $::tcltest::numTests(Failed)

@@ -120,16 +120,16 @@ set buffer_lef [slurp [file join $cases lef uskel_buf_2.lef]]
 lassign [liberty_run good_tt tt $good_cin] code output tt_lib
 lassign [liberty_run good_ss ss $good_cin] code output ss_lib
 
-# Hand values: midpoint (VDD - 0.2) / VDD, slew points (VDD - 0.32) / VDD
-# and (VDD - 0.08) / VDD.
+# Hand values: midpoint (VDD - 0.175) / VDD, slew points (VDD - 0.28) / VDD
+# and (VDD - 0.07) / VDD.
 test liberty-1.1 {thresholds at tt, 1.20 V} -body {
     set text [slurp $tt_lib]
     set checks {}
     foreach {name expected} {
-        input_threshold_pct_rise 83.3333  input_threshold_pct_fall 83.3333
-        output_threshold_pct_rise 83.3333 output_threshold_pct_fall 83.3333
-        slew_lower_threshold_pct_rise 73.3333 slew_lower_threshold_pct_fall 73.3333
-        slew_upper_threshold_pct_rise 93.3333 slew_upper_threshold_pct_fall 93.3333
+        input_threshold_pct_rise 85.4167  input_threshold_pct_fall 85.4167
+        output_threshold_pct_rise 85.4167 output_threshold_pct_fall 85.4167
+        slew_lower_threshold_pct_rise 76.6667 slew_lower_threshold_pct_fall 76.6667
+        slew_upper_threshold_pct_rise 94.1667 slew_upper_threshold_pct_fall 94.1667
     } {
         lappend checks [near [attribute $text $name] $expected 0.001]
     }
@@ -140,10 +140,10 @@ test liberty-1.2 {thresholds at ss, 1.08 V} -body {
     set text [slurp $ss_lib]
     set checks {}
     foreach {name expected} {
-        input_threshold_pct_rise 81.4815  input_threshold_pct_fall 81.4815
-        output_threshold_pct_rise 81.4815 output_threshold_pct_fall 81.4815
-        slew_lower_threshold_pct_rise 70.3704 slew_lower_threshold_pct_fall 70.3704
-        slew_upper_threshold_pct_rise 92.5926 slew_upper_threshold_pct_fall 92.5926
+        input_threshold_pct_rise 83.7963  input_threshold_pct_fall 83.7963
+        output_threshold_pct_rise 83.7963 output_threshold_pct_fall 83.7963
+        slew_lower_threshold_pct_rise 74.0741 slew_lower_threshold_pct_fall 74.0741
+        slew_upper_threshold_pct_rise 93.5185 slew_upper_threshold_pct_fall 93.5185
     } {
         lappend checks [near [attribute $text $name] $expected 0.001]
     }

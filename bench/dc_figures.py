@@ -1,0 +1,395 @@
+#!/usr/bin/env python3
+# ------------------------------------------------------------------
+#  dc_figures.py  DC bench figures of a CML cell
+# ------------------------------------------------------------------
+
+import argparse
+import os
+import re
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "bench"))
+sys.path.insert(0, str(ROOT / "char"))
+import crossings  # noqa: E402
+from ngspice_files import (FigureError, column, device_values, logical_lines,  # noqa: E402
+                           number, read_show, read_subckt, read_table)
+
+STEERED = 0.5
+TAIL_AGREEMENT = 0.02
+# r3_cmc terms that the load formula leaves out, so a card that sets
+# any of them is refused.
+UNREAD = {"xl", "xlw", "nwxw", "wexw", "fdxwinf", "rcw", "tc1l", "tc2l", "tc1w", "tc2w", "tc1wl", "tc2wl"}
+
+
+# ---- rppd model ---------------------------------------------------
+
+def kit_models():
+    root = os.environ.get("PDK_ROOT")
+    return str(Path(root) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models") if root else None
+
+
+def assignments(text, where):
+    found = {}
+    for word in re.sub(r"\s*=\s*", "=", text).split():
+        if "=" in word:
+            key, value = word.split("=", 1)
+            if not value:
+                raise FigureError(f"{where}: '{word}' has no value")
+            found[key.lower()] = value
+    return found
+
+
+def sheet_resistance(path, corner):
+    """rsh_rppd of the library res_CORNER in cornerRES.lib."""
+    inside, value = False, None
+    for line_number, text in logical_lines(path):
+        words = text.split()
+        if words[0].lower() == ".lib" and len(words) > 1:
+            inside = words[1].lower() == f"res_{corner}".lower()
+        elif words[0].lower() == ".endl":
+            if inside:
+                break
+        elif inside and words[0].lower() == ".param":
+            found = assignments(text, f"{path}:{line_number}")
+            if "rsh_rppd" in found:
+                value = number(found["rsh_rppd"], f"{path}:{line_number}")
+    if value is None:
+        raise FigureError(f"{path}: no rsh_rppd in library res_{corner}")
+    if value <= 0:
+        raise FigureError(f"{path}: rsh_rppd of res_{corner} is {value:g}")
+    return value
+
+
+def rppd_model(path):
+    """Width offsets, end resistance and temperature terms of subckt rppd."""
+    inside, subckt, instance, model = False, {}, {}, {}
+    for line_number, text in logical_lines(path):
+        where = f"{path}:{line_number}"
+        words = text.split()
+        keyword = words[0].lower()
+        if keyword == ".subckt" and len(words) > 1 and words[1].lower() == "rppd":
+            inside = True
+        elif not inside:
+            continue
+        elif keyword == ".ends":
+            break
+        elif keyword == ".param":
+            subckt |= assignments(text, where)
+        elif keyword[0] == "n":
+            instance = assignments(text, where) | {"where": where}
+        elif keyword == ".model" and len(words) > 2 and words[1].lower() == "res_rppd":
+            model = assignments(text, where) | {"where": where}
+    if not inside:
+        raise FigureError(f"{path}: no subckt rppd")
+    if not instance or not model:
+        raise FigureError(f"{path}: subckt rppd lacks its {'r3_cmc instance' if not instance else 'model res_rppd'}")
+
+    def expect(table, key, pattern, source):
+        value = table.get(key)
+        match = re.fullmatch(pattern, value or "", re.I)
+        if not match:
+            raise FigureError(f"{source}: {key}={value} is not of the form read here ({pattern})")
+        return match
+
+    subckt_where = f"{path}: subckt rppd"
+    dw = number(expect(subckt, "weff", r"w\+(\S+)", subckt_where).group(1), subckt_where)
+    expect(subckt, "leff", r"\(b\+1\)\*l\+.*\*b", subckt_where)
+    expect(subckt, "b", r"0", subckt_where)
+    expect(subckt, "postsim", r"0", subckt_where)
+    expect(subckt, "rz", r"rzspec/w(-\(postsim>0\).*)?", subckt_where)
+    expect(instance, "l", r"leff", instance["where"])
+    expect(instance, "w", r"weff", instance["where"])
+    expect(model, "rsh", r"rsh_rppd", model["where"])
+    expect(model, "rc", r"rz", model["where"])
+    for key in sorted(UNREAD & set(model)):
+        if number(model[key], model["where"]) != 0:
+            raise FigureError(f"{model['where']}: {key}={model[key]} is not in the load formula")
+
+    def value(table, key, source, default=None):
+        if key not in table:
+            if default is None:
+                raise FigureError(f"{source}: no {key}")
+            return default
+        return number(table[key], source)
+
+    # r3_cmc defaults apply where the card is silent: tnom 27 C, no
+    # contact TC2.
+    return {
+        "dw": dw,
+        "rzspec": value(subckt, "rzspec", subckt_where),
+        "c1": value(instance, "c1", instance["where"]),
+        "c2": value(instance, "c2", instance["where"]),
+        "xw": value(model, "xw", model["where"]) * 1e-6,
+        "tc1": value(model, "tc1", model["where"]),
+        "tc2": value(model, "tc2", model["where"]),
+        "tc1rc": value(model, "tc1rc", model["where"], 0.0),
+        "tc2rc": value(model, "tc2rc", model["where"], 0.0),
+        "tnom": value(model, "tnom", model["where"], 27.0),
+    }
+
+
+def rppd_resistance(model, rsh, width, length, temp):
+    """Low-field resistance of one rppd body with its two contact ends."""
+    delta = temp - model["tnom"]
+    body = rsh * length / (width + model["dw"] + model["xw"])
+    ends = model["rzspec"] / width * (1 / model["c1"] + 1 / model["c2"])
+    return (body * (1 + delta * (model["tc1"] + delta * model["tc2"]))
+            + ends * (1 + delta * (model["tc1rc"] + delta * model["tc2rc"])))
+
+
+# ---- cell structure -----------------------------------------------
+
+def load_chains(subckt, outputs, supply):
+    """Each output's series rppd chain to the supply, as (width, length) pairs."""
+    resistors = [device for device in subckt.devices if device.model == "rppd"]
+    for device in resistors:
+        unknown = set(device.params) - {"w", "l"}
+        if unknown:
+            raise FigureError(f"{device.where}: rppd parameter {', '.join(sorted(unknown))} is not read here")
+        if "w" not in device.params or "l" not in device.params:
+            raise FigureError(f"{device.where}: rppd without w and l")
+    chains = {}
+    for output in outputs:
+        node, used, chain = output, set(), []
+        while node != supply:
+            touching = [device for device in resistors
+                        if node in device.nodes[:2] and device.name not in used]
+            if len(touching) != 1:
+                raise FigureError(f"{len(touching)} rppd bodies leave node {node} on the way from "
+                                  f"{output} to {supply} (expected 1)")
+            device = touching[0]
+            used.add(device.name)
+            chain.append((number(device.params["w"], device.where),
+                          number(device.params["l"], device.where)))
+            node = device.nodes[1] if device.nodes[0] == node else device.nodes[0]
+            if len(chain) > len(resistors):
+                raise FigureError(f"the load of {output} does not reach {supply}")
+        if not chain:
+            raise FigureError(f"output {output} is the supply node")
+        chains[output] = chain
+    return chains
+
+
+def transistor_groups(subckt):
+    """Fingers of one logical device share a gate and an unordered drain/source pair."""
+    groups = {}
+    for device in subckt.devices:
+        if device.model == "sg13_lv_nmos":
+            drain, gate, source, _ = device.nodes
+            groups.setdefault((gate, frozenset((drain, source))), []).append(device)
+    if not groups:
+        raise FigureError(f"{subckt.name} has no sg13_lv_nmos")
+    return groups
+
+
+def group_currents(groups, show, instance, path):
+    currents = {}
+    for key, fingers in groups.items():
+        currents[key] = sum(abs(device_values(show, instance, finger.name, ["ids"], path)[0])
+                            for finger in fingers)
+    return currents
+
+
+def off_share(groups, currents, tail, bias, iss, path):
+    """Share of iss in the switches on the tail node other than the conducting one."""
+    switches = [key for key in groups if tail in key[1] and key[0] != bias]
+    if len(switches) < 2:
+        raise FigureError(f"{path}: {len(switches)} switch devices on node {tail} (expected 2 or more)")
+    ranked = sorted(currents[key] for key in switches)
+    return sum(ranked[:-1]) / iss
+
+
+def margin(groups, currents, show, instance, outputs, bias, iss, path):
+    """Least |vds| - vdss over the tail and the upper devices that carry half of iss."""
+    tails = [key for key in groups if key[0] == bias]
+    uppers = [key for key in groups if key[0] != bias and key[1] & set(outputs)]
+    if not tails:
+        raise FigureError(f"{path}: no tail device has its gate on {bias}")
+    steered = [key for key in uppers if currents[key] >= STEERED * iss]
+    if not steered:
+        raise FigureError(f"{path}: no upper device carries half of the tail current")
+    least = None
+    for key in tails + steered:
+        for finger in groups[key]:
+            vds, vdss = device_values(show, instance, finger.name, ["vds", "vdss"], path)
+            if vdss <= 0:
+                raise FigureError(f"{path}: {instance}.{finger.name} has vdss {vdss:g}")
+            value = abs(vds) - vdss
+            least = value if least is None else min(least, value)
+    return least
+
+
+# ---- figures ------------------------------------------------------
+
+def parse_vector(text):
+    """NAME:OUT=LEVEL[,OUT=LEVEL], for example a1:Y=1."""
+    match = re.fullmatch(r"(\w+):(\w+=[01](?:,\w+=[01])*)", text)
+    if not match:
+        raise FigureError(f"vector '{text}' is not of the form NAME:OUT=0|1[,OUT=0|1]")
+    levels = {}
+    for part in match.group(2).split(","):
+        port, level = part.split("=")
+        levels[port.upper()] = int(level)
+    return match.group(1), levels
+
+
+def parse_pair(text):
+    match = re.fullmatch(r"(\w+):(\w+)", text)
+    if not match:
+        raise FigureError(f"pair '{text}' is not of the form TRUE:COMPLEMENT")
+    return match.group(1).upper(), match.group(2).upper()
+
+
+class Cell:
+    """The extracted cell: its ports, loads and transistor groups."""
+
+    def __init__(self, options):
+        self.pairs = [parse_pair(text) for text in options.pair]
+        self.outputs = [port for pair in self.pairs for port in pair]
+        self.bias = options.bias.upper()
+        self.supply = options.supply_port.upper()
+        self.tail = options.tail.upper()
+        netlist = Path(options.netlist)
+        subckt = read_subckt(netlist, options.cell)
+        for port in self.outputs + [self.bias, self.supply]:
+            if port not in subckt.ports:
+                raise FigureError(f"{netlist}: {options.cell} has no port {port}")
+        if not any(self.tail in device.nodes for device in subckt.devices):
+            raise FigureError(f"{netlist}: {options.cell} has no node {options.tail}")
+
+        models = Path(options.models)
+        rsh = sheet_resistance(models / "cornerRES.lib", options.res)
+        model = rppd_model(models / "resistors_mod.lib")
+        try:
+            chains = load_chains(subckt, self.outputs, self.supply)
+        except FigureError as error:
+            raise FigureError(f"{netlist}: {error}") from None
+        self.loads = {output: sum(rppd_resistance(model, rsh, width, length, options.temp)
+                                  for width, length in chain)
+                      for output, chain in chains.items()}
+        self.groups = transistor_groups(subckt)
+
+
+def vector_figures(cell, options, name, levels):
+    """Swing, errors, margin and off shares of one input vector."""
+    folder = Path(options.folder)
+    data_path, show_path = folder / f"op_{name}.data", folder / f"op_{name}.show"
+    table = read_table(data_path)
+    if len(table[1][table[0][0]]) != 1:
+        raise FigureError(f"{data_path}: expected one operating point")
+
+    def value(node):
+        return column(table, node, data_path)[0]
+
+    iss = -value(f"i({options.dut_supply})")
+    low_iss = -value(f"i({options.low_supply})")
+    for current, source in ((iss, options.dut_supply), (low_iss, options.low_supply)):
+        if current <= 0:
+            raise FigureError(f"{data_path}: {source} delivers {current:g} A")
+
+    # The swing is signed by the level that the vector asks for, so a
+    # wrong output reads as a negative swing.
+    swings, swing_errors = [], []
+    for true, complement in cell.pairs:
+        if true not in levels:
+            raise FigureError(f"vector {name} gives no level for {true}")
+        high, low = (true, complement) if levels[true] else (complement, true)
+        swing = value(f"v({high})") - value(f"v({low})")
+        swings.append(swing)
+        swing_errors.append(abs(swing / (cell.loads[low] * iss) - 1))
+
+    show = read_show(show_path)
+    currents = group_currents(cell.groups, show, options.dut, show_path)
+    tail_current = sum(current for key, current in currents.items() if key[0] == cell.bias)
+    if abs(tail_current / iss - 1) > TAIL_AGREEMENT:
+        raise FigureError(f"{show_path}: tail devices carry {tail_current:g} A but "
+                          f"{options.dut_supply} delivers {iss:g} A")
+    low_currents = group_currents(cell.groups, show, options.low, show_path)
+    return {
+        "swing": min(swings),
+        "swing_error": max(swing_errors),
+        "tail_error": abs(iss / options.iss - 1),
+        "margin": margin(cell.groups, currents, show, options.dut, cell.outputs, cell.bias, iss, show_path),
+        "off_share": off_share(cell.groups, currents, cell.tail, cell.bias, iss, show_path),
+        "off_share_low": off_share(cell.groups, low_currents, cell.tail, cell.bias, low_iss, show_path),
+    }
+
+
+def gain_figure(options):
+    """Slope of the differential output where it crosses zero."""
+    path = Path(options.folder) / options.gain_file
+    table = read_table(path)
+    sweep = table[1][table[0][0]]
+    true, complement = (f"v({node})" for node in parse_pair(options.gain_pair))
+    difference = [a - b for a, b in zip(column(table, true, path), column(table, complement, path))]
+    try:
+        found = crossings.crossings(sweep, difference, 0.0, "either")
+        if len(found) != 1:
+            raise FigureError(f"{path}: the output crosses zero {len(found)} times (expected once)")
+        return abs(crossings.slope_at(sweep, difference, found[0][0]))
+    except crossings.WaveError as error:
+        raise FigureError(f"{path}: {error}") from None
+
+
+def figures(options):
+    vectors = [parse_vector(text) for text in options.vector]
+    if not vectors:
+        raise FigureError("no input vectors given")
+    cell = Cell(options)
+    each = [vector_figures(cell, options, name, levels) for name, levels in vectors]
+    return {
+        "swing_mv": min(one["swing"] for one in each) * 1e3,
+        "swing_error_pct": max(one["swing_error"] for one in each) * 100,
+        "tail_error_pct": max(one["tail_error"] for one in each) * 100,
+        "margin_mv": min(one["margin"] for one in each) * 1e3,
+        "off_share_pct": max(one["off_share"] for one in each) * 100,
+        "off_share_low_pct": max(one["off_share_low"] for one in each) * 100,
+        "gain": gain_figure(options),
+    }
+
+
+def arguments(argv):
+    parser = argparse.ArgumentParser(description="DC bench figures of a CML cell.")
+    parser.add_argument("--cell", required=True)
+    parser.add_argument("--iss", type=float, required=True, help="drawn tail current in A")
+    parser.add_argument("--pair", action="append", required=True, help="output pair TRUE:COMPLEMENT")
+    parser.add_argument("--vector", action="append", default=[], help="NAME:OUT=LEVEL, files op_NAME.*")
+    parser.add_argument("--gain-pair", required=True, help="output nodes of the gain sweep")
+    parser.add_argument("--gain-file", default="gain.data")
+    parser.add_argument("--dut", default="xdut")
+    parser.add_argument("--dut-supply", default="vdut")
+    parser.add_argument("--low", default="xlow")
+    parser.add_argument("--low-supply", default="vlow")
+    parser.add_argument("--bias", default="VBN")
+    parser.add_argument("--supply-port", default="VDD")
+    parser.add_argument("--tail", default="tail")
+    parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR"))
+    parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
+    parser.add_argument("--res", default=os.environ.get("SIGNOFF_RES"))
+    parser.add_argument("--temp", type=float, default=os.environ.get("SIGNOFF_TEMP"))
+    parser.add_argument("--models", default=kit_models(), help="the kit's ngspice model folder")
+    options = parser.parse_args(argv)
+    for name in ("folder", "netlist", "res", "temp", "models"):
+        if getattr(options, name) is None:
+            parser.error(f"--{name} is not given and its SIGNOFF_ variable is not set")
+    if options.iss <= 0:
+        parser.error(f"--iss {options.iss:g} must be positive")
+    return options
+
+
+def main(argv=None):
+    options = arguments(argv)
+    try:
+        values = figures(options)
+    except (FigureError, OSError) as error:
+        print(f"dc_figures: {error}", file=sys.stderr)
+        return 1
+    for name, value in values.items():
+        print(f"{name} = {value:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,243 @@
+#!/usr/bin/env python3
+# ------------------------------------------------------------------
+#  test_pincap.py  Tests of the pin capacitance check and listed.sh
+# ------------------------------------------------------------------
+
+import os
+import subprocess
+import sys
+import tempfile
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "char"))
+sys.path.insert(0, str(ROOT / "tests"))
+
+import pincap  # noqa: E402
+from cases_run import Cases  # noqa: E402
+
+CASES = ROOT / "tests" / "cases" / "pincap"
+case = Cases("pincap")
+PINS = ("A", "A_N")
+OUTPUTS = ("Y", "Y_N")
+
+
+def judge(a, a_n, schematic=10.0, couplings=None):
+    return pincap.judge({"A": a, "A_N": a_n}, {"A": schematic, "A_N": schematic},
+                        couplings or {}, PINS, OUTPUTS)
+
+
+def expect_input_error(function, *args):
+    try:
+        function(*args)
+    except pincap.InputError:
+        return
+    raise AssertionError("no InputError")
+
+
+# ---- ratio limit ------------------------------------------------
+
+@case("ratio just under 1.25 passes")
+def _():
+    figures, misses = judge(12.499, 12.499)
+    assert misses == [], misses
+
+
+@case("ratio just over 1.25 fails, A only")
+def _():
+    figures, misses = judge(12.501, 12.3)
+    assert len(misses) == 1 and misses[0].startswith("A:"), misses
+
+
+@case("ratio just over 1.25 fails, A_N only")
+def _():
+    figures, misses = judge(12.3, 12.501)
+    assert len(misses) == 1 and misses[0].startswith("A_N:"), misses
+
+
+# ---- mismatch, both orders ------------------------------------------
+
+@case("mismatch 4.99% passes, A larger")
+def _():
+    figures, misses = judge(10.499, 10.0)
+    assert misses == [], misses
+
+
+@case("mismatch 5.01% fails, A larger")
+def _():
+    figures, misses = judge(10.501, 10.0)
+    assert any("differ by 5.01%" in miss for miss in misses), misses
+
+
+@case("mismatch 5.01% fails, A_N larger")
+def _():
+    figures, misses = judge(10.0, 10.501)
+    assert any("differ by 5.01%" in miss for miss in misses), misses
+
+
+@case("mismatch 4.99% passes, A_N larger")
+def _():
+    figures, misses = judge(10.0, 10.499)
+    assert misses == [], misses
+
+
+# ---- output coupling ------------------------------------------------
+
+def couplings(a_y, a_yn, an_yn, an_y):
+    return {frozenset(("A", "Y")): a_y, frozenset(("A", "Y_N")): a_yn,
+            frozenset(("A_N", "Y_N")): an_yn, frozenset(("A_N", "Y")): an_y}
+
+
+@case("mirrored couplings pass")
+def _():
+    figures, misses = judge(10.0, 10.0, couplings=couplings(0.3, 0.1, 0.3, 0.1))
+    assert misses == [] and figures["feed"] == (0.3 - 0.1, 0.3 - 0.1), (figures, misses)
+
+
+@case("feedthrough imbalance just over 5% of the pin fails")
+def _():
+    figures, misses = judge(10.0, 10.0, couplings=couplings(0.501, 0.0, 0.0, 0.0))
+    assert any("output coupling" in miss for miss in misses), misses
+
+
+@case("feedthrough imbalance just under 5% of the pin passes")
+def _():
+    figures, misses = judge(10.0, 10.0, couplings=couplings(0.0, 0.0, 0.499, 0.0))
+    assert misses == [], misses
+
+
+@case("coupling to the wrong output counts against, both inputs")
+def _():
+    figures, misses = judge(10.0, 10.0, couplings=couplings(0.0, 0.3, 0.0, 0.3))
+    assert figures["feed"] == (-0.3, -0.3) and misses == [], figures
+
+
+# ---- readers --------------------------------------------------------
+
+@case("cin file is read for the named cell")
+def _():
+    values = pincap.read_cin(CASES / "drawn.txt", "uskel_buf_2")
+    assert values == {"A": 12.40, "A_N": 12.10, "VBN": 230.0}, values
+
+
+@case("garbled cin value fails")
+def _():
+    expect_input_error(pincap.read_cin, CASES / "garbled.txt", "uskel_buf_2")
+
+
+@case("short cin line fails")
+def _():
+    expect_input_error(pincap.read_cin, CASES / "short.txt", "uskel_buf_2")
+
+
+@case("missing cin file fails")
+def _():
+    expect_input_error(pincap.read_cin, CASES / "nothing.txt", "uskel_buf_2")
+
+
+@case("cin file without the cell fails")
+def _():
+    expect_input_error(pincap.read_cin, CASES / "drawn.txt", "uskel_and2_2")
+
+
+@case("couplings add up both orders of a net pair")
+def _():
+    values = pincap.read_couplings(CASES / "wiring.spice", "uskel_buf_2")
+    assert abs(values[frozenset(("A_N", "Y_N"))] - 0.10) < 1e-9, values
+    assert abs(values[frozenset(("A", "A_N"))] - 1.2) < 1e-9, values
+
+
+@case("garbled capacitor fails")
+def _():
+    expect_input_error(pincap.read_couplings, CASES / "garbled.spice", "uskel_buf_2")
+
+
+@case("netlist without the cell fails")
+def _():
+    expect_input_error(pincap.read_couplings, CASES / "wiring.spice", "uskel_or2_2")
+
+
+@case("a pin without a schematic value fails")
+def _():
+    expect_input_error(pincap.judge, {"A": 1.0, "A_N": 1.0}, {"A": 1.0}, {}, PINS, OUTPUTS)
+
+
+# ---- command exit codes ---------------------------------------------
+
+def command(*arguments):
+    return subprocess.run([sys.executable, str(ROOT / "char" / "pincap.py"), *arguments],
+                          capture_output=True, text=True)
+
+
+def standard(drawn="drawn.txt", netlist="wiring.spice"):
+    return ["--cell", "uskel_buf_2", "--pins", "A,A_N", "--outputs", "Y,Y_N",
+            "--extracted", str(CASES / drawn), "--schematic", str(CASES / "schematic.txt"),
+            "--netlist", str(CASES / netlist)]
+
+
+@case("command: within limits exits 0")
+def _():
+    result = command(*standard())
+    assert result.returncode == 0 and "pincap: uskel_buf_2 PASS" in result.stdout, result
+
+
+@case("command: garbled input exits 2")
+def _():
+    result = command(*standard(drawn="garbled.txt"))
+    assert result.returncode == 2, result
+
+
+@case("command: a limit past exits 1")
+def _():
+    with tempfile.TemporaryDirectory() as folder:
+        path = Path(folder) / "wide.txt"
+        path.write_text("uskel_buf_2 A 12.6\nuskel_buf_2 A_N 12.6\n")
+        arguments = standard()
+        arguments[arguments.index("--extracted") + 1] = str(path)
+        result = command(*arguments)
+    assert result.returncode == 1 and "FAIL" in result.stdout, result
+
+
+# ---- listed.sh --------------------------------------------------------
+
+def listed(rows, code):
+    with tempfile.TemporaryDirectory() as folder:
+        pending = Path(folder) / "pending"
+        pending.write_text(rows)
+        environment = dict(os.environ, PENDING=str(pending))
+        return subprocess.run(["bash", str(ROOT / "tests" / "listed.sh"), "own:x",
+                               "sh", "-c", f"exit {code}"],
+                              capture_output=True, text=True, env=environment)
+
+
+@case("listed: a listed failure is a listed miss")
+def _():
+    result = listed("own:x  reason\n", 1)
+    assert result.returncode == 0 and "listed miss" in result.stdout, result
+
+
+@case("listed: an unlisted failure fails")
+def _():
+    result = listed("own:y  reason\n", 1)
+    assert result.returncode == 1, result
+
+
+@case("listed: a listed pass fails")
+def _():
+    result = listed("own:x  reason\n", 0)
+    assert result.returncode == 1 and "still a row" in result.stdout, result
+
+
+@case("listed: an unlisted pass passes")
+def _():
+    result = listed("# own:x is not a key here\n", 0)
+    assert result.returncode == 0, result
+
+
+@case("listed: a broken check fails even when listed")
+def _():
+    result = listed("own:x  reason\n", 2)
+    assert result.returncode == 2, result
+
+
+case.finish()

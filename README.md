@@ -1,30 +1,30 @@
 # Uskel
 
-Uskel is a library of MOS current-mode logic (MCML) cells for IHP SG13G2. Every signal is a differential pair with a 400 mV swing below VDD, every cell draws a constant tail current from one bias rail, and the cells abut on a row template of their own. It serves designers of DAC decoders and serial links who need differential gates that the kit's sg13g2_stdcell does not offer. The circuits follow the passive-load topologies of "Current Mode Logic Circuits for 10-bit 5GHz High Speed Digital to Analog Converter" (Chia, Ng, Je), sections II and III, re-sized for the kit's 1.2 V sg13_lv devices.
+Uskel is a library of MOS current-mode logic (MCML) cells for IHP SG13G2. Every signal is a differential pair with a 350 mV swing below VDD, every cell draws a constant tail current from one bias rail, and the cells abut on a row template of their own. It serves designers of DAC decoders and serial links who need differential gates that the kit's sg13g2_stdcell does not offer. The circuits follow the passive-load topologies of "Current Mode Logic Circuits for 10-bit 5GHz High Speed Digital to Analog Converter" (Chia, Ng, Je), sections II and III, re-sized for the kit's 1.2 V sg13_lv devices.
 
 ## 1. Cells
 
-The cells below are drawn, extracted and signed off in this release. The sizes are those that `make views` writes into the datasheet.
+The cells below are drawn and extracted, and pass signoff's drawn checks and its logic check at tt and ss. The verdict of `signoff run` is SIGNOFF OPEN, not PASS, while `signoff/pending` holds rows. The sizes are those that `make views` writes into the datasheet.
 
 | Cell | Function | Tail current | Size (um) |
 |---|---|---|---|
 | uskel_bias | VBN for a row from a 50 uA reference into IREF | 50 uA reference | 11.04 x 11.34 |
-| uskel_buf_2 | Y = A, Y_N = !A (an inverter by crossing Y and Y_N) | 200 uA | 16.32 x 11.34 |
+| uskel_buf_2 | Y = A, Y_N = !A (an inverter by crossing Y and Y_N) | 200 uA | 16.80 x 11.34 |
 | uskel_fill_1, _2, _4 | rails, bias rail and substrate ties only | none | 0.48, 0.96, 1.92 x 11.34 |
 
 The AND2, OR2, latch, MUX2, XOR2, flip-flop and drive-4 buffer, the demonstrator decoder and the timing views are not built yet. `signoff/pending` lists each of them with its reason.
 
 ## 2. Signal levels and pins
 
-A logic 1 on pin A means A is at VDD and A_N at VDD - 0.4 V. The table below gives the conditions that the views are made for.
+A logic 1 on pin A means A is at VDD and A_N at VDD - 0.35 V. The table below gives the conditions that the views are made for.
 
 | Quantity | Value |
 |---|---|
 | VDD | 1.20 V nominal, 1.08 V to 1.32 V |
 | Temperature | -40 C to 120 C |
-| Swing | 400 mV, load rppd 2.0 kohm at 200 uA |
+| Swing | 350 mV (315 mV to 385 mV), load rppd 1.75 kohm at 200 uA |
 | Reference current into uskel_bias | 50 uA, mirrored to 200 uA in each drive-2 tail |
-| Corners signed off | tt (1.20 V, 27 C) and ss (1.08 V, 120 C, res_wcs, cap_wcs) |
+| Corners checked by signoff | tt (1.20 V, 27 C) and ss (1.08 V, 120 C, res_wcs, cap_wcs) |
 
 Every row cell sits on `uskel_site`, 0.48 um by 11.34 um. VSS and VDD are 1.44 um Metal1 rails on the bottom and top edges, VBN is a 0.48 um Metal2 rail centred 1.44 um above the bottom edge, and signal pins are 0.20 um Metal2 stripes on the 0.48 um tracks from y = 2.40 um to 9.60 um. Inputs enter on the left and outputs leave on the right, each true pin on the track left of its complement. One uskel_bias drives VBN for a block.
 
@@ -39,6 +39,8 @@ The project needs Magic 8.3, ngspice, KLayout with its Python module, Netgen, Op
 | Command | What it does |
 |---|---|
 | `make` | draws every cell in Magic into `build/`, extracts them, measures input capacitances and writes the Liberty and Verilog views |
-| `make check` | runs the project's own tests, then `signoff run signoff/uskel.toml` whole, and fails when either fails |
+| `make check` | runs the project's own tests and its contact and pin capacitance checks, then `signoff run signoff/uskel.toml` whole, and fails when any of them fails |
+
+Two study targets feed the datasheet and are not run by CI: `make study` sweeps the buffer's pair width, and `make stripes` extracts the two input pin stripes alone.
 
 `signoff` is the project's sign-off tool. Its last line is the verdict, and only SIGNOFF PASS is signed off. While items stay on `signoff/pending` the verdict is SIGNOFF OPEN. `.ci/run` installs what is missing and runs `make check` with an empty HOME.
