@@ -16,7 +16,7 @@ CORNERS := tt ss
 LIBS    := build/lib/uskel_tt_1p20V_27C.lib build/lib/uskel_ss_1p08V_120C.lib
 SOURCES := $(wildcard tcl/*.tcl tcl/cells/*.tcl)
 
-.PHONY: all cells views contacts pincap stripes check test signoff clean
+.PHONY: all cells views contacts pincap stripes study check test signoff clean
 .DELETE_ON_ERROR:
 
 all: $(LIBS) build/verilog/stamp
@@ -90,6 +90,10 @@ pincap: build/char/cin_tt.txt build/char/cin_schematic_tt.txt
 	  $(PYTHON) char/pincap.py --cell uskel_buf_2 --pins A,A_N --outputs Y,Y_N \
 	  --extracted build/char/cin_tt.txt --schematic build/char/cin_schematic_tt.txt \
 	  --netlist build/extracted/uskel_buf_2.spice
+
+# Pair width study of uskel_buf_2, about two minutes; CI never runs it.
+study:
+	$(TCLSH) doc/study/pair_sweep.tcl
 
 # Capacitance of the two input pin stripes alone, as the template
 # draws them.

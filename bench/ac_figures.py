@@ -14,7 +14,8 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "bench"))
 sys.path.insert(0, str(ROOT / "char"))
 import crossings  # noqa: E402
-from ngspice_files import FigureError, column, prepare_folder, read_table, run_ngspice  # noqa: E402
+from ngspice_files import (FigureError, column, prepare_folder, read_table, report,  # noqa: E402
+                           run_ngspice)
 
 SETTLE = 0.6e-9
 MEASURED_PERIODS = 2
@@ -209,14 +210,7 @@ def arguments(argv):
 
 def main(argv=None):
     options = arguments(argv)
-    try:
-        values = figures(options)
-    except (FigureError, OSError) as error:
-        print(f"ac_figures: {error}", file=sys.stderr)
-        return 1
-    for name, value in values.items():
-        print(f"{name} = {value:.4f}")
-    return 0
+    return report("ac_figures", lambda: figures(options))
 
 
 if __name__ == "__main__":

@@ -14,7 +14,7 @@ sys.path.insert(0, str(ROOT / "bench"))
 sys.path.insert(0, str(ROOT / "char"))
 import crossings  # noqa: E402
 from ngspice_files import (FigureError, column, device_values, logical_lines,  # noqa: E402
-                           number, read_show, read_subckt, read_table)
+                           number, read_show, read_subckt, read_table, report)
 
 STEERED = 0.5
 TAIL_AGREEMENT = 0.02
@@ -381,14 +381,7 @@ def arguments(argv):
 
 def main(argv=None):
     options = arguments(argv)
-    try:
-        values = figures(options)
-    except (FigureError, OSError) as error:
-        print(f"dc_figures: {error}", file=sys.stderr)
-        return 1
-    for name, value in values.items():
-        print(f"{name} = {value:.4f}")
-    return 0
+    return report("dc_figures", lambda: figures(options))
 
 
 if __name__ == "__main__":

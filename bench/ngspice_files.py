@@ -6,6 +6,7 @@ import os
 import re
 import shutil
 import subprocess
+import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -229,3 +230,15 @@ def run_ngspice(deck, folder, minutes=2):
         detail = faults[0] if faults else f"exit status {done.returncode}"
         raise FigureError(f"{deck}: ngspice failed: {detail}; see {log}")
     return log
+
+
+def report(script, compute):
+    """Print the figures that COMPUTE returns, or its error; an exit code."""
+    try:
+        values = compute()
+    except (FigureError, OSError) as error:
+        print(f"{script}: {error}", file=sys.stderr)
+        return 1
+    for name, value in values.items():
+        print(f"{name} = {value:.4f}")
+    return 0

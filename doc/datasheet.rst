@@ -50,7 +50,7 @@ The Y output carries 6.4 fF of wiring against 4.5 fF on Y_N in the extracted net
 4. Measured figures
 -------------------
 
-The figures below were measured on the extracted cells from ``signoff extract``. The DC figures come from ``signoff sim signoff/uskel.toml buf_2_dc --corner tt`` and ``--corner ss``, which run -40 C, 27 C and 120 C. The transient figures come from ``signoff sim signoff/uskel.toml buf_2_ac`` at each corner's own temperature. Inputs reach the buffer through an extracted uskel_buf_2, and VBN comes from uskel_bias fed with 50 uA.
+The figures below were measured on the extracted cells from ``signoff extract`` in the run of ``make check`` on this release, and are the same as ``signoff sim`` gives bench by bench. The DC figures come from bench ``buf_2_dc``, which runs -40 C, 27 C and 120 C at each corner (``signoff sim signoff/uskel.toml buf_2_dc --corner tt`` prints them with the ungated ones). The transient figures come from bench ``buf_2_ac`` at each corner's own temperature. Inputs reach the buffer through an extracted uskel_buf_2, and VBN comes from uskel_bias fed with 50 uA.
 
 .. list-table::
    :header-rows: 1
@@ -81,16 +81,18 @@ The figures below were measured on the extracted cells from ``signoff extract``.
      - 1.81 / 1.70 / 1.53
      - 1.95 / 1.84 / 1.65
    * - ``delay_ps`` at fan-out 4 (at most 50)
-     - 107.8 at 27 C
-     - 117.8 at 120 C
+     - 107.4 at 27 C
+     - 117.3 at 120 C
    * - ``toggle_ghz`` at fan-out 1 (at least 5)
-     - 3.30 at 27 C
-     - 2.96 at 120 C
+     - 3.33 at 27 C
+     - 2.99 at 120 C
    * - ``bias.mirror_error_pct`` (at most 10)
-     - 0.82 / 1.97 / 3.07
-     - 6.95 / 5.08 / 3.09
+     - 0.83 / 1.98 / 3.10
+     - 6.95 / 5.07 / 3.06
 
 ``swing_mv`` is the least over the two input vectors of the swing in the expected direction. ``swing_error_pct`` compares it with R_L times the measured tail current, where R_L is recomputed from the extracted rppd's width and length and the kit's sheet and end resistance at the corner and temperature. ``margin_mv`` is the least V_DS - V_DSAT over the tail fingers and the switch that carries at least half of the tail. ``delay_ps`` is the larger of the rise and fall delays between the 50% differential crossings of the input and output, with four buffer inputs and 8 fF of wire on each output. ``toggle_ghz`` is the highest square-wave rate at which half the peak-to-peak differential output stays at 80% of the DC swing, with one buffer input and 2 fF on each output, from a geometric bisection in 10 steps between 0.5 GHz and 20 GHz. Off share, its value at a 315 mV input and gain gate nothing.
+
+The toggle rate was compared with a hand calculation from the measured time constants (``python3 doc/study/toggle_check.py --corner tt``, and ``--corner ss``). The driver's and the buffer's differential outputs have time constants of 57.7 ps and 64.5 ps at tt (62.8 ps and 71.5 ps at ss) from their 10% to 90% times. A single pole of the buffer driven by a full square wave keeps 80% of its swing up to 3.53 GHz at tt and 3.18 GHz at ss, and the two poles in cascade up to 2.15 GHz and 1.96 GHz. The bench's 3.33 GHz and 2.99 GHz lie between the two, at 0.94 times the single-pole figure, because the buffer switches harder than a linear stage. Note that the bench's amplitude, half the peak-to-peak output, includes the spikes that the driver's fast input edges couple to the outputs, which stand about 3% above the settled swing at 0.25 GHz, so ``toggle_ghz`` reads somewhat high.
 
 The same bench on the schematic netlists (``signoff sim signoff/uskel.toml buf_2_ac --corner tt --schematic``) gives 73.4 ps and 6.03 GHz. The extracted pins, 1.47 times the schematic ones, account for most of the difference.
 
@@ -99,7 +101,11 @@ The mirror error comes from ``signoff sim signoff/uskel.toml bias``, which feeds
 5. Pair width study
 -------------------
 
+The table below is written by ``make study`` (``tclsh doc/study/pair_sweep.tcl``), which evaluates the sizing's own rules at forced pair widths with the drawn 33.28 um tail, measures the schematic pin with ``char/cin.tcl`` and runs the five-stage chain of ``doc/study/fo4_chain.sp``. Its delays are those of a schematic chain whose next stage is one of the four loads, so they differ from ``buf_2_ac``.
+
 .. include:: pair_sweep.rst
+
+The gain binds first, at 7.20 um. Below it the stack rule fails from 6.72 um, the off share from 5.28 um and the tail margin from 4.32 um.
 
 6. Not yet measured
 -------------------

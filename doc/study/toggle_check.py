@@ -33,7 +33,7 @@ STEP = 1e-12
 
 def header(corner):
     mos, res, cap, temp, vdd = CORNERS[corner]
-    models = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / MODELS
+    models = Path(os.environ["PDK_ROOT"]) / MODELS
     lines = []
     for name, section in (("cornerMOSlv.lib", mos), ("cornerRES.lib", res), ("cornerCAP.lib", cap)):
         if not (models / name).exists():
@@ -126,17 +126,23 @@ def half_period(state, first, second, half, samples=400):
 
 
 def two_pole_amplitude(first, second, frequency):
-    """Peak of the second pole's output in the steady state under a +-1 square wave."""
+    """Half the peak-to-peak output of the second pole, steady state, +-1 square wave."""
     half = 0.5 / frequency
+
+    def end(state):
+        return half_period(state, first, second, half, samples=1)[-1]
+
     # The half-period map is affine, end = M state + c, and the steady
-    # state ends each half period at minus its start.
-    c = half_period((0.0, 0.0), first, second, half, samples=1)[-1]
-    m = [[half_period(unit, first, second, half, samples=1)[-1][row] - c[row] for unit in ((1.0, 0.0), (0.0, 1.0))]
-         for row in (0, 1)]
-    a, b, d, e = m[0][0] + 1, m[0][1], m[1][0], m[1][1] + 1
+    # state ends each half period at minus its start: (I + M) s = -c.
+    c = end((0.0, 0.0))
+    m1, m2 = ([end(unit)[row] - c[row] for row in (0, 1)] for unit in ((1.0, 0.0), (0.0, 1.0)))
+    a, b, d, e = 1 + m1[0], m2[0], m1[1], 1 + m2[1]
     determinant = a * e - b * d
     state = (-(e * c[0] - b * c[1]) / determinant, -(a * c[1] - d * c[0]) / determinant)
-    return max(second_value for _, second_value in half_period(state, first, second, half))
+
+    # The second output peaks just after the input turns, while the
+    # first still leads it, so the peak may lie at the start of the half.
+    return max(abs(second_value) for _, second_value in half_period(state, first, second, half))
 
 
 def two_pole_rise(first, second):
@@ -170,6 +176,8 @@ def main(argv=None):
     parser.add_argument("--share", type=float, default=0.8)
     parser.add_argument("--folder", default=str(ROOT / "build" / "study" / "toggle_check"))
     options = parser.parse_args(argv)
+    if not 0 < options.share < 1 or options.ghz <= 0:
+        parser.error("--share must lie between 0 and 1 and --ghz above 0")
 
     try:
         folder = Path(options.folder) / options.corner
@@ -187,42 +195,35 @@ def main(argv=None):
         start, stop = (PERIODS - 1) * period, (PERIODS - 0.5) * period - 2e-12
         driver_rise, _ = rise_time(times, pair(table, "v(a)", "v(a_n)", path), start, stop, "A - A_N")
         dut_rise, settled = rise_time(times, pair(table, "v(y)", "v(y_n)", path), start, stop, "Y - Y_N")
+        if dut_rise > 0.05 * period:
+            raise FigureError(f"Y - Y_N takes {dut_rise:g} s to rise, "
+                              f"too long to settle at {options.ghz:g} GHz")
         swing = dc_swing(folder)
     except (FigureError, OSError) as error:
         print(f"toggle_check: {error}", file=sys.stderr)
         return 1
 
     tau_driver, tau_dut = driver_rise / LN9, dut_rise / LN9
-    if tau_dut <= tau_driver:
-        print("toggle_check: Y - Y_N rises no slower than A - A_N", file=sys.stderr)
-        return 1
-
-    # The output edge already carries the driver pole. The DUT's own
-    # pole is the one that, after the driver pole, gives that edge.
-    tau_own = bisect(lambda tau: two_pole_rise(tau_driver, tau), dut_rise, 1e-3 * tau_dut, tau_dut)
-
-    # The bench takes its share of the DC swing, not of the settled
-    # transient swing, so the estimate is made at both.
     single = 1 / (4 * math.atanh(options.share) * tau_dut)
-    span = tau_driver + tau_own
-    two_pole = {name: 1 / bisect(lambda period: two_pole_amplitude(tau_driver, tau_own, 1 / period),
-                                 share, span / 100, span * 100)
-                for name, share in (("settled", options.share),
-                                    ("dc", options.share * swing / settled))}
+    span = tau_driver + tau_dut
+    two_pole = 1 / bisect(lambda period: two_pole_amplitude(tau_driver, tau_dut, 1 / period),
+                          options.share, span / 100, span * 100)
 
-    print(f"corner               {options.corner}")
-    print(f"t10-90 driver        {driver_rise * 1e12:8.2f} ps")
-    print(f"t10-90 dut           {dut_rise * 1e12:8.2f} ps")
-    print(f"tau_driver           {tau_driver * 1e12:8.2f} ps")
-    print(f"tau_dut              {tau_dut * 1e12:8.2f} ps")
-    print(f"tau_dut own pole     {tau_own * 1e12:8.2f} ps")
-    print(f"settled swing        {settled * 1e3:8.2f} mV")
-    print(f"dc swing             {swing * 1e3:8.2f} mV")
-    print(f"single-pole estimate {single * 1e-9:8.3f} GHz")
-    print(f"two-pole estimate    {two_pole['settled'] * 1e-9:8.3f} GHz  at {options.share:.0%} of the settled swing")
-    print(f"two-pole estimate    {two_pole['dc'] * 1e-9:8.3f} GHz  at {options.share:.0%} of the dc swing")
+    # A linear cascade of the two poles would stretch the output edge
+    # well past the measured one. The cell limits, so the bench figure
+    # is expected between the two-pole and single-pole estimates.
+    print(f"corner                 {options.corner}")
+    print(f"t10-90 driver          {driver_rise * 1e12:8.2f} ps")
+    print(f"t10-90 dut             {dut_rise * 1e12:8.2f} ps")
+    print(f"t10-90 dut, linear     {two_pole_rise(tau_driver, tau_dut) * 1e12:8.2f} ps")
+    print(f"tau_driver             {tau_driver * 1e12:8.2f} ps")
+    print(f"tau_dut                {tau_dut * 1e12:8.2f} ps")
+    print(f"settled / dc swing     {settled / swing:8.4f}")
+    print(f"single-pole estimate   {single * 1e-9:8.3f} GHz")
+    print(f"two-pole estimate      {two_pole * 1e-9:8.3f} GHz")
     if options.bench is not None:
-        print(f"bench / two-pole     {options.bench / (two_pole['dc'] * 1e-9):8.3f}")
+        print(f"bench / single-pole    {options.bench / (single * 1e-9):8.3f}")
+        print(f"bench / two-pole       {options.bench / (two_pole * 1e-9):8.3f}")
     return 0
 
 
