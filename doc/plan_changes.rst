@@ -6,22 +6,18 @@ The library follows its architecture plan except where the first layouts and sim
 1. Sizing of the upper pair
 ---------------------------
 
-The plan sizes the upper pairs for an overdrive near 0.2 V at tt, states that this gives gm R_L of at least 3, and makes them no wider than that. On the kit's models the two cannot both hold. At the crossing point each device carries iss / 2, so gm R_L = (gm / I_D) x swing / 2, and 3 at a 400 mV swing needs gm / I_D of 15 per volt. ``uskel::size`` with that rule gave a 16.3 um pair at 200 uA, 32 fF on each input pin, and an upper device 48 mV into triode at tt, 120 C.
+The first build sized the upper pair for 0.2 V of overdrive at tt, 27 C with gm R_L of at least 2, at a 400 mV swing. That rule left the conducting switch about 25 mV of V_DS - V_DSAT at tt, 120 C against 50 mV, because the input high is VDD and the output low VDD - swing, so the switch sees V_GD equal to the swing. The specification now states a 350 mV swing, and the rule is gone. The pair is the narrowest drawn width that meets the margin, off-share and DC gain rules at every corner and temperature, 7.28 um in 8 fingers for drive 2, bound by the gain at tt, 120 C (the datasheet, sections 2 and 5).
 
-The rule is now the plan's overdrive. The upper pair is the narrowest whose conducting device, carrying the whole tail current, has V_GS - V_TH of at most 0.2 V at tt, 27 C. gm R_L at the crossing point, tt, 27 C, must then be at least 2, or ``uskel::size`` refuses the record. At 200 uA and 400 mV this gives an 8.34 um pair in ten fingers, 17.1 fF per input pin on the schematic (18.9 fF on the extracted cell) and gm R_L = 2.30 (``uskel::size iss 200e-6 swing 0.4 fanout 4``). The floor is gm R_L from the model's own gm, without the devices' output conductance: a DC sweep of the sized buffer gives a differential gain of 1.98 at tt, 27 C and 1.77 at tt, 120 C. Either still regenerates a degraded level, and a 400 mV input steers the tail fully, because the crossing-point overdrive (0.11 V) is well under swing / sqrt(2).
-
-The overdrive rule leaves the conducting switch 25 mV of V_DS - V_DSAT at tt, 120 C on a schematic buffer, against the 50 mV of row ``buf_2_margin``. A narrower pair gains margin (52 mV at 5.5 um) but loses gain (gm R_L 2.04) and lowers the tail node, and the only set found that meets every DC row of a two-level cell has a 360 mV swing. The input high is VDD and the output low VDD - swing, so the conducting switch sees V_GD equal to the swing, which is above V_TH at 120 C. This conflicts with the stated 400 mV swing and is left to the owner of the specification; the row stays on ``signoff/pending`` with the schematic figure until the DC bench of issue 3 measures it on the extracted cell.
-
-``uskel::size`` simulates every device with the finger count that the layout draws. Against one wide finger at the same width, eight 1 um fingers lowered gm by 24% at 0.7 V of gate and 0.6 V of drain, and ten 0.83 um fingers by 6.5% at 100 uA and 0.3 V of drain; eight tail fingers lower V_DSAT by about 10%.
+``uskel::size`` simulates every device with the finger count that the layout draws.
 
 2. Sizing of the tail
 ---------------------
 
-The tail is the narrowest that leaves 100 mV between its V_DSAT and the tail node at ss, 1.08 V, at both -40 C and 120 C. The plan names -40 C, where the node is lowest, but V_DSAT is largest at 120 C and binds there: the 200 uA tail is 27.7 um at 1.0 um length, and the stack margin at ss, 120 C is zero by construction (44 mV at -40 C).
+The tail is the narrowest that leaves 100 mV between its V_DSAT and the tail node at ss, 1.08 V, at both -40 C and 120 C. The plan names -40 C, where the node is lowest, but V_DSAT is largest at 120 C and binds there.
 
-One uskel_bias feeds every cell of a block, so every drive-2 tail is a copy of the same reference, and the tail must leave its margin in the deepest stack that the drive draws. The build sizes the one-level and the two-level stacks and takes the wider tail of the two. With the two-level pair widened to meet the 0.72 V budget of architecture section 8, the one-level tail (27.7 um) is the wider one today.
+One uskel_bias feeds every cell of a block, so every drive-2 tail is a copy of the same reference, and the tail must leave its margin in the deepest stack that the drive draws. The build sizes the one-level and the two-level stacks and takes the wider tail of the two, which is the two-level tail of 33.28 um today.
 
-The tail is drawn as iss / iref copies of the reference device of uskel_bias, finger for finger: two 3.47 um fingers in uskel_bias and eight in uskel_buf_2. A single wide tail mirrored from a narrow reference gave 245.7 uA for 200 uA at ss, -40 C in the sizing bench; the copies give 186.3 uA to 204.6 uA over tt and ss from -40 C to 120 C, a mirror error of 6.9% at most (``signoff sim signoff/uskel.toml bias --corner tt`` and ``--corner ss``).
+The tail is drawn as iss / iref copies of the reference device of uskel_bias, finger for finger: two 4.16 um fingers in uskel_bias and eight in uskel_buf_2. The copies give 186.1 uA to 206.1 uA over tt and ss from -40 C to 120 C, a mirror error of 6.95% at most (``signoff sim signoff/uskel.toml bias --corner tt`` and ``--corner ss``).
 
 3. Cell layouts
 ---------------
