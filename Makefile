@@ -98,7 +98,7 @@ study:
 # Capacitance of the two input pin stripes alone, as the template
 # draws them.
 stripes:
-	cd build && mkdir -p study
+	mkdir -p build/study
 	$(MAGIC) doc/study/pin_stripes.tcl > build/study/stripes.log 2>&1
 	grep -i '^C' build/study/stripes/pin_stripes.spice
 

@@ -213,7 +213,8 @@ proc uskel::cin::bias_deck {corner files} {
 
 # ---- ngspice ------------------------------------------------------
 
-proc uskel::cin::run_deck {folder name text} {
+# FILES maps further file names to their text, written beside the deck.
+proc uskel::cin::run_deck {folder name text {files {}}} {
     variable timeout_s
     global env
     if {![info exists env(PDK_ROOT)]} {
@@ -235,6 +236,9 @@ proc uskel::cin::run_deck {folder name text} {
     puts $channel "set rndseed=1"
     close $channel
     uskel::char::write_file [file join $folder $name.sp] $text
+    dict for {file content} $files {
+        uskel::char::write_file [file join $folder $file] $content
+    }
 
     set env(PDK) ihp-sg13g2
     set log [file join $folder $name.log]

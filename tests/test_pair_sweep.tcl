@@ -192,7 +192,7 @@ proc restore_tools {} {
 
 test chain-1 {a missing netlist fails before ngspice runs} -setup fake_tools -body {
     uskel::study::chain_delay [file join $tmp chain] tt [file join $tmp none.sp]
-} -cleanup restore_tools -returnCodes error -match glob -result {error copying*none.sp*}
+} -cleanup restore_tools -returnCodes error -match glob -result {couldn't open*none.sp*}
 
 test chain-2 {an ngspice that fails is an error} -setup fake_tools -body {
     uskel::study::chain_delay [file join $tmp chain] tt [write_case cells.sp "* cells\n"]
@@ -207,7 +207,7 @@ test chain-4 {a missing PDK_ROOT fails} -setup {
     if {$had_root} { set old_root $env(PDK_ROOT) }
     unset -nocomplain env(PDK_ROOT)
 } -body {
-    uskel::study::chain_delay [file join $tmp chain] tt [file join $tmp none.sp]
+    uskel::study::chain_delay [file join $tmp chain] tt [write_case cells.sp "* cells\n"]
 } -cleanup {
     if {$had_root} { set env(PDK_ROOT) $old_root }
 } -returnCodes error -result {PDK_ROOT is not set}

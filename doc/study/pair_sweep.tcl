@@ -20,7 +20,6 @@ namespace eval uskel::study {
     variable spacing   0.4
     variable beyond    3
     variable corners   {tt ss}
-    variable timeout_s 300
     variable first_tail ""
     variable number_pattern {^[+-]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][+-]?[0-9]+)?$}
 }
@@ -275,45 +274,24 @@ proc uskel::study::pin_capacitance {folder cells} {
 # stage 3 delay, mean of both edges
 proc uskel::study::chain_delay {folder corner_name cells} {
     variable deck
-    variable timeout_s
-    global env
-    if {![info exists env(PDK_ROOT)] || $env(PDK_ROOT) eq ""} {
-        error "PDK_ROOT is not set"
-    }
-    set init [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit]
-    if {![file readable $init]} {
-        error "the kit's .spiceinit is missing at $init"
-    }
-    if {[auto_execok ngspice] eq "" || [auto_execok timeout] eq ""} {
-        error "ngspice or timeout is not on PATH"
-    }
     set corner [uskel::char::corner $corner_name]
-
-    file delete -force $folder
-    file mkdir $folder
-    file copy $init [file join $folder .spiceinit]
-    set channel [open [file join $folder .spiceinit] a]
-    puts $channel "set num_threads=1"
-    puts $channel "set rndseed=1"
-    close $channel
-    file copy $deck [file join $folder fo4_chain.sp]
-    file copy $cells [file join $folder cells.sp]
-    uskel::views::write_text [file join $folder corner.sp] [join [list \
-        ".lib cornerMOSlv.lib [dict get $corner mos]" \
-        ".lib cornerRES.lib [dict get $corner res]" \
-        ".temp [dict get $corner temperature]" \
-        ".param vdd = [dict get $corner vdd]" ""] \n]
-
-    set env(PDK) ihp-sg13g2
-    set here [pwd]
-    cd $folder
-    set failed [catch {exec timeout $timeout_s ngspice -b fo4_chain.sp >& fo4_chain.log} message]
-    cd $here
-    if {$failed} {
-        error "ngspice failed on [file join $folder fo4_chain.sp] ($message)"
-    }
+    set files [dict create \
+        cells.sp [read_text $cells] \
+        corner.sp [join [list \
+            ".lib cornerMOSlv.lib [dict get $corner mos]" \
+            ".lib cornerRES.lib [dict get $corner res]" \
+            ".temp [dict get $corner temperature]" \
+            ".param vdd = [dict get $corner vdd]" ""] \n]]
+    uskel::cin::run_deck $folder fo4_chain [read_text $deck] $files
     set delays [stage_delays [read_table [file join $folder chain.data]] {D2 D2_N} {D3 D3_N}]
     return [expr {([dict get $delays rise] + [dict get $delays fall]) / 2.0}]
+}
+
+proc uskel::study::read_text {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
 }
 
 # ---- table --------------------------------------------------------
