@@ -11,28 +11,55 @@ PYTHON  ?= $(or $(PYTHON_EXE),python3)
 TCLSH   ?= tclsh
 SIGNOFF ?= signoff
 
-CELLS   := uskel_bias uskel_buf_2 uskel_fill_1 uskel_fill_2 uskel_fill_4
 CORNERS := tt ss
 LIBS    := build/lib/uskel_tt_1p20V_27C.lib build/lib/uskel_ss_1p08V_120C.lib
 SOURCES := $(wildcard tcl/*.tcl tcl/cells/*.tcl)
+SIZING  := tcl/size.tcl tcl/record.tcl tcl/library.tcl tcl/circuit.tcl
 
-.PHONY: all cells views contacts pincap stripes study check test signoff clean
+.PHONY: all cells sizes views contacts pincap stripes study check test signoff clean
 .DELETE_ON_ERROR:
 
-all: $(LIBS) build/verilog/stamp
+all: $(LIBS) build/verilog/stamp build/datasheet/sizing.rst build/datasheet/cells.rst
+
+# ---- cell table -----------------------------------------------------
+
+# CELLS, SIZED, STACKS, NETLISTS, CONTACTS, RECORDS and the record
+# dependencies, written from tcl/library.tcl.
+build/cells.mk: tcl/library.tcl
+	mkdir -p build
+	$(TCLSH) tcl/library.tcl make > $@
+
+include build/cells.mk
+
+# ---- sizing ---------------------------------------------------------
+
+build/size/stack_%.dict: $(SIZING)
+	$(TCLSH) tcl/record.tcl stack stack_$* $@
+
+build/size/uskel_%.dict: $(SIZING)
+	$(TCLSH) tcl/record.tcl cell uskel_$* $@
+
+sizes: $(RECORDS)
 
 # ---- cells ----------------------------------------------------------
 
-build/mag/stamp: $(SOURCES)
-	rm -rf build/mag build/gds build/cdl build/lef build/datasheet
-	$(MAGIC) tcl/build.tcl > build.log 2>&1 || { tail -40 build.log; exit 1; }
-	grep '^built' build.log
+build/mag/stamp: $(SOURCES) $(RECORDS)
+	rm -rf build/mag build/gds build/cdl build/lef build/datasheet/*.row
+	$(MAGIC) tcl/build.tcl > build/build.log 2>&1 || { tail -40 build/build.log; exit 1; }
+	grep '^built' build/build.log
 	for cell in $(CELLS); do \
-	  $(PYTHON) tcl/extblock.py build/gds/$$cell.magic.gds build/gds/$$cell.gds || exit 1; \
+	  $(PYTHON) scripts/extblock.py build/gds/$$cell.magic.gds build/gds/$$cell.gds || exit 1; \
 	done
 	touch $@
 
 cells: build/mag/stamp
+
+build/datasheet/sizing.rst: build/size/uskel_buf_2.dict doc/sizing_table.tcl tcl/views.tcl
+	mkdir -p build/datasheet
+	$(TCLSH) doc/sizing_table.tcl uskel_buf_2 build/size/uskel_buf_2.dict > $@
+
+build/datasheet/cells.rst: build/mag/stamp doc/cells_table.tcl
+	$(TCLSH) doc/cells_table.tcl build/datasheet > $@
 
 # ---- extraction and views ---------------------------------------------
 
@@ -40,22 +67,20 @@ build/extracted/stamp: build/mag/stamp
 	$(SIGNOFF) extract signoff/uskel.toml
 	touch $@
 
-NETLISTS := build/extracted/uskel_buf_2.spice build/extracted/uskel_bias.spice
-
-build/char/cin_%.txt: build/extracted/stamp char/cin.tcl char/cells.tcl
+build/char/cin_%.txt: build/extracted/stamp char/cin.tcl char/cells.tcl tcl/library.tcl
 	$(TCLSH) char/cin.tcl $* $(NETLISTS)
 
-build/char/cin_schematic_tt.txt: build/mag/stamp char/cin.tcl char/cells.tcl
+build/char/cin_schematic_tt.txt: build/mag/stamp char/cin.tcl char/cells.tcl tcl/library.tcl
 	$(TCLSH) char/cin.tcl -out $@ -work build/char/spice_schematic_tt tt \
-	  build/cdl/uskel_buf_2.cdl build/cdl/uskel_bias.cdl
+	  $(SIZED:%=build/cdl/%.cdl)
 
-build/lib/uskel_tt_1p20V_27C.lib: build/char/cin_tt.txt build/mag/stamp char/liberty.tcl char/cells.tcl
+build/lib/uskel_tt_1p20V_27C.lib: build/char/cin_tt.txt build/mag/stamp $(RECORDS) char/liberty.tcl char/cells.tcl
 	$(TCLSH) char/liberty.tcl tt $@
 
-build/lib/uskel_ss_1p08V_120C.lib: build/char/cin_ss.txt build/mag/stamp char/liberty.tcl char/cells.tcl
+build/lib/uskel_ss_1p08V_120C.lib: build/char/cin_ss.txt build/mag/stamp $(RECORDS) char/liberty.tcl char/cells.tcl
 	$(TCLSH) char/liberty.tcl ss $@
 
-build/verilog/stamp: char/verilog.tcl char/cells.tcl
+build/verilog/stamp: char/verilog.tcl char/cells.tcl tcl/library.tcl
 	$(TCLSH) char/verilog.tcl build/verilog
 	touch $@
 
@@ -68,12 +93,11 @@ views: all
 	cp build/lef/*.lef lef/
 	cp build/lib/*.lib lib/
 	cp build/verilog/*.v verilog/
-	$(TCLSH) doc/cells_table.tcl build/datasheet > doc/cells.rst
-	cp build/datasheet/sizing.rst doc/sizing.rst
+	cp build/datasheet/cells.rst build/datasheet/sizing.rst doc/
 
 # ---- checks -----------------------------------------------------------
 
-test:
+test: build/mag/stamp
 	bash tests/run.sh
 
 signoff: all
@@ -81,8 +105,7 @@ signoff: all
 
 # Two contact cuts per 200 uA on every terminal that carries tail current.
 contacts: build/mag/stamp
-	$(PYTHON) submit/contacts.py build/gds/uskel_buf_2.gds build/gds/uskel_bias.gds \
-	  --iss uskel_buf_2=200e-6 --iss uskel_bias=50e-6
+	$(PYTHON) submit/contacts.py $(SIZED:%=build/gds/%.gds) $(CONTACTS)
 
 # Input pins of the drawn buffer against its schematic.
 pincap: build/char/cin_tt.txt build/char/cin_schematic_tt.txt
@@ -103,11 +126,11 @@ stripes:
 	grep -i '^C' build/study/stripes/pin_stripes.spice
 
 check: all
-	bash tests/run.sh
+	$(MAKE) --no-print-directory test
 	$(MAKE) --no-print-directory contacts
 	$(MAKE) --no-print-directory pincap
 	$(SIGNOFF) run signoff/uskel.toml
 	bash tests/run.sh --summary
 
 clean:
-	rm -rf build build.log
+	rm -rf build

@@ -1,6 +1,10 @@
 # ------------------------------------------------------------------
-#  cells.tcl  Cell and corner tables for the view writers
+#  cells.tcl  Corners and cell lookups for the view writers
 # ------------------------------------------------------------------
+
+if {[info commands ::uskel::library::cell_names] eq ""} {
+    source [file join [file dirname [file dirname [file normalize [info script]]]] tcl library.tcl]
+}
 
 namespace eval uskel::char {
 
@@ -13,63 +17,10 @@ namespace eval uskel::char {
 
     # ---- signal levels --------------------------------------------
 
-    variable swing     0.35
-    variable iref      50e-6
+    variable swing     $::uskel::library::swing
+    variable iref      $::uskel::library::iref
     variable slew_low  0.2
     variable slew_high 0.8
-
-    # ---- cells ----------------------------------------------------
-
-    # Pins in port order: name, direction, role, Liberty function.
-    # Roles: signal, bias (VBN of a logic cell), reference (IREF),
-    # rail (VBN of a filler), power, ground.
-    variable cells {
-        uskel_bias {
-            kind bias
-            pins {
-                {IREF input  reference ""}
-                {VBN  output bias      ""}
-                {VDD  inout  power     ""}
-                {VSS  inout  ground    ""}
-            }
-        }
-        uskel_buf_2 {
-            kind logic
-            pins {
-                {A    input  signal ""}
-                {A_N  input  signal ""}
-                {Y    output signal A}
-                {Y_N  output signal !A}
-                {VBN  input  bias   ""}
-                {VDD  inout  power  ""}
-                {VSS  inout  ground ""}
-            }
-        }
-        uskel_fill_1 {
-            kind filler
-            pins {
-                {VBN  input  rail   ""}
-                {VDD  inout  power  ""}
-                {VSS  inout  ground ""}
-            }
-        }
-        uskel_fill_2 {
-            kind filler
-            pins {
-                {VBN  input  rail   ""}
-                {VDD  inout  power  ""}
-                {VSS  inout  ground ""}
-            }
-        }
-        uskel_fill_4 {
-            kind filler
-            pins {
-                {VBN  input  rail   ""}
-                {VDD  inout  power  ""}
-                {VSS  inout  ground ""}
-            }
-        }
-    }
 }
 
 # ---- lookups ------------------------------------------------------
@@ -83,32 +34,19 @@ proc uskel::char::corner {name} {
 }
 
 proc uskel::char::cell_names {} {
-    variable cells
-    return [dict keys $cells]
+    return [uskel::library::cell_names]
 }
 
 proc uskel::char::cell_kind {cell} {
-    variable cells
-    if {![dict exists $cells $cell]} {
-        error "unknown cell '$cell'"
-    }
-    return [dict get $cells $cell kind]
+    return [uskel::library::field $cell kind]
 }
 
 proc uskel::char::pins {cell} {
-    variable cells
-    if {![dict exists $cells $cell]} {
-        error "unknown cell '$cell'"
-    }
-    return [dict get $cells $cell pins]
+    return [uskel::library::field $cell pins]
 }
 
 proc uskel::char::port_names {cell} {
-    set names {}
-    foreach pin [pins $cell] {
-        lappend names [lindex $pin 0]
-    }
-    return $names
+    return [uskel::library::port_names $cell]
 }
 
 # Input pins whose capacitance is simulated, as {cell pin} pairs.

@@ -3,10 +3,11 @@
 # ------------------------------------------------------------------
 
 # Run from the project root:
-#   tclsh char/liberty.tcl ?-lef DIR? ?-cin FILE? CORNER OUT.lib
-# Defaults: -lef build/lef, -cin build/char/cin_CORNER.txt.
+#   tclsh char/liberty.tcl ?-lef DIR? ?-size DIR? ?-cin FILE? CORNER OUT.lib
+# Defaults: -lef build/lef, -size build/size, -cin build/char/cin_CORNER.txt.
 
 source [file join [file dirname [file normalize [info script]]] cells.tcl]
+source [file join [file dirname [file dirname [file normalize [info script]]]] tcl record.tcl]
 
 namespace eval uskel::liberty {
     variable max_transition_ps 500
@@ -24,10 +25,12 @@ proc uskel::liberty::number {value} {
 }
 
 # Threshold percentages of VDD at the CML levels of one corner.
-proc uskel::liberty::thresholds {vdd} {
-    set swing     $::uskel::char::swing
+proc uskel::liberty::thresholds {vdd swing} {
     set slew_low  $::uskel::char::slew_low
     set slew_high $::uskel::char::slew_high
+    if {![string is double -strict $swing] || $swing <= 0} {
+        error "swing '$swing' is not a positive number"
+    }
     if {![string is double -strict $vdd] || $vdd <= $swing} {
         error "VDD '$vdd' does not hold a $swing V swing"
     }
@@ -121,35 +124,21 @@ proc uskel::liberty::read_lef {path cell} {
     return [dict create width [lindex $size 0] height [lindex $size 1] pins $pins]
 }
 
-# Pin names and directions of the LEF must match the cell table.
-proc uskel::liberty::check_lef_pins {cell lef path} {
-    set lef_pins [dict get $lef pins]
-    set expected [uskel::char::port_names $cell]
-    set extra {}
-    foreach name [dict keys $lef_pins] {
-        if {$name ni $expected} {
-            lappend extra $name
-        }
+# ---- sizing records -----------------------------------------------
+
+# The swing that every sized cell was drawn for; the thresholds follow it.
+proc uskel::liberty::record_swing {folder} {
+    set swings {}
+    foreach cell [uskel::library::sized_cells] {
+        set path [file join $folder $cell.dict]
+        set record [uskel::record::require [uskel::record::read $path] swing $path]
+        dict set swings $cell [dict get $record swing]
     }
-    if {[llength $extra]} {
-        error "$path: pins [join $extra {, }] are not ports of $cell"
+    set values [lsort -unique -real [dict values $swings]]
+    if {[llength $values] != 1} {
+        error "the sizing records hold different swings: $swings"
     }
-    foreach pin [uskel::char::pins $cell] {
-        lassign $pin name direction role
-        if {![dict exists $lef_pins $name]} {
-            error "$path: $cell has no pin $name"
-        }
-        set lef_direction [dict get $lef_pins $name direction]
-        set lef_use [dict get $lef_pins $name use]
-        switch -- $role {
-            power   { set wanted {INOUT POWER} }
-            ground  { set wanted {INOUT GROUND} }
-            default { set wanted [list [string toupper $direction] SIGNAL] }
-        }
-        if {[list $lef_direction $lef_use] ne $wanted} {
-            error "$path: pin $name of $cell is DIRECTION $lef_direction USE $lef_use, expected [lindex $wanted 0] [lindex $wanted 1]"
-        }
-    }
+    return [lindex $values 0]
 }
 
 # ---- input capacitance --------------------------------------------
@@ -265,14 +254,14 @@ proc uskel::liberty::cell_group {cell lef cin} {
     return $lines
 }
 
-proc uskel::liberty::library_text {corner_name lefs cin command sources} {
+proc uskel::liberty::library_text {corner_name lefs cin swing command sources} {
     variable max_transition_ps
     set corner [uskel::char::corner $corner_name]
     set library [dict get $corner library]
     set vdd [dict get $corner vdd]
     set temperature [dict get $corner temperature]
     set process [dict get $corner process]
-    set levels [thresholds $vdd]
+    set levels [thresholds $vdd $swing]
     set middle [number [dict get $levels middle]]
     set lower [number [dict get $levels lower]]
     set upper [number [dict get $levels upper]]
@@ -308,7 +297,7 @@ proc uskel::liberty::library_text {corner_name lefs cin command sources} {
         "  voltage_map (VDD, [number $vdd]) ;" \
         "  voltage_map (VSS, 0) ;" \
         "" \
-        "  /* CML levels: midpoint and 20% / 80% points of the [number $::uskel::char::swing] V swing below VDD */" \
+        "  /* CML levels: midpoint and 20% / 80% points of the [number $swing] V swing below VDD */" \
         "  input_threshold_pct_rise : $middle ;" \
         "  input_threshold_pct_fall : $middle ;" \
         "  output_threshold_pct_rise : $middle ;" \
@@ -337,18 +326,18 @@ proc uskel::liberty::library_text {corner_name lefs cin command sources} {
 # ---- command line -------------------------------------------------
 
 proc uskel::liberty::main {arguments} {
-    set lef_folder [file join build lef]
+    set folders [dict create -lef [file join build lef] -size [file join build size]]
     set cin_file ""
     set rest {}
     for {set index 0} {$index < [llength $arguments]} {incr index} {
         set word [lindex $arguments $index]
         switch -- $word {
-            -lef - -cin {
+            -lef - -size - -cin {
                 if {$index + 1 >= [llength $arguments]} {
                     error "$word needs a value"
                 }
                 set value [lindex $arguments [incr index]]
-                if {$word eq "-lef"} { set lef_folder $value } else { set cin_file $value }
+                if {$word eq "-cin"} { set cin_file $value } else { dict set folders $word $value }
             }
             default {
                 if {[string index $word 0] eq "-"} {
@@ -359,26 +348,26 @@ proc uskel::liberty::main {arguments} {
         }
     }
     if {[llength $rest] != 2} {
-        error "usage: tclsh char/liberty.tcl ?-lef DIR? ?-cin FILE? CORNER OUT.lib"
+        error "usage: tclsh char/liberty.tcl ?-lef DIR? ?-size DIR? ?-cin FILE? CORNER OUT.lib"
     }
     lassign $rest corner_name out
     uskel::char::corner $corner_name
     if {$cin_file eq ""} {
         set cin_file [file join build char cin_$corner_name.txt]
     }
+    set lef_folder [dict get $folders -lef]
+    set size_folder [dict get $folders -size]
 
     set lefs {}
     foreach cell [uskel::char::cell_names] {
-        set path [file join $lef_folder $cell.lef]
-        set lef [read_lef $path $cell]
-        check_lef_pins $cell $lef $path
-        dict set lefs $cell $lef
+        dict set lefs $cell [read_lef [file join $lef_folder $cell.lef] $cell]
     }
     set cin [read_cin $cin_file]
+    set swing [record_swing $size_folder]
 
     set command [join [concat tclsh char/liberty.tcl $arguments]]
-    set sources "[file join $lef_folder *.lef] and $cin_file"
-    uskel::char::write_file $out [library_text $corner_name $lefs $cin $command $sources]
+    set sources "[file join $lef_folder *.lef], [file join $size_folder *.dict] and $cin_file"
+    uskel::char::write_file $out [library_text $corner_name $lefs $cin $swing $command $sources]
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

@@ -45,7 +45,7 @@ proc uskel::verilog::module_text {cell command} {
     }
 
     set lines [list \
-        "// Written by $command from the cell table in char/cells.tcl." \
+        "// Written by $command from the cell table in tcl/library.tcl." \
         "// Behaviour only: delays come with characterisation." \
         "" \
         "`timescale 1ns/10ps" \

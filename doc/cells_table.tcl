@@ -14,7 +14,7 @@ if {[llength $rows] == 0} {
     exit 1
 }
 
-set header {Cell {Width (um)} {Height (um)} {Area (um2)} {Current (uA)} {Drawn R_L (ohm)}}
+set header {Cell {Width (um)} {Height (um)} {Area (um2)} {Current (uA)} {R_L at tt, 27 C (ohm)}}
 set table [list $header]
 foreach path $rows {
     set channel [open $path r]
@@ -47,7 +47,7 @@ proc line {widths row} {
     return [string trimright [join $parts "  "]]
 }
 
-puts ".. Written by doc/cells_table.tcl from build/datasheet (make views)."
+puts ".. Written by tclsh doc/cells_table.tcl build/datasheet from the built cells."
 puts ""
 puts [rule $widths]
 puts [line $widths [lindex $table 0]]

@@ -1,4 +1,4 @@
-.. Written by tcl/build.tcl from the sizing record of uskel_buf_2.
+.. Written by tclsh doc/sizing_table.tcl uskel_buf_2 build/size/uskel_buf_2.dict from the sizing record of uskel_buf_2.
 
 .. list-table::
    :header-rows: 1

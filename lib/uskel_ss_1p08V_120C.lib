@@ -1,5 +1,5 @@
 /* Written by tclsh char/liberty.tcl ss build/lib/uskel_ss_1p08V_120C.lib
-   from build/lef/*.lef and build/char/cin_ss.txt.
+   from build/lef/*.lef, build/size/*.dict and build/char/cin_ss.txt.
    Corner ss: mos_ss, res_wcs, VDD 1.08 V, 120 C.
    No timing or power tables yet: the cells have not been characterised,
    so this library carries areas, pins, functions and input capacitances only. */

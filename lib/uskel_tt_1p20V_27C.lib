@@ -1,5 +1,5 @@
 /* Written by tclsh char/liberty.tcl tt build/lib/uskel_tt_1p20V_27C.lib
-   from build/lef/*.lef and build/char/cin_tt.txt.
+   from build/lef/*.lef, build/size/*.dict and build/char/cin_tt.txt.
    Corner tt: mos_tt, res_typ, VDD 1.20 V, 27 C.
    No timing or power tables yet: the cells have not been characterised,
    so this library carries areas, pins, functions and input capacitances only. */

@@ -10,41 +10,30 @@ set root [pwd]
 source [file join $root tcl uskel.tcl]
 
 set command "tcl/build.tcl"
-set all_cells {uskel_bias uskel_buf_2 uskel_fill_1 uskel_fill_2 uskel_fill_4}
-set cells $all_cells
+set cells [uskel::library::cell_names]
 if {[info exists env(USKEL_CELLS)] && $env(USKEL_CELLS) ne ""} {
     set cells $env(USKEL_CELLS)
 }
 
-# ---- sizing records -----------------------------------------------
+# ---- circuits -----------------------------------------------------
 
-# One uskel_bias feeds every cell of a block, so all drive-2 tails are
-# copies of one reference, sized on both stacks.
-proc drive_record {iss levels} {
-    global drive_records
-    set key $iss/$levels
-    if {![info exists drive_records($key)]} {
-        set own [uskel::size iss $iss swing 0.35 fanout 4 ltail 1.0 levels $levels]
-        set other [uskel::size iss $iss swing 0.35 fanout 4 ltail 1.0 levels [expr {3 - $levels}]]
-        set drive_records($key) [uskel::circuit::shared_tail $own $other]
+proc circuit_for {cell} {
+    set entry [uskel::library::cell $cell]
+    set procedure [dict get $entry procedure]
+    if {[dict exists $entry sites]} {
+        return [uskel::circuit::$procedure [dict get $entry sites]]
     }
-    return $drive_records($key)
+    set record [uskel::record::read [file join $::root build size $cell.dict]]
+    return [uskel::circuit::$procedure $record]
 }
 
-proc record_for {cell} {
-    switch -glob -- $cell {
-        uskel_buf_2  { return [drive_record 200e-6 1] }
-        uskel_bias   { return [drive_record 200e-6 1] }
-        uskel_fill_* { return {} }
-        default      { error "no sizing rule for $cell" }
+proc draw {cell circuit} {
+    set entry [uskel::library::cell $cell]
+    set procedure [dict get $entry procedure]
+    if {[dict exists $entry sites]} {
+        return [uskel::cells::$procedure $circuit [dict get $entry sites]]
     }
-}
-
-proc circuit_for {cell record} {
-    if {[regexp {^uskel_fill_(\d+)$} $cell -> sites]} {
-        return [uskel::circuit::filler $sites]
-    }
-    return [uskel::circuit::$cell $record]
+    return [uskel::cells::$procedure $circuit]
 }
 
 # ---- build --------------------------------------------------------
@@ -59,14 +48,13 @@ cd [file join $build mag]
 set status 0
 foreach cell $cells {
     if {[catch {
-        set record [record_for $cell]
-        set circuit [circuit_for $cell $record]
+        set circuit [circuit_for $cell]
 
         # start from an empty cell: a stale .mag would keep its instances
         file delete -force $cell.mag
         load $cell -silent
         units microns
-        set width [uskel::cells::$cell $circuit]
+        set width [draw $cell $circuit]
         select clear
         save $cell
         writeall force
@@ -77,10 +65,6 @@ foreach cell $cells {
         uskel::views::write_cdl $circuit [file join $build cdl $cell.cdl] $command
         uskel::views::write_text [file join $build datasheet $cell.row] \
             "[join [uskel::views::datasheet_row $circuit $width] \t]\n"
-        if {$cell eq "uskel_buf_2"} {
-            uskel::views::write_text [file join $build datasheet sizing.rst] \
-                [uskel::views::sizing_table $circuit $command]
-        }
         puts "built $cell ([format %.2f $width] um)"
     } message]} {
         puts stderr "build.tcl: $cell failed: $message"

@@ -12,14 +12,17 @@
 # once.
 #
 # Widths are searched over what tcl/circuit.tcl draws, each device at
-# its drawn finger count. A wider pair gains more and leaks less, but
-# its switch and M3 margins fall, so the pair is the narrowest width
-# that meets the rules which fail when it is narrow, and every rule is
-# then checked afresh at the widths found.
+# its drawn finger count. The search takes the gain and the off share
+# as improving with width within one finger count. The off share falls
+# with width over the swept range (make study) although the off
+# device's own leakage grows with it. The switch and M3 margins fall
+# with width, so every rule is checked again at the widths found.
 
 namespace eval uskel {}
-if {[info commands ::uskel::circuit::fingers] eq ""} {
-    source [file join [file dirname [file normalize [info script]]] circuit.tcl]
+foreach part {library circuit} {
+    if {[info commands ::uskel::${part}::*] eq ""} {
+        source [file join [file dirname [file normalize [info script]]] $part.tcl]
+    }
 }
 
 namespace eval uskel::sizing {
@@ -33,8 +36,8 @@ namespace eval uskel::sizing {
     variable temps         {-40 27 120}
     # the stack rule holds at these points only
     variable stack_at      {ss/-40 ss/120}
-    # fixed choices of architecture sections 2 to 4 and 8
-    variable iref          50e-6
+    # fixed choices
+    variable iref          $::uskel::library::iref
     variable lpair         0.13
     variable llower        0.13
     variable margin_min    0.05
@@ -1045,8 +1048,8 @@ proc uskel::sizing::segment_metric {metric first i} {
 }
 
 # least_drawn METRIC SEGMENTS HINT: the least index at which METRIC is
-# <= 0, over widths grouped in SEGMENTS, or "" when none passes. A
-# rule only improves as the fingers widen, but a finger more makes
+# <= 0, over widths grouped in SEGMENTS, or "" when none passes. The
+# metric is taken to fall as the fingers widen, but a finger more makes
 # every finger narrower and the device weaker for its width, so the
 # metric jumps back at each new count. The first count whose widest
 # fingers pass is found first, then the least width within it.
@@ -1260,25 +1263,19 @@ proc uskel::sizing::rule_name {key} {
     } $key]
 }
 
-proc uskel::sizing::run {p} {
+# ---- sizing steps -------------------------------------------------
+
+# Derived parameters of one call; also sets the search state.
+proc uskel::sizing::setup {p} {
     variable iref
-    variable lpair
-    variable llower
     variable wmax
-    variable corners
-    variable stack_at
-    variable stack_gap
-    variable drop_max
     variable rppd_w
-    variable rppd_tol
-    variable wire_cap
     variable pairs
     variable tails
     variable pair_segments
     variable tail_segments
     variable memo
     variable applied
-    variable s
 
     set iss [dict get $p iss]
     set swing [dict get $p swing]
@@ -1299,127 +1296,158 @@ proc uskel::sizing::run {p} {
     if {[llength $tails] == 0} {
         error "uskel::size: no tail of $ratio reference copies can be drawn up to $wmax um"
     }
+
     # starting guesses, from the drive-2 records at 350 mV
-    set ip [nearest_index $pairs [expr {($levels == 1 ? 7.3 : 10.8) * $scale}]]
+    set start [nearest_index $pairs [expr {($levels == 1 ? 7.3 : 10.8) * $scale}]]
     variable lower_ratio 1.6
     variable tail_hint [nearest_index $tails [expr {($levels == 1 ? 30.0 : 33.0) * $scale}]]
     variable stacks {}
-    set sz [dict create wpair [lindex $pairs $ip] wlower [expr {17.0 * $scale}] \
-        wtail [lindex $tails $tail_hint] ltail $ltail rppd_l $rppd_l]
-    set all [all_points]
-
+    variable first_point {}
     set memo {}
     set applied {}
-    variable first_point {}
-    set s [session_open]
-    try {
-        load_deck tt [bench_deck tt $p $sz]
-        load_deck ss [bench_deck ss $p $sz]
 
-        # upper pair and M3, each width with its own lower pair and tail
-        set ip [least_drawn [list pair_metric $p] $pair_segments $ip]
-        if {$ip eq ""} {
-            set wpair [lindex $pairs end]
-            lassign [stack_for $p $wpair] wlower wtail
-            if {$wtail eq ""} {
-                set wtail [lindex $tails end]
-                set figs [figures_at $p [list $wpair $wlower $wtail] $stack_at 0]
-                set at [lindex [worst_shortfall $levels $figs stack] 2]
-                set m [dict get $figs $at]
-                set margin [dict get $m stack]
-                set vdd [dict get $corners ss vdd]
-                set parts "V_GS(upper) [fmt [dict get $m vgs_upper]] V"
-                if {$levels == 2} {
-                    append parts " + V_DS(lower) [fmt [dict get $m vds_lower]] V"
-                }
-                append parts " + V_DSAT(tail) [fmt [dict get $m vdsat_tail]] V + $stack_gap V"
-                error "uskel::size: stack does not close at [at_text $at], $vdd V:\
-                    $parts = [fmt [expr {$vdd - $margin}]] V > VDD $vdd V\
-                    (margin [fmt $margin] V; tail node [fmt [dict get $m vtail]] V;\
-                    wtail $wtail um at ltail $ltail um and wpair $wpair um,\
-                    the widest drawn up to $wmax um)"
-            }
-            set figs [figures_at $p [list $wpair $wlower $wtail] $all 1]
-            set texts {}
-            foreach miss [judge $levels $figs] {
-                if {[dict get $miss key] in [pair_keys $levels]} {
-                    lappend texts [dict get $miss text]
-                }
-            }
-            error "uskel::size: no drawn upper pair up to $wpair um\
-                meets its rules (iss $iss A, swing $swing V): [join $texts {; }]"
-        }
-        set wpair [lindex $pairs $ip]
-        lassign [stack_for $p $wpair] wlower wtail
+    set sizes [dict create wpair [lindex $pairs $start] wlower [expr {17.0 * $scale}] \
+        wtail [lindex $tails $tail_hint] ltail $ltail rppd_l $rppd_l]
+    return [dict create iss $iss swing $swing levels $levels ltail $ltail rl $rl \
+        rppd_l $rppd_l rppd_r $rppd_r start $start sizes $sizes]
+}
 
-        # the rule that holds the pair at its width, from the next
-        # narrower drawn width, simulated during the search
-        if {$ip == 0} {
-            set wpair_rule "least drawn width"
-        } else {
-            set narrower [lindex $pairs $ip-1]
-            lassign [stack_for $p $narrower] nlower ntail
-            if {$ntail eq ""} {
-                set figs [figures_at $p [list $narrower $nlower [lindex $tails end]] $stack_at 0]
-                lassign [worst_shortfall $levels $figs stack] g key at
-            } else {
-                set figs [figures_at $p [list $narrower $nlower $ntail] $all 1]
-                lassign [worst_shortfall $levels $figs [pair_keys $levels]] g key at
-            }
-            set wpair_rule "[rule_name $key] at $at"
-        }
+# Refusal when no drawn pair meets its rules: the stack or the pair
+# rules that fail at the widest pair.
+proc uskel::sizing::no_pair_error {p levels} {
+    variable pairs
+    variable tails
+    variable corners
+    variable stack_at
+    variable stack_gap
+    variable wmax
 
-        # every rule again, simulated afresh at the final widths
-        set memo {}
-        set figs [figures_at $p [list $wpair $wlower $wtail] $all 1]
-        set misses [judge $levels $figs]
-        if {[llength $misses]} {
-            set texts {}
-            foreach miss $misses {
-                lappend texts [dict get $miss text]
-            }
-            set what "wpair $wpair um in [uskel::circuit::fingers $wpair pair] fingers"
-            if {$levels == 2} {
-                append what ", wlower $wlower um"
-            }
-            append what ", wtail $wtail um"
-            error "uskel::size: refused, [llength $misses] rule(s) missed at $what\
-                (iss $iss A, swing $swing V, levels $levels): [join $texts {; }]"
+    set iss [dict get $p iss]
+    set swing [dict get $p swing]
+    set wpair [lindex $pairs end]
+    lassign [stack_for $p $wpair] wlower wtail
+    if {$wtail eq ""} {
+        set wtail [lindex $tails end]
+        set figs [figures_at $p [list $wpair $wlower $wtail] $stack_at 0]
+        set at [lindex [worst_shortfall $levels $figs stack] 2]
+        set m [dict get $figs $at]
+        set margin [dict get $m stack]
+        set vdd [dict get $corners ss vdd]
+        set ltail [snap [dict get $p ltail] near]
+        set parts "V_GS(upper) [fmt [dict get $m vgs_upper]] V"
+        if {$levels == 2} {
+            append parts " + V_DS(lower) [fmt [dict get $m vds_lower]] V"
         }
-        set wref [ref_width $p $wtail]
-
-        # the load, confirmed by the kit's rppd at tt, 27 C, and the
-        # input charge of the buffer with these sizes
-        set_width {XBA XBAN} $wpair tt
-        set_width {XBT XBTC} $wtail tt
-        set out [batch tt [list "option temp=27" "destroy all" "op" "print vr#branch"]]
-        set ir [dict get [parse_values $out vr#branch] vr#branch]
-        if {$ir == 0} {
-            error "uskel::size: the rppd check carried no current"
-        }
-        set rsim [expr {abs($swing / $ir)}]
-        if {abs($rsim / $rppd_r - 1) > $rppd_tol} {
-            error "uskel::size: rppd w $rppd_w um l $rppd_l um simulates to\
-                [format %.1f $rsim] ohm at tt, 27 C, against [format %.1f $rppd_r] ohm\
-                from the model formula (more than [expr {100 * $rppd_tol}]% apart)"
-        }
-        set out [batch tt [list "destroy all" "tran 0.5p 1n" \
-            "meas tran qa integ i(va) from=0 to=1n"]]
-        set qa [dict get [parse_values $out qa] qa]
-        set cin [expr {abs($qa) / $swing}]
-        if {!($cin > 1e-16 && $cin < 1e-11)} {
-            error "uskel::size: implausible input capacitance $cin F from the charge $qa C"
-        }
-    } finally {
-        session_close $s
-        set s {}
-        set memo {}
-        set applied {}
-        set stacks {}
+        append parts " + V_DSAT(tail) [fmt [dict get $m vdsat_tail]] V + $stack_gap V"
+        error "uskel::size: stack does not close at [at_text $at], $vdd V:\
+            $parts = [fmt [expr {$vdd - $margin}]] V > VDD $vdd V\
+            (margin [fmt $margin] V; tail node [fmt [dict get $m vtail]] V;\
+            wtail $wtail um at ltail $ltail um and wpair $wpair um,\
+            the widest drawn up to $wmax um)"
     }
+    set figs [figures_at $p [list $wpair $wlower $wtail] [all_points] 1]
+    set texts {}
+    foreach miss [judge $levels $figs] {
+        if {[dict get $miss key] in [pair_keys $levels]} {
+            lappend texts [dict get $miss text]
+        }
+    }
+    error "uskel::size: no drawn upper pair up to $wpair um\
+        meets its rules (iss $iss A, swing $swing V): [join $texts {; }]"
+}
 
-    # the record, in the order of architecture section 4
-    set rec [dict create iss [format %g $iss] swing [format %g $swing] \
+# The rule that holds the pair at its width, taken from the next
+# narrower drawn width, which the search has simulated.
+proc uskel::sizing::binding_rule {p levels index} {
+    variable pairs
+    variable tails
+    variable stack_at
+    if {$index == 0} {
+        return "least drawn width"
+    }
+    set narrower [lindex $pairs $index-1]
+    lassign [stack_for $p $narrower] lower tail
+    if {$tail eq ""} {
+        set figs [figures_at $p [list $narrower $lower [lindex $tails end]] $stack_at 0]
+        lassign [worst_shortfall $levels $figs stack] shortfall key at
+    } else {
+        set figs [figures_at $p [list $narrower $lower $tail] [all_points] 1]
+        lassign [worst_shortfall $levels $figs [pair_keys $levels]] shortfall key at
+    }
+    return "[rule_name $key] at $at"
+}
+
+# Every rule simulated afresh at the widths found; refuses on a miss.
+proc uskel::sizing::final_check {p levels wpair wlower wtail} {
+    variable memo
+    set memo {}
+    set figs [figures_at $p [list $wpair $wlower $wtail] [all_points] 1]
+    set misses [judge $levels $figs]
+    if {[llength $misses]} {
+        set texts {}
+        foreach miss $misses {
+            lappend texts [dict get $miss text]
+        }
+        set what "wpair $wpair um in [uskel::circuit::fingers $wpair pair] fingers"
+        if {$levels == 2} {
+            append what ", wlower $wlower um"
+        }
+        append what ", wtail $wtail um"
+        error "uskel::size: refused, [llength $misses] rule(s) missed at $what\
+            (iss [dict get $p iss] A, swing [dict get $p swing] V, levels $levels): [join $texts {; }]"
+    }
+    return $figs
+}
+
+# The load as the kit's rppd simulates it at tt, 27 C, against the
+# model formula that set its length.
+proc uskel::sizing::load_check {swing rppd_l rppd_r} {
+    variable rppd_w
+    variable rppd_tol
+    set out [batch tt [list "option temp=27" "destroy all" "op" "print vr#branch"]]
+    set current [dict get [parse_values $out vr#branch] vr#branch]
+    if {$current == 0} {
+        error "uskel::size: the rppd check carried no current"
+    }
+    set simulated [expr {abs($swing / $current)}]
+    if {abs($simulated / $rppd_r - 1) > $rppd_tol} {
+        error "uskel::size: rppd w $rppd_w um l $rppd_l um simulates to\
+            [format %.1f $simulated] ohm at tt, 27 C, against [format %.1f $rppd_r] ohm\
+            from the model formula (more than [expr {100 * $rppd_tol}]% apart)"
+    }
+    return $simulated
+}
+
+# Input charge of the schematic buffer over one swing, at tt, 27 C.
+proc uskel::sizing::input_charge {swing} {
+    set out [batch tt [list "destroy all" "tran 0.5p 1n" \
+        "meas tran charge integ i(va) from=0 to=1n"]]
+    set charge [dict get [parse_values $out charge] charge]
+    set cin [expr {abs($charge) / $swing}]
+    if {!($cin > 1e-16 && $cin < 1e-11)} {
+        error "uskel::size: implausible input capacitance $cin F from the charge $charge C"
+    }
+    return $cin
+}
+
+proc uskel::sizing::record {p derived widths figs wpair_rule rsim cin} {
+    variable iref
+    variable lpair
+    variable llower
+    variable ratio
+    variable stack_at
+    variable rppd_w
+    variable wire_cap
+    variable corners
+    variable temps
+
+    lassign $widths wpair wlower wtail wref
+    set levels [dict get $derived levels]
+    set ltail [dict get $derived ltail]
+
+    # sizes, in the order of the sizing rules
+    set rec [dict create iss [format %g [dict get $derived iss]] \
+        swing [format %g [dict get $derived swing]] \
         fanout [format %g [dict get $p fanout]] levels $levels]
     dict set rec wtail $wtail
     dict set rec ltail $ltail
@@ -1437,6 +1465,8 @@ proc uskel::sizing::run {p} {
     if {$levels == 2} {
         dict set rec lower_fingers [uskel::circuit::fingers $wlower pair]
     }
+
+    # stack sums at ss
     foreach at $stack_at {
         set tag [string map {- m} [lindex [split $at /] 1]]
         set m [dict get $figs $at]
@@ -1448,10 +1478,12 @@ proc uskel::sizing::run {p} {
         dict set rec vdsat_tail_ss_$tag [fmt [dict get $m vdsat_tail]]
         dict set rec stack_margin_ss_$tag [fmt [dict get $m stack]]
     }
-    dict set rec rl [format %.1f $rl]
+
+    # load and input capacitance
+    dict set rec rl [format %.1f [dict get $derived rl]]
     dict set rec rppd_w [format %.3f $rppd_w]
-    dict set rec rppd_l $rppd_l
-    dict set rec rppd_r [format %.1f $rppd_r]
+    dict set rec rppd_l [dict get $derived rppd_l]
+    dict set rec rppd_r [format %.1f [dict get $derived rppd_r]]
     dict set rec rppd_r_tt [format %.1f $rsim]
     dict set rec cin_upper [format %.4e $cin]
     dict set rec cload [format %.4e [expr {[dict get $p fanout] * ($cin + $wire_cap)}]]
@@ -1468,12 +1500,53 @@ proc uskel::sizing::run {p} {
         dict set rec $key [list $at $v]
     }
     dict set rec wpair_rule $wpair_rule
-    set cl {}
+    set corner_list {}
     foreach corner [dict keys $corners] {
-        foreach t $::uskel::sizing::temps {
-            lappend cl [list $corner [dict get $corners $corner vdd] $t]
+        foreach t $temps {
+            lappend corner_list [list $corner [dict get $corners $corner vdd] $t]
         }
     }
-    dict set rec corners $cl
+    dict set rec corners $corner_list
     return $rec
+}
+
+proc uskel::sizing::run {p} {
+    variable pairs
+    variable pair_segments
+    variable memo
+    variable applied
+    variable stacks
+    variable s
+
+    set derived [setup $p]
+    set levels [dict get $derived levels]
+    set s [session_open]
+    try {
+        load_deck tt [bench_deck tt $p [dict get $derived sizes]]
+        load_deck ss [bench_deck ss $p [dict get $derived sizes]]
+
+        # upper pair and M3, each width with its own lower pair and tail
+        set index [least_drawn [list pair_metric $p] $pair_segments [dict get $derived start]]
+        if {$index eq ""} {
+            no_pair_error $p $levels
+        }
+        set wpair [lindex $pairs $index]
+        lassign [stack_for $p $wpair] wlower wtail
+        set wpair_rule [binding_rule $p $levels $index]
+        set figs [final_check $p $levels $wpair $wlower $wtail]
+        set wref [ref_width $p $wtail]
+
+        set_width {XBA XBAN} $wpair tt
+        set_width {XBT XBTC} $wtail tt
+        set rsim [load_check [dict get $derived swing] [dict get $derived rppd_l] \
+            [dict get $derived rppd_r]]
+        set cin [input_charge [dict get $derived swing]]
+    } finally {
+        session_close $s
+        set s {}
+        set memo {}
+        set applied {}
+        set stacks {}
+    }
+    return [record $p $derived [list $wpair $wlower $wtail $wref] $figs $wpair_rule $rsim $cin]
 }

@@ -6,7 +6,7 @@ namespace eval uskel {
     variable root [file dirname [file dirname [file normalize [info script]]]]
 }
 
-foreach part {template size circuit views} {
+foreach part {template library size circuit record views} {
     source [file join $uskel::root tcl $part.tcl]
 }
 

@@ -104,33 +104,22 @@ proc uskel::views::site_lef {command} {
 
 # ---- datasheet ----------------------------------------------------
 
-# One row: cell, width, height, area, tail current, drawn R_L.
+# One row: cell, width, height, area, tail current, R_L. R_L is the
+# load as the kit's rppd model gives it at tt, 27 C in the sizing run.
 proc uskel::views::datasheet_row {circuit width} {
     set height $uskel::template::site_height
     set record [dict get $circuit record]
-    set iss "-"
-    set rl "-"
-    if {[dict exists $record iss] && [dict get $circuit name] ne "uskel_bias"} {
-        set iss [format %.0f [expr {[dict get $record iss] * 1e6}]]
+    set name [dict get $circuit name]
+    set current "-"
+    set load "-"
+    if {$name eq "uskel_bias"} {
+        set current [format %.0f [expr {[dict get $record iref] * 1e6}]]
+    } elseif {[dict exists $record iss]} {
+        set current [format %.0f [expr {[dict get $record iss] * 1e6}]]
+        set load [format %.0f [dict get $record rppd_r_tt]]
     }
-    if {[dict get $circuit name] eq "uskel_bias" && [dict exists $record iref]} {
-        set iss [format %.0f [expr {[dict get $record iref] * 1e6}]]
-    }
-    foreach device [dict get $circuit devices] {
-        lassign $device instance model nets params
-        if {$model eq "rppd" && [string match R?* $instance] && [lindex $nets 0] eq "VDD"} {
-            set rl [format %.0f [rppd_ohms [dict get $params w] [dict get $params l]]]
-            break
-        }
-    }
-    return [list [dict get $circuit name] [format %.2f $width] [format %.2f $height] \
-                 [format %.2f [expr {$width * $height}]] $iss $rl]
-}
-
-# Drawn rppd resistance at 27 C from the kit's model: sheet 260 ohm,
-# width bias 6 nm, 35 ohm um at each contact end.
-proc uskel::views::rppd_ohms {width length} {
-    return [expr {260.0 * $length / ($width + 0.006) + 2.0 * 35.0 / $width}]
+    return [list $name [format %.2f $width] [format %.2f $height] \
+                 [format %.2f [expr {$width * $height}]] $current $load]
 }
 
 # ---- sizing table -------------------------------------------------

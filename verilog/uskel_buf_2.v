@@ -1,4 +1,4 @@
-// Written by tclsh char/verilog.tcl build/verilog from the cell table in char/cells.tcl.
+// Written by tclsh char/verilog.tcl build/verilog from the cell table in tcl/library.tcl.
 // Behaviour only: delays come with characterisation.
 
 `timescale 1ns/10ps
