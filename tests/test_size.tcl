@@ -1,8 +1,5 @@
 # ------------------------------------------------------------------
-#  test_size.tcl  Tests of uskel::size (tcl/size.tcl)
-#
-#  run from the project root:  tclsh tests/test_size.tcl
-#  prints "size: N passed, N failed" last and exits non-zero on a failure
+#  test_size.tcl  Tests of the pair and tail sizing
 # ------------------------------------------------------------------
 
 package require tcltest
@@ -14,46 +11,46 @@ source [file join $root tcl template.tcl]
 source [file join $root tcl size.tcl]
 source [file join $root tcl views.tcl]
 
-# A private temporary folder: every uskel::size call must leave it empty.
+# private temporary folder, left empty by every uskel::size call
 set base /tmp
 if {[info exists env(TMPDIR)] && [file isdirectory $env(TMPDIR)]} {
     set base $env(TMPDIR)
 }
-set tmp [file join $base uskel_test_size_[pid]]
-file delete -force $tmp
-file mkdir $tmp
+set scratch [file join $base uskel_test_size_[pid]]
+file delete -force $scratch
+file mkdir $scratch
 set had_tmpdir [info exists env(TMPDIR)]
 if {$had_tmpdir} { set old_tmpdir $env(TMPDIR) }
-set env(TMPDIR) $tmp
+set env(TMPDIR) $scratch
 
 proc leftovers {} {
-    return [glob -nocomplain -directory $::tmp -tails uskel_size_*]
+    return [glob -nocomplain -directory $::scratch -tails uskel_size_*]
 }
 
-# run uskel::size; returns {ok RECORD} or {error MESSAGE}
+# uskel::size as {ok RECORD} or {error MESSAGE}
 proc run_size {args} {
-    if {[catch {uskel::size {*}$args} r]} {
-        return [list error $r]
+    if {[catch {uskel::size {*}$args} result]} {
+        return [list error $result]
     }
-    return [list ok $r]
+    return [list ok $result]
 }
 
-# the message of a refusal, or "RETURNED ..." when a record came back
+# message of a refusal, or "RETURNED ..." when a record came back
 proc refusal {args} {
-    lassign [run_size {*}$args] status r
+    lassign [run_size {*}$args] status result
     if {$status eq "ok"} {
         return "RETURNED a record"
     }
-    return $r
+    return $result
 }
 
 proc on_grid {x} {
-    set n [expr {$x / 0.005}]
-    return [expr {abs($n - round($n)) < 1e-6}]
+    set steps [expr {$x / 0.005}]
+    return [expr {abs($steps - round($steps)) < 1e-6}]
 }
 
-proc near {a b rel} {
-    return [expr {abs($a / $b - 1.0) <= $rel}]
+proc near {a b tolerance} {
+    return [expr {abs($a / $b - 1.0) <= $tolerance}]
 }
 
 set nominal {iss 200e-6 swing 0.35 fanout 4 ltail 1.0}
@@ -106,13 +103,14 @@ test size-drawn-1 {every pair width is drawn unchanged by circuit.tcl, in order}
     set limit [dict get $uskel::circuit::finger_max pair]
     set bad {}
     set last 0
-    foreach w $widths {
-        set n [uskel::circuit::fingers $w pair]
-        if {$n % 2 || $n < 2 || $w / $n > $limit + 1e-9
-                || abs([uskel::circuit::grid_width $w $n] - $w) > 1e-9 || $w <= $last} {
-            lappend bad $w
+    foreach width $widths {
+        set count [uskel::circuit::fingers $width pair]
+        if {$count % 2 || $count < 2 || $width / $count > $limit + 1e-9
+                || abs([uskel::circuit::grid_width $width $count] - $width) > 1e-9
+                || $width <= $last} {
+            lappend bad $width
         }
-        set last $w
+        set last $width
     }
     list [llength $bad] [expr {[llength $widths] > 100}]
 } {0 1}
@@ -125,13 +123,14 @@ test size-drawn-2 {no drawn width is left out} {
     set limit [dict get $uskel::circuit::finger_max pair]
     set bad {}
     foreach a [lrange $widths 0 end-1] b [lrange $widths 1 end] {
-        set na [uskel::circuit::fingers $a pair]
-        set nb [uskel::circuit::fingers $b pair]
-        if {$na == $nb} {
-            set ok [expr {abs($b - $a - 0.01 * $na) < 1e-9}]
+        set count_a [uskel::circuit::fingers $a pair]
+        set count_b [uskel::circuit::fingers $b pair]
+        if {$count_a == $count_b} {
+            set ok [expr {abs($b - $a - 0.01 * $count_a) < 1e-9}]
         } else {
-            set least [expr {(floor($na * $limit * 100.0 / $nb + 1e-9) + 1) * $nb / 100.0}]
-            set ok [expr {$nb == $na + 2 && abs($a - $na * $limit) < 1e-9 && abs($b - $least) < 1e-9}]
+            set least [expr {(floor($count_a * $limit * 100.0 / $count_b + 1e-9) + 1) * $count_b / 100.0}]
+            set ok [expr {$count_b == $count_a + 2 && abs($a - $count_a * $limit) < 1e-9
+                          && abs($b - $least) < 1e-9}]
         }
         if {!$ok} { lappend bad "$a $b" }
     }
@@ -140,11 +139,11 @@ test size-drawn-2 {no drawn width is left out} {
 
 test size-drawn-3 {every tail width is iss / iref copies of a drawn reference} {
     set bad {}
-    foreach w [uskel::sizing::tail_widths 4 120] {
-        set record [list iss 200e-6 iref 50e-6 wref [uskel::sizing::snap [expr {$w / 4}] near]]
+    foreach width [uskel::sizing::tail_widths 4 120] {
+        set record [list iss 200e-6 iref 50e-6 wref [uskel::sizing::snap [expr {$width / 4}] near]]
         set mirror [uskel::circuit::mirror $record]
         set drawn [expr {[dict get $mirror finger] * [dict get $mirror tail_count]}]
-        if {abs($drawn - $w) > 1e-9} { lappend bad $w }
+        if {abs($drawn - $width) > 1e-9} { lappend bad $width }
     }
     set bad
 } {}
@@ -159,8 +158,8 @@ test size-drawn-4 {an odd ratio takes only even tail finger counts} -setup {
     set uskel::sizing::ratio $saved
 } -result {15.06 2}
 
-proc whole {w} {
-    return [expr {int($w)}]
+proc whole {width} {
+    return [expr {int($width)}]
 }
 
 test size-segments {widths are grouped by finger count} {
@@ -236,12 +235,12 @@ proc with {levels at key value} {
 
 # device, point, figure and text of each miss
 proc misses {levels figures} {
-    set out {}
+    set found {}
     foreach miss [uskel::sizing::judge $levels $figures] {
-        lappend out [list [dict get $miss device] [dict get $miss at] \
+        lappend found [list [dict get $miss device] [dict get $miss at] \
             [dict get $miss figure] [dict get $miss text]]
     }
-    return $out
+    return $found
 }
 
 test size-judge-1 {passing figures pass at both levels} {
@@ -265,8 +264,8 @@ foreach {name levels at key short long device figure text} {
         {lower on at ss, 120 C: V_DS 50.10 mV, limit at most 50.00 mV}
 } {
     test size-judge-$name-miss "$device $figure just past its limit is refused" -body {
-        set m [misses $levels [with $levels $at $key $short]]
-        list [llength $m] [lrange [lindex $m 0] 0 2] [string match $text [lindex $m 0 3]]
+        set found [misses $levels [with $levels $at $key $short]]
+        list [llength $found] [lrange [lindex $found 0] 0 2] [string match $text [lindex $found 0 3]]
     } -result [list 1 [list $device $at $figure] 1]
 
     test size-judge-$name-pass "$device $figure just inside its limit passes" -body {
@@ -281,8 +280,8 @@ foreach {name levels key device} {
     lower 2 off_lower {lower off}
 } {
     test size-judge-off-$name "$device share 2.01% is refused, 1.99% passes" -body {
-        set m [misses $levels [with $levels ss/120 $key 0.0201]]
-        list [lrange [lindex $m 0] 0 2] [lindex $m 0 3] \
+        set found [misses $levels [with $levels ss/120 $key 0.0201]]
+        list [lrange [lindex $found 0] 0 2] [lindex $found 0 3] \
             [misses $levels [with $levels ss/120 $key 0.0199]]
     } -result [list [list $device ss/120 {share of tail}] \
         "$device at ss, 120 C: share of tail 2.010%, limit at most 2.000%" {}]
@@ -300,7 +299,7 @@ test size-judge-several {every miss is reported, in rule order} {
     set figures [with 2 ss/120 off_lower 0.03]
     dict set figures tt/-40 margin_m3 0.01
     dict set figures tt/120 gain 1.2
-    lmap m [misses 2 $figures] { lrange $m 0 1 }
+    lmap miss [misses 2 $figures] { lrange $miss 0 1 }
 } {{M3 tt/-40} {{lower off} ss/120} {{upper pair} tt/120}}
 
 proc without {levels at key} {
@@ -392,32 +391,37 @@ foreach {name arglist pattern} {
 
 # ---- a second simulation, written here ------------------------------------
 
-# Runs DECK (without .end) in ngspice in batch with the kit's models and
-# returns the "name = value" pairs that its .control block prints.
+# "name = value" pairs that the .control block of DECK prints, run in
+# ngspice with the kit's models, one thread
 set spice_runs 0
 proc spice {corner deck} {
-    set dir [file join $::tmp spice_[incr ::spice_runs]]
-    file mkdir $dir
-    file copy [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit] $dir
-    set libs [dict get {tt {mos_tt res_typ} ss {mos_ss res_wcs}} $corner]
-    set f [open [file join $dir deck.cir] w]
-    puts $f "* test_size second simulation"
-    puts $f ".lib cornerMOSlv.lib [lindex $libs 0]"
-    puts $f ".lib cornerRES.lib [lindex $libs 1]"
-    puts $f $deck
-    puts $f ".end"
-    close $f
+    set folder [file join $::scratch spice_[incr ::spice_runs]]
+    file mkdir $folder
+    file copy [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit] $folder
+    set channel [open [file join $folder .spiceinit] a]
+    puts $channel "set num_threads=1"
+    close $channel
+
+    set libraries [dict get {tt {mos_tt res_typ} ss {mos_ss res_wcs}} $corner]
+    set channel [open [file join $folder deck.cir] w]
+    puts $channel "* test_size second simulation"
+    puts $channel ".lib cornerMOSlv.lib [lindex $libraries 0]"
+    puts $channel ".lib cornerRES.lib [lindex $libraries 1]"
+    puts $channel $deck
+    puts $channel ".end"
+    close $channel
+
     set here [pwd]
-    cd $dir
+    cd $folder
     set ::env(PDK) ihp-sg13g2
     try {
-        set out [exec ngspice -b deck.cir 2>@1]
+        set output [exec ngspice -b deck.cir 2>@1]
     } finally {
         cd $here
-        file delete -force $dir
+        file delete -force $folder
     }
     set values {}
-    foreach line [split $out \n] {
+    foreach line [split $output \n] {
         if {[regexp {^\s*(\S+)\s+=\s+(\S+)\s*$} $line -> name value]
                 && [string is double -strict $value]} {
             dict set values [string tolower $name] $value
@@ -449,219 +453,221 @@ proc buffer_deck {record at} {
         "print margin share" ".endc"] \n]
 }
 
-# the buffer's differential gain at the crossing point at tt, 120 C with
+# differential gain of the pair at the crossing point at tt, 120 C with
 # R_L = swing / iss and an ideal tail, for pair widths WIDTHS
 proc gain_deck {record widths} {
     set vcm [expr {1.2 - [dict get $record swing] / 2.0}]
-    set rl [dict get $record rl]
-    set L [list "Vdd vdd 0 1.2" "Vcm cm 0 $vcm" "Vd d 0 0" \
+    set load [dict get $record rl]
+    set lines [list "Vdd vdd 0 1.2" "Vcm cm 0 $vcm" "Vd d 0 0" \
         "Ep p cm d 0 0.5" "En n cm d 0 -0.5"]
     set lets {}
     set i 0
-    foreach w $widths {
+    foreach width $widths {
         incr i
-        set ng [uskel::circuit::fingers $w pair]
-        lappend L "R${i}p vdd op$i $rl" "R${i}n vdd on$i $rl" \
-            "X${i}p on$i p t$i 0 sg13_lv_nmos w=${w}u l=0.13u ng=$ng" \
-            "X${i}n op$i n t$i 0 sg13_lv_nmos w=${w}u l=0.13u ng=$ng" \
+        set fingers [uskel::circuit::fingers $width pair]
+        lappend lines "R${i}p vdd op$i $load" "R${i}n vdd on$i $load" \
+            "X${i}p on$i p t$i 0 sg13_lv_nmos w=${width}u l=0.13u ng=$fingers" \
+            "X${i}n op$i n t$i 0 sg13_lv_nmos w=${width}u l=0.13u ng=$fingers" \
             "I$i t$i 0 [dict get $record iss]"
         lappend lets "let gain$i = (v(op$i)\[2\] - v(on$i)\[2\] - v(op$i)\[0\] + v(on$i)\[0\]) / 2m" \
             "print gain$i"
     }
-    return [join [concat $L [list ".control" "option temp=120" "dc vd -1m 1m 1m"] $lets .endc] \n]
+    return [join [concat $lines [list ".control" "option temp=120" "dc vd -1m 1m 1m"] $lets .endc] \n]
 }
 
 # ---- the nominal records ----------------------------------------------
 
-set t0 [::tcl::clock::milliseconds]
-set nom1 [run_size {*}$nominal]
-set call_ms [expr {[::tcl::clock::milliseconds] - $t0}]
-set nom1b [run_size {*}$nominal]
-set t0 [::tcl::clock::milliseconds]
-set nom2 [run_size {*}$nominal levels 2]
-set call2_ms [expr {[::tcl::clock::milliseconds] - $t0}]
+set start [::tcl::clock::milliseconds]
+set nominal_one [run_size {*}$nominal]
+set one_level_ms [expr {[::tcl::clock::milliseconds] - $start}]
+set nominal_again [run_size {*}$nominal]
+set start [::tcl::clock::milliseconds]
+set nominal_two [run_size {*}$nominal levels 2]
+set two_level_ms [expr {[::tcl::clock::milliseconds] - $start}]
 
-# the nominal record of LEVELS, or an error carrying the refusal
-proc rec {{levels 1}} {
-    lassign [expr {$levels == 1 ? $::nom1 : $::nom2}] status r
+# nominal record of LEVELS, or an error carrying the refusal
+proc record_of {{levels 1}} {
+    lassign [expr {$levels == 1 ? $::nominal_one : $::nominal_two}] status result
     if {$status ne "ok"} {
-        error "the nominal levels $levels record was refused: $r"
+        error "the nominal levels $levels record was refused: $result"
     }
-    return $r
+    return $result
 }
 
 test size-nominal-1 {nominal levels 1 and 2 return records} {
-    list [lindex $nom1 0] [lindex $nom2 0]
+    list [lindex $nominal_one 0] [lindex $nominal_two 0]
 } {ok ok}
 
-test size-nominal-2 {record keys in the order of architecture section 4} {
-    lrange [dict keys [rec]] 0 10
+test size-nominal-2 {record keys in their stated order} {
+    lrange [dict keys [record_of]] 0 10
 } {iss swing fanout levels wtail ltail wref lref iref wpair lpair}
 
 test size-nominal-3 {levels 1 has no lower pair or M3 keys} {
-    set r [rec]
-    list [dict exists $r wlower] [dict exists $r margin_m3] [dict exists $r off_lower] \
-        [dict get $r levels]
+    set record [record_of]
+    list [dict exists $record wlower] [dict exists $record margin_m3] [dict exists $record off_lower] \
+        [dict get $record levels]
 } {0 0 0 1}
 
 test size-nominal-4 {widths and lengths on the 0.005 um grid} {
     set bad {}
     foreach levels {1 2} {
-        set r [rec $levels]
-        foreach k {wtail ltail wref lref wpair lpair rppd_w rppd_l} {
-            if {![on_grid [dict get $r $k]]} { lappend bad $levels/$k }
+        set record [record_of $levels]
+        foreach key {wtail ltail wref lref wpair lpair rppd_w rppd_l} {
+            if {![on_grid [dict get $record $key]]} { lappend bad $levels/$key }
         }
     }
     set bad
 } {}
 
 test size-nominal-5 {stated parameters and fixed choices} {
-    set r [rec]
-    list [dict get $r ltail] [dict get $r lref] [dict get $r lpair] \
-        [dict get $r iref] [dict get $r rl] [dict get $r rppd_w]
+    set record [record_of]
+    list [dict get $record ltail] [dict get $record lref] [dict get $record lpair] \
+        [dict get $record iref] [dict get $record rl] [dict get $record rppd_w]
 } {1.000 1.000 0.130 5e-05 1750.0 1.000}
 
 test size-nominal-6 {circuit.tcl draws the recorded widths and finger counts} {
-    set out {}
+    set result {}
     foreach levels {1 2} {
-        set r [rec $levels]
-        set shape [dict get [uskel::circuit::uskel_buf_2 $r] shape]
+        set record [record_of $levels]
+        set shape [dict get [uskel::circuit::uskel_buf_2 $record] shape]
         set pair [expr {[dict get $shape pair_fingers] * [dict get $shape pair_finger_w]}]
         set tail [expr {[dict get $shape tail_fingers] * [dict get $shape tail_finger_w]}]
-        lappend out [expr {abs($pair - [dict get $r wpair]) < 1e-9}] \
-            [expr {[dict get $shape pair_fingers] == [dict get $r pair_fingers]}] \
-            [expr {abs($tail - [dict get $r wtail]) < 1e-9}] \
-            [expr {[dict get $shape tail_fingers] == [dict get $r tail_fingers]}] \
-            [expr {abs([dict get $r wref] * 4 - [dict get $r wtail]) < 1e-9}]
+        lappend result [expr {abs($pair - [dict get $record wpair]) < 1e-9}] \
+            [expr {[dict get $shape pair_fingers] == [dict get $record pair_fingers]}] \
+            [expr {abs($tail - [dict get $record wtail]) < 1e-9}] \
+            [expr {[dict get $shape tail_fingers] == [dict get $record tail_fingers]}] \
+            [expr {abs([dict get $record wref] * 4 - [dict get $record wtail]) < 1e-9}]
         if {$levels == 2} {
-            set n [uskel::circuit::fingers [dict get $r wlower] pair]
-            lappend out [expr {abs([uskel::circuit::grid_width [dict get $r wlower] $n]
-                               - [dict get $r wlower]) < 1e-9}]
+            set count [uskel::circuit::fingers [dict get $record wlower] pair]
+            lappend result [expr {abs([uskel::circuit::grid_width [dict get $record wlower] $count]
+                                  - [dict get $record wlower]) < 1e-9}]
         }
     }
-    set out
+    set result
 } {1 1 1 1 1 1 1 1 1 1 1}
 
 # every figure at its worst point against its limit
-proc meets {r levels} {
-    set out {}
+proc meets {record levels} {
+    set result {}
     foreach {key sense limit} {
         margin_switch min 0.05  margin_tail min 0.05  off_upper max 0.02  gain min 1.5
         margin_m3 min 0.05      drop_lower max 0.05   off_lower max 0.02
     } {
         if {$levels == 1 && $key in {margin_m3 drop_lower off_lower}} continue
-        lassign [dict get $r $key] at v
-        if {$at ni $::points || ($sense eq "min" ? $v < $limit : $v > $limit)} {
-            lappend out "$key $at $v"
+        lassign [dict get $record $key] at value
+        if {$at ni $::points || ($sense eq "min" ? $value < $limit : $value > $limit)} {
+            lappend result "$key $at $value"
         }
     }
-    foreach t {m40 120} {
-        if {[dict get $r stack_margin_ss_$t] < 0} { lappend out "stack $t" }
+    foreach temp {m40 120} {
+        if {[dict get $record stack_margin_ss_$temp] < 0} { lappend result "stack $temp" }
     }
-    return $out
+    return $result
 }
 
 test size-nominal-7 {levels 1 meets every rule at its worst point} {
-    meets [rec] 1
+    meets [record_of] 1
 } {}
 
 test size-nominal-8 {levels 2 meets every rule at its worst point} {
-    meets [rec 2] 2
+    meets [record_of 2] 2
 } {}
 
 test size-nominal-9 {stack sums add up at ss, -40 C and 120 C} {
     set ok {}
     foreach levels {1 2} {
-        set r [rec $levels]
-        foreach t {m40 120} {
-            set lower [expr {$levels == 2 ? [dict get $r vds_lower_ss_$t] : 0}]
-            set sum [expr {[dict get $r vgs_upper_ss_$t] + $lower
-                           + [dict get $r vdsat_tail_ss_$t] + 0.1}]
-            lappend ok [expr {abs(1.08 - $sum - [dict get $r stack_margin_ss_$t]) < 3e-4}]
+        set record [record_of $levels]
+        foreach temp {m40 120} {
+            set lower [expr {$levels == 2 ? [dict get $record vds_lower_ss_$temp] : 0}]
+            set sum [expr {[dict get $record vgs_upper_ss_$temp] + $lower
+                           + [dict get $record vdsat_tail_ss_$temp] + 0.1}]
+            lappend ok [expr {abs(1.08 - $sum - [dict get $record stack_margin_ss_$temp]) < 3e-4}]
         }
     }
     set ok
 } {1 1 1 1}
 
 test size-nominal-10 {the rule that binds the pair is met with little to spare} {
-    set out {}
+    set result {}
     foreach levels {1 2} {
-        set r [rec $levels]
-        regexp {^(.*) at (\S+)$} [dict get $r wpair_rule] -> rule at
+        set record [record_of $levels]
+        regexp {^(.*) at (\S+)$} [dict get $record wpair_rule] -> rule at
         set key [dict get {gain gain {upper off share} off_upper {lower off share} off_lower
                            {tail margin} margin_tail} $rule]
-        lassign [dict get $r $key] worst_at v
+        lassign [dict get $record $key] worst_at value
         set limit [dict get {gain 1.5 off_upper 0.02 off_lower 0.02 margin_tail 0.05} $key]
-        lappend out [list $levels $rule $at [expr {$at eq $worst_at}] [near $v $limit 0.03]]
+        lappend result [list $levels $rule $at [expr {$at eq $worst_at}] [near $value $limit 0.03]]
     }
-    set out
+    set result
 } {{1 gain tt/120 1 1} {2 {lower off share} tt/120 1 1}}
 
 test size-nominal-11 {rated load is fanout * (cin + 2 fF), cin plausible} {
-    set r [rec]
-    set cin [dict get $r cin_upper]
-    list [near [dict get $r cload] [expr {4 * ($cin + 2e-15)}] 1e-3] \
+    set record [record_of]
+    set cin [dict get $record cin_upper]
+    list [near [dict get $record cload] [expr {4 * ($cin + 2e-15)}] 1e-3] \
         [expr {$cin > 5e-15 && $cin < 100e-15}]
 } {1 1}
 
 test size-nominal-12 {the record is deterministic} {
-    expr {$nom1 eq $nom1b}
+    expr {$nominal_one eq $nominal_again}
 } 1
 
 test size-nominal-13 {corners checked} {
-    dict get [rec] corners
+    dict get [record_of] corners
 } {{tt 1.20 -40} {tt 1.20 27} {tt 1.20 120} {ss 1.08 -40} {ss 1.08 27} {ss 1.08 120}}
 
 # ---- second simulations ---------------------------------------------------
 
-# A lone rppd with the record's drawn size, 1 V across it, at tt, 27 C.
+# lone rppd of the record's drawn size, 1 V across it, tt, 27 C
 test size-sim-rppd {rppd of the record is R_L within 1% in ngspice} {
-    set r [rec]
-    set v [spice tt [join [list "Vdd vdd 0 1.2" "Va a 0 1" \
-        "XR a 0 vdd rppd w=[dict get $r rppd_w]u l=[dict get $r rppd_l]u" \
+    set record [record_of]
+    set values [spice tt [join [list "Vdd vdd 0 1.2" "Va a 0 1" \
+        "XR a 0 vdd rppd w=[dict get $record rppd_w]u l=[dict get $record rppd_l]u" \
         ".control" "option temp=27" "op" "let ohms = 1 / abs(i(va))" "print ohms" ".endc"] \n]]
-    near [dict get $v ohms] [dict get $r rl] 0.01
+    puts "    rppd w [dict get $record rppd_w] um l [dict get $record rppd_l] um:\
+        [format %.1f [dict get $values ohms]] ohm in ngspice, R_L [dict get $record rl] ohm"
+    near [dict get $values ohms] [dict get $record rl] 0.01
 } 1
 
 # The drawn buffer, mirrored from the drawn bias cell, at the record's
 # worst point for the switch margin: the same margin, to 1 mV.
 test size-sim-switch {switch margin and off share of the drawn buffer} {
-    set r [rec]
-    lassign [dict get $r margin_switch] at margin
-    set v [spice [lindex [split $at /] 0] [buffer_deck $r $at]]
-    lassign [dict get $r off_upper] share_at share
-    set w [spice [lindex [split $share_at /] 0] [buffer_deck $r $share_at]]
-    list [expr {abs([dict get $v margin] - $margin) < 1e-3}] \
-        [near [dict get $w share] $share 0.005]
+    set record [record_of]
+    lassign [dict get $record margin_switch] at margin
+    set first [spice [lindex [split $at /] 0] [buffer_deck $record $at]]
+    lassign [dict get $record off_upper] share_at share
+    set second [spice [lindex [split $share_at /] 0] [buffer_deck $record $share_at]]
+    list [expr {abs([dict get $first margin] - $margin) < 1e-3}] \
+        [near [dict get $second share] $share 0.005]
 } {1 1}
 
-# A DC sweep of the pair at the record's width and at the next narrower
-# drawn width (one hundredth of a micron less per finger).
+# DC sweep of the pair at the record's width and at the next narrower
+# drawn width, one hundredth of a micron less per finger
 test size-sim-gain {gain at tt, 120 C meets 1.5 at wpair and not one step narrower} {
-    set r [rec]
-    set w [dict get $r wpair]
-    set n [dict get $r pair_fingers]
-    set narrower [format %.2f [expr {$w - 0.01 * $n}]]
-    set v [spice tt [gain_deck $r [list $w $narrower]]]
-    list [expr {[dict get $v gain1] >= 1.5}] [expr {[dict get $v gain2] < 1.5}] \
-        [expr {abs([dict get $v gain1] - [lindex [dict get $r gain] 1]) < 2e-3}]
+    set record [record_of]
+    set width [dict get $record wpair]
+    set fingers [dict get $record pair_fingers]
+    set narrower [format %.2f [expr {$width - 0.01 * $fingers}]]
+    set values [spice tt [gain_deck $record [list $width $narrower]]]
+    list [expr {[dict get $values gain1] >= 1.5}] [expr {[dict get $values gain2] < 1.5}] \
+        [expr {abs([dict get $values gain1] - [lindex [dict get $record gain] 1]) < 2e-3}]
 } {1 1 1}
 
 # An AND2 stack written here from the levels 2 record, in vector A = B = 1
 # and vector B = 0, where M3 conducts, each with the drawn loads and a
 # tail mirrored from a 50 uA reference. The off lower device is the B_N
 # device in the first vector and the B device in the second.
-proc and2_deck {r at} {
+proc and2_deck {record at} {
     lassign [split $at /] corner temp
     set vdd [vdd_of $corner]
-    set low [expr {$vdd - [dict get $r swing]}]
-    set pair "sg13_lv_nmos w=[dict get $r wpair]u l=0.13u ng=[dict get $r pair_fingers]"
-    set lower "sg13_lv_nmos w=[dict get $r wlower]u l=0.13u ng=[dict get $r lower_fingers]"
-    set tail "sg13_lv_nmos w=[dict get $r wtail]u l=1u ng=[dict get $r tail_fingers]"
-    set ref "sg13_lv_nmos w=[dict get $r wref]u l=1u ng=[expr {[dict get $r tail_fingers] / 4}]"
-    set load "vdd rppd w=1u l=[dict get $r rppd_l]u"
+    set low [expr {$vdd - [dict get $record swing]}]
+    set pair "sg13_lv_nmos w=[dict get $record wpair]u l=0.13u ng=[dict get $record pair_fingers]"
+    set lower "sg13_lv_nmos w=[dict get $record wlower]u l=0.13u ng=[dict get $record lower_fingers]"
+    set tail "sg13_lv_nmos w=[dict get $record wtail]u l=1u ng=[dict get $record tail_fingers]"
+    set reference "sg13_lv_nmos w=[dict get $record wref]u l=1u ng=[expr {[dict get $record tail_fingers] / 4}]"
+    set load "vdd rppd w=1u l=[dict get $record rppd_l]u"
     return [join [list "Vdd vdd 0 $vdd" "Vh h 0 $vdd" "Vl l 0 $low" \
-        "Iref vdd vbn 50u" "XR vbn vbn 0 0 $ref" \
+        "Iref vdd vbn 50u" "XR vbn vbn 0 0 $reference" \
         "XRa1 vdd ya $load" "XRa2 vdd yna $load" \
         "XUa yna h sa 0 $pair" "XUna ya l sa 0 $pair" \
         "XLa sa h ta 0 $lower" "XLna ma l ta 0 $lower" "XMa ya h ma 0 $pair" \
@@ -678,92 +684,115 @@ proc and2_deck {r at} {
 }
 
 test size-sim-and2 {M3 margin and lower share of an AND2 stack from the record} {
-    set r [rec 2]
-    lassign [dict get $r margin_m3] at m3
-    set v [spice [lindex [split $at /] 0] [and2_deck $r $at]]
-    lassign [dict get $r off_lower] share_at share
-    set w [spice [lindex [split $share_at /] 0] [and2_deck $r $share_at]]
-    set worst [expr {max([dict get $w share_a], [dict get $w share_b])}]
-    list [expr {abs([dict get $v m3] - $m3) < 1e-3}] [near $worst $share 0.005]
+    set record [record_of 2]
+    lassign [dict get $record margin_m3] at m3
+    set first [spice [lindex [split $at /] 0] [and2_deck $record $at]]
+    lassign [dict get $record off_lower] share_at share
+    set second [spice [lindex [split $share_at /] 0] [and2_deck $record $share_at]]
+    set worst [expr {max([dict get $second share_a], [dict get $second share_b])}]
+    list [expr {abs([dict get $first m3] - $m3) < 1e-3}] [near $worst $share 0.005]
 } {1 1}
 
 # ---- hand calculations ------------------------------------------------
 
-# Tail, square law Id = k'/2 (W/L) Vov^2 with V_DSAT = a * Vov.  k' and a
-# from one kit-model operating point of a 10 um / 1 um sg13_lv_nmos,
-# source and bulk at 0, drain at 1.08 V (mos_ss):
-#   -40 C: VGS 0.6, vth 0.3045, Vov 0.2955 V, Id 227.8 uA, vdss 0.2476
-#          k' = 2 * 227.8u / (10 * 0.2955^2) = 521.8 uA/V^2, a = 0.838
+# Tail, square law Id = k'/2 (W/L) Vov^2 with V_DSAT = a * Vov. k' and a
+# come from one kit-model operating point of a 10 um / 1 um sg13_lv_nmos
+# near the tail's own current density (200 uA in about 30 um), source
+# and bulk at 0, drain at 1.08 V, mos_ss:
+#   -40 C: VGS 0.46, vth 0.3045, Vov 0.1555 V, Id 70.42 uA, vdss 0.1579
+#          k' = 2 * 70.42u / (10 * 0.1555^2) = 582.8 uA/V^2, a = 1.016
 #   120 C: VGS 0.46, vth 0.1920, Vov 0.2680 V, Id 81.70 uA, vdss 0.2663
 #          k' = 2 * 81.70u / (10 * 0.2680^2) = 227.5 uA/V^2, a = 0.994
-# At 120 C the stack rule binds, so V_DSAT = vtail - 0.1 there, and the
-# square law gives the width, about 27 um for the record's 0.356 V tail
-# node. At -40 C the tail node is lower but the device is stronger: the
-# record's width gives Vov = sqrt(2 * 200u * 1.0 / (521.8u * W)) and
-# V_DSAT = a Vov, 0.135 V for 29.5 um against some 0.16 V simulated,
-# which must leave the 100 mV gap as the record says. Either estimate
-# moves by 41% for a width off by a factor of 2.
-proc hand_tail_width {kp a vtail} {
-    set vov [expr {($vtail - 0.1) / $a}]
-    return [expr {2 * 200e-6 * 1.0 / ($kp * $vov * $vov)}]
+# At 120 C the stack rule binds, so V_DSAT = vtail - 0.1 and the square
+# law gives the width (25.6 um for 29.52 um recorded). At -40 C the
+# recorded width gives V_DSAT (155 mV for 165 mV recorded), which must
+# leave the 100 mV gap. The width is held to 25% and V_DSAT to 15%, so a
+# width off by a factor of 2 (41% in V_DSAT) fails both.
+proc hand_tail_width {record} {
+    set vov [expr {([dict get $record vtail_ss_120] - 0.1) / 0.994}]
+    return [expr {2 * 200e-6 * 1.0 / (227.5e-6 * $vov * $vov)}]
+}
+
+proc hand_tail_vdsat {record} {
+    return [expr {1.016 * sqrt(2 * 200e-6 * 1.0 / (582.8e-6 * [dict get $record wtail]))}]
+}
+
+proc hot_tail_holds {record} {
+    return [near [dict get $record wtail] [hand_tail_width $record] 0.25]
+}
+
+proc cold_tail_holds {record} {
+    set vdsat [hand_tail_vdsat $record]
+    return [list [near [dict get $record vdsat_tail_ss_m40] $vdsat 0.15] \
+        [expr {[dict get $record vtail_ss_m40] - $vdsat - 0.1 > 0}]]
 }
 
 test size-hand-tail-120 {tail width against the square law at ss, 120 C} {
-    set r [rec]
-    set w [hand_tail_width 227.5e-6 0.994 [dict get $r vtail_ss_120]]
-    set vtail [dict get $r vtail_ss_120]
-    list [near [dict get $r wtail] $w 0.25] [expr {$vtail > 0.3 && $vtail < 0.5}]
+    set record [record_of]
+    set vtail [dict get $record vtail_ss_120]
+    puts "    tail at ss, 120 C: [dict get $record wtail] um recorded,\
+        [format %.2f [hand_tail_width $record]] um by hand"
+    list [hot_tail_holds $record] [expr {$vtail > 0.3 && $vtail < 0.5}]
 } {1 1}
 
 test size-hand-tail-m40 {tail V_DSAT against the square law at ss, -40 C} {
-    set r [rec]
-    set wtail [dict get $r wtail]
-    set vdsat [expr {0.838 * sqrt(2 * 200e-6 * 1.0 / (521.8e-6 * $wtail))}]
-    list [near [dict get $r vdsat_tail_ss_m40] $vdsat 0.25] \
-        [expr {[dict get $r vtail_ss_m40] - $vdsat - 0.1 > 0}]
+    set record [record_of]
+    puts "    tail V_DSAT at ss, -40 C: [dict get $record vdsat_tail_ss_m40] V recorded,\
+        [format %.4f [hand_tail_vdsat $record]] V by hand"
+    cold_tail_holds $record
 } {1 1}
+
+test size-hand-tail-factor {a tail width doubled or halved fails both hand checks} {
+    set record [record_of]
+    set result {}
+    foreach factor {2.0 0.5} {
+        set wrong [dict replace $record wtail [expr {$factor * [dict get $record wtail]}]]
+        lappend result [hot_tail_holds $wrong] [lindex [cold_tail_holds $wrong] 0]
+    }
+    set result
+} {0 0 0 0}
 
 # ---- refusals at the limits -----------------------------------------------
 
 # At 400 mV the narrowest pair with a gain of 1.5 is 4.56 um, whose
 # conducting switch keeps too little margin when hot.
 test size-refuse-swing-040 {swing 0.40 is refused on the switch margin} {
-    set m [refusal {*}[dict replace $nominal swing 0.4]]
-    list [string match {*refused*} $m] \
-        [regexp {upper switch at tt, 120 C: V_DS - V_DSAT [0-9.]+ mV, limit at least 50.00 mV} $m]
+    set message [refusal {*}[dict replace $nominal swing 0.4]]
+    list [string match {*refused*} $message] \
+        [regexp {upper switch at tt, 120 C: V_DS - V_DSAT [0-9.]+ mV, limit at least 50.00 mV} $message]
 } {1 1}
 
 test size-refuse-swing-060 {swing 0.6 with ltail 0.13 is in range but refused} {
-    set m [refusal iss 200e-6 swing 0.6 fanout 4 ltail 0.13]
-    list [string match {*out of range*} $m] [string match {*upper switch at tt, 120 C*} $m]
+    set message [refusal iss 200e-6 swing 0.6 fanout 4 ltail 0.13]
+    list [string match {*out of range*} $message] [string match {*upper switch at tt, 120 C*} $message]
 } {0 1}
 
 # ---- limits that are in range ----------------------------------------
 
 test size-limit-1 {iss 50e-6 with fanout 1 is accepted} {
-    lassign [run_size iss 50e-6 swing 0.35 fanout 1] status r
-    if {$status ne "ok"} { return $r }
-    list [dict get $r rl] [dict get $r tail_fingers] \
-        [near [dict get $r cload] [expr {[dict get $r cin_upper] + 2e-15}] 1e-3]
+    lassign [run_size iss 50e-6 swing 0.35 fanout 1] status record
+    if {$status ne "ok"} { return $record }
+    list [dict get $record rl] [dict get $record tail_fingers] \
+        [near [dict get $record cload] [expr {[dict get $record cin_upper] + 2e-15}] 1e-3]
 } {7000.0 2 1}
 
 test size-limit-2 {iss 1e-3 with fanout 16 is accepted} {
-    lassign [run_size iss 1e-3 swing 0.35 fanout 16] status r
-    if {$status ne "ok"} { return $r }
-    list [dict get $r rl] [expr {[dict get $r wpair] > 4 * [dict get [rec] wpair]}]
+    lassign [run_size iss 1e-3 swing 0.35 fanout 16] status record
+    if {$status ne "ok"} { return $record }
+    list [dict get $record rl] [expr {[dict get $record wpair] > 4 * [dict get [record_of] wpair]}]
 } {350.0 1}
 
 test size-limit-3 {swing 0.2 is accepted with a wide pair held by the off share} {
-    lassign [run_size iss 200e-6 swing 0.2 fanout 4] status r
-    if {$status ne "ok"} { return $r }
-    list [dict get $r rl] [dict get $r wpair_rule] [expr {[dict get $r wpair] > 50}]
+    lassign [run_size iss 200e-6 swing 0.2 fanout 4] status record
+    if {$status ne "ok"} { return $record }
+    list [dict get $record rl] [dict get $record wpair_rule] [expr {[dict get $record wpair] > 50}]
 } {1000.0 {upper off share at tt/120} 1}
 
 test size-limit-4 {ltail 4 is accepted with a wider tail} {
-    lassign [run_size {*}[dict replace $nominal ltail 4]] status r
-    if {$status ne "ok"} { return $r }
-    list [dict get $r ltail] [expr {[dict get $r wtail] > 3 * [dict get [rec] wtail]}] \
-        [expr {[dict get $r wpair] == [dict get [rec] wpair]}]
+    lassign [run_size {*}[dict replace $nominal ltail 4]] status record
+    if {$status ne "ok"} { return $record }
+    list [dict get $record ltail] [expr {[dict get $record wtail] > 3 * [dict get [record_of] wtail]}] \
+        [expr {[dict get $record wpair] == [dict get [record_of] wpair]}]
 } {4.000 1 1}
 
 # ---- a stack that does not close ------------------------------------
@@ -776,9 +805,9 @@ test size-stack-1 {a stack that does not close is refused} -setup {
     set uskel::sizing::wmax 12.0
 } -body {
     set before [leftovers]
-    lassign [run_size {*}$nominal] status r
-    list $status [string match {*stack does not close at ss, * C, 1.08 V*} $r] \
-        [string match {*V_DSAT(tail)*} $r] $before [leftovers]
+    lassign [run_size {*}$nominal] status result
+    list $status [string match {*stack does not close at ss, * C, 1.08 V*} $result] \
+        [string match {*V_DSAT(tail)*} $result] $before [leftovers]
 } -cleanup {
     set uskel::sizing::wmax $saved
 } -result {error 1 1 {} {}}
@@ -786,31 +815,31 @@ test size-stack-1 {a stack that does not close is refused} -setup {
 # ---- ngspice missing, dying or talking nonsense ------------------------
 
 test size-ngspice-missing {PATH without ngspice fails} -setup {
-    set oldpath $env(PATH)
-    set env(PATH) [file join $tmp nobin]
+    set old_path $env(PATH)
+    set env(PATH) [file join $scratch nobin]
 } -body {
     refusal {*}$nominal
 } -cleanup {
-    set env(PATH) $oldpath
+    set env(PATH) $old_path
 } -match glob -result {*ngspice not found on PATH*}
 
-set fakebin [file join $tmp fakebin]
-file mkdir $fakebin
+set fake_bin [file join $scratch fake_bin]
+file mkdir $fake_bin
 proc fake_ngspice {script} {
-    set f [open [file join $::fakebin ngspice] w]
-    puts $f "#!/bin/sh\n$script"
-    close $f
-    file attributes [file join $::fakebin ngspice] -permissions 0755
+    set channel [open [file join $::fake_bin ngspice] w]
+    puts $channel "#!/bin/sh\n$script"
+    close $channel
+    file attributes [file join $::fake_bin ngspice] -permissions 0755
 }
 
 test size-ngspice-dies {an ngspice that ends at once fails} -setup {
     fake_ngspice {echo "segmentation fault"; exit 0}
-    set oldpath $env(PATH)
-    set env(PATH) $fakebin:$oldpath
+    set old_path $env(PATH)
+    set env(PATH) $fake_bin:$old_path
 } -body {
     refusal {*}$nominal
 } -cleanup {
-    set env(PATH) $oldpath
+    set env(PATH) $old_path
 } -match glob -result {*ngspice*}
 
 test size-ngspice-garbled {garbled ngspice values fail} -setup {
@@ -824,12 +853,12 @@ while IFS= read -r line; do
     quit) exit 0 ;;
   esac
 done}
-    set oldpath $env(PATH)
-    set env(PATH) $fakebin:$oldpath
+    set old_path $env(PATH)
+    set env(PATH) $fake_bin:$old_path
 } -body {
     refusal {*}$nominal
 } -cleanup {
-    set env(PATH) $oldpath
+    set env(PATH) $old_path
 } -match glob -result {*cannot parse ngspice value "1.2.3e-4x"*}
 
 test size-clean {no temporary folder is left behind} {
@@ -838,12 +867,13 @@ test size-clean {no temporary folder is left behind} {
 
 # ---- summary --------------------------------------------------------
 
-puts "one uskel::size call (nominal): levels 1 $call_ms ms, levels 2 $call2_ms ms"
-# cleanupTests resets the counts, so read them first
+puts "one uskel::size call (nominal): levels 1 $one_level_ms ms, levels 2 $two_level_ms ms"
+# Read the counts before cleanupTests resets them. A skipped test counts
+# as failed.
 set passed $::tcltest::numTests(Passed)
-set failed $::tcltest::numTests(Failed)
+set failed [expr {$::tcltest::numTests(Failed) + $::tcltest::numTests(Skipped)}]
 ::tcltest::cleanupTests
-file delete -force $tmp
+file delete -force $scratch
 if {$had_tmpdir} { set env(TMPDIR) $old_tmpdir } else { unset env(TMPDIR) }
 puts "size: $passed passed, $failed failed"
 exit [expr {$failed > 0 ? 1 : 0}]

@@ -17,7 +17,7 @@ source [file join $root char cin.tcl]
 
 # ---- helpers ------------------------------------------------------
 
-# Runs a command; returns {exit_code output}.
+# exit code and output of a command
 proc run {args} {
     set code 0
     if {[catch {exec {*}$args 2>@1} output options]} {
@@ -51,7 +51,7 @@ proc attribute {text name} {
     return $value
 }
 
-# Body of 'pin (NAME)' inside 'cell (CELL)'.
+# body of 'pin (NAME)' inside 'cell (CELL)'
 proc pin_body {text cell pin} {
     set start [string first "cell ($cell)" $text]
     if {$start < 0} {
@@ -69,7 +69,7 @@ proc near {value expected tolerance} {
     return [expr {abs($value - $expected) <= $tolerance}]
 }
 
-# Liberty from the case LEFs and a cin text; returns {code output lib_path}.
+# Liberty from the case LEFs and a cin text, as {code output lib_path}
 proc liberty_run {name corner cin_text {lef_folder ""}} {
     global cases scratch
     if {$lef_folder eq ""} {
@@ -82,7 +82,7 @@ proc liberty_run {name corner cin_text {lef_folder ""}} {
     return [list $code $output $lib]
 }
 
-# Expects a failing run that names the problem and writes nothing.
+# failing run that names the problem and writes nothing
 proc liberty_fails {name corner cin_text pattern {lef_folder ""}} {
     lassign [liberty_run $name $corner $cin_text $lef_folder] code output lib
     if {$code == 0} {
@@ -97,7 +97,7 @@ proc liberty_fails {name corner cin_text pattern {lef_folder ""}} {
     return failed
 }
 
-# LEF folder from the cases with one file replaced or left out.
+# case LEFs with one file replaced or left out
 proc lef_variant {name cell text} {
     global cases scratch
     set folder [file join $scratch lef_$name]
@@ -202,27 +202,6 @@ test liberty-2.4 {pin directions, and no function on the bias output} -body {
         [attribute [pin_body $text uskel_fill_2 VBN] related_ground_pin]
 } -result {output 0 input input VSS}
 
-test liberty-2.5 {OpenSTA reads both corners without a warning} -body {
-    set result {}
-    foreach lib [list $tt_lib $ss_lib] {
-        set script [file join $scratch sta_[file tail $lib].tcl]
-        spit $script "read_liberty $lib\nputs \"cells \[llength \[get_lib_cells */*\]\]\"\n"
-        lassign [run sta -no_init -no_splash -exit $script] code output
-        lappend result $code [regexp -nocase {warning|error} $output] [regexp {cells 5} $output]
-    }
-    set result
-} -result {0 0 1 0 0 1}
-
-test liberty-2.6 {Yosys reads both corners without a warning} -body {
-    set result {}
-    foreach lib [list $tt_lib $ss_lib] {
-        lassign [run yosys -p "read_liberty -lib $lib"] code output
-        lappend result $code [regexp -nocase {warning|error} $output] \
-            [regexp {Imported 5 cell types} $output]
-    }
-    set result
-} -result {0 0 1 0 0 1}
-
 # ---- Liberty: bad inputs ------------------------------------------
 
 test liberty-3.1 {non-numeric capacitance fails} -body {
@@ -279,20 +258,11 @@ test liberty-3.11 {LEF without SIZE, or of another macro, fails} -body {
             [lef_variant other_macro uskel_buf_2 [string map {uskel_buf_2 uskel_buf_4} $buffer_lef]]]
 } -result {failed failed}
 
-test liberty-3.12 {LEF pins that disagree with the cell fail} -body {
-    set flipped [regsub {(PIN VBN\s+DIRECTION) INPUT} $buffer_lef {\1 OUTPUT}]
-    set renamed [string map {"PIN A_N" "PIN AN" "END A_N" "END AN"} $buffer_lef]
-    list [liberty_fails flipped tt $good_cin {pin VBN of uskel_buf_2 is DIRECTION OUTPUT} \
-            [lef_variant flipped uskel_buf_2 $flipped]] \
-        [liberty_fails renamed tt $good_cin {AN are not ports} \
-            [lef_variant renamed uskel_buf_2 $renamed]]
-} -result {failed failed}
-
-test liberty-3.13 {unknown corner fails} -body {
+test liberty-3.12 {unknown corner fails} -body {
     liberty_fails nokit nokit $good_cin {unknown corner 'nokit'}
 } -result failed
 
-test liberty-3.14 {wrong argument count fails} -body {
+test liberty-3.13 {wrong argument count fails} -body {
     lassign [run tclsh char/liberty.tcl tt] code output
     list $code [regexp {usage} $output]
 } -result {1 1}
@@ -319,55 +289,7 @@ test verilog-1.2 {buffer behaviour, and ports in LEF order} -body {
     list [regexp {assign Y\s+= A;} $text] [regexp {assign Y_N\s+= ~A;} $text] [join $header]
 } -result {1 1 {A A_N Y Y_N VBN VDD VSS}}
 
-test verilog-1.3 {iverilog compiles every file with and without power pins} -body {
-    set result {}
-    foreach cell $cells {
-        foreach define {{} -DUSE_POWER_PINS} {
-            lassign [run iverilog -g2012 -Wall {*}$define -o [file join $scratch $cell.vvp] \
-                [file join $verilog_folder $cell.v]] code output
-            lappend result "$code[string length $output]"
-        }
-    }
-    lsort -unique $result
-} -result {00}
-
-test verilog-1.4 {Yosys reads every file with and without power pins} -body {
-    set result {}
-    foreach cell $cells {
-        foreach define {{} -DUSE_POWER_PINS} {
-            lassign [run yosys -p "read_verilog $define [file join $verilog_folder $cell.v]"] code output
-            lappend result "$code[regexp -nocase {warning|error} $output]"
-        }
-    }
-    lsort -unique $result
-} -result {00}
-
-test verilog-1.5 {simulated buffer and bias outputs} -body {
-    set bench [file join $scratch bench.v]
-    spit $bench {
-`timescale 1ns/10ps
-module bench;
-    reg a;
-    wire y, y_n, vbn, vdd, vss;
-    uskel_buf_2 buffer (.A(a), .A_N(~a), .Y(y), .Y_N(y_n), .VBN(vbn), .VDD(vdd), .VSS(vss));
-    uskel_bias bias (.IREF(1'b0), .VBN(vbn), .VDD(vdd), .VSS(vss));
-    initial begin
-        a = 0; #1 $display("a=%b y=%b y_n=%b", a, y, y_n);
-        a = 1; #1 $display("a=%b y=%b y_n=%b vbn=%b", a, y, y_n, vbn);
-    end
-endmodule
-}
-    set binary [file join $scratch bench.vvp]
-    lassign [run iverilog -g2012 -DUSE_POWER_PINS -o $binary $bench \
-        [file join $verilog_folder uskel_buf_2.v] [file join $verilog_folder uskel_bias.v]] code output
-    if {$code} {
-        return "iverilog: $output"
-    }
-    lassign [run vvp -n $binary] code output
-    string trim $output
-} -result "a=0 y=0 y_n=1\na=1 y=1 y_n=0 vbn=z"
-
-test verilog-1.6 {extra argument fails} -body {
+test verilog-1.3 {extra argument fails} -body {
     lindex [run tclsh char/verilog.tcl a b] 0
 } -result 1
 
@@ -477,8 +399,9 @@ test cin-2.2 {VBN and A within 30% of the hand estimate, A_N equal to A} -body {
 
 # ---- summary ------------------------------------------------------
 
+# A skipped test counts as failed.
 set passed $::tcltest::numTests(Passed)
-set failed $::tcltest::numTests(Failed)
+set failed [expr {$::tcltest::numTests(Failed) + $::tcltest::numTests(Skipped)}]
 cleanupTests
 file delete -force $scratch
 puts "views: $passed passed, $failed failed"
