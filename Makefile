@@ -16,7 +16,7 @@ LIBS    := build/lib/uskel_tt_1p20V_27C.lib build/lib/uskel_ss_1p08V_120C.lib
 SOURCES := $(wildcard tcl/*.tcl tcl/cells/*.tcl)
 SIZING  := tcl/size.tcl tcl/record.tcl tcl/library.tcl tcl/circuit.tcl
 
-.PHONY: all cells sizes views contacts pincap stripes study check test signoff clean
+.PHONY: all cells sizes views contacts bodies pincap stripes study check test signoff clean
 .DELETE_ON_ERROR:
 
 all: $(LIBS) build/verilog/stamp build/datasheet/sizing.rst build/datasheet/cells.rst
@@ -107,6 +107,11 @@ signoff: all
 contacts: build/mag/stamp
 	$(PYTHON) submit/contacts.py $(SIZED:%=build/gds/%.gds) $(CONTACTS)
 
+# Body net of every rppd, CDL against extraction; signoff's lvs reads
+# rppd as a two-pin resistor.
+bodies: build/extracted/stamp
+	$(PYTHON) scripts/rppd_body.py --cdl build/cdl --extracted build/extracted $(SIZED)
+
 # Input pins of the drawn buffer against its schematic.
 pincap: build/char/cin_tt.txt build/char/cin_schematic_tt.txt
 	bash tests/listed.sh own:pincap:uskel_buf_2 \
@@ -128,6 +133,7 @@ stripes:
 check: all
 	$(MAKE) --no-print-directory test
 	$(MAKE) --no-print-directory contacts
+	$(MAKE) --no-print-directory bodies
 	$(MAKE) --no-print-directory pincap
 	$(SIGNOFF) run signoff/uskel.toml
 	bash tests/run.sh --summary

@@ -2,22 +2,22 @@
 #  circuit.tcl  Circuit descriptions of the Uskel cells
 # ------------------------------------------------------------------
 
-# A circuit is a dict: ports (ordered), devices (name model nets
-# params) and the drawn figures for the datasheet. The CDL writer and
-# the layout procedures both read it, but the CDL is written from here
-# alone, never from the layout. Instance names must not be prefixes of
-# one another, because Magic finds an instance by its name's prefix.
+# A circuit is a dict of ports in order, devices and the drawn shape.
+# The CDL is written from it and not from the layout, so that LVS
+# compares two independent views. Instance names must not be prefixes
+# of one another, because Magic finds an instance by the prefix of its
+# name.
 
 namespace eval uskel::circuit {
-    # widest finger drawn for each device role, um
+    # widest finger per role, um
     variable finger_max {tail 5.0 pair 1.0}
 }
 
 # ---- mirror -------------------------------------------------------
 
 # The tail is drawn as iss / iref copies of the reference device of
-# uskel_bias, finger for finger, so that the mirror ratio rests on
-# device count and not on width. Returns finger width and both counts.
+# uskel_bias, finger for finger, so that the mirror ratio rests on the
+# device count and not on width.
 proc uskel::circuit::mirror {record} {
     set ratio [expr {[dict get $record iss] / [dict get $record iref]}]
     if {abs($ratio - round($ratio)) > 1e-6 || round($ratio) < 1} {
@@ -39,9 +39,9 @@ proc uskel::circuit::reference_fingers {wref} {
     return [expr {max(1, int(ceil($wref / [dict get $finger_max tail] - 1e-9)))}]
 }
 
-# The record OWN with the wider of its own and OTHER's tail, so that the
-# tail leaves its margin in either stack. Stack margins computed with a
-# narrower tail no longer apply and are dropped.
+# Gives the record own the wider of its own tail and that of other, so
+# that one tail keeps its margin in either stack. Stack margins worked
+# out for the narrower tail no longer hold and are dropped.
 proc uskel::circuit::shared_tail {own other} {
     foreach record [list $own $other] {
         if {![dict exists $record wtail] || ![string is double -strict [dict get $record wtail]]} {
@@ -78,8 +78,8 @@ proc uskel::circuit::fingers {width role} {
     return $count
 }
 
-# Finger width rounded up to a whole number of 10 nm: the generator
-# draws contact rows on that grid.
+# Finger width is rounded up to 10 nm because the generator draws its
+# contact rows on that grid.
 proc uskel::circuit::finger_width {width count} {
     return [expr {ceil($width / $count * 100.0 - 1e-6) / 100.0}]
 }
@@ -94,8 +94,12 @@ proc uskel::circuit::nmos {name drain gate source width length count} {
                 [list w $width l $length ng $count]]
 }
 
-proc uskel::circuit::rppd {name end_a end_b bulk width length} {
-    return [list $name rppd [list $end_a $end_b $bulk] [list w $width l $length]]
+# The third terminal is the well or substrate under the body, which is
+# the load well (VDD) in the buffer and the bare substrate (VSS) in the
+# bias cell. Signoff's LVS compares only the two ends, so a wrong body
+# net here would pass it unseen.
+proc uskel::circuit::rppd {name end_a end_b body width length} {
+    return [list $name rppd [list $end_a $end_b $body] [list w $width l $length]]
 }
 
 # ---- cells --------------------------------------------------------
@@ -108,15 +112,15 @@ proc uskel::circuit::uskel_buf_2 {record} {
     set pair_width [grid_width [dict get $record wpair] $pair_count]
     set ltail [dict get $record ltail]
     set lpair [dict get $record lpair]
-    set rw [dict get $record rppd_w]
-    set rl [dict get $record rppd_l]
+    set load_width  [dict get $record rppd_w]
+    set load_length [dict get $record rppd_l]
 
     set devices [list \
         [nmos MT   TAIL VBN VSS  $tail_width $ltail $tail_count] \
         [nmos MSW1 Y_N  A   TAIL $pair_width $lpair $pair_count] \
         [nmos MSW2 Y    A_N TAIL $pair_width $lpair $pair_count] \
-        [rppd RL1  VDD  Y   VDD  $rw $rl] \
-        [rppd RL2  VDD  Y_N VDD  $rw $rl]]
+        [rppd RL1  VDD  Y   VDD  $load_width $load_length] \
+        [rppd RL2  VDD  Y_N VDD  $load_width $load_length]]
 
     return [dict create \
         name     uskel_buf_2 \
@@ -137,12 +141,14 @@ proc uskel::circuit::uskel_bias {record} {
     set cap_count 2
     set cap_width 8.0
     set cap_length 2.0
+    set filter_width 0.5
+    set filter_length 4.0
 
     # The diode node feeds VBN through an rppd that, with the gate
     # capacitor, filters the bias line. It carries no DC current.
     set devices [list \
         [nmos MREF IREF IREF VSS $ref_width $lref $ref_count] \
-        [rppd RF   IREF VBN  VSS 0.5 4.0] \
+        [rppd RF   IREF VBN  VSS $filter_width $filter_length] \
         [nmos MC   VSS  VBN  VSS $cap_width $cap_length $cap_count]]
 
     return [dict create \
@@ -154,7 +160,7 @@ proc uskel::circuit::uskel_bias {record} {
         record   $record \
         shape    [dict create ref_fingers $ref_count ref_finger_w [expr {$ref_width / $ref_count}] \
                       cap_fingers $cap_count cap_finger_w [expr {$cap_width / $cap_count}] \
-                      cap_l $cap_length filter_w 0.5 filter_l 4.0]]
+                      cap_l $cap_length filter_w $filter_width filter_l $filter_length]]
 }
 
 proc uskel::circuit::filler {sites} {

@@ -1,8 +1,50 @@
 # ------------------------------------------------------------------
-#  draw.tcl  Magic drawing helpers on the Uskel template
+#  draw.tcl  Magic drawing helpers for the Uskel cells
 # ------------------------------------------------------------------
 
-namespace eval uskel::draw {}
+namespace eval uskel::draw {
+    namespace path ::uskel::template
+}
+
+# ---- kit rules ----------------------------------------------------
+
+proc uskel::draw::rule {name} {
+    if {![info exists ::sg13g2::ruleset] || ![dict exists $::sg13g2::ruleset $name]} {
+        error "sg13g2::ruleset holds no rule $name"
+    }
+    return [dict get $::sg13g2::ruleset $name]
+}
+
+# poly bar holding one gate contact
+proc uskel::draw::bar_height {} {
+    return [expr {[rule contact_size] + 2 * [rule poly_surround]}]
+}
+
+# Metal1 on a contact column
+proc uskel::draw::strap_width {} {
+    return [expr {[rule contact_size] + 2 * [rule metal_surround]}]
+}
+
+# diffusion edge to contact column centre
+proc uskel::draw::column_offset {} {
+    return [expr {[rule contact_size] / 2.0 + [rule diff_surround]}]
+}
+
+# poly end to contact centre
+proc uskel::draw::poly_reach {} {
+    return [expr {[rule contact_size] / 2.0 + [rule poly_surround]}]
+}
+
+# The generator's rppd head, body to outline, is 0.43 um, so both
+# heads together equal the model's lhead of 0.86 um.
+proc uskel::draw::head_length {} {
+    return [expr {[layout salblock_to_contact] + [rule contact_size] + [rule poly_surround]}]
+}
+
+# head Metal1 inset from the outline
+proc uskel::draw::head_metal_inset {} {
+    return [expr {[rule poly_surround] - [rule metal_surround]}]
+}
 
 # ---- boxes and layers -------------------------------------------
 
@@ -16,14 +58,15 @@ proc uskel::draw::paint_box {layer rect} {
     paint $layer
 }
 
-# Snap to the 5 nm manufacturing grid.
+# drawing grid
 proc uskel::draw::snap {value} {
-    return [expr {round($value * 200.0) / 200.0}]
+    set steps [expr {round(1.0 / [layout grid])}]
+    return [expr {round($value * $steps) / double($steps)}]
 }
 
 # ---- ports --------------------------------------------------------
 
-# Labels a port on metal in the top cell; class and use go into the LEF.
+# pin with LEF class and use
 proc uskel::draw::pin_label {name layer rect index class use} {
     box_um $rect
     magic::label $name c $layer
@@ -32,7 +75,7 @@ proc uskel::draw::pin_label {name layer rect index class use} {
     magic::port use $use
 }
 
-# Labels an internal net so that benches and faults can probe it.
+# internal net for benches to probe
 proc uskel::draw::net_label {name layer rect} {
     box_um $rect
     magic::label $name c $layer
@@ -40,8 +83,7 @@ proc uskel::draw::net_label {name layer rect} {
 
 # ---- device generators ------------------------------------------
 
-# Places a kit device through its generator with its lower-left corner
-# at (x, y) and returns the instance's bounding box in um.
+# kit device by its lower-left corner
 proc uskel::draw::device {instance device x y args} {
     box ${x}um ${y}um ${x}um ${y}um
     magic::gencell sg13g2::$device $instance {*}$args
@@ -62,29 +104,39 @@ proc uskel::draw::device {instance device x y args} {
 # ---- template parts -----------------------------------------------
 
 proc uskel::draw::rails {width} {
-    paint_box metal1 [uskel::template::vss_rail $width]
-    paint_box metal1 [uskel::template::vdd_rail $width]
-    paint_box metal2 [uskel::template::bias_rail $width]
+    paint_box metal1 [vss_rail $width]
+    paint_box metal1 [vdd_rail $width]
+    paint_box metal2 [bias_rail $width]
 }
 
-# Substrate tie strip under the VSS rail, the full cell width. Its pSD
-# stays 0.19 um inside the outline, so flipped rows keep pSD.b.
+# Substrate tie strip under the VSS rail. Its pSD stays 0.19 um inside
+# the outline, so that flipped rows keep pSD.b.
 proc uskel::draw::substrate_ties {width} {
-    paint_box ptap  [list 0.0 0.22 $width 0.62]
-    paint_box ptapc [list 0.07 0.29 [expr {$width - 0.07}] 0.55]
+    set inset [rule diff_surround]
+    set bottom [layout substrate_tie_bottom]
+    set top [layout substrate_tie_top]
+    paint_box ptap  [list 0.0 $bottom $width $top]
+    paint_box ptapc [list $inset [expr {$bottom + $inset}] \
+                          [expr {$width - $inset}] [expr {$top - $inset}]]
 }
 
-# Well tie strip at the VDD rail's lower edge, inside a resistor well
-# that stays 0.31 um clear of the cell outline. It is drawn as Magic's
-# nsubdiff, n+ Activ in NWell, which the kit's KLayout LVS deck reads as
-# a well tap. Magic's own ntap type, its ntap1 device, writes an nBuLay
-# under the whole well and fails NBL.e.
-proc uskel::draw::well_ties {x1 x2} {
-    set top [expr {$uskel::template::site_height - 0.55}]
-    set bottom [expr {$uskel::template::site_height - 0.95}]
-    paint_box nsd [list $x1 $bottom $x2 $top]
-    paint_box nsc [list [expr {$x1 + 0.07}] [expr {$bottom + 0.07}] \
-                          [expr {$x2 - 0.07}] [expr {$top - 0.07}]]
+# Load n-well up to half an NW.b space below the cell top, with its tie
+# strip along the top edge. The tie is drawn as nsubdiff (n+ Activ in
+# NWell), which the kit's KLayout LVS deck reads as a well tap. Magic's
+# ntap type would write an nBuLay under the whole well and fail NBL.e.
+proc uskel::draw::load_well {x1 y1 x2} {
+    set top [expr {$uskel::template::site_height - [layout nwell_space] / 2.0}]
+    paint_box nwell [list $x1 $y1 $x2 $top]
+
+    set enclosure [layout nwell_tie_enclosure]
+    set inset [rule diff_surround]
+    set tie_left [expr {$x1 + $enclosure}]
+    set tie_right [expr {$x2 - $enclosure}]
+    set tie_top [expr {$top - $enclosure}]
+    set tie_bottom [expr {$tie_top - [layout well_tie_height]}]
+    paint_box nsd [list $tie_left $tie_bottom $tie_right $tie_top]
+    paint_box nsc [list [expr {$tie_left + $inset}] [expr {$tie_bottom + $inset}] \
+                        [expr {$tie_right - $inset}] [expr {$tie_top - $inset}]]
 }
 
 proc uskel::draw::boundary {width} {
@@ -99,44 +151,45 @@ proc uskel::draw::boundary {width} {
     property LEFsymmetry "X Y"
 }
 
-# Port indices follow the circuit's order: VBN, VDD, VSS last.
+# supply ports in circuit order
 proc uskel::draw::supply_ports {width first {bias_direction input}} {
-    pin_label VBN metal2 [uskel::template::bias_rail $width] $first $bias_direction signal
-    pin_label VDD metal1 [uskel::template::vdd_rail $width] [expr {$first + 1}] inout power
-    pin_label VSS metal1 [uskel::template::vss_rail $width] [expr {$first + 2}] inout ground
+    pin_label VBN metal2 [bias_rail $width] $first $bias_direction signal
+    pin_label VDD metal1 [vdd_rail $width] [expr {$first + 1}] inout power
+    pin_label VSS metal1 [vss_rail $width] [expr {$first + 2}] inout ground
 }
 
 # ---- transistors --------------------------------------------------
 
-# Places an sg13_lv_nmos through the kit's generator with no gate or
-# via contacts, lower-left corner of its outline at (x, y), and returns
-# its geometry: contact column centres, gate spans and channel edges.
-# Gates are wired by the cell's own poly bars.
+# Bare sg13_lv_nmos, no gate or via contacts. The cell draws its own
+# gate bars from the gate spans returned.
 proc uskel::draw::nmos {instance x y width length count} {
     set finger [expr {$width / $count}]
     device $instance sg13_lv_nmos $x $y w $finger l $length nf $count \
         topc 0 botc 0 viasrc 0 viadrn 0 viagate 0
 
-    set pitch [expr {$length + 0.38}]
+    set edge [column_offset]
+    set gate_to_contact [rule gate_to_diffcont]
+    set pitch [expr {$length + 2 * $gate_to_contact}]
     set columns {}
     for {set index 0} {$index <= $count} {incr index} {
-        lappend columns [snap [expr {$x + 0.15 + $index * $pitch}]]
+        lappend columns [snap [expr {$x + $edge + $index * $pitch}]]
     }
     set gates {}
     for {set index 0} {$index < $count} {incr index} {
-        set left [snap [expr {$x + 0.34 + $index * $pitch}]]
+        set left [snap [expr {$x + $edge + $gate_to_contact + $index * $pitch}]]
         lappend gates [list $left [snap [expr {$left + $length}]]]
     }
-    set bottom [snap [expr {$y + 0.18}]]
+    set bottom [snap [expr {$y + [rule gate_extension]}]]
     set top [snap [expr {$bottom + $finger}]]
+    set inset [rule diff_surround]
     return [dict create columns $columns gates $gates \
         channel_bottom $bottom channel_top $top \
-        contact_bottom [snap [expr {$bottom + 0.07}]] \
-        contact_top [snap [expr {$top - 0.07}]] \
-        left $x right [snap [expr {$x + $count * $pitch + 0.30}]]]
+        contact_bottom [snap [expr {$bottom + $inset}]] \
+        contact_top [snap [expr {$top - $inset}]] \
+        left $x right [snap [expr {$x + $count * $pitch + 2 * $edge}]]]
 }
 
-# Even columns are sources, odd ones drains.
+# sources on even columns
 proc uskel::draw::sources {geometry} {
     set result {}
     foreach {source drain} [dict get $geometry columns] {
@@ -153,45 +206,55 @@ proc uskel::draw::drains {geometry} {
     return $result
 }
 
-# Metal1 strap on a contact column from y1 to y2.
-proc uskel::draw::column_strap {x y1 y2 {width 0.26}} {
+# contact column strap
+proc uskel::draw::column_strap {x y1 y2 {width ""}} {
+    if {$width eq ""} {
+        set width [strap_width]
+    }
     set half [expr {$width / 2.0}]
     paint_box metal1 [list [expr {$x - $half}] [expr {min($y1, $y2)}] \
                            [expr {$x + $half}] [expr {max($y1, $y2)}]]
 }
 
-# Poly bar joining gate ends, with a contact and pad at x_contact, and
-# a via1 up to Metal2 unless via is 0.
+# gate bar, contact and pad
 proc uskel::draw::gate_bar {geometry y1 x_contact {via 1}} {
     set spans [dict get $geometry gates]
-    set x_left  [expr {min($x_contact - 0.15, [lindex $spans 0 0])}]
-    set x_right [expr {max($x_contact + 0.15, [lindex $spans end 1])}]
-    set y2 [expr {$y1 + 0.30}]
-    paint_box poly [list $x_left $y1 $x_right $y2]
-    set yc [expr {$y1 + 0.15}]
-    paint_box pc     [list [expr {$x_contact - 0.08}] [expr {$yc - 0.08}] \
-                           [expr {$x_contact + 0.08}] [expr {$yc + 0.08}]]
+    set reach [poly_reach]
+    set x_left  [expr {min($x_contact - $reach, [lindex $spans 0 0])}]
+    set x_right [expr {max($x_contact + $reach, [lindex $spans end 1])}]
+    set height [bar_height]
+    paint_box poly [list $x_left $y1 $x_right [expr {$y1 + $height}]]
+
+    set y_contact [expr {$y1 + $height / 2.0}]
+    set half [expr {[rule contact_size] / 2.0}]
+    paint_box pc [list [expr {$x_contact - $half}] [expr {$y_contact - $half}] \
+                       [expr {$x_contact + $half}] [expr {$y_contact + $half}]]
     if {$via} {
-        via_pad $x_contact $yc
+        via_pad $x_contact $y_contact
     } else {
-        paint_box metal1 [list [expr {$x_contact - 0.145}] [expr {$yc - 0.17}] \
-                               [expr {$x_contact + 0.145}] [expr {$yc + 0.17}]]
+        pad $x_contact $y_contact
     }
-    return $yc
+    return $y_contact
 }
 
-# Metal1 pad with via1 at (x, y); metal2 is the caller's. The pad is
-# taller than wide to meet the Metal1 area rule (M1.d). Magic's via1
-# area holds its 0.19 um cut plus a 5 nm border, or it writes no cut.
+# The pad is taller than wide to meet M1.d.
+proc uskel::draw::pad {x y} {
+    set half_width [expr {[layout via_pad_width] / 2.0}]
+    set half_height [expr {[layout via_pad_height] / 2.0}]
+    paint_box metal1 [list [expr {$x - $half_width}] [expr {$y - $half_height}] \
+                           [expr {$x + $half_width}] [expr {$y + $half_height}]]
+}
+
+# Magic's via1 area must hold the V1.a cut plus a 5 nm M2.c border on
+# each side, or no cut is written, so it is drawn at via_size.
 proc uskel::draw::via_pad {x y} {
-    paint_box metal1 [list [expr {$x - 0.145}] [expr {$y - 0.17}] \
-                           [expr {$x + 0.145}] [expr {$y + 0.17}]]
-    paint_box via1   [list [expr {$x - 0.10}] [expr {$y - 0.10}] \
-                           [expr {$x + 0.10}] [expr {$y + 0.10}]]
+    pad $x $y
+    set half [expr {[rule via_size] / 2.0}]
+    paint_box via1 [list [expr {$x - $half}] [expr {$y - $half}] \
+                         [expr {$x + $half}] [expr {$y + $half}]]
 }
 
-# The same geometry with only the gates at the given indices, so that
-# one row of fingers can be split between two gate bars.
+# device with chosen gates only
 proc uskel::draw::gate_subset {geometry indices} {
     set spans [dict get $geometry gates]
     set chosen {}
@@ -202,7 +265,7 @@ proc uskel::draw::gate_subset {geometry indices} {
     return $geometry
 }
 
-# Extends every gate of a device down (or up) to meet a bar.
+# gate extensions to a bar
 proc uskel::draw::gate_extensions {geometry y1 y2} {
     foreach span [dict get $geometry gates] {
         lassign $span x1 x2
@@ -212,11 +275,11 @@ proc uskel::draw::gate_extensions {geometry y1 y2} {
 
 # ---- resistors ----------------------------------------------------
 
-# Places an rppd with its outline's lower-left corner at (x, y) and
-# returns the y centres of its two contact heads.
+# rppd and its head contacts
 proc uskel::draw::rppd {instance x y width length} {
     set bbox [device $instance rppd $x $y w $width l $length guard 0 bar 0 vias 0]
     set top [lindex $bbox 3]
+    set offset [poly_reach]
     return [dict create left $x right [lindex $bbox 2] bottom $y top $top \
-        bottom_head [snap [expr {$y + 0.15}]] top_head [snap [expr {$top - 0.15}]]]
+        bottom_head [snap [expr {$y + $offset}]] top_head [snap [expr {$top - $offset}]]]
 }

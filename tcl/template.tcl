@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------
-#  template.tcl  Row template shared by every Uskel cell
+#  template.tcl  Row template and layout choices of the Uskel cells
 # ------------------------------------------------------------------
 
 namespace eval uskel::template {
@@ -8,28 +8,76 @@ namespace eval uskel::template {
     variable site_width    0.48
     variable site_height   11.34
 
-    # supply rails, Metal1, centred on the cell edges
+    # supply rails on Metal1
     variable rail_width    1.44
 
-    # bias rail, Metal2, own net
+    # bias rail on Metal2
     variable bias_net      VBN
     variable bias_width    0.48
     variable bias_centre   1.44
 
-    # signal pins, Metal2, vertical tracks at the site centres
+    # signal pins on Metal2
     variable pin_width     0.20
     variable pin_bottom    2.40
     variable pin_top       9.60
     variable track_offset  0.24
     variable track_pitch   0.48
 
-    # Metal1 rating at 120 C: 1 mA/um at 105 C, taken at 60%
+    # The kit rates Metal1 at 1 mA/um at 105 C. It is taken at 60% here
+    # to cover 120 C.
     variable metal1_amps_per_um 0.6e-3
+
+    # Layout choices in um. Kit rules that sg13g2::ruleset holds are
+    # read from there and are not repeated here.
+    variable layout [dict create]
+
+    # kit rules outside sg13g2::ruleset
+    dict set layout grid                     0.005  ;# Grid Rules
+    dict set layout metal1_width             0.16   ;# M1.a
+    dict set layout nwell_space              0.62   ;# NW.b
+    dict set layout nwell_to_ndiff           0.31   ;# NW.d
+    dict set layout nwell_tie_enclosure      0.24   ;# NW.e
+    dict set layout salblock_to_contact      0.20   ;# Rppd.c
+
+    # via pads
+    dict set layout via_pad_width            0.29
+    dict set layout via_pad_height           0.34
+
+    # tie strips
+    dict set layout substrate_tie_bottom     0.22
+    dict set layout substrate_tie_top        0.62
+    dict set layout well_tie_height          0.40
+
+    # buffer placement
+    dict set layout x_devices                1.03
+    dict set layout head_above_pins          0.25
+    dict set layout bar_to_pad               0.10
+    dict set layout tail_to_bus              0.39
+    dict set layout track_clearance          0.20
+
+    # buffer Metal1 floors
+    dict set layout bus_height_min           0.30
+    dict set layout vdd_strap_width_min      0.50
+    dict set layout foot_height_min          0.40
+
+    # buffer loads
+    dict set layout load_bottom_min          1.23
+    dict set layout load_spacing             0.70
+    dict set layout well_margin              0.30
+    dict set layout vdd_strap_gap            0.20
+
+    # bias cell placement
+    dict set layout x_reference              0.55
+    dict set layout node_height              0.30
+    dict set layout filter_gap               0.70
+    dict set layout capacitor_gap            1.00
+    dict set layout capacitor_contact        0.31
+    dict set layout capacitor_to_outline     0.11
 }
 
 # ---- geometry helpers ---------------------------------------------
 
-# Cell width that holds everything up to x = right, in whole sites.
+# width in whole sites up to x = right
 proc uskel::template::cell_width {right} {
     variable site_width
     return [expr {ceil($right / $site_width - 1e-9) * $site_width}]
@@ -81,10 +129,22 @@ proc uskel::template::pin_box {index} {
     return [list [expr {$x - $half}] $pin_bottom [expr {$x + $half}] $pin_top]
 }
 
-# Least Metal1 width, on a 10 nm step and no less than floor, that
-# carries the current within the rating.
-proc uskel::template::current_width {amps {floor 0.30}} {
+# layout choice by name
+proc uskel::template::layout {name} {
+    variable layout
+    if {![dict exists $layout $name]} {
+        error "no layout value named $name"
+    }
+    return [dict get $layout $name]
+}
+
+# Least Metal1 width on a 10 nm step that carries the current within
+# the rating, and no less than floor (default M1.a).
+proc uskel::template::current_width {amps {floor ""}} {
     variable metal1_amps_per_um
+    if {$floor eq ""} {
+        set floor [layout metal1_width]
+    }
     set width [expr {ceil($amps / $metal1_amps_per_um * 100.0 - 1e-6) / 100.0}]
     return [expr {max($width, $floor)}]
 }

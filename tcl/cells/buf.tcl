@@ -6,15 +6,14 @@ namespace eval uskel::cells {
     namespace path {::uskel::draw ::uskel::template}
 }
 
-# Tail at the bottom with its gates on VBN. The switch pair is one row
-# of fingers in groups of two, A and A_N in turn, so that each drain
-# column belongs to one output and every source column to the tail. The
-# A gates reach a poly bar below the row and the A_N gates one above.
-# Y drains run down across the A bar to a Metal2 bus, Y_N drains up
-# across the A_N bar to another, so each input couples to one output by
-# the same geometry, and nothing but its own via pad lies under an
-# input pin. Both loads stand in one n-well on the right, RL2 (Y_N)
-# nearer the pair.
+# The tail lies at the bottom with its gate bar on the VBN rail. The
+# pair is one row of fingers in groups of two, A and A_N in turn, so
+# that each drain column belongs to one output and every source column
+# to the tail. The A gates meet a poly bar below the row and the A_N
+# gates one above it. Y drains run down across the A bar to a Metal2
+# bus below the pair. Y_N drains run up across the A_N bar to a Metal2
+# bus above the pin tracks, at the top heads of the loads. Both loads
+# stand in one n-well on the right, RL2 (Y_N) nearer the pair.
 proc uskel::cells::uskel_buf_2 {circuit} {
     set shape [dict get $circuit shape]
     set record [dict get $circuit record]
@@ -24,46 +23,54 @@ proc uskel::cells::uskel_buf_2 {circuit} {
     set pair_finger [dict get $shape pair_finger_w]
     set ltail [dict get $record ltail]
     set lpair [dict get $record lpair]
-    set rw [dict get $record rppd_w]
-    set rl [dict get $record rppd_l]
+    set load_width  [dict get $record rppd_w]
+    set load_length [dict get $record rppd_l]
     set site_height $::uskel::template::site_height
     set x_a  [track_x 0]
     set x_an [track_x 1]
-    set x_devices 1.03
+    set x_devices [layout x_devices]
+    set gate_extension [rule gate_extension]
+    set bar [bar_height]
+    set pad_half_width [expr {[layout via_pad_width] / 2.0}]
+    set pad_half_height [expr {[layout via_pad_height] / 2.0}]
+    set contact_half [expr {[rule contact_size] / 2.0}]
+    set head_inset [head_metal_inset]
 
-    # Metal1 widths for the whole tail current
+    # Metal1 widths for tail current
     set iss [dict get $record iss]
-    set bus_height [current_width $iss]
-    set strap_width [current_width $iss 0.50]
-    set foot_height [current_width $iss 0.40]
+    set bus_height [current_width $iss [layout bus_height_min]]
+    set vdd_strap_width [current_width $iss [layout vdd_strap_width_min]]
+    set foot_height [current_width $iss [layout foot_height_min]]
 
-    # Pair straps are narrow to keep the drains' side coupling to the
-    # source straps low; each carries a share of the tail current.
-    set pair_strap [current_width [expr {$iss / 2.0}] 0.16]
+    # Pair straps are kept narrow to hold down the drains' side coupling
+    # to the source straps. Each carries a share of the tail current.
+    set pair_strap [current_width [expr {$iss / 2.0}]]
 
-    # The load heads and the Y_N bus sit above the pin tracks, which
-    # leaves the height below the pair to the tail.
-    set y_head [snap [expr {$::uskel::template::pin_top + 0.25}]]
-    set load_y [snap [expr {$y_head + 0.15 - 0.86 - $rl}]]
-    if {$load_y < 1.23} {
-        error "uskel_buf_2: a $rl um load does not fit below the well ties"
+    # Load heads and the Y_N bus sit above the pin tracks, which leaves
+    # the height below the pair to the tail.
+    set y_head [snap [expr {$::uskel::template::pin_top + [layout head_above_pins]}]]
+    set load_y [snap [expr {$y_head + [poly_reach] - 2 * [head_length] - $load_length}]]
+    if {$load_y < [layout load_bottom_min]} {
+        error "uskel_buf_2: a $load_length um load reaches below y = [layout load_bottom_min] um"
     }
 
-    # heights: bar, 0.10 gap, bus pads, each side of the pair
-    set bar_reach 0.93
+    # pair channel edge to bus centre
+    set bar_reach [expr {$gate_extension + [rule poly_spacing] + $bar \
+                         + [layout bar_to_pad] + $pad_half_height}]
     set pair_top [snap [expr {$y_head - $bar_reach}]]
     set pair_bottom [snap [expr {$pair_top - $pair_finger}]]
     set y_bus [expr {$pair_bottom - $bar_reach}]
-    set tail_bus [list [expr {$y_bus - 0.17 - 0.18 - $bus_height}] [expr {$y_bus - 0.17 - 0.18}]]
-    set tail_bottom [expr {$::uskel::template::bias_centre + 0.33}]
-    if {$tail_bottom + $tail_finger > [lindex $tail_bus 0] - 0.39} {
+    set tail_bus_top [expr {$y_bus - $pad_half_height - [rule metal_spacing]}]
+    set tail_bus [list [expr {$tail_bus_top - $bus_height}] $tail_bus_top]
+
+    # tail on the VBN rail
+    set tail_bar [expr {$::uskel::template::bias_centre - $bar / 2.0}]
+    set tail_y [expr {$tail_bar + $bar}]
+    if {$tail_y + $gate_extension + $tail_finger > [lindex $tail_bus 0] - [layout tail_to_bus]} {
         error "uskel_buf_2: a $tail_finger um tail finger does not fit below the pair"
     }
-
-    # tail, gate bar centred on the VBN rail
-    set tail [nmos MT $x_devices [expr {$tail_bottom - 0.18}] \
-                  [expr {$tail_finger * $tail_count}] $ltail $tail_count]
-    gate_bar $tail [expr {$tail_bottom - 0.48}] $x_a
+    set tail [nmos MT $x_devices $tail_y [expr {$tail_finger * $tail_count}] $ltail $tail_count]
+    gate_bar $tail $tail_bar $x_a
     foreach x [sources $tail] {
         column_strap $x [dict get $tail contact_top] 0.0
     }
@@ -71,9 +78,9 @@ proc uskel::cells::uskel_buf_2 {circuit} {
         column_strap $x [dict get $tail contact_bottom] [lindex $tail_bus 1]
     }
 
-    # switch pair: fingers 4k and 4k+1 on A, 4k+2 and 4k+3 on A_N
+    # switch pair in groups of two
     set fingers [expr {2 * $pair_count}]
-    set pair [nmos MPAIR $x_devices [expr {$pair_bottom - 0.18}] \
+    set pair [nmos MPAIR $x_devices [expr {$pair_bottom - $gate_extension}] \
                   [expr {$pair_finger * $fingers}] $lpair $fingers]
     set gates_a {}
     set gates_an {}
@@ -86,33 +93,43 @@ proc uskel::cells::uskel_buf_2 {circuit} {
     }
     set pair_a [gate_subset $pair $gates_a]
     set pair_an [gate_subset $pair $gates_an]
-    gate_extensions $pair_a [expr {$pair_bottom - 0.18}] [expr {$pair_bottom - 0.36}]
-    gate_bar $pair_a [expr {$pair_bottom - 0.66}] $x_a
-    gate_extensions $pair_an [expr {$pair_top + 0.18}] [expr {$pair_top + 0.36}]
-    gate_bar $pair_an [expr {$pair_top + 0.36}] $x_an
 
-    # pair sources and tail drains on the tail bus
+    # Each bar keeps a poly space from the other input's gate ends.
+    set end_below [expr {$pair_bottom - $gate_extension}]
+    set end_above [expr {$pair_top + $gate_extension}]
+    set bar_below [expr {$end_below - [rule poly_spacing]}]
+    set bar_above [expr {$end_above + [rule poly_spacing]}]
+    gate_extensions $pair_a $end_below $bar_below
+    gate_bar $pair_a [expr {$bar_below - $bar}] $x_a
+    gate_extensions $pair_an $end_above $bar_above
+    gate_bar $pair_an $bar_above $x_an
+
+    # tail bus
     set pair_sources [sources $pair]
     foreach x $pair_sources {
         column_strap $x [dict get $pair contact_top] [lindex $tail_bus 0] $pair_strap
     }
     set bus_xs [concat [drains $tail] $pair_sources]
-    set bus_box [list [expr {[tcl::mathfunc::min {*}$bus_xs] - 0.13}] [lindex $tail_bus 0] \
-                      [expr {[tcl::mathfunc::max {*}$bus_xs] + 0.13}] [lindex $tail_bus 1]]
+    set strap_half [expr {[strap_width] / 2.0}]
+    set bus_box [list [expr {[tcl::mathfunc::min {*}$bus_xs] - $strap_half}] [lindex $tail_bus 0] \
+                      [expr {[tcl::mathfunc::max {*}$bus_xs] + $strap_half}] [lindex $tail_bus 1]]
     paint_box metal1 $bus_box
     net_label TAIL metal1 $bus_box
 
     # output tracks and loads
     set devices_right [expr {max([dict get $tail right], [dict get $pair right])}]
-    set y_track [expr {int(ceil(($devices_right + 0.20 - $::uskel::template::track_offset) \
+    set y_track [expr {int(ceil(($devices_right + [layout track_clearance] \
+                                 - $::uskel::template::track_offset) \
                                 / $::uskel::template::track_pitch - 1e-9))}]
     set x_y  [track_x $y_track]
     set x_yn [track_x [expr {$y_track + 1}]]
-    set load_x [snap [expr {$devices_right + 0.61}]]
-    set rl2 [rppd RL2 $load_x $load_y $rw $rl]
-    set rl1 [rppd RL1 [expr {[dict get $rl2 right] + 0.70}] $load_y $rw $rl]
+    set well_margin [layout well_margin]
+    set load_x [snap [expr {$devices_right + [layout nwell_to_ndiff] + $well_margin}]]
+    set rl2 [rppd RL2 $load_x $load_y $load_width $load_length]
+    set rl1 [rppd RL1 [expr {[dict get $rl2 right] + [layout load_spacing]}] $load_y \
+                 $load_width $load_length]
 
-    # drains: A fingers drive Y_N, A_N fingers drive Y
+    # A drains to Y_N, A_N drains to Y
     set drains_yn {}
     set drains_y {}
     foreach x [drains $pair] {
@@ -131,40 +148,45 @@ proc uskel::cells::uskel_buf_2 {circuit} {
         via_pad $x $y_bus
     }
 
-    # Metal2 buses to a via short of the output tracks, then Metal1:
-    # Y_N into the RL2 head, Y under the Y_N track, over RL2 into RL1
-    set x_turn [expr {$x_y - 0.48}]
+    # The Metal2 buses end in a via one track short of Y and go on in
+    # Metal1. Y_N enters the RL2 head, and Y passes under the Y_N track
+    # and over RL2 into RL1.
+    set x_turn [expr {$x_y - $::uskel::template::track_pitch}]
+    set via_half [expr {[rule via_size] / 2.0}]
     foreach {y first} [list $y_head [lindex $drains_yn 0] $y_bus [lindex $drains_y 0]] {
-        paint_box metal2 [list [expr {$first - 0.10}] [expr {$y - 0.17}] \
-                               [expr {$x_turn + 0.10}] [expr {$y + 0.17}]]
+        paint_box metal2 [list [expr {$first - $via_half}] [expr {$y - $pad_half_height}] \
+                               [expr {$x_turn + $via_half}] [expr {$y + $pad_half_height}]]
         via_pad $x_turn $y
     }
     paint_box metal1 [list $x_turn [expr {$y_head - $bus_height / 2.0}] \
-                           [expr {[dict get $rl2 right] - 0.02}] [expr {$y_head + $bus_height / 2.0}]]
-    set y_pin [expr {$::uskel::template::pin_top - 0.17}]
+                           [expr {[dict get $rl2 right] - $head_inset}] \
+                           [expr {$y_head + $bus_height / 2.0}]]
+    set y_pin [expr {$::uskel::template::pin_top - $pad_half_height}]
     via_pad $x_yn $y_pin
-    paint_box metal1 [list [expr {$x_yn - 0.145}] $y_pin [expr {$x_yn + 0.145}] $y_head]
+    paint_box metal1 [list [expr {$x_yn - $pad_half_width}] $y_pin \
+                           [expr {$x_yn + $pad_half_width}] $y_head]
     paint_box metal1 [list $x_turn [expr {$y_bus - $bus_height / 2.0}] \
-                           [expr {[dict get $rl1 right] - 0.02}] [expr {$y_bus + $bus_height / 2.0}]]
+                           [expr {[dict get $rl1 right] - $head_inset}] \
+                           [expr {$y_bus + $bus_height / 2.0}]]
     via_pad $x_y $y_bus
-    paint_box metal1 [list [expr {[dict get $rl1 left] + 0.02}] \
+    paint_box metal1 [list [expr {[dict get $rl1 left] + $head_inset}] \
                            [expr {$y_bus - $bus_height / 2.0}] \
-                           [expr {[dict get $rl1 right] - 0.02}] [expr {$y_head + 0.08}]]
+                           [expr {[dict get $rl1 right] - $head_inset}] \
+                           [expr {$y_head + $contact_half}]]
 
     # bottom heads to VDD through a strap right of the loads
-    set y_foot [dict get $rl2 bottom_head]
-    set strap_left [expr {[dict get $rl1 right] + 0.20}]
-    set strap_right [expr {$strap_left + $strap_width}]
-    paint_box metal1 [list [expr {[dict get $rl2 left] + 0.02}] [expr {$y_foot - 0.08}] \
-                           $strap_right [expr {$y_foot - 0.08 + $foot_height}]]
-    paint_box metal1 [list $strap_left [expr {$y_foot - 0.08}] $strap_right $site_height]
+    set y_foot [expr {[dict get $rl2 bottom_head] - $contact_half}]
+    set strap_left [expr {[dict get $rl1 right] + [layout vdd_strap_gap]}]
+    set strap_right [expr {$strap_left + $vdd_strap_width}]
+    paint_box metal1 [list [expr {[dict get $rl2 left] + $head_inset}] $y_foot \
+                           $strap_right [expr {$y_foot + $foot_height}]]
+    paint_box metal1 [list $strap_left $y_foot $strap_right $site_height]
 
-    # load well and its tie under the VDD rail
-    set well_right [expr {[dict get $rl1 right] + 0.30}]
-    set width [cell_width [expr {max($well_right + 0.31, $strap_right + 0.09)}]]
-    paint_box nwell [list [expr {$load_x - 0.30}] [expr {$load_y - 0.30}] \
-                          $well_right [expr {$site_height - 0.31}]]
-    well_ties [expr {$load_x - 0.06}] [expr {$well_right - 0.24}]
+    # load well and its tie
+    set well_right [expr {[dict get $rl1 right] + $well_margin}]
+    set width [cell_width [expr {max($well_right + [layout nwell_space] / 2.0, \
+                                     $strap_right + [rule metal_spacing] / 2.0)}]]
+    load_well [expr {$load_x - $well_margin}] [expr {$load_y - $well_margin}] $well_right
 
     # template
     rails $width
