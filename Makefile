@@ -23,8 +23,7 @@ all: $(LIBS) build/verilog/stamp build/datasheet/sizing.rst build/datasheet/cell
 
 # ---- cell table -----------------------------------------------------
 
-# CELLS, SIZED, STACKS, NETLISTS, CONTACTS, RECORDS and the record
-# dependencies, written from tcl/library.tcl.
+# cell lists from tcl/library.tcl
 build/cells.mk: tcl/library.tcl
 	mkdir -p build
 	$(TCLSH) tcl/library.tcl make > $@
@@ -84,8 +83,8 @@ build/verilog/stamp: char/verilog.tcl char/cells.tcl tcl/library.tcl
 	$(TCLSH) char/verilog.tcl build/verilog
 	touch $@
 
-# Copies the built views into the committed folders. CI never runs it,
-# so a source change committed without its views fails 'rebuilt'.
+# CI never runs views, so a source change committed without its views
+# fails signoff's rebuilt check.
 views: all
 	rm -rf cdl lef lib verilog
 	mkdir -p cdl lef lib verilog
@@ -103,28 +102,27 @@ test: build/mag/stamp
 signoff: all
 	$(SIGNOFF) run signoff/uskel.toml
 
-# Two contact cuts per 200 uA on every terminal that carries tail current.
+# contact cuts on tail terminals
 contacts: build/mag/stamp
 	$(PYTHON) submit/contacts.py $(SIZED:%=build/gds/%.gds) $(CONTACTS)
 
-# Body net of every rppd, CDL against extraction; signoff's lvs reads
-# rppd as a two-pin resistor.
+# rppd body nets, CDL against extraction
+# Runs because signoff's lvs reads rppd as a two-pin resistor.
 bodies: build/extracted/stamp
 	$(PYTHON) scripts/rppd_body.py --cdl build/cdl --extracted build/extracted $(SIZED)
 
-# Input pins of the drawn buffer against its schematic.
+# drawn against schematic pin capacitance
 pincap: build/char/cin_tt.txt build/char/cin_schematic_tt.txt
 	bash tests/listed.sh own:pincap:uskel_buf_2 \
 	  $(PYTHON) char/pincap.py --cell uskel_buf_2 --pins A,A_N --outputs Y,Y_N \
 	  --extracted build/char/cin_tt.txt --schematic build/char/cin_schematic_tt.txt \
 	  --netlist build/extracted/uskel_buf_2.spice
 
-# Pair width study of uskel_buf_2, about two minutes; CI never runs it.
+# pair width study, two minutes
 study:
 	$(TCLSH) doc/study/pair_sweep.tcl
 
-# Capacitance of the two input pin stripes alone, as the template
-# draws them.
+# bare pin stripe capacitance
 stripes:
 	mkdir -p build/study
 	$(MAGIC) doc/study/pin_stripes.tcl > build/study/stripes.log 2>&1

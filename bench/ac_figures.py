@@ -17,9 +17,10 @@ import crossings  # noqa: E402
 from ngspice_files import (FigureError, column, prepare_folder, read_table, report,  # noqa: E402
                            run_ngspice)
 
-SETTLE = 0.6e-9
+# toggle run length
+SETTLE           = 0.6e-9
 MEASURED_PERIODS = 2
-LEAST_PERIODS = 3
+LEAST_PERIODS    = 3
 
 
 # ---- decks --------------------------------------------------------

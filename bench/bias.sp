@@ -2,21 +2,22 @@ Uskel bias: reference mirror into a replica tail
 * ------------------------------------------------------------------
 *  bias.sp  Mirrored tail current of uskel_bias
 * ------------------------------------------------------------------
-* uskel_bias takes 50 uA into IREF. Its VBN biases one uskel_buf_2
-* with A high, whose own supply carries the mirrored tail current.
-* The drawn ratio is 4, so the tail should carry 200 uA.
 
+* ---- bias cell
 xbias IREF VBN VDD VSS uskel_bias
 iref  VDD IREF 50u
 
+* ---- replica tail, A high
 xrep  A A_N Y Y_N VBN VDDR VSS uskel_buf_2
 vddr  VDDR 0 {vdd}
 va    A    0 {vdd}
 van   A_N  0 {vdd - 0.35}
 
+* ---- supplies
 vdd   VDD 0 {vdd}
 vss   VSS 0 0
 
+* The drawn mirror ratio is 4, so the tail should carry 200 uA.
 .control
 op
 let tail_ua = -i(vddr) * 1e6

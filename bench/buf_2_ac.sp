@@ -2,8 +2,8 @@ Uskel buf_2 AC: differential delay at a fan-out of 4
 * ------------------------------------------------------------------
 *  buf_2_ac.sp  Fan-out-of-4 delay of uskel_buf_2
 * ------------------------------------------------------------------
-* Run by bench/ac_figures.py after the corner's models and the
-* extracted cells.
+* bench/ac_figures.py includes the corner's models and the extracted
+* cells ahead of this deck.
 
 * ---- bias and supplies
 xbias  IREF VBN VDD VSS uskel_bias
@@ -12,9 +12,8 @@ vdd    VDD 0 {vdd}
 vss    VSS 0 0
 
 * ---- driver from an ideal ramp
-* The rise starts at 0.2 ns from the settled operating point. The
-* fall waits 1.5 ns, about eight output time constants at this load,
-* because the last millivolts of the rise settle slowly.
+* The fall waits 1.5 ns, about eight output time constants at this
+* load, because the last millivolts of the rise settle slowly.
 vin    IN  0 pwl(0 0 200p 0 220p 1 1700p 1 1720p 0)
 bda    DA  0 v = {vdd} - 0.35 + 0.35 * v(IN)
 bdan   DAN 0 v = {vdd} - 0.35 * v(IN)
@@ -23,8 +22,7 @@ xdrv   DA DAN A A_N VBN VDD VSS uskel_buf_2
 * ---- cell under test
 xdut   A A_N Y Y_N VBN VDD VSS uskel_buf_2
 
-* ---- rated load
-* Four input pairs of uskel_buf_2 and 2 fF of wire per fan-out.
+* ---- fan-out of 4, 2 fF of wire each
 xload1 Y Y_N LY1 LY1_N VBN VDD VSS uskel_buf_2
 xload2 Y Y_N LY2 LY2_N VBN VDD VSS uskel_buf_2
 xload3 Y Y_N LY3 LY3_N VBN VDD VSS uskel_buf_2

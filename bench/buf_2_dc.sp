@@ -9,8 +9,7 @@ iref   VDD IREF 50u
 vdd    VDD 0 {vdd}
 vss    VSS 0 0
 
-* ---- driver from ideal levels
-* SEL is 1 for vector a1 and 0 for vector a0.
+* ---- driver, SEL 1 for a1 and 0 for a0
 vsel   SEL  0 1
 bda    DA   0 v = {vdd} - 0.35 + 0.35 * v(SEL)
 bdan   DAN  0 v = {vdd} - 0.35 * v(SEL)

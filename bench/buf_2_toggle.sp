@@ -2,7 +2,7 @@ Uskel buf_2 AC: output swing under a square wave
 * ------------------------------------------------------------------
 *  buf_2_toggle.sp  Toggle run of uskel_buf_2 at one frequency
 * ------------------------------------------------------------------
-* Run by bench/ac_figures.py, which sets freq for each bisection step.
+* bench/ac_figures.py sets freq and periods for each bisection step.
 
 * Fifty steps a period keep the amplitude within 0.3% of a run with
 * two hundred.

@@ -16,10 +16,12 @@ import crossings  # noqa: E402
 from ngspice_files import (FigureError, column, device_values, logical_lines,  # noqa: E402
                            number, read_show, read_subckt, read_table, report)
 
-STEERED = 0.5
+# limits
+STEERED        = 0.5
 TAIL_AGREEMENT = 0.02
-# r3_cmc terms that the load formula leaves out, so a card that sets
-# any of them is refused.
+
+# A card that sets any of these r3_cmc terms is refused, because the
+# load formula leaves them out.
 UNREAD = {"xl", "xlw", "nwxw", "wexw", "fdxwinf", "rcw", "tc1l", "tc2l", "tc1w", "tc2w", "tc1wl", "tc2wl"}
 
 
@@ -114,8 +116,7 @@ def rppd_model(path):
             return default
         return number(table[key], source)
 
-    # r3_cmc defaults apply where the card is silent: tnom 27 C, no
-    # contact TC2.
+    # r3_cmc defaults where the card is silent
     return {
         "dw": dw,
         "rzspec": value(subckt, "rzspec", subckt_where),

@@ -2,14 +2,13 @@ Uskel fillers: leakage between the rails
 * ------------------------------------------------------------------
 *  fill_leak.sp  Rail-to-rail leakage of the three fillers
 * ------------------------------------------------------------------
-* All three fillers share VDD, VSS and a VBN held at mid-supply. The
-* current drawn from VDD and VBN is what the fillers leak, so a short
-* or a stray device between the rails shows here.
 
+* ---- fillers
 x1  VBN VDD VSS uskel_fill_1
 x2  VBN VDD VSS uskel_fill_2
 x4  VBN VDD VSS uskel_fill_4
 
+* ---- rails, VBN at mid-supply
 vdd VDD 0 {vdd}
 vbn VBN 0 {vdd / 2}
 vss VSS 0 0

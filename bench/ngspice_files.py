@@ -50,14 +50,14 @@ class Subckt:
 def logical_lines(path):
     """Lines with their continuations joined, each with its first line number."""
     lines = []
-    for number_, raw in enumerate(Path(path).read_text().splitlines(), 1):
+    for line_number, raw in enumerate(Path(path).read_text().splitlines(), 1):
         text = raw.split("$")[0].rstrip()
         if text.startswith("+"):
             if not lines:
-                raise FigureError(f"{path}:{number_}: continuation before any line")
+                raise FigureError(f"{path}:{line_number}: continuation before any line")
             lines[-1] = (lines[-1][0], lines[-1][1] + " " + text[1:])
         elif text.strip() and not text.lstrip().startswith("*"):
-            lines.append((number_, text.strip()))
+            lines.append((line_number, text.strip()))
     return lines
 
 
@@ -79,8 +79,8 @@ def read_subckt(path, cell):
         if keyword[0] == "c":
             continue
         if keyword[0] == "r":
-            # Only Magic's 1e15 ohm ties of floating nets are expected. A real
-            # resistor would split a net, and the port names would not hold.
+            # Only Magic's 1e15 ohm ties of floating nets may stay, because a
+            # real resistor splits a net and the port names would not hold.
             if len(words) < 4 or words[2] != "0" or number(words[3], where) < 1e12:
                 raise FigureError(f"{where}: resistor '{text}' splits a net; use a C-only extraction")
             continue
@@ -219,8 +219,9 @@ def run_ngspice(deck, folder, minutes=2):
     except subprocess.TimeoutExpired:
         raise FigureError(f"{deck}: ngspice ran longer than {minutes} minutes") from None
     log.write_text(done.stdout)
-    # ngspice only warns of an unknown vector in a test and goes on with
-    # a false branch, so its warnings count as faults too.
+
+    # Some warnings count as faults, because ngspice only warns of an
+    # unknown vector in a test and goes on with a false branch.
     faults = [line.strip() for line in done.stdout.splitlines()
               if re.search(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|"
                            r"interrupted due to error|no such vector|can't find|unable to find|"

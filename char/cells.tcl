@@ -49,7 +49,7 @@ proc uskel::char::port_names {cell} {
     return [uskel::library::port_names $cell]
 }
 
-# Input pins whose capacitance is simulated, as {cell pin} pairs.
+# simulated input pins
 proc uskel::char::measured_pins {} {
     set measured {}
     foreach cell [cell_names] {

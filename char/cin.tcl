@@ -4,9 +4,6 @@
 
 # Run from the project root:
 #   tclsh char/cin.tcl ?-out FILE? ?-work DIR? CORNER NETLIST...
-# The netlists together define uskel_buf_2 and uskel_bias, e.g.
-# build/cdl/CELL.cdl or build/extracted/CELL.spice.
-# Defaults: -out build/char/cin_CORNER.txt, -work build/char/spice_CORNER.
 
 source [file join [file dirname [file normalize [info script]]] cells.tcl]
 
@@ -24,7 +21,7 @@ namespace eval uskel::cin {
 
 # ---- netlists -----------------------------------------------------
 
-# Returns {CELL {file PATH ports PORTS}} for every .subckt found.
+# subcircuits and their ports
 proc uskel::cin::scan_netlists {paths} {
     set found {}
     foreach path $paths {
@@ -35,6 +32,7 @@ proc uskel::cin::scan_netlists {paths} {
         set text [read $channel]
         close $channel
 
+        # continuation lines joined
         set lines {}
         foreach line [split $text \n] {
             if {[regexp {^\s*\+(.*)$} $line -> more] && [llength $lines]} {
@@ -65,7 +63,7 @@ proc uskel::cin::scan_netlists {paths} {
     return $found
 }
 
-# Netlist files that define the cells, ports checked against the table.
+# netlist files of the cells
 proc uskel::cin::netlist_files {found cells} {
     set files {}
     foreach cell $cells {
@@ -102,7 +100,7 @@ proc uskel::cin::deck_head {title corner files} {
     return $lines
 }
 
-# Ideal step between two levels: up at rise_ns, down at fall_ns.
+# ideal step up and back
 proc uskel::cin::step_source {name node from to} {
     variable rise_ns
     variable fall_ns
@@ -115,8 +113,7 @@ proc uskel::cin::step_source {name node from to} {
     return "$name $node 0 pwl([join $points])"
 }
 
-# Charge into a pin through a source over the window of each edge,
-# printed as result lines. A source that falls first gives order down.
+# charge of each edge through a source
 proc uskel::cin::charge_measures {label source {order up}} {
     variable rise_ns
     variable fall_ns
@@ -213,7 +210,7 @@ proc uskel::cin::bias_deck {corner files} {
 
 # ---- ngspice ------------------------------------------------------
 
-# FILES maps further file names to their text, written beside the deck.
+# one batch run in a fresh folder
 proc uskel::cin::run_deck {folder name text {files {}}} {
     variable timeout_s
     global env
@@ -255,8 +252,7 @@ proc uskel::cin::run_deck {folder name text {files {}}} {
     return $output
 }
 
-# Returns a dict of the 'result NAME VALUE' lines, each required name
-# present once and numeric.
+# 'result NAME VALUE' lines
 proc uskel::cin::parse_results {output names} {
     variable number_pattern
     set results {}
@@ -281,7 +277,7 @@ proc uskel::cin::parse_results {output names} {
     return $results
 }
 
-# Capacitance in fF from the charges of the rising and falling step.
+# capacitance from the edge charges, fF
 proc uskel::cin::charge_capacitance {label rise fall step} {
     variable charge_match
     if {$step <= 0} {
@@ -304,7 +300,7 @@ proc uskel::cin::check_level {label value vdd} {
     return $value
 }
 
-# Capacitance in fF from the imaginary part of an admittance.
+# capacitance from an admittance, fF
 proc uskel::cin::admittance_capacitance {label farad} {
     if {$farad <= 0} {
         error "$label: admittance gives $farad F"
@@ -321,6 +317,7 @@ proc uskel::cin::measure {corner_name netlists work} {
     set swing $::uskel::char::swing
     set vdd [dict get $corner vdd]
 
+    # uskel_buf_2 pins
     set files [netlist_files $found {uskel_buf_2 uskel_bias}]
     set output [run_deck [file join $work uskel_buf_2] cin_uskel_buf_2 [buffer_deck $corner $files]]
     set names {vbn_fixture}
@@ -335,6 +332,7 @@ proc uskel::cin::measure {corner_name netlists work} {
             [dict get $buffer ${label}_rise] [dict get $buffer ${label}_fall] $step]
     }
 
+    # IREF of uskel_bias
     set files [netlist_files $found {uskel_bias}]
     set output [run_deck [file join $work uskel_bias] cin_uskel_bias [bias_deck $corner $files]]
     set bias [parse_results $output {iref_level iref_farad}]

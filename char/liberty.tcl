@@ -4,7 +4,6 @@
 
 # Run from the project root:
 #   tclsh char/liberty.tcl ?-lef DIR? ?-size DIR? ?-cin FILE? CORNER OUT.lib
-# Defaults: -lef build/lef, -size build/size, -cin build/char/cin_CORNER.txt.
 
 source [file join [file dirname [file normalize [info script]]] cells.tcl]
 source [file join [file dirname [file dirname [file normalize [info script]]]] tcl record.tcl]
@@ -24,7 +23,7 @@ proc uskel::liberty::number {value} {
     return [string trimright [string trimright $text 0] .]
 }
 
-# Threshold percentages of VDD at the CML levels of one corner.
+# CML thresholds, % of VDD
 proc uskel::liberty::thresholds {vdd swing} {
     set slew_low  $::uskel::char::slew_low
     set slew_high $::uskel::char::slew_high
@@ -43,7 +42,7 @@ proc uskel::liberty::thresholds {vdd swing} {
 
 # ---- LEF ----------------------------------------------------------
 
-# Returns width, height and pins {name {direction DIR use USE}}.
+# macro size and pins
 proc uskel::liberty::read_lef {path cell} {
     if {![file isfile $path] || ![file readable $path]} {
         error "LEF $path of $cell is missing"
@@ -126,7 +125,7 @@ proc uskel::liberty::read_lef {path cell} {
 
 # ---- sizing records -----------------------------------------------
 
-# The swing that every sized cell was drawn for; the thresholds follow it.
+# swing of the sized cells
 proc uskel::liberty::record_swing {folder} {
     set swings {}
     foreach cell [uskel::library::sized_cells] {
@@ -143,7 +142,7 @@ proc uskel::liberty::record_swing {folder} {
 
 # ---- input capacitance --------------------------------------------
 
-# Returns a dict {cell {pin cap_ff}} holding every measured pin.
+# measured pin capacitances, fF
 proc uskel::liberty::read_cin {path} {
     variable number_pattern
     if {![file isfile $path] || ![file readable $path]} {
@@ -205,8 +204,8 @@ proc uskel::liberty::pin_group {cell pin cin} {
         "      related_power_pin : VDD ;" \
         "      related_ground_pin : VSS ;"]
     if {$direction eq "input"} {
-        # A filler's VBN is bare Metal2 with no gate on it, so it is
-        # given no capacitance of its own.
+        # A filler's VBN gets no capacitance, because it is bare Metal2
+        # with no gate on it.
         if {$role eq "rail"} {
             set cap 0
         } else {
@@ -358,6 +357,7 @@ proc uskel::liberty::main {arguments} {
     set lef_folder [dict get $folders -lef]
     set size_folder [dict get $folders -size]
 
+    # LEF, capacitances and swing
     set lefs {}
     foreach cell [uskel::char::cell_names] {
         dict set lefs $cell [read_lef [file join $lef_folder $cell.lef] $cell]

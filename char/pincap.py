@@ -8,7 +8,8 @@ import math
 import re
 import sys
 
-RATIO_MAX = 1.25
+# limits
+RATIO_MAX    = 1.25
 MISMATCH_MAX = 0.05
 
 

@@ -4,13 +4,12 @@
 
 # Run from the project root:
 #   tclsh char/verilog.tcl ?OUT_DIR?
-# Default OUT_DIR: build/verilog.
 
 source [file join [file dirname [file normalize [info script]]] cells.tcl]
 
 namespace eval uskel::verilog {}
 
-# Liberty function to a Verilog expression: !, &, |, ^ and names only.
+# Liberty function as Verilog
 proc uskel::verilog::expression {function ports} {
     if {![regexp {^[A-Za-z_!&|^() ]+$} $function]} {
         error "function '$function' holds operators this writer does not translate"
@@ -44,6 +43,7 @@ proc uskel::verilog::module_text {cell command} {
         set width [expr {max($width, [string length $name])}]
     }
 
+    # header and port list
     set lines [list \
         "// Written by $command from the cell table in tcl/library.tcl." \
         "// Behaviour only: delays come with characterisation." \
@@ -65,6 +65,7 @@ proc uskel::verilog::module_text {cell command} {
     }
     lappend lines ");"
 
+    # declarations
     lappend lines ""
     foreach pin $pins {
         lassign $pin name direction role
@@ -81,6 +82,7 @@ proc uskel::verilog::module_text {cell command} {
         lappend lines "`endif"
     }
 
+    # output functions
     set assigns {}
     foreach pin $pins {
         lassign $pin name direction role function

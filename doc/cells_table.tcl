@@ -14,6 +14,7 @@ if {[llength $rows] == 0} {
     exit 1
 }
 
+# rows
 set header {Cell {Width (um)} {Height (um)} {Area (um2)} {Current (uA)} {R_L at tt, 27 C (ohm)}}
 set table [list $header]
 foreach path $rows {
@@ -27,6 +28,7 @@ foreach path $rows {
     lappend table $fields
 }
 
+# column widths
 set widths {}
 foreach column [lindex $table 0] { lappend widths 0 }
 foreach row $table {
@@ -36,17 +38,21 @@ foreach row $table {
         incr index
     }
 }
+
+# rule and row lines
 proc rule {widths} {
     set parts {}
     foreach width $widths { lappend parts [string repeat = $width] }
     return [join $parts "  "]
 }
+
 proc line {widths row} {
     set parts {}
     foreach width $widths field $row { lappend parts [format %-${width}s $field] }
     return [string trimright [join $parts "  "]]
 }
 
+# table
 puts ".. Written by tclsh doc/cells_table.tcl build/datasheet from the built cells."
 puts ""
 puts [rule $widths]

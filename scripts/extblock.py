@@ -2,21 +2,19 @@
 #  extblock.py  Adds EXTBlock over rppd bodies in Magic's GDS
 # ------------------------------------------------------------------
 
-# Magic's GDS writer leaves EXTBlock (111/0) off its rppd cells, and
-# without it Magic reading the GDS back finds no resistor. The layer is
-# drawn in each cell that holds an rppd body, 0.18 um around its poly,
-# as the kit's rppd PCell does.
-
 import sys
 
 import klayout.db as db
 
-POLY = (5, 0)
-POLYRES = (128, 0)
-EXTBLOCK = (111, 0)
+POLY      = (5, 0)
+POLYRES   = (128, 0)
+EXTBLOCK  = (111, 0)
 MARGIN_UM = 0.18
 
 
+# EXTBlock is drawn 0.18 um around the poly of every rppd body, as the
+# kit's PCell does, because Magic's GDS writer leaves it off and Magic
+# reading the GDS back would find no resistor.
 def add_extblock(path_in, path_out):
     layout = db.Layout()
     layout.read(path_in)

@@ -4,12 +4,12 @@
 
 # Run from the project root:
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc tcl/build.tcl
-# USKEL_CELLS names the cells to build (default: all).
 
 set root [pwd]
 source [file join $root tcl uskel.tcl]
-
 set command "tcl/build.tcl"
+
+# cells to build (USKEL_CELLS)
 set cells [uskel::library::cell_names]
 if {[info exists env(USKEL_CELLS)] && $env(USKEL_CELLS) ne ""} {
     set cells $env(USKEL_CELLS)
@@ -38,6 +38,7 @@ proc draw {cell circuit} {
 
 # ---- build --------------------------------------------------------
 
+# folders and site
 set build [file join $root build]
 foreach folder {mag gds cdl lef datasheet} {
     file mkdir [file join $build $folder]
@@ -50,7 +51,8 @@ foreach cell $cells {
     if {[catch {
         set circuit [circuit_for $cell]
 
-        # start from an empty cell: a stale .mag would keep its instances
+        # Delete the old .mag first, because a stale one keeps its
+        # instances.
         file delete -force $cell.mag
         load $cell -silent
         units microns

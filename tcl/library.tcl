@@ -16,17 +16,16 @@ namespace eval uskel::library {
 
     # ---- cells ------------------------------------------------------
 
-    # procedure   drawing and circuit procedure (uskel::cells, uskel::circuit)
-    # placement   row: placed from the netlist; special: placed by the
-    #             floorplan or filler insertion
+    # procedure   drawing and circuit procedure
+    # placement   row (placed from the netlist) or special
     # kind        logic, bias or filler
-    # tail        current through the cell's tail terminals, A
-    # levels      series pair levels of a logic cell's stack
-    # feeds       tail current of the cells whose reference a bias cell holds
-    # sites       width of a filler
-    # pins        in port order: name, direction, role, Liberty function;
-    #             roles signal, bias (VBN of a logic cell), reference
-    #             (IREF), rail (VBN of a filler), power, ground
+    # tail        tail current, A
+    # levels      series pair levels of a logic cell
+    # feeds       tail current of the cells a bias cell serves, A
+    # sites       filler width in sites
+    # pins        name, direction, role and Liberty function, in port order
+    # roles       signal, bias (logic VBN), reference (IREF), rail (filler
+    #             VBN), power, ground
     variable cells {
         uskel_bias {
             procedure  uskel_bias
@@ -136,7 +135,7 @@ proc uskel::library::port_names {name} {
     return $names
 }
 
-# Cells drawn from a sizing record: logic cells and bias cells.
+# cells with a sizing record
 proc uskel::library::sized_cells {} {
     set sized {}
     foreach name [cell_names] {
@@ -151,7 +150,6 @@ proc uskel::library::sized_cells {} {
 
 # Every cell of one tail current shares one uskel_bias, so its tail is
 # the wider of the one-level and two-level stacks of that current.
-# Returns the stack names {own other} that a cell's record is made of.
 proc uskel::library::stacks_of {name} {
     switch -- [field $name kind] {
         logic {
@@ -183,7 +181,7 @@ proc uskel::library::stack_name {iss levels} {
     return stack_${microamps}u_$levels
 }
 
-# Parameters of uskel::size for a stack name.
+# uskel::size parameters of a stack
 proc uskel::library::stack_parameters {stack} {
     variable swing
     variable fanout

@@ -19,8 +19,7 @@ namespace eval uskel::record {}
 
 # ---- file format --------------------------------------------------
 
-# Lines that start with '#' are comments; the rest is a Tcl dict with
-# one key and its value on each line.
+# one key and value per line
 proc uskel::record::text {record command} {
     if {[catch {dict size $record}] || [dict size $record] == 0} {
         error "a sizing record must be a non-empty dict"
@@ -73,8 +72,8 @@ proc uskel::record::read {path} {
     return $record
 }
 
-# Entries that every drawn record must hold, each a positive decimal
-# number. Tcl's own number test would pass nan, inf and 0x10.
+# Numbers are checked by pattern, because Tcl's own test passes nan,
+# inf and 0x10.
 proc uskel::record::require {record keys path} {
     set pattern {^([0-9]+\.?[0-9]*|\.[0-9]+)([eE][+-]?[0-9]+)?$}
     foreach key $keys {
@@ -96,7 +95,7 @@ proc uskel::record::stack {stack out command} {
     write $out $record $command
 }
 
-# A cell's record is its own stack with the tail shared by the other.
+# own stack, shared tail
 proc uskel::record::cell {name out command} {
     set folder [file dirname $out]
     lassign [uskel::library::stacks_of $name] own other

@@ -2,22 +2,6 @@
 #  size.tcl  Operating-point sizing of CML stacks
 # ------------------------------------------------------------------
 
-# One ngspice session holds a tt and an ss copy of a small bench: the
-# stack in each vector that puts the tail current through an upper
-# device or M3, with drawn rppd loads and a tail mirrored from the
-# reference of uskel_bias; the stack once more with R_L = swing / iss
-# and an ideal tail, its upper inputs swept about the crossing point
-# for the gain; and at tt a schematic buffer for the input charge.
-# Widths change by alter between operating points, so the models load
-# once.
-#
-# Widths are searched over what tcl/circuit.tcl draws, each device at
-# its drawn finger count. The search takes the gain and the off share
-# as improving with width within one finger count. The off share falls
-# with width over the swept range (make study) although the off
-# device's own leakage grows with it. The switch and M3 margins fall
-# with width, so every rule is checked again at the widths found.
-
 namespace eval uskel {}
 foreach part {library circuit} {
     if {[info commands ::uskel::${part}::*] eq ""} {
@@ -26,16 +10,17 @@ foreach part {library circuit} {
 }
 
 namespace eval uskel::sizing {
-    # drawing grid for lengths and the reference, um
+    # drawing grid, um
     variable grid          0.005
-    # corners: name, MOS library, resistor library, VDD
+
+    # corners and temperatures
     variable corners       {
         tt {mos mos_tt res res_typ vdd 1.20}
         ss {mos mos_ss res res_wcs vdd 1.08}
     }
     variable temps         {-40 27 120}
-    # the stack rule holds at these points only
     variable stack_at      {ss/-40 ss/120}
+
     # fixed choices
     variable iref          $::uskel::library::iref
     variable lpair         0.13
@@ -46,25 +31,25 @@ namespace eval uskel::sizing {
     variable drop_max      0.05
     variable stack_gap     0.1
     variable wire_cap      2e-15
-    # half width of the differential sweep for the gain, V
     variable gain_step     2e-3
-    # tail copies of the reference, iss / iref, for the call under way
-    variable ratio         1
-    # rppd, resistors_mod.lib subckt rppd with res_typ
+
+    # rppd at res_typ
     variable rppd_w        1.0
     variable rppd_rsh      260.0
     variable rppd_dw       0.006
     variable rppd_rend     35.0
     variable rppd_tol      0.01
-    # sg13_lv_nmos, ng = 1 junction geometry (sg13g2_moslv_mod.lib)
+
+    # sg13_lv_nmos junction geometry
     variable wmin          0.15
     variable z1            0.34
     variable z2            0.38
-    # widest device the search will draw, um
+
+    # search limits
     variable wmax          500.0
-    # rounds allowed for the lower pair and tail of one pair to settle
     variable rounds        4
-    # parameter ranges
+
+    # parameter ranges and defaults
     variable ranges        {
         iss    {50e-6 1e-3  A}
         swing  {0.2   0.6   V}
@@ -72,19 +57,19 @@ namespace eval uskel::sizing {
         ltail  {0.13  4     um}
     }
     variable defaults      {ltail 1.0 levels 1}
-    # The searches aim this far inside each limit, relative to the
-    # limit's scale, so that the fresh check at the chosen widths cannot
-    # fail on the last digit of the solver.
+
+    # The searches aim this far inside each limit, in units of its
+    # scale, so the final check cannot fail on the solver's last digit.
     variable guard         1e-6
-    # seconds allowed for one exchange with ngspice
+
+    # ngspice session
     variable timeout       60
     variable counter       0
-    # figures already simulated in the call under way, and the widths
-    # that the benches hold now
+
+    # state of the call under way
+    variable ratio         1
     variable memo          {}
     variable applied       {}
-    # drawn widths of the call under way, the lower pair and tail found
-    # for each pair width and where their searches start
     variable pairs         {}
     variable tails         {}
     variable pair_segments {}
@@ -92,15 +77,12 @@ namespace eval uskel::sizing {
     variable stacks        {}
     variable lower_ratio   1.6
     variable tail_hint     0
-    # where each search last failed
     variable first_point   {}
 }
 
-# ---- small helpers that the tests call directly -------------------
+# ---- helpers ------------------------------------------------------
 
-# worst SENSE PAIRS: PAIRS is a flat list label value ...; returns the
-# {label value} with the largest (SENSE max) or least (SENSE min) value.
-# Ties go to the first in list order.
+# worst pair, first on a tie
 proc uskel::sizing::worst {sense pairs} {
     if {$sense ni {max min}} {
         error "worst: sense must be max or min, not \"$sense\""
@@ -122,7 +104,7 @@ proc uskel::sizing::worst {sense pairs} {
     return $best
 }
 
-# snap X um to the grid: mode up, down or near
+# snap to the drawing grid
 proc uskel::sizing::snap {x mode} {
     variable grid
     set n [expr {$x / $grid}]
@@ -135,7 +117,7 @@ proc uskel::sizing::snap {x mode} {
     return [format %.3f [expr {$n * $grid}]]
 }
 
-# rppd length (um) for resistance R (ohm) at width W (um), and back
+# rppd length and resistance
 proc uskel::sizing::rppd_length {r w} {
     variable rppd_rsh
     variable rppd_dw
@@ -154,7 +136,6 @@ proc uskel::sizing::rppd_res {l w} {
     return [expr {$rppd_rsh * $l / ($w + $rppd_dw) + 2.0 * $rppd_rend / $w}]
 }
 
-# check_args ARGS: returns the parameter dict or raises an error
 proc uskel::sizing::check_args {arglist} {
     variable ranges
     variable defaults
@@ -162,44 +143,48 @@ proc uskel::sizing::check_args {arglist} {
     if {[llength $arglist] % 2} {
         error "uskel::size: odd number of arguments, key/value pairs expected; $usage"
     }
+
+    # known and required keys
     set known [concat [dict keys $ranges] levels]
-    set p {}
+    set parameters {}
     foreach {k v} $arglist {
         if {$k ni $known} {
             error "uskel::size: unknown key \"$k\"; known keys are [join $known {, }]"
         }
-        if {[dict exists $p $k]} {
+        if {[dict exists $parameters $k]} {
             error "uskel::size: key \"$k\" given twice"
         }
-        dict set p $k $v
+        dict set parameters $k $v
     }
     foreach k {iss swing fanout} {
-        if {![dict exists $p $k]} {
+        if {![dict exists $parameters $k]} {
             error "uskel::size: missing required parameter \"$k\"; $usage"
         }
     }
-    set p [dict merge $defaults $p]
-    dict for {k lim} $ranges {
-        lassign $lim lo hi unit
-        set v [dict get $p $k]
+
+    # ranges
+    set parameters [dict merge $defaults $parameters]
+    dict for {k limits} $ranges {
+        lassign $limits low high unit
+        set v [dict get $parameters $k]
         if {![string is double -strict $v] || $v != $v} {
             error "uskel::size: $k = \"$v\" is not a number"
         }
-        if {!($v >= $lo && $v <= $hi)} {
-            error "uskel::size: $k = $v is out of range, $lo to $hi $unit"
+        if {!($v >= $low && $v <= $high)} {
+            error "uskel::size: $k = $v is out of range, $low to $high $unit"
         }
-        # normalise, so that "2e-4" and "0.0002" give the same record
-        dict set p $k [expr {double($v)}]
+        # Stored as a double, so 2e-4 and 0.0002 give the same record.
+        dict set parameters $k [expr {double($v)}]
     }
-    set lv [dict get $p levels]
-    if {![string is integer -strict $lv] || $lv ni {1 2}} {
-        error "uskel::size: levels = \"$lv\" must be 1 or 2"
+    set levels [dict get $parameters levels]
+    if {![string is integer -strict $levels] || $levels ni {1 2}} {
+        error "uskel::size: levels = \"$levels\" must be 1 or 2"
     }
-    dict set p levels [expr {int($lv)}]
-    return $p
+    dict set parameters levels [expr {int($levels)}]
+    return $parameters
 }
 
-# find ngspice on PATH now (no cached lookup, so a changed PATH counts)
+# PATH is searched on every call, so a changed PATH takes effect.
 proc uskel::sizing::find_ngspice {} {
     if {![info exists ::env(PATH)]} {
         error "uskel::size: ngspice not found: PATH is not set"
@@ -214,7 +199,7 @@ proc uskel::sizing::find_ngspice {} {
     error "uskel::size: ngspice not found on PATH ($::env(PATH))"
 }
 
-# ---- the ngspice session ------------------------------------------
+# ---- ngspice session ----------------------------------------------
 
 proc uskel::sizing::session_open {} {
     variable counter
@@ -226,6 +211,8 @@ proc uskel::sizing::session_open {} {
     if {![file readable $init]} {
         error "uskel::size: cannot read the kit's $init"
     }
+
+    # private folder
     set base /tmp
     if {[info exists ::env(TMPDIR)] && [file isdirectory $::env(TMPDIR)]
             && [file writable $::env(TMPDIR)]} {
@@ -237,17 +224,22 @@ proc uskel::sizing::session_open {} {
         if {![file exists $dir]} break
     }
     file mkdir $dir
-    set s [dict create dir $dir chan "" seq 0 cur ""]
+    set session [dict create dir $dir chan "" seq 0 cur ""]
+
     try {
-        set fi [open $init r]
-        set text [read $fi]
-        close $fi
-        set fo [open [file join $dir .spiceinit] w]
-        puts -nonewline $fo $text
-        puts $fo "\nset num_threads=1"
-        close $fo
-        set hadpdk [info exists ::env(PDK)]
-        if {$hadpdk} { set oldpdk $::env(PDK) }
+        # kit start-up file, one thread
+        set init_channel [open $init r]
+        set text [read $init_channel]
+        close $init_channel
+        set copy_channel [open [file join $dir .spiceinit] w]
+        puts -nonewline $copy_channel $text
+        puts $copy_channel "\nset num_threads=1"
+        close $copy_channel
+
+        # The kit's .spiceinit reads PDK, so it is set while ngspice
+        # starts and restored afterwards.
+        set had_pdk [info exists ::env(PDK)]
+        if {$had_pdk} { set old_pdk $::env(PDK) }
         set ::env(PDK) ihp-sg13g2
         set here [pwd]
         cd $dir
@@ -255,19 +247,19 @@ proc uskel::sizing::session_open {} {
             set chan [open |[list $exe -p 2>@1] r+]
         } finally {
             cd $here
-            if {$hadpdk} { set ::env(PDK) $oldpdk } else { unset ::env(PDK) }
+            if {$had_pdk} { set ::env(PDK) $old_pdk } else { unset ::env(PDK) }
         }
         fconfigure $chan -blocking 0 -buffering line -translation lf
-        dict set s chan $chan
-    } on error {msg opts} {
+        dict set session chan $chan
+    } on error {message options} {
         catch {file delete -force $dir}
-        return -options $opts $msg
+        return -options $options $message
     }
-    return $s
+    return $session
 }
 
-proc uskel::sizing::session_close {s} {
-    set chan [dict get $s chan]
+proc uskel::sizing::session_close {session} {
+    set chan [dict get $session chan]
     if {$chan ne ""} {
         set pids [pid $chan]
         catch {
@@ -275,22 +267,23 @@ proc uskel::sizing::session_close {s} {
             puts $chan "quit"
             flush $chan
         }
-        # give ngspice two seconds to leave, then end it by its own id
-        set t0 [::tcl::clock::milliseconds]
-        while {[::tcl::clock::milliseconds] - $t0 < 2000} {
+
+        # two seconds to quit, then kill
+        set start [::tcl::clock::milliseconds]
+        while {[::tcl::clock::milliseconds] - $start < 2000} {
             if {[catch {read $chan}] || [eof $chan]} break
             after 10
         }
         if {[catch {eof $chan} gone] || !$gone} {
-            foreach p $pids { catch {exec kill $p} }
+            foreach id $pids { catch {exec kill $id} }
         }
         catch {close $chan}
     }
-    catch {file delete -force [dict get $s dir]}
+    catch {file delete -force [dict get $session dir]}
 }
 
-# read one line, waiting at most until DEADLINE (milliseconds; Magic has
-# no "clock" command, so ::tcl::clock::milliseconds is called directly)
+# Magic has no clock command, so ::tcl::clock::milliseconds is called
+# directly.
 proc uskel::sizing::read_line {chan deadline} {
     variable wake
     while 1 {
@@ -300,37 +293,38 @@ proc uskel::sizing::read_line {chan deadline} {
         if {[eof $chan]} {
             error "uskel::size: ngspice ended unexpectedly"
         }
-        set ms [expr {$deadline - [::tcl::clock::milliseconds]}]
-        if {$ms <= 0} {
+        set remaining [expr {$deadline - [::tcl::clock::milliseconds]}]
+        if {$remaining <= 0} {
             error "uskel::size: ngspice did not answer within the time allowed"
         }
         set wake ""
         fileevent $chan readable [list set [namespace current]::wake readable]
-        set id [after $ms [list set [namespace current]::wake timeout]]
+        set timer [after $remaining [list set [namespace current]::wake timeout]]
         vwait [namespace current]::wake
-        after cancel $id
+        after cancel $timer
         fileevent $chan readable {}
     }
 }
 
-# send a list of commands, return the output lines (prompt echoes
-# dropped); any error message from ngspice raises an error
-proc uskel::sizing::send {cmds} {
-    variable s
+# one exchange with ngspice
+proc uskel::sizing::send {commands} {
+    variable session
     variable timeout
-    set chan [dict get $s chan]
-    dict incr s seq
-    set seq [dict get $s seq]
-    set mark "@@uskel_end_$seq"
+    set chan [dict get $session chan]
+    dict incr session seq
+    set sequence [dict get $session seq]
+    set mark "@@uskel_end_$sequence"
     if {[catch {
-        foreach c $cmds {
-            puts $chan $c
+        foreach command $commands {
+            puts $chan $command
         }
         puts $chan "echo $mark"
         flush $chan
-    } msg]} {
-        error "uskel::size: ngspice ended unexpectedly (cannot write to it: $msg)"
+    } message]} {
+        error "uskel::size: ngspice ended unexpectedly (cannot write to it: $message)"
     }
+
+    # output up to the echoed mark, prompts dropped
     set deadline [expr {[::tcl::clock::milliseconds] + 1000 * $timeout}]
     set out {}
     while 1 {
@@ -343,53 +337,53 @@ proc uskel::sizing::send {cmds} {
         }
         lappend out $line
     }
+
+    # ngspice goes on after most errors, so its messages are caught here.
     foreach line $out {
         if {[regexp -nocase {error|abort|not available|no convergence|too small|cannot|can't|not found|unknown} $line]} {
-            error "uskel::size: ngspice reported \"[string trim $line]\" for: [join $cmds {; }]"
+            error "uskel::size: ngspice reported \"[string trim $line]\" for: [join $commands {; }]"
         }
     }
     return $out
 }
 
-# parse "name = value" lines for the given names (lower case)
+# "name = value" lines
 proc uskel::sizing::parse_values {lines names} {
-    set got {}
+    set found {}
     foreach line $lines {
-        if {[regexp {^\s*([^\s=]+)\s*=\s*(\S+)} $line -> n v]} {
-            dict set got [string tolower $n] $v
+        if {[regexp {^\s*([^\s=]+)\s*=\s*(\S+)} $line -> name value]} {
+            dict set found [string tolower $name] $value
         }
     }
-    set res {}
-    foreach n $names {
-        set key [string tolower $n]
-        if {![dict exists $got $key]} {
-            error "uskel::size: ngspice output has no value for $n"
+    set result {}
+    foreach name $names {
+        set key [string tolower $name]
+        if {![dict exists $found $key]} {
+            error "uskel::size: ngspice output has no value for $name"
         }
-        set v [dict get $got $key]
-        if {![string is double -strict $v] || $v != $v || abs($v) > 1e30} {
-            error "uskel::size: cannot parse ngspice value \"$v\" for $n"
+        set value [dict get $found $key]
+        if {![string is double -strict $value] || $value != $value || abs($value) > 1e30} {
+            error "uskel::size: cannot parse ngspice value \"$value\" for $name"
         }
-        dict set res $n $v
+        dict set result $name $value
     }
-    return $res
+    return $result
 }
 
 # ---- drawn widths -------------------------------------------------
 
-# Pair widths that tcl/circuit.tcl draws unchanged, in increasing order:
-# an even finger count of at least 2, each finger on the 10 nm grid and
-# within the pair's finger limit.
-proc uskel::sizing::pair_widths {whi} {
+# pair widths drawn unchanged
+proc uskel::sizing::pair_widths {widest} {
     variable wmin
     set limit [dict get $uskel::circuit::finger_max pair]
     set top [expr {int(floor($limit * 100 + 1e-6))}]
     set least [expr {int(ceil($wmin * 100 - 1e-6))}]
     set widths {}
-    for {set count 2} {($count - 2) * $limit < $whi} {incr count 2} {
+    for {set count 2} {($count - 2) * $limit < $widest} {incr count 2} {
         set start [expr {max($least, int(floor(($count - 2) * $limit * 100.0 / $count)))}]
         for {set f $start} {$f <= $top} {incr f} {
             set w [format %.2f [expr {$count * $f / 100.0}]]
-            if {$w > $whi + 1e-9} break
+            if {$w > $widest + 1e-9} break
             if {[uskel::circuit::fingers $w pair] != $count} continue
             if {abs([uskel::circuit::grid_width $w $count] - $w) > 1e-6} continue
             lappend widths $w
@@ -398,35 +392,33 @@ proc uskel::sizing::pair_widths {whi} {
     return [lsort -real -unique $widths]
 }
 
-# Tail widths that are RATIO copies of a drawn reference: the reference
-# in whole fingers on the 10 nm grid, each within the tail's limit, and
-# an even finger count in the tail.
-proc uskel::sizing::tail_widths {ratio whi} {
+# tail widths, ratio copies of a drawn reference
+proc uskel::sizing::tail_widths {ratio widest} {
     variable wmin
     set limit [dict get $uskel::circuit::finger_max tail]
     set top [expr {int(floor($limit * 100 + 1e-6))}]
     set least [expr {int(ceil($wmin * 100 - 1e-6))}]
     set widths {}
-    for {set count 1} {$ratio * ($count - 1) * $limit < $whi} {incr count} {
+    for {set count 1} {$ratio * ($count - 1) * $limit < $widest} {incr count} {
         if {($ratio * $count) % 2} continue
         set start [expr {max($least, int(floor(($count - 1) * $limit * 100.0 / $count)))}]
         for {set f $start} {$f <= $top} {incr f} {
             set wref [format %.2f [expr {$count * $f / 100.0}]]
             if {[uskel::circuit::reference_fingers $wref] != $count} continue
             set w [format %.2f [expr {$ratio * $count * $f / 100.0}]]
-            if {$w > $whi + 1e-9} break
+            if {$w > $widest + 1e-9} break
             lappend widths $w
         }
     }
     return [lsort -real -unique $widths]
 }
 
-# index of the entry of the sorted list WIDTHS nearest to W
+# nearest width in a sorted list
 proc uskel::sizing::nearest_index {widths w} {
     set best 0
     set i 0
-    foreach x $widths {
-        if {abs($x - $w) < abs([lindex $widths $best] - $w)} {
+    foreach width $widths {
+        if {abs($width - $w) < abs([lindex $widths $best] - $w)} {
             set best $i
         }
         incr i
@@ -444,7 +436,7 @@ proc uskel::sizing::nmos {name d g s w l} {
     return "$name $d $g $s 0 sg13_lv_nmos w=[um $w] l=[um $l] ng=1"
 }
 
-# device groups that follow one width
+# devices that follow one width
 proc uskel::sizing::groups {levels} {
     if {$levels == 1} {
         return {
@@ -459,197 +451,205 @@ proc uskel::sizing::groups {levels} {
     }
 }
 
-proc uskel::sizing::bench_deck {corner p sz} {
+# Both corner benches stay loaded and widths change by alter, so the
+# models are read only once per call.
+proc uskel::sizing::bench_deck {corner parameters sizes} {
     variable corners
     variable ratio
     variable lpair
     variable llower
     variable rppd_w
-    set c [dict get $corners $corner]
-    set vdd [dict get $c vdd]
-    set iss [dict get $p iss]
-    set swing [dict get $p swing]
-    set levels [dict get $p levels]
-    set rl [expr {$swing / $iss}]
-    set ltail [dict get $sz ltail]
-    set wpair [dict get $sz wpair]
-    set wlower [dict get $sz wlower]
-    set wtail [dict get $sz wtail]
+    set conditions [dict get $corners $corner]
+    set vdd [dict get $conditions vdd]
+    set iss [dict get $parameters iss]
+    set swing [dict get $parameters swing]
+    set levels [dict get $parameters levels]
+    set resistance [expr {$swing / $iss}]
+    set ltail [dict get $sizes ltail]
+    set wpair [dict get $sizes wpair]
+    set wlower [dict get $sizes wlower]
+    set wtail [dict get $sizes wtail]
     set vlo [expr {$vdd - $swing}]
     set vcm [expr {$vdd - $swing / 2.0}]
-    set L {}
-    lappend L "* uskel_size $corner"
-    lappend L ".lib cornerMOSlv.lib [dict get $c mos]"
-    lappend L ".lib cornerRES.lib [dict get $c res]"
-    lappend L ".option reltol=1e-6 vntol=1e-8 abstol=1e-14"
-    lappend L "Vdd vdd 0 $vdd"
-    lappend L "Vhi hi 0 $vdd"
-    lappend L "Vlo lo 0 $vlo"
-    lappend L "Vcm cm 0 $vcm"
 
-    set rlen [dict get $sz rppd_l]
-    set load "vdd rppd w=[um $rppd_w] l=[um $rlen]"
+    # models and levels
+    set lines {}
+    lappend lines "* uskel_size $corner"
+    lappend lines ".lib cornerMOSlv.lib [dict get $conditions mos]"
+    lappend lines ".lib cornerRES.lib [dict get $conditions res]"
+    lappend lines ".option reltol=1e-6 vntol=1e-8 abstol=1e-14"
+    lappend lines "Vdd vdd 0 $vdd"
+    lappend lines "Vhi hi 0 $vdd"
+    lappend lines "Vlo lo 0 $vlo"
+    lappend lines "Vcm cm 0 $vcm"
 
-    lappend L "* vector A = B = 1, drawn loads, mirrored tail"
-    lappend L "XRLP vdd outp $load"
-    lappend L "XRLN vdd outn $load"
+    set load_length [dict get $sizes rppd_l]
+    set load "vdd rppd w=[um $rppd_w] l=[um $load_length]"
+
+    lappend lines "* vector A = B = 1, drawn loads, mirrored tail"
+    lappend lines "XRLP vdd outp $load"
+    lappend lines "XRLN vdd outn $load"
     if {$levels == 1} {
-        lappend L [nmos XU1 outn hi tail $wpair $lpair]
-        lappend L [nmos XU2 outp lo tail $wpair $lpair]
+        lappend lines [nmos XU1 outn hi tail $wpair $lpair]
+        lappend lines [nmos XU2 outp lo tail $wpair $lpair]
     } else {
-        lappend L [nmos XU1 outn hi su $wpair $lpair]
-        lappend L [nmos XU2 outp lo su $wpair $lpair]
-        lappend L [nmos XL1 su hi tail $wlower $llower]
-        lappend L [nmos XL2 sl2 lo tail $wlower $llower]
-        lappend L [nmos XM3 outp hi sl2 $wpair $lpair]
+        lappend lines [nmos XU1 outn hi su $wpair $lpair]
+        lappend lines [nmos XU2 outp lo su $wpair $lpair]
+        lappend lines [nmos XL1 su hi tail $wlower $llower]
+        lappend lines [nmos XL2 sl2 lo tail $wlower $llower]
+        lappend lines [nmos XM3 outp hi sl2 $wpair $lpair]
     }
-    lappend L [nmos XT tail vbn 0 $wtail $ltail]
+    lappend lines [nmos XT tail vbn 0 $wtail $ltail]
 
-    lappend L "* the reference of uskel_bias, a tail over ratio"
-    lappend L "Iref vdd vbn [expr {$iss / $ratio}]"
-    lappend L [nmos XR vbn vbn 0 [expr {$wtail / $ratio}] $ltail]
+    lappend lines "* the reference of uskel_bias, a tail over ratio"
+    lappend lines "Iref vdd vbn [expr {$iss / $ratio}]"
+    lappend lines [nmos XR vbn vbn 0 [expr {$wtail / $ratio}] $ltail]
 
     if {$levels == 2} {
-        lappend L "* vector B = 0, where M3 carries the tail current"
-        lappend L "XRBP vdd bp $load"
-        lappend L "XRBN vdd bn $load"
-        lappend L [nmos XV1 bn hi bu $wpair $lpair]
-        lappend L [nmos XV2 bp lo bu $wpair $lpair]
-        lappend L [nmos XK1 bu lo btail $wlower $llower]
-        lappend L [nmos XK2 bs2 hi btail $wlower $llower]
-        lappend L [nmos XN3 bp hi bs2 $wpair $lpair]
-        lappend L [nmos XT2 btail vbn 0 $wtail $ltail]
+        lappend lines "* vector B = 0, where M3 carries the tail current"
+        lappend lines "XRBP vdd bp $load"
+        lappend lines "XRBN vdd bn $load"
+        lappend lines [nmos XV1 bn hi bu $wpair $lpair]
+        lappend lines [nmos XV2 bp lo bu $wpair $lpair]
+        lappend lines [nmos XK1 bu lo btail $wlower $llower]
+        lappend lines [nmos XK2 bs2 hi btail $wlower $llower]
+        lappend lines [nmos XN3 bp hi bs2 $wpair $lpair]
+        lappend lines [nmos XT2 btail vbn 0 $wtail $ltail]
     }
 
-    lappend L "* upper inputs swept about the crossing point, loads of swing / iss"
-    lappend L "Vd vd 0 0"
-    lappend L "Egp gp cm vd 0 0.5"
-    lappend L "Egn gn cm vd 0 -0.5"
-    lappend L "RGP vdd gop $rl"
-    lappend L "RGN vdd gon $rl"
+    lappend lines "* upper inputs swept about the crossing point, loads of swing / iss"
+    lappend lines "Vd vd 0 0"
+    lappend lines "Egp gp cm vd 0 0.5"
+    lappend lines "Egn gn cm vd 0 -0.5"
+    lappend lines "RGP vdd gop $resistance"
+    lappend lines "RGN vdd gon $resistance"
     if {$levels == 1} {
-        lappend L [nmos XG1 gon gp gt $wpair $lpair]
-        lappend L [nmos XG2 gop gn gt $wpair $lpair]
+        lappend lines [nmos XG1 gon gp gt $wpair $lpair]
+        lappend lines [nmos XG2 gop gn gt $wpair $lpair]
     } else {
-        lappend L [nmos XG1 gon gp gs $wpair $lpair]
-        lappend L [nmos XG2 gop gn gs $wpair $lpair]
-        lappend L [nmos XGL1 gs hi gt $wlower $llower]
-        lappend L [nmos XGL2 gsl2 lo gt $wlower $llower]
-        lappend L [nmos XGM3 gop hi gsl2 $wpair $lpair]
+        lappend lines [nmos XG1 gon gp gs $wpair $lpair]
+        lappend lines [nmos XG2 gop gn gs $wpair $lpair]
+        lappend lines [nmos XGL1 gs hi gt $wlower $llower]
+        lappend lines [nmos XGL2 gsl2 lo gt $wlower $llower]
+        lappend lines [nmos XGM3 gop hi gsl2 $wpair $lpair]
     }
-    lappend L "Igt gt 0 $iss"
+    lappend lines "Igt gt 0 $iss"
 
-    set ns [list v(vbn)=0.6 v(outn)=$vlo v(outp)=$vdd v(gop)=$vcm v(gon)=$vcm]
+    # starting guesses
+    set nodesets [list v(vbn)=0.6 v(outn)=$vlo v(outp)=$vdd v(gop)=$vcm v(gon)=$vcm]
     if {$levels == 1} {
-        lappend ns v(tail)=[expr {$vdd - 0.6}] v(gt)=[expr {$vcm - 0.55}]
+        lappend nodesets v(tail)=[expr {$vdd - 0.6}] v(gt)=[expr {$vcm - 0.55}]
     } else {
-        lappend ns v(su)=[expr {$vdd - 0.6}] v(tail)=[expr {$vdd - 0.65}] \
+        lappend nodesets v(su)=[expr {$vdd - 0.6}] v(tail)=[expr {$vdd - 0.65}] \
             v(sl2)=[expr {$vdd - 0.5}] v(bp)=$vlo v(bn)=$vdd \
             v(bs2)=[expr {$vdd - 0.6}] v(btail)=[expr {$vdd - 0.65}] \
             v(bu)=[expr {$vdd - 0.45}] v(gs)=[expr {$vcm - 0.55}] \
             v(gt)=[expr {$vcm - 0.6}] v(gsl2)=[expr {$vcm - 0.5}]
     }
+
     if {$corner eq "tt"} {
-        lappend L "* buffer with this record for the input charge: A rises, A_N falls"
-        lappend L "Va a 0 PWL(0 $vlo 100p $vlo 150p $vdd)"
-        lappend L "Van an 0 PWL(0 $vdd 100p $vdd 150p $vlo)"
-        lappend L "XRY vdd y vdd rppd w=[um $rppd_w] l=[um $rlen]"
-        lappend L "XRYN vdd yn vdd rppd w=[um $rppd_w] l=[um $rlen]"
-        lappend L [nmos XBA yn a bt $wpair $lpair]
-        lappend L [nmos XBAN y an bt $wpair $lpair]
-        lappend L [nmos XBT bt bvbn 0 $wtail $ltail]
-        lappend L [nmos XBTC bvbn bvbn 0 $wtail $ltail]
-        lappend L "Ibcp vdd bvbn $iss"
-        lappend L "* the load resistor alone, the swing across it"
-        lappend L "Vr rp 0 $swing"
-        lappend L "XRC rp 0 vdd rppd w=[um $rppd_w] l=[um $rlen]"
-        lappend ns v(bt)=[expr {$vdd - 0.6}] v(bvbn)=0.6 v(y)=$vlo v(yn)=$vdd
+        lappend lines "* buffer with this record for the input charge: A rises, A_N falls"
+        lappend lines "Va a 0 PWL(0 $vlo 100p $vlo 150p $vdd)"
+        lappend lines "Van an 0 PWL(0 $vdd 100p $vdd 150p $vlo)"
+        lappend lines "XRY vdd y vdd rppd w=[um $rppd_w] l=[um $load_length]"
+        lappend lines "XRYN vdd yn vdd rppd w=[um $rppd_w] l=[um $load_length]"
+        lappend lines [nmos XBA yn a bt $wpair $lpair]
+        lappend lines [nmos XBAN y an bt $wpair $lpair]
+        lappend lines [nmos XBT bt bvbn 0 $wtail $ltail]
+        lappend lines [nmos XBTC bvbn bvbn 0 $wtail $ltail]
+        lappend lines "Ibcp vdd bvbn $iss"
+        lappend lines "* the load resistor alone, the swing across it"
+        lappend lines "Vr rp 0 $swing"
+        lappend lines "XRC rp 0 vdd rppd w=[um $rppd_w] l=[um $load_length]"
+        lappend nodesets v(bt)=[expr {$vdd - 0.6}] v(bvbn)=0.6 v(y)=$vlo v(yn)=$vdd
     }
-    lappend L "* starting guesses only (they speed up the operating point)"
-    lappend L ".nodeset [join $ns]"
-    lappend L ".end"
-    return [join $L \n]\n
+    lappend lines "* starting guesses only (they speed up the operating point)"
+    lappend lines ".nodeset [join $nodesets]"
+    lappend lines ".end"
+    return [join $lines \n]\n
 }
 
 proc uskel::sizing::load_deck {name text} {
-    variable s
-    set file [file join [dict get $s dir] $name.cir]
-    set f [open $file w]
-    puts -nonewline $f $text
-    close $f
+    variable session
+    set file [file join [dict get $session dir] $name.cir]
+    set channel [open $file w]
+    puts -nonewline $channel $text
+    close $channel
     set out [send [list "source $file"]]
     if {[lsearch -glob $out "*Circuit: * uskel_size*"] < 0} {
         error "uskel::size: ngspice did not load $name.cir: [join $out { | }]"
     }
-    dict set s cur $name
+    dict set session cur $name
 }
 
-# run CMDS on CORNER's circuit (tt was loaded first, ss second, and
-# ngspice numbers the newest circuit 1); returns the output lines
-proc uskel::sizing::batch {corner cmds} {
-    variable s
-    set switch [expr {[dict get $s cur] ne $corner}]
-    if {$switch} {
-        set cmds [linsert $cmds 0 "setcirc [dict get {ss 1 tt 2} $corner]"]
+# ngspice numbers the newest circuit 1, so ss (loaded second) is 1 and
+# tt is 2.
+proc uskel::sizing::batch {corner commands} {
+    variable session
+    set switching [expr {[dict get $session cur] ne $corner}]
+    if {$switching} {
+        set commands [linsert $commands 0 "setcirc [dict get {ss 1 tt 2} $corner]"]
     }
-    set out [send $cmds]
-    if {$switch} {
+    set out [send $commands]
+    if {$switching} {
         if {[lsearch -glob $out "*uskel_size $corner"] < 0} {
             error "uskel::size: ngspice did not switch to the $corner bench: [join $out { | }]"
         }
-        dict set s cur $corner
+        dict set session cur $corner
     }
     return $out
 }
 
-# Alter DEVICES (instance names) to W um in both circuits, at the finger
-# count that tcl/circuit.tcl draws, with as/ad/ps/pd from the kit's own
-# formula for that count. Narrow fingers move gm by 6% to 25% and the
-# tail's V_DSAT by some 10%, so one wide finger would not do. The tail
-# is ratio copies of the reference XR, which is given the tail's width.
+# Every device is altered at the finger count that tcl/circuit.tcl
+# draws, with as/ad/ps/pd from the kit's formula for that count. Narrow
+# fingers move gm by 6% to 25% and the tail's V_DSAT by some 10%, so one
+# wide finger would not do. The reference XR gets a tail over ratio.
 proc uskel::sizing::set_width {devices w {where {tt ss}}} {
     variable wmin
     variable z1
     variable z2
     variable ratio
-    set cmds {}
-    foreach d $devices {
-        set wd $w
-        if {$d eq "XR"} {
-            set wd [expr {$w / $ratio}]
-            set ng [uskel::circuit::reference_fingers $wd]
-        } elseif {$d in {XT XT2 XBT XBTC}} {
+    set commands {}
+    foreach device $devices {
+        set width $w
+        if {$device eq "XR"} {
+            set width [expr {$w / $ratio}]
+            set ng [uskel::circuit::reference_fingers $width]
+        } elseif {$device in {XT XT2 XBT XBTC}} {
             set ng [expr {$ratio * [uskel::circuit::reference_fingers [expr {$w / $ratio}]]}]
         } else {
             set ng [uskel::circuit::fingers $w pair]
         }
-        set wf [expr {max($wd / $ng, $wmin) * 1e-6}]
-        set z1m [expr {$z1 * 1e-6}]
-        set z2m [expr {$z2 * 1e-6}]
+
+        # junction areas and perimeters
+        set finger_width [expr {max($width / $ng, $wmin) * 1e-6}]
+        set z1_metres [expr {$z1 * 1e-6}]
+        set z2_metres [expr {$z2 * 1e-6}]
         if {$ng % 2} {
-            set as [expr {$wf * ($z1m + ($ng - 1) / 2.0 * $z2m)}]
+            set as [expr {$finger_width * ($z1_metres + ($ng - 1) / 2.0 * $z2_metres)}]
             set ad $as
-            set ps [expr {2.0 * ($wf * (($ng - 1) / 2.0 + 1) + $z1m + ($ng - 1) / 2.0 * $z2m)}]
+            set ps [expr {2.0 * ($finger_width * (($ng - 1) / 2.0 + 1) + $z1_metres + ($ng - 1) / 2.0 * $z2_metres)}]
             set pd $ps
         } else {
-            set as [expr {$wf * (2 * $z1m + max(0, ($ng - 2) / 2.0) * $z2m)}]
-            set ad [expr {$wf * $z2m / 2.0 * $ng}]
-            set ps [expr {2.0 * ($wf * (2 + max($ng - 2, 0) / 2.0) + 2 * $z1m \
-                                 + max($ng - 2, 0) / 2.0 * $z2m)}]
-            set pd [expr {($wf + $z2m) * $ng}]
+            set as [expr {$finger_width * (2 * $z1_metres + max(0, ($ng - 2) / 2.0) * $z2_metres)}]
+            set ad [expr {$finger_width * $z2_metres / 2.0 * $ng}]
+            set ps [expr {2.0 * ($finger_width * (2 + max($ng - 2, 0) / 2.0) + 2 * $z1_metres \
+                                 + max($ng - 2, 0) / 2.0 * $z2_metres)}]
+            set pd [expr {($finger_width + $z2_metres) * $ng}]
         }
-        set inst "@n.[string tolower $d].nsg13_lv_nmos"
-        lappend cmds "alter $inst\[w\] = [expr {$wd * 1e-6}]" "alter $inst\[nf\] = $ng"
-        foreach {k v} [list as $as ad $ad ps $ps pd $pd] {
-            lappend cmds "alter $inst\[$k\] = $v"
+
+        set instance "@n.[string tolower $device].nsg13_lv_nmos"
+        lappend commands "alter $instance\[w\] = [expr {$width * 1e-6}]" "alter $instance\[nf\] = $ng"
+        foreach {name value} [list as $as ad $ad ps $ps pd $pd] {
+            lappend commands "alter $instance\[$name\] = $value"
         }
     }
     foreach corner $where {
-        batch $corner $cmds
+        batch $corner $commands
     }
 }
 
-# SIZES is {wpair wlower wtail}; only groups whose width moved are altered
+# only groups whose width moved
 proc uskel::sizing::apply_sizes {levels sizes} {
     variable applied
     foreach {group devices} [groups $levels] {
@@ -661,15 +661,15 @@ proc uskel::sizing::apply_sizes {levels sizes} {
     }
 }
 
-# one operating point of the current widths at CORNER and TEMP, and with
-# GAIN the differential sweep; returns the figures that judge reads,
-# with the stack's parts for the record
-proc uskel::sizing::measure {p corner temp gain} {
+# figures of one point, the gain only when asked
+proc uskel::sizing::measure {parameters corner temp gain} {
     variable corners
     variable stack_gap
     variable gain_step
-    set levels [dict get $p levels]
-    set q {
+    set levels [dict get $parameters levels]
+
+    # operating point and gain sweep
+    set queries {
         vds_on      @n.xu1.nsg13_lv_nmos[vds]
         vdss_on     @n.xu1.nsg13_lv_nmos[vdss]
         ids_off     @n.xu2.nsg13_lv_nmos[ids]
@@ -679,7 +679,7 @@ proc uskel::sizing::measure {p corner temp gain} {
         vdss_tail   @n.xt.nsg13_lv_nmos[vdss]
     }
     if {$levels == 2} {
-        lappend q \
+        lappend queries \
             vsu         su \
             drop_a      {@n.xl1.nsg13_lv_nmos[vds]} \
             ids_lower_a {@n.xl2.nsg13_lv_nmos[ids]} \
@@ -693,43 +693,46 @@ proc uskel::sizing::measure {p corner temp gain} {
             vds_tail_b  {@n.xt2.nsg13_lv_nmos[vds]} \
             vdss_tail_b {@n.xt2.nsg13_lv_nmos[vdss]}
     }
-    set cmds [list "option temp=$temp" "destroy all" "op" "print [join [dict values $q]]"]
-    set names [dict values $q]
+    set commands [list "option temp=$temp" "destroy all" "op" "print [join [dict values $queries]]"]
+    set names [dict values $queries]
     if {$gain} {
-        set h $gain_step
-        lappend cmds "destroy all" "dc vd [expr {-$h}] $h $h" \
-            "let usk_gain = ((v(gop)\[2\] - v(gon)\[2\]) - (v(gop)\[0\] - v(gon)\[0\])) / [expr {2 * $h}]" \
+        set step $gain_step
+        lappend commands "destroy all" "dc vd [expr {-$step}] $step $step" \
+            "let usk_gain = ((v(gop)\[2\] - v(gon)\[2\]) - (v(gop)\[0\] - v(gon)\[0\])) / [expr {2 * $step}]" \
             "print usk_gain"
         lappend names usk_gain
     }
-    set v [parse_values [batch $corner $cmds] $names]
-    set m {}
-    dict for {k name} $q {
-        dict set m $k [dict get $v $name]
+    set values [parse_values [batch $corner $commands] $names]
+    set measured {}
+    dict for {key name} $queries {
+        dict set measured $key [dict get $values $name]
     }
 
+    # switch margin and off share
     set vdd [dict get $corners $corner vdd]
-    set f [dict create \
-        margin_switch [expr {[dict get $m vds_on] - [dict get $m vdss_on]}] \
-        off_upper [expr {abs([dict get $m ids_off] / [dict get $m ids_tail])}]]
+    set figures [dict create \
+        margin_switch [expr {[dict get $measured vds_on] - [dict get $measured vdss_on]}] \
+        off_upper [expr {abs([dict get $measured ids_off] / [dict get $measured ids_tail])}]]
 
-    # the stack of each vector, upper device from VDD down to its source
+    # stack of each vector
     set vectors {}
     if {$levels == 1} {
-        lappend vectors [list [expr {$vdd - [dict get $m vtail]}] 0.0 \
-            [dict get $m vtail] [dict get $m vds_tail] [dict get $m vdss_tail]]
+        lappend vectors [list [expr {$vdd - [dict get $measured vtail]}] 0.0 \
+            [dict get $measured vtail] [dict get $measured vds_tail] [dict get $measured vdss_tail]]
     } else {
-        lappend vectors [list [expr {$vdd - [dict get $m vsu]}] \
-            [expr {[dict get $m vsu] - [dict get $m vtail]}] \
-            [dict get $m vtail] [dict get $m vds_tail] [dict get $m vdss_tail]]
-        lappend vectors [list [expr {$vdd - [dict get $m vbs2]}] \
-            [expr {[dict get $m vbs2] - [dict get $m vtail_b]}] \
-            [dict get $m vtail_b] [dict get $m vds_tail_b] [dict get $m vdss_tail_b]]
-        dict set f margin_m3 [expr {[dict get $m vds_m3] - [dict get $m vdss_m3]}]
-        dict set f drop_lower [expr {max([dict get $m drop_a], [dict get $m drop_b])}]
-        dict set f off_lower [expr {max(abs([dict get $m ids_lower_a] / [dict get $m ids_tail]),
-                                        abs([dict get $m ids_lower_b] / [dict get $m ids_tail_b]))}]
+        lappend vectors [list [expr {$vdd - [dict get $measured vsu]}] \
+            [expr {[dict get $measured vsu] - [dict get $measured vtail]}] \
+            [dict get $measured vtail] [dict get $measured vds_tail] [dict get $measured vdss_tail]]
+        lappend vectors [list [expr {$vdd - [dict get $measured vbs2]}] \
+            [expr {[dict get $measured vbs2] - [dict get $measured vtail_b]}] \
+            [dict get $measured vtail_b] [dict get $measured vds_tail_b] [dict get $measured vdss_tail_b]]
+        dict set figures margin_m3 [expr {[dict get $measured vds_m3] - [dict get $measured vdss_m3]}]
+        dict set figures drop_lower [expr {max([dict get $measured drop_a], [dict get $measured drop_b])}]
+        dict set figures off_lower [expr {max(abs([dict get $measured ids_lower_a] / [dict get $measured ids_tail]),
+                                        abs([dict get $measured ids_lower_b] / [dict get $measured ids_tail_b]))}]
     }
+
+    # least stack and tail margins
     set least {}
     foreach vector $vectors {
         lassign $vector vgs vds vtail vds_tail vdsat
@@ -739,34 +742,33 @@ proc uskel::sizing::measure {p corner temp gain} {
             set least [dict create stack $margin vgs_upper $vgs vds_lower $vds \
                 vtail $vtail vdsat_tail $vdsat]
         }
-        if {![dict exists $f margin_tail] || $tail_margin < [dict get $f margin_tail]} {
-            dict set f margin_tail $tail_margin
+        if {![dict exists $figures margin_tail] || $tail_margin < [dict get $figures margin_tail]} {
+            dict set figures margin_tail $tail_margin
         }
     }
-    set f [dict merge $f $least]
+    set figures [dict merge $figures $least]
     if {$gain} {
-        dict set f gain [dict get $v usk_gain]
+        dict set figures gain [dict get $values usk_gain]
     }
-    return $f
+    return $figures
 }
 
-# figures at each of ATS (corner/temp) for SIZES, from the memo when the
-# same widths were simulated before in this call
-proc uskel::sizing::figures_at {p sizes ats gain} {
+# figures at each point, from the memo where the widths were simulated
+proc uskel::sizing::figures_at {parameters sizes points gain} {
     variable memo
     set out {}
-    foreach at $ats {
+    foreach at $points {
         set key [list $at {*}$sizes]
         if {[dict exists $memo $key]
                 && (!$gain || [dict exists [dict get $memo $key] gain])} {
             dict set out $at [dict get $memo $key]
             continue
         }
-        apply_sizes [dict get $p levels] $sizes
+        apply_sizes [dict get $parameters levels] $sizes
         lassign [split $at /] corner temp
-        set f [measure $p $corner $temp $gain]
-        dict set memo $key $f
-        dict set out $at $f
+        set figures [measure $parameters $corner $temp $gain]
+        dict set memo $key $figures
+        dict set out $at $figures
     }
     return $out
 }
@@ -774,21 +776,17 @@ proc uskel::sizing::figures_at {p sizes ats gain} {
 proc uskel::sizing::all_points {} {
     variable corners
     variable temps
-    set ats {}
+    set points {}
     foreach corner [dict keys $corners] {
-        foreach t $temps {
-            lappend ats $corner/$t
+        foreach temp $temps {
+            lappend points $corner/$temp
         }
     }
-    return $ats
+    return $points
 }
 
-# ---- the rules ----------------------------------------------------
+# ---- rules --------------------------------------------------------
 
-# One rule per figure: the device it belongs to, its name, whether the
-# limit is a floor (min) or a ceiling (max), the limit, the scale that
-# a shortfall is measured in, the unit of the message, the levels it
-# applies to and the points where it holds.
 proc uskel::sizing::rules {levels} {
     variable margin_min
     variable off_max
@@ -797,6 +795,8 @@ proc uskel::sizing::rules {levels} {
     variable stack_gap
     variable stack_at
     set all [all_points]
+
+    # one rule per figure
     set table [list \
         margin_switch "upper switch" "V_DS - V_DSAT"     min $margin_min $margin_min mV {1 2} $all \
         margin_m3     "M3"           "V_DS - V_DSAT"     min $margin_min $margin_min mV {2}   $all \
@@ -807,10 +807,10 @@ proc uskel::sizing::rules {levels} {
         off_lower     "lower off"    "share of tail"     max $off_max    $off_max    %  {2}   $all \
         gain          "upper pair"   "differential gain" min $gain_min   $gain_min   {} {1 2} $all]
     set rules {}
-    foreach {key device figure sense limit scale unit lv ats} $table {
-        if {$levels in $lv} {
+    foreach {key device figure sense limit scale unit applies points} $table {
+        if {$levels in $applies} {
             lappend rules [dict create key $key device $device figure $figure \
-                sense $sense limit $limit scale $scale unit $unit at $ats]
+                sense $sense limit $limit scale $scale unit $unit at $points]
         }
     }
     return $rules
@@ -820,19 +820,18 @@ proc uskel::sizing::figure_value {figures at key} {
     if {![dict exists $figures $at]} {
         error "uskel::size: no figures at $at"
     }
-    set f [dict get $figures $at]
-    if {[catch {dict exists $f $key} there] || !$there} {
+    set point [dict get $figures $at]
+    if {[catch {dict exists $point $key} there] || !$there} {
         error "uskel::size: figure $key is missing at $at"
     }
-    set v [dict get $f $key]
-    if {![string is double -strict $v] || $v != $v || abs($v) > 1e30} {
-        error "uskel::size: figure $key at $at is not a number: \"$v\""
+    set value [dict get $point $key]
+    if {![string is double -strict $value] || $value != $value || abs($value) > 1e30} {
+        error "uskel::size: figure $key at $at is not a number: \"$value\""
     }
-    return $v
+    return $value
 }
 
-# how far VALUE falls short of RULE, in units of the rule's scale; a
-# value that meets the rule gives zero or less
+# shortfall in units of the rule's scale, zero or less when met
 proc uskel::sizing::shortfall {rule value} {
     set limit [dict get $rule limit]
     set scale [dict get $rule scale]
@@ -842,10 +841,7 @@ proc uskel::sizing::shortfall {rule value} {
     return [expr {($value - $limit) / $scale}]
 }
 
-# judge LEVELS FIGURES: FIGURES is a dict of corner/temp to a dict of
-# figures, as measure returns them. Returns every miss, each a dict of
-# key, device, at, figure, value, limit and text; an empty list passes.
-# A point or figure that is missing or not a number is an error.
+# every miss, each a dict of key, device, at, figure, value, limit, text
 proc uskel::sizing::judge {levels figures} {
     if {$levels ni {1 2}} {
         error "uskel::size: judge needs levels 1 or 2, not \"$levels\""
@@ -856,13 +852,13 @@ proc uskel::sizing::judge {levels figures} {
     set misses {}
     foreach rule [rules $levels] {
         foreach at [dict get $rule at] {
-            set v [figure_value $figures $at [dict get $rule key]]
-            if {[shortfall $rule $v] > 0} {
+            set value [figure_value $figures $at [dict get $rule key]]
+            if {[shortfall $rule $value] > 0} {
                 set miss [dict create key [dict get $rule key] \
                     device [dict get $rule device] at $at \
-                    figure [dict get $rule figure] value $v \
+                    figure [dict get $rule figure] value $value \
                     limit [dict get $rule limit]]
-                dict set miss text [miss_text $rule $at $v]
+                dict set miss text [miss_text $rule $at $value]
                 lappend misses $miss
             }
         }
@@ -875,44 +871,42 @@ proc uskel::sizing::at_text {at} {
     return "$corner, $temp C"
 }
 
-proc uskel::sizing::value_text {unit v} {
+proc uskel::sizing::value_text {unit value} {
     switch -- $unit {
-        mV      { return "[format %.2f [expr {1000.0 * $v}]] mV" }
-        %       { return "[format %.3f [expr {100.0 * $v}]]%" }
-        default { return [format %.4f $v] }
+        mV      { return "[format %.2f [expr {1000.0 * $value}]] mV" }
+        %       { return "[format %.3f [expr {100.0 * $value}]]%" }
+        default { return [format %.4f $value] }
     }
 }
 
-proc uskel::sizing::miss_text {rule at v} {
+proc uskel::sizing::miss_text {rule at value} {
     set unit [dict get $rule unit]
     set bound [expr {[dict get $rule sense] eq "min" ? "at least" : "at most"}]
     set text "[dict get $rule device] at [at_text $at]: [dict get $rule figure]\
-        [value_text $unit $v], limit $bound [value_text $unit [dict get $rule limit]]"
+        [value_text $unit $value], limit $bound [value_text $unit [dict get $rule limit]]"
     if {[dict get $rule key] eq "stack"} {
         append text " (VDD - V_GS upper - V_DS lower - V_DSAT tail - 100 mV)"
     }
     return $text
 }
 
-# the worst shortfall over RULES (keys) and every point of FIGURES, as
-# {shortfall key at}; ties go to the first rule and point
+# worst shortfall as {shortfall key at}, first on a tie
 proc uskel::sizing::worst_shortfall {levels figures keys} {
     set best {}
     foreach rule [rules $levels] {
         if {[dict get $rule key] ni $keys} continue
         foreach at [dict get $rule at] {
-            set v [figure_value $figures $at [dict get $rule key]]
-            set g [shortfall $rule $v]
-            if {$best eq "" || $g > [lindex $best 0]} {
-                set best [list $g [dict get $rule key] $at]
+            set value [figure_value $figures $at [dict get $rule key]]
+            set shortfall [shortfall $rule $value]
+            if {$best eq "" || $shortfall > [lindex $best 0]} {
+                set best [list $shortfall [dict get $rule key] $at]
             }
         }
     }
     return $best
 }
 
-# the worst of figure KEY over the points where its rule holds, as
-# {at value}
+# worst of one figure as {at value}
 proc uskel::sizing::worst_of {levels figures key} {
     foreach rule [rules $levels] {
         if {[dict get $rule key] ne $key} continue
@@ -925,7 +919,7 @@ proc uskel::sizing::worst_of {levels figures key} {
     error "uskel::size: no rule for figure $key at levels $levels"
 }
 
-# the worst of every figure, as key -> {at value}
+# worst of every figure
 proc uskel::sizing::summary {levels figures} {
     set out {}
     foreach rule [rules $levels] {
@@ -937,34 +931,31 @@ proc uskel::sizing::summary {levels figures} {
 
 # ---- searches -----------------------------------------------------
 
-# least_index METRIC COUNT HINT: the least index in 0 .. COUNT-1 at which
-# METRIC (a command prefix called with an index) is <= 0, or "" when it
-# is still > 0 at the last index. METRIC must fall as the index rises.
-# The root is bracketed outwards from HINT, then narrowed by regula
-# falsi (Illinois) on the index, which runs close to ln(width).
-# the next outward step after one of SPAN that took the metric from G0
-# to G1, both on the same side of zero
-proc uskel::sizing::next_step {span g0 g1} {
-    if {abs($g1) < abs($g0)} {
-        set reach [expr {$span * abs($g1) / (abs($g0) - abs($g1))}]
+# next outward step, on the secant a quarter past the root
+proc uskel::sizing::next_step {span from to} {
+    if {abs($to) < abs($from)} {
+        set reach [expr {$span * abs($to) / (abs($from) - abs($to))}]
         return [expr {max(1, min(4 * $span, int(ceil(1.25 * $reach))))}]
     }
     return [expr {2 * $span}]
 }
 
+# Least index at which METRIC is <= 0, or "" when none is. METRIC must
+# fall as the index rises. The root is bracketed outwards from HINT and
+# then narrowed by Illinois regula falsi, which runs close to ln(width).
 proc uskel::sizing::least_index {metric count hint} {
     if {$count < 1} {
         return ""
     }
     set last [expr {$count - 1}]
     set n [expr {min(max($hint, 0), $last)}]
-    set g [{*}$metric $n]
-    # a fails (g > 0), b passes (g <= 0); steps outwards follow the
-    # secant through the last two points, a quarter beyond the root
+    set value [{*}$metric $n]
+
+    # bracket, a failing and b passing
     set step 1
-    if {$g > 0} {
+    if {$value > 0} {
         set a $n
-        set ga $g
+        set ga $value
         while 1 {
             if {$a >= $last} { return "" }
             set b [expr {min($a + $step, $last)}]
@@ -976,7 +967,7 @@ proc uskel::sizing::least_index {metric count hint} {
         }
     } else {
         set b $n
-        set gb $g
+        set gb $value
         while 1 {
             if {$b <= 0} { return 0 }
             set a [expr {max($b - $step, 0)}]
@@ -987,20 +978,22 @@ proc uskel::sizing::least_index {metric count hint} {
             set gb $ga
         }
     }
+
+    # regula falsi
     set side 0
     while {$b - $a > 1} {
         set n [expr {int(round($a + ($b - $a) * $ga / ($ga - $gb)))}]
         if {$n <= $a} { set n [expr {$a + 1}] }
         if {$n >= $b} { set n [expr {$b - 1}] }
-        set g [{*}$metric $n]
-        if {$g > 0} {
+        set value [{*}$metric $n]
+        if {$value > 0} {
             set a $n
-            set ga $g
+            set ga $value
             if {$side == -1} { set gb [expr {$gb / 2.0}] }
             set side -1
         } else {
             set b $n
-            set gb $g
+            set gb $value
             if {$side == 1} { set ga [expr {$ga / 2.0}] }
             set side 1
         }
@@ -1008,8 +1001,7 @@ proc uskel::sizing::least_index {metric count hint} {
     return $b
 }
 
-# Index ranges {first last} of WIDTHS that share one finger count, as
-# COUNTER (a command prefix called with a width) gives it.
+# index ranges {first last} of one finger count
 proc uskel::sizing::segments {widths counter} {
     set out {}
     set first 0
@@ -1047,22 +1039,19 @@ proc uskel::sizing::segment_metric {metric first i} {
     return [{*}$metric [expr {$first + $i}]]
 }
 
-# least_drawn METRIC SEGMENTS HINT: the least index at which METRIC is
-# <= 0, over widths grouped in SEGMENTS, or "" when none passes. The
-# metric is taken to fall as the fingers widen, but a finger more makes
-# every finger narrower and the device weaker for its width, so the
-# metric jumps back at each new count. The first count whose widest
-# fingers pass is found first, then the least width within it.
+# A finger more makes every finger narrower and the device weaker for
+# its width, so the metric jumps back at each new count. The first count
+# whose widest fingers pass is found first, then the least width in it.
 proc uskel::sizing::least_drawn {metric segments hint} {
-    set k0 0
+    set start 0
     set i 0
-    foreach seg $segments {
-        if {$hint >= [lindex $seg 0] && $hint <= [lindex $seg 1]} {
-            set k0 $i
+    foreach segment $segments {
+        if {$hint >= [lindex $segment 0] && $hint <= [lindex $segment 1]} {
+            set start $i
         }
         incr i
     }
-    set k [least_index [list segment_end_metric $metric $segments] [llength $segments] $k0]
+    set k [least_index [list segment_end_metric $metric $segments] [llength $segments] $start]
     if {$k eq ""} {
         return ""
     }
@@ -1072,46 +1061,45 @@ proc uskel::sizing::least_drawn {metric segments hint} {
     return [expr {$first + $i}]
 }
 
-# The metric of a search: the worst shortfall over KEYS at SIZES, plus
-# the guard. Points are simulated one at a time, starting where the
-# last failure was, and the first failing point ends the count: its
-# sign is all that the search needs.
-proc uskel::sizing::metric_over {p sizes keys gain} {
+# Worst shortfall over KEYS plus the guard. Only its sign matters, so
+# the point that failed last is simulated first and the first failing
+# point ends the count.
+proc uskel::sizing::metric_over {parameters sizes keys gain} {
     variable guard
     variable first_point
-    set levels [dict get $p levels]
-    set ats {}
+    set levels [dict get $parameters levels]
+    set points {}
     foreach rule [rules $levels] {
         if {[dict get $rule key] in $keys} {
             foreach at [dict get $rule at] {
-                if {$at ni $ats} { lappend ats $at }
+                if {$at ni $points} { lappend points $at }
             }
         }
     }
     if {[dict exists $first_point $keys]} {
         set at [dict get $first_point $keys]
-        set ats [linsert [lsearch -all -inline -not -exact $ats $at] 0 $at]
+        set points [linsert [lsearch -all -inline -not -exact $points $at] 0 $at]
     }
     set most ""
-    foreach at $ats {
-        set figs [figures_at $p $sizes [list $at] $gain]
-        set g ""
+    foreach at $points {
+        set figures [figures_at $parameters $sizes [list $at] $gain]
+        set worst ""
         foreach rule [rules $levels] {
             if {[dict get $rule key] ni $keys || $at ni [dict get $rule at]} continue
-            set x [shortfall $rule [figure_value $figs $at [dict get $rule key]]]
-            if {$g eq "" || $x > $g} { set g $x }
+            set shortfall [shortfall $rule [figure_value $figures $at [dict get $rule key]]]
+            if {$worst eq "" || $shortfall > $worst} { set worst $shortfall }
         }
-        if {$g > 0} {
+        if {$worst > 0} {
             dict set first_point $keys $at
-            return [expr {$g + $guard}]
+            return [expr {$worst + $guard}]
         }
-        if {$most eq "" || $g > $most} { set most $g }
+        if {$most eq "" || $worst > $most} { set most $worst }
     }
     return [expr {$most + $guard}]
 }
 
-# The rules that a narrow pair misses. The lower pair's off device falls
-# with the pair's width too, because a wider pair lifts the tail node.
+# A wider pair lifts the tail node, so the lower off share is a pair
+# rule too.
 proc uskel::sizing::pair_keys {levels} {
     if {$levels == 2} {
         return {gain off_upper off_lower margin_tail}
@@ -1119,34 +1107,29 @@ proc uskel::sizing::pair_keys {levels} {
     return {gain off_upper margin_tail}
 }
 
-# Each pair width tried gets its own lower pair and tail. The three lean
-# on one another in opposite ways (a wider pair needs a narrower tail
-# and a wider lower pair, a wider tail and a wider lower pair need a
-# wider pair), so sizing them in turn can swap between neighbouring
-# drawn widths without end. The search then finds the narrowest pair
-# that meets its rules with its own lower pair and tail.
-proc uskel::sizing::pair_metric {p index} {
+# Every pair width tried gets its own lower pair and tail, because
+# sizing the three in turn can swap between neighbouring widths without
+# end. The off share is taken to fall with width within one finger
+# count. It does over the swept range (make study), although the off
+# device's own leakage grows with width.
+proc uskel::sizing::pair_metric {parameters index} {
     variable pairs
     variable tails
     variable guard
     set wpair [lindex $pairs $index]
-    lassign [stack_for $p $wpair] wlower wtail
+    lassign [stack_for $parameters $wpair] wlower wtail
     if {$wtail eq ""} {
-        set figs [figures_at $p [list $wpair $wlower [lindex $tails end]] $::uskel::sizing::stack_at 0]
-        return [expr {[lindex [worst_shortfall [dict get $p levels] $figs stack] 0] + $guard}]
+        set figures [figures_at $parameters [list $wpair $wlower [lindex $tails end]] $::uskel::sizing::stack_at 0]
+        return [expr {[lindex [worst_shortfall [dict get $parameters levels] $figures stack] 0] + $guard}]
     }
-    return [metric_over $p [list $wpair $wlower $wtail] [pair_keys [dict get $p levels]] 1]
+    return [metric_over $parameters [list $wpair $wlower $wtail] [pair_keys [dict get $parameters levels]] 1]
 }
 
-# {wlower wtail} for WPAIR: the narrowest lower pair that keeps the drop
-# and the narrowest tail that closes the stack, 0 for the lower pair of
-# levels 1 and "" for a tail when none up to the widest closes it. The
-# mirrored tail's current moves the drop and the drop moves the stack,
-# so the two are sized in turn. A wider tail carries more current and
-# needs a wider lower pair, which lets the tail narrow again, so the
-# turns can swap between neighbouring widths; then the wider of each
-# is taken, where both rules are checked once more.
-proc uskel::sizing::stack_for {p wpair} {
+# The lower pair and the tail are sized in turn, because the tail
+# current moves the drop and the drop moves the stack. When the turns
+# swap between neighbouring widths, the wider of each is taken and both
+# rules are checked again.
+proc uskel::sizing::stack_for {parameters wpair} {
     variable pairs
     variable tails
     variable stacks
@@ -1158,29 +1141,31 @@ proc uskel::sizing::stack_for {p wpair} {
     set wtail [lindex $tails $tail_hint]
     set found {}
     while 1 {
-        set wlower [lower_for $p $wpair $wtail]
+        set wlower [lower_for $parameters $wpair $wtail]
         dict set found $wtail $wlower
-        set it [least_drawn [list tail_metric $p $wpair $wlower] \
+        set index [least_drawn [list tail_metric $parameters $wpair $wlower] \
             $::uskel::sizing::tail_segments $tail_hint]
-        if {$it eq ""} {
+        if {$index eq ""} {
             set result [list $wlower ""]
             break
         }
-        set tail_hint $it
-        set next [lindex $tails $it]
+        set tail_hint $index
+        set next [lindex $tails $index]
         if {$next == $wtail} {
             set result [list $wlower $wtail]
             break
         }
+
+        # swapping widths
         if {[dict exists $found $next]} {
             set cycle [lrange [dict keys $found] [lsearch -exact [dict keys $found] $next] end]
             set wtail [lindex [lsort -real $cycle] end]
             set wlower 0
-            foreach t $cycle {
-                set wlower [expr {max($wlower, [dict get $found $t])}]
+            foreach width $cycle {
+                set wlower [expr {max($wlower, [dict get $found $width])}]
             }
-            if {[lower_metric $p $wpair $wtail [lsearch -exact $pairs $wlower]] > 0
-                    || [tail_metric $p $wpair $wlower [lsearch -exact $tails $wtail]] > 0} {
+            if {[lower_metric $parameters $wpair $wtail [lsearch -exact $pairs $wlower]] > 0
+                    || [tail_metric $parameters $wpair $wlower [lsearch -exact $tails $wtail]] > 0} {
                 error "uskel::size: the lower pair and tail swap between widths at\
                     wpair $wpair um, and the wider of each ($wlower um, $wtail um)\
                     misses the drop or the stack"
@@ -1198,43 +1183,42 @@ proc uskel::sizing::stack_for {p wpair} {
     return $result
 }
 
-# the narrowest drawn lower pair that keeps the drop at WPAIR and
-# WTAIL; 0 for levels 1
-proc uskel::sizing::lower_for {p wpair wtail} {
+# narrowest lower pair that keeps the drop, 0 for levels 1
+proc uskel::sizing::lower_for {parameters wpair wtail} {
     variable pairs
     variable pair_segments
     variable lower_ratio
     variable drop_max
-    if {[dict get $p levels] == 1} {
+    if {[dict get $parameters levels] == 1} {
         return 0
     }
-    set il [least_drawn [list lower_metric $p $wpair $wtail] $pair_segments \
+    set index [least_drawn [list lower_metric $parameters $wpair $wtail] $pair_segments \
         [nearest_index $pairs [expr {$wpair * $lower_ratio}]]]
-    if {$il eq ""} {
-        set figs [figures_at $p [list $wpair [lindex $pairs end] $wtail] [all_points] 0]
-        lassign [worst_of 2 $figs drop_lower] at v
-        error "uskel::size: the conducting lower device drops [fmt $v] V\
+    if {$index eq ""} {
+        set figures [figures_at $parameters [list $wpair [lindex $pairs end] $wtail] [all_points] 0]
+        lassign [worst_of 2 $figures drop_lower] at value
+        error "uskel::size: the conducting lower device drops [fmt $value] V\
             at [at_text $at] even at the widest [lindex $pairs end] um,\
             limit $drop_max V (wpair $wpair um, wtail $wtail um)"
     }
-    set lower_ratio [expr {[lindex $pairs $il] / $wpair}]
-    return [lindex $pairs $il]
+    set lower_ratio [expr {[lindex $pairs $index] / $wpair}]
+    return [lindex $pairs $index]
 }
 
-proc uskel::sizing::lower_metric {p wpair wtail index} {
+proc uskel::sizing::lower_metric {parameters wpair wtail index} {
     variable pairs
-    return [metric_over $p [list $wpair [lindex $pairs $index] $wtail] drop_lower 0]
+    return [metric_over $parameters [list $wpair [lindex $pairs $index] $wtail] drop_lower 0]
 }
 
-proc uskel::sizing::tail_metric {p wpair wlower index} {
+proc uskel::sizing::tail_metric {parameters wpair wlower index} {
     variable tails
-    return [metric_over $p [list $wpair $wlower [lindex $tails $index]] stack 0]
+    return [metric_over $parameters [list $wpair $wlower [lindex $tails $index]] stack 0]
 }
 
-proc uskel::sizing::ref_width {p wtail} {
+proc uskel::sizing::ref_width {parameters wtail} {
     variable iref
     variable wmin
-    set wref [snap [expr {$wtail * $iref / [dict get $p iss]}] near]
+    set wref [snap [expr {$wtail * $iref / [dict get $parameters iss]}] near]
     if {$wref < $wmin} {
         error "uskel::size: reference width $wref um (wtail $wtail um * iref / iss)\
             is below the kit's least width $wmin um"
@@ -1245,8 +1229,8 @@ proc uskel::sizing::ref_width {p wtail} {
 # ---- uskel::size ----------------------------------------------------
 
 proc uskel::size {args} {
-    set p [uskel::sizing::check_args $args]
-    return [uskel::sizing::run $p]
+    set parameters [uskel::sizing::check_args $args]
+    return [uskel::sizing::run $parameters]
 }
 
 proc uskel::sizing::fmt {x {digits 4}} {
@@ -1265,8 +1249,8 @@ proc uskel::sizing::rule_name {key} {
 
 # ---- sizing steps -------------------------------------------------
 
-# Derived parameters of one call; also sets the search state.
-proc uskel::sizing::setup {p} {
+# derived parameters and search state
+proc uskel::sizing::setup {parameters} {
     variable iref
     variable wmax
     variable rppd_w
@@ -1277,18 +1261,19 @@ proc uskel::sizing::setup {p} {
     variable memo
     variable applied
 
-    set iss [dict get $p iss]
-    set swing [dict get $p swing]
-    set levels [dict get $p levels]
-    set ltail [snap [dict get $p ltail] near]
-    set rl [expr {$swing / $iss}]
+    set iss [dict get $parameters iss]
+    set swing [dict get $parameters swing]
+    set levels [dict get $parameters levels]
+    set ltail [snap [dict get $parameters ltail] near]
+    set resistance [expr {$swing / $iss}]
     set scale [expr {$iss / 200e-6}]
     variable ratio [expr {max(1, int(round($iss / $iref)))}]
 
-    # the load needs no search: R = swing / iss at w = 1.0 um
-    set rppd_l [snap [rppd_length $rl $rppd_w] near]
+    # load, R = swing / iss at w = 1.0 um
+    set rppd_l [snap [rppd_length $resistance $rppd_w] near]
     set rppd_r [rppd_res $rppd_l $rppd_w]
 
+    # drawn widths
     set pairs [pair_widths $wmax]
     set tails [tail_widths $ratio $wmax]
     set pair_segments [segments $pairs pair_count]
@@ -1297,7 +1282,7 @@ proc uskel::sizing::setup {p} {
         error "uskel::size: no tail of $ratio reference copies can be drawn up to $wmax um"
     }
 
-    # starting guesses, from the drive-2 records at 350 mV
+    # starting guesses from the drive-2 records at 350 mV
     set start [nearest_index $pairs [expr {($levels == 1 ? 7.3 : 10.8) * $scale}]]
     variable lower_ratio 1.6
     variable tail_hint [nearest_index $tails [expr {($levels == 1 ? 30.0 : 33.0) * $scale}]]
@@ -1308,13 +1293,12 @@ proc uskel::sizing::setup {p} {
 
     set sizes [dict create wpair [lindex $pairs $start] wlower [expr {17.0 * $scale}] \
         wtail [lindex $tails $tail_hint] ltail $ltail rppd_l $rppd_l]
-    return [dict create iss $iss swing $swing levels $levels ltail $ltail rl $rl \
+    return [dict create iss $iss swing $swing levels $levels ltail $ltail rl $resistance \
         rppd_l $rppd_l rppd_r $rppd_r start $start sizes $sizes]
 }
 
-# Refusal when no drawn pair meets its rules: the stack or the pair
-# rules that fail at the widest pair.
-proc uskel::sizing::no_pair_error {p levels} {
+# refusal with the stack or pair rules missed at the widest pair
+proc uskel::sizing::no_pair_error {parameters levels} {
     variable pairs
     variable tails
     variable corners
@@ -1322,32 +1306,36 @@ proc uskel::sizing::no_pair_error {p levels} {
     variable stack_gap
     variable wmax
 
-    set iss [dict get $p iss]
-    set swing [dict get $p swing]
+    set iss [dict get $parameters iss]
+    set swing [dict get $parameters swing]
     set wpair [lindex $pairs end]
-    lassign [stack_for $p $wpair] wlower wtail
+    lassign [stack_for $parameters $wpair] wlower wtail
+
+    # open stack
     if {$wtail eq ""} {
         set wtail [lindex $tails end]
-        set figs [figures_at $p [list $wpair $wlower $wtail] $stack_at 0]
-        set at [lindex [worst_shortfall $levels $figs stack] 2]
-        set m [dict get $figs $at]
-        set margin [dict get $m stack]
+        set figures [figures_at $parameters [list $wpair $wlower $wtail] $stack_at 0]
+        set at [lindex [worst_shortfall $levels $figures stack] 2]
+        set point [dict get $figures $at]
+        set margin [dict get $point stack]
         set vdd [dict get $corners ss vdd]
-        set ltail [snap [dict get $p ltail] near]
-        set parts "V_GS(upper) [fmt [dict get $m vgs_upper]] V"
+        set ltail [snap [dict get $parameters ltail] near]
+        set parts "V_GS(upper) [fmt [dict get $point vgs_upper]] V"
         if {$levels == 2} {
-            append parts " + V_DS(lower) [fmt [dict get $m vds_lower]] V"
+            append parts " + V_DS(lower) [fmt [dict get $point vds_lower]] V"
         }
-        append parts " + V_DSAT(tail) [fmt [dict get $m vdsat_tail]] V + $stack_gap V"
+        append parts " + V_DSAT(tail) [fmt [dict get $point vdsat_tail]] V + $stack_gap V"
         error "uskel::size: stack does not close at [at_text $at], $vdd V:\
             $parts = [fmt [expr {$vdd - $margin}]] V > VDD $vdd V\
-            (margin [fmt $margin] V; tail node [fmt [dict get $m vtail]] V;\
+            (margin [fmt $margin] V; tail node [fmt [dict get $point vtail]] V;\
             wtail $wtail um at ltail $ltail um and wpair $wpair um,\
             the widest drawn up to $wmax um)"
     }
-    set figs [figures_at $p [list $wpair $wlower $wtail] [all_points] 1]
+
+    # pair rules
+    set figures [figures_at $parameters [list $wpair $wlower $wtail] [all_points] 1]
     set texts {}
-    foreach miss [judge $levels $figs] {
+    foreach miss [judge $levels $figures] {
         if {[dict get $miss key] in [pair_keys $levels]} {
             lappend texts [dict get $miss text]
         }
@@ -1356,9 +1344,8 @@ proc uskel::sizing::no_pair_error {p levels} {
         meets its rules (iss $iss A, swing $swing V): [join $texts {; }]"
 }
 
-# The rule that holds the pair at its width, taken from the next
-# narrower drawn width, which the search has simulated.
-proc uskel::sizing::binding_rule {p levels index} {
+# rule that binds the pair, from the next narrower width
+proc uskel::sizing::binding_rule {parameters levels index} {
     variable pairs
     variable tails
     variable stack_at
@@ -1366,23 +1353,24 @@ proc uskel::sizing::binding_rule {p levels index} {
         return "least drawn width"
     }
     set narrower [lindex $pairs $index-1]
-    lassign [stack_for $p $narrower] lower tail
+    lassign [stack_for $parameters $narrower] lower tail
     if {$tail eq ""} {
-        set figs [figures_at $p [list $narrower $lower [lindex $tails end]] $stack_at 0]
-        lassign [worst_shortfall $levels $figs stack] shortfall key at
+        set figures [figures_at $parameters [list $narrower $lower [lindex $tails end]] $stack_at 0]
+        lassign [worst_shortfall $levels $figures stack] shortfall key at
     } else {
-        set figs [figures_at $p [list $narrower $lower $tail] [all_points] 1]
-        lassign [worst_shortfall $levels $figs [pair_keys $levels]] shortfall key at
+        set figures [figures_at $parameters [list $narrower $lower $tail] [all_points] 1]
+        lassign [worst_shortfall $levels $figures [pair_keys $levels]] shortfall key at
     }
     return "[rule_name $key] at $at"
 }
 
-# Every rule simulated afresh at the widths found; refuses on a miss.
-proc uskel::sizing::final_check {p levels wpair wlower wtail} {
+# The switch and M3 margins fall with width, so every rule is simulated
+# afresh at the widths found.
+proc uskel::sizing::final_check {parameters levels wpair wlower wtail} {
     variable memo
     set memo {}
-    set figs [figures_at $p [list $wpair $wlower $wtail] [all_points] 1]
-    set misses [judge $levels $figs]
+    set figures [figures_at $parameters [list $wpair $wlower $wtail] [all_points] 1]
+    set misses [judge $levels $figures]
     if {[llength $misses]} {
         set texts {}
         foreach miss $misses {
@@ -1394,13 +1382,12 @@ proc uskel::sizing::final_check {p levels wpair wlower wtail} {
         }
         append what ", wtail $wtail um"
         error "uskel::size: refused, [llength $misses] rule(s) missed at $what\
-            (iss [dict get $p iss] A, swing [dict get $p swing] V, levels $levels): [join $texts {; }]"
+            (iss [dict get $parameters iss] A, swing [dict get $parameters swing] V, levels $levels): [join $texts {; }]"
     }
-    return $figs
+    return $figures
 }
 
-# The load as the kit's rppd simulates it at tt, 27 C, against the
-# model formula that set its length.
+# simulated load against the model formula
 proc uskel::sizing::load_check {swing rppd_l rppd_r} {
     variable rppd_w
     variable rppd_tol
@@ -1418,7 +1405,7 @@ proc uskel::sizing::load_check {swing rppd_l rppd_r} {
     return $simulated
 }
 
-# Input charge of the schematic buffer over one swing, at tt, 27 C.
+# schematic input charge over one swing
 proc uskel::sizing::input_charge {swing} {
     set out [batch tt [list "destroy all" "tran 0.5p 1n" \
         "meas tran charge integ i(va) from=0 to=1n"]]
@@ -1430,7 +1417,7 @@ proc uskel::sizing::input_charge {swing} {
     return $cin
 }
 
-proc uskel::sizing::record {p derived widths figs wpair_rule rsim cin} {
+proc uskel::sizing::record {parameters derived widths figures wpair_rule simulated cin} {
     variable iref
     variable lpair
     variable llower
@@ -1445,108 +1432,111 @@ proc uskel::sizing::record {p derived widths figs wpair_rule rsim cin} {
     set levels [dict get $derived levels]
     set ltail [dict get $derived ltail]
 
-    # sizes, in the order of the sizing rules
-    set rec [dict create iss [format %g [dict get $derived iss]] \
+    # sizes
+    set record [dict create iss [format %g [dict get $derived iss]] \
         swing [format %g [dict get $derived swing]] \
-        fanout [format %g [dict get $p fanout]] levels $levels]
-    dict set rec wtail $wtail
-    dict set rec ltail $ltail
-    dict set rec wref $wref
-    dict set rec lref $ltail
-    dict set rec iref [format %g $iref]
-    dict set rec wpair $wpair
-    dict set rec lpair [format %.3f $lpair]
+        fanout [format %g [dict get $parameters fanout]] levels $levels]
+    dict set record wtail $wtail
+    dict set record ltail $ltail
+    dict set record wref $wref
+    dict set record lref $ltail
+    dict set record iref [format %g $iref]
+    dict set record wpair $wpair
+    dict set record lpair [format %.3f $lpair]
     if {$levels == 2} {
-        dict set rec wlower $wlower
-        dict set rec llower [format %.3f $llower]
+        dict set record wlower $wlower
+        dict set record llower [format %.3f $llower]
     }
-    dict set rec tail_fingers [expr {$ratio * [uskel::circuit::reference_fingers $wref]}]
-    dict set rec pair_fingers [uskel::circuit::fingers $wpair pair]
+    dict set record tail_fingers [expr {$ratio * [uskel::circuit::reference_fingers $wref]}]
+    dict set record pair_fingers [uskel::circuit::fingers $wpair pair]
     if {$levels == 2} {
-        dict set rec lower_fingers [uskel::circuit::fingers $wlower pair]
+        dict set record lower_fingers [uskel::circuit::fingers $wlower pair]
     }
 
     # stack sums at ss
     foreach at $stack_at {
         set tag [string map {- m} [lindex [split $at /] 1]]
-        set m [dict get $figs $at]
-        dict set rec vgs_upper_ss_$tag [fmt [dict get $m vgs_upper]]
+        set point [dict get $figures $at]
+        dict set record vgs_upper_ss_$tag [fmt [dict get $point vgs_upper]]
         if {$levels == 2} {
-            dict set rec vds_lower_ss_$tag [fmt [dict get $m vds_lower]]
+            dict set record vds_lower_ss_$tag [fmt [dict get $point vds_lower]]
         }
-        dict set rec vtail_ss_$tag [fmt [dict get $m vtail]]
-        dict set rec vdsat_tail_ss_$tag [fmt [dict get $m vdsat_tail]]
-        dict set rec stack_margin_ss_$tag [fmt [dict get $m stack]]
+        dict set record vtail_ss_$tag [fmt [dict get $point vtail]]
+        dict set record vdsat_tail_ss_$tag [fmt [dict get $point vdsat_tail]]
+        dict set record stack_margin_ss_$tag [fmt [dict get $point stack]]
     }
 
     # load and input capacitance
-    dict set rec rl [format %.1f [dict get $derived rl]]
-    dict set rec rppd_w [format %.3f $rppd_w]
-    dict set rec rppd_l [dict get $derived rppd_l]
-    dict set rec rppd_r [format %.1f [dict get $derived rppd_r]]
-    dict set rec rppd_r_tt [format %.1f $rsim]
-    dict set rec cin_upper [format %.4e $cin]
-    dict set rec cload [format %.4e [expr {[dict get $p fanout] * ($cin + $wire_cap)}]]
+    dict set record rl [format %.1f [dict get $derived rl]]
+    dict set record rppd_w [format %.3f $rppd_w]
+    dict set record rppd_l [dict get $derived rppd_l]
+    dict set record rppd_r [format %.1f [dict get $derived rppd_r]]
+    dict set record rppd_r_tt [format %.1f $simulated]
+    dict set record cin_upper [format %.4e $cin]
+    dict set record cload [format %.4e [expr {[dict get $parameters fanout] * ($cin + $wire_cap)}]]
 
-    # the worst of each figure, where it is worst
-    dict for {key worst} [summary $levels $figs] {
-        lassign $worst at v
+    # worst of each figure
+    dict for {key worst} [summary $levels $figures] {
+        lassign $worst at value
         switch -- $key {
             stack   continue
-            gain    { set v [format %.4f $v] }
-            off_upper - off_lower { set v [format %.5f $v] }
-            default { set v [fmt $v 5] }
+            gain    { set value [format %.4f $value] }
+            off_upper - off_lower { set value [format %.5f $value] }
+            default { set value [fmt $value 5] }
         }
-        dict set rec $key [list $at $v]
+        dict set record $key [list $at $value]
     }
-    dict set rec wpair_rule $wpair_rule
+    dict set record wpair_rule $wpair_rule
+
+    # corners
     set corner_list {}
     foreach corner [dict keys $corners] {
-        foreach t $temps {
-            lappend corner_list [list $corner [dict get $corners $corner vdd] $t]
+        foreach temp $temps {
+            lappend corner_list [list $corner [dict get $corners $corner vdd] $temp]
         }
     }
-    dict set rec corners $corner_list
-    return $rec
+    dict set record corners $corner_list
+    return $record
 }
 
-proc uskel::sizing::run {p} {
+proc uskel::sizing::run {parameters} {
     variable pairs
     variable pair_segments
     variable memo
     variable applied
     variable stacks
-    variable s
+    variable session
 
-    set derived [setup $p]
+    set derived [setup $parameters]
     set levels [dict get $derived levels]
-    set s [session_open]
+    set session [session_open]
     try {
-        load_deck tt [bench_deck tt $p [dict get $derived sizes]]
-        load_deck ss [bench_deck ss $p [dict get $derived sizes]]
+        load_deck tt [bench_deck tt $parameters [dict get $derived sizes]]
+        load_deck ss [bench_deck ss $parameters [dict get $derived sizes]]
 
-        # upper pair and M3, each width with its own lower pair and tail
-        set index [least_drawn [list pair_metric $p] $pair_segments [dict get $derived start]]
+        # upper pair, each width with its own lower pair and tail
+        set index [least_drawn [list pair_metric $parameters] $pair_segments [dict get $derived start]]
         if {$index eq ""} {
-            no_pair_error $p $levels
+            no_pair_error $parameters $levels
         }
         set wpair [lindex $pairs $index]
-        lassign [stack_for $p $wpair] wlower wtail
-        set wpair_rule [binding_rule $p $levels $index]
-        set figs [final_check $p $levels $wpair $wlower $wtail]
-        set wref [ref_width $p $wtail]
+        lassign [stack_for $parameters $wpair] wlower wtail
+        set wpair_rule [binding_rule $parameters $levels $index]
+        set figures [final_check $parameters $levels $wpair $wlower $wtail]
+        set wref [ref_width $parameters $wtail]
 
+        # load and input charge at tt
         set_width {XBA XBAN} $wpair tt
         set_width {XBT XBTC} $wtail tt
-        set rsim [load_check [dict get $derived swing] [dict get $derived rppd_l] \
+        set simulated [load_check [dict get $derived swing] [dict get $derived rppd_l] \
             [dict get $derived rppd_r]]
         set cin [input_charge [dict get $derived swing]]
     } finally {
-        session_close $s
-        set s {}
+        session_close $session
+        set session {}
         set memo {}
         set applied {}
         set stacks {}
     }
-    return [record $p $derived [list $wpair $wlower $wtail $wref] $figs $wpair_rule $rsim $cin]
+    return [record $parameters $derived [list $wpair $wlower $wtail $wref] $figures $wpair_rule $simulated $cin]
 }

@@ -10,7 +10,7 @@ foreach part {template library size circuit record views} {
     source [file join $uskel::root tcl $part.tcl]
 }
 
-# Layout parts need Magic's commands and the kit's generators.
+# layout parts, Magic only
 if {[info commands ::magic::gencell] ne ""} {
     source [file join $uskel::root tcl draw.tcl]
     foreach part [lsort [glob -directory [file join $uskel::root tcl cells] *.tcl]] {

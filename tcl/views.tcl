@@ -6,7 +6,7 @@ namespace eval uskel::views {}
 
 # ---- numbers ------------------------------------------------------
 
-# SPICE value in um with a u suffix, trailing zeros dropped.
+# um value with a u suffix
 proc uskel::views::microns {value} {
     if {![string is double -strict $value] || $value <= 0} {
         error "bad device dimension '$value'"
@@ -104,8 +104,8 @@ proc uskel::views::site_lef {command} {
 
 # ---- datasheet ----------------------------------------------------
 
-# One row: cell, width, height, area, tail current, R_L. R_L is the
-# load as the kit's rppd model gives it at tt, 27 C in the sizing run.
+# R_L is the load that the sizing simulated with the kit's rppd at
+# tt, 27 C, not the formula value.
 proc uskel::views::datasheet_row {circuit width} {
     set height $uskel::template::site_height
     set record [dict get $circuit record]
@@ -124,7 +124,7 @@ proc uskel::views::datasheet_row {circuit width} {
 
 # ---- sizing table -------------------------------------------------
 
-# Datasheet table of the drive-2 record that the buffer is drawn from.
+# sizing table of the drawn buffer
 proc uskel::views::sizing_table {circuit command} {
     set record [dict get $circuit record]
     set shape [dict get $circuit shape]

@@ -15,7 +15,7 @@ class Cases:
             try:
                 function()
                 self.results.append((title, None))
-            except Exception as error:  # a failed case is reported, not raised
+            except Exception as error:  # reported, not raised
                 self.results.append((title, f"{type(error).__name__}: {error}"))
             return function
         return wrap

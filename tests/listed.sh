@@ -3,8 +3,6 @@
 #  listed.sh  Runs an own check against its pending row
 # ------------------------------------------------------------------
 # usage: listed.sh KEY COMMAND...
-# A failing check passes here only while KEY is a row of
-# signoff/pending, and a row whose check passes must be removed.
 set -u
 if [ $# -lt 2 ]; then
     echo "usage: listed.sh KEY COMMAND..." >&2
@@ -15,6 +13,8 @@ shift
 pending=${PENDING:-signoff/pending}
 [ -f "$pending" ] || { echo "listed: no $pending" >&2; exit 2; }
 
+# A failing check passes only while KEY is a row of signoff/pending,
+# and a passing check must not be listed.
 listed=0
 if awk -v key="$key" '$1 == key { found = 1 } END { exit !found }' "$pending"; then
     listed=1

@@ -2,20 +2,19 @@
 # ------------------------------------------------------------------
 #  run.sh  Runs the project's own tests and sums their counts
 # ------------------------------------------------------------------
-
-# Each test prints one line 'NAME: N passed, N failed' last. With
-# --summary, the totals of the last run are printed again, so that they
-# close the output of 'make check' after signoff's own report.
 set -u
 cd "$(dirname "$0")/.."
 summary=build/tests/summary.txt
 
+# --summary repeats the last totals, so they close the output of
+# make check after signoff's own report.
 if [ "${1:-}" = "--summary" ]; then
     [ -f "$summary" ] || { echo "tests: no summary, the tests did not run"; exit 1; }
     cat "$summary"
     exit 0
 fi
 
+# every test, one count line each
 mkdir -p build/tests
 passed=0
 failed=0

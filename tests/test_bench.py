@@ -25,8 +25,7 @@ CASES = ROOT / "tests" / "cases" / "bench"
 WORK = Path(tempfile.mkdtemp(prefix="uskel_bench_"))
 case = Cases("bench")
 
-# Loads of the hand-written buffer at res_typ and 27 C, from the kit's
-# numbers by hand: 260 * l / (1 + 0.006 + 0.006) + 2 * 35 ohm.
+# hand loads at res_typ, 27 C, 260 * l / (1 + 0.006 + 0.006) + 2 * 35 ohm
 LOAD_7U = 1868.419
 LOAD_8U = 2125.336
 
@@ -510,7 +509,7 @@ def _():
     folder = copy_case("dc")
     replace(folder / "cells.spice", "X6 Y VDD VDD rppd l=7u w=1u",
             "X6 Y MID VDD rppd l=3.5u w=1u\nX8 MID VDD VDD rppd l=3.5u w=1u")
-    # Each half has its own two contact ends: 260 * 3.5 / 1.012 + 70, twice.
+    # two halves, each 260 * 3.5 / 1.012 + 70 with its own contact ends
     series = 2 * (260 * 3.5 / 1.012 + 70)
     near(dc_figures_of(folder)["swing_error_pct"], abs(0.38 / (series * 202e-6) - 1) * 100, 2e-3)
 

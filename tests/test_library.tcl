@@ -38,7 +38,7 @@ proc fails {script pattern} {
     return failed
 }
 
-# Cell names of signoff/uskel.toml: [library] cells and every [[cell]].
+# cell names in signoff/uskel.toml
 proc toml_cells {path} {
     set text [slurp $path]
     if {![regexp {\n\[library\][^\[]*?\ncells\s*=\s*\[([^\]]*)\]} $text -> list]} {
@@ -103,7 +103,7 @@ proc toml_cells {path} {
         [expr {$uskel::char::swing == $uskel::library::swing}]
 } -result {{A A_N Y Y_N VBN VDD VSS} filler 1}
 
-# Each [[cell]] block of signoff/uskel.toml as {name legal levels}.
+# [[cell]] blocks as {name legal levels}
 proc toml_cell_keys {path} {
     set result {}
     foreach block [lrange [split [string map [list "\n\[\[cell\]\]" \x01] [slurp $path]] \x01] 1 end] {

@@ -19,9 +19,7 @@ file mkdir $tmp
 
 # ---- synthetic waveforms --------------------------------------------
 
-# A table of the two stage pairs sampled every ps. Each differential is
-# -0.35 V, moves linearly to +0.35 V over 20 ps starting at its rise
-# time and back over 20 ps starting at its fall time, so that it
+# Each differential ramps between -0.35 V and +0.35 V in 20 ps, so it
 # crosses zero 10 ps after each start. An empty time draws no edge.
 proc ramp {time start stop} {
     if {$start eq "" || $time <= $start} { return 0.0 }
@@ -169,7 +167,7 @@ test cells-3 {a width off the drawing grid fails} -body {
     uskel::study::cells_text $record 7.21
 } -returnCodes error -result {pair width 7.21 um is drawn as 7.28 um}
 
-# a kit folder, and tools that do nothing but exit with CODE
+# fake kit and tools
 proc fake_tools {{code 1}} {
     set kit [file join $::tmp kit ihp-sg13g2 libs.tech ngspice]
     file mkdir $kit [file join $::tmp bin]
@@ -214,7 +212,7 @@ test chain-4 {a missing PDK_ROOT fails} -setup {
 
 # ---- rules and rows --------------------------------------------------
 
-# figures that meet every rule, at every point
+# figures passing every rule
 set points {tt/-40 tt/27 tt/120 ss/-40 ss/27 ss/120}
 proc passing {} {
     set figures {}
@@ -224,7 +222,7 @@ proc passing {} {
     return $figures
 }
 
-# FIGURES with one figure changed
+# one figure changed
 proc altered {figures at key value} {
     dict set figures $at $key $value
     return $figures
@@ -308,7 +306,7 @@ test rst-1 {generated line first, then the sentence, then a simple table} {
 # ---- summary ---------------------------------------------------------
 
 set passed $::tcltest::numTests(Passed)
-set failed $::tcltest::numTests(Failed)
+set failed [expr {$::tcltest::numTests(Failed) + $::tcltest::numTests(Skipped)}]
 ::tcltest::cleanupTests
 file delete -force $tmp
 puts "pair_sweep: $passed passed, $failed failed"

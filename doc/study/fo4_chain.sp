@@ -2,8 +2,7 @@ Fan-out-of-4 chain of uskel_buf_2
 * ------------------------------------------------------------------
 *  fo4_chain.sp  Fan-out-of-4 chain of schematic uskel_buf_2
 * ------------------------------------------------------------------
-* corner.sp holds the corner's .lib lines, .temp and vdd. cells.sp
-* defines uskel_buf_2 and uskel_bias. Both are written beside the deck.
+* pair_sweep.tcl writes corner.sp and cells.sp beside this deck.
 
 .include corner.sp
 .include cells.sp
@@ -65,8 +64,8 @@ c5n    D5_N 0 {4 * wire}
 .control
 set wr_vecnames
 set wr_singlescale
-* A 5 ps step limit puts the crossings within 0.1 ps of a 0.5 ps limit
-* at a sixth of the run time.
+* A 5 ps step limit puts the crossings within 0.1 ps of those of a
+* 0.5 ps limit, at a sixth of the run time.
 tran 1p 4.2n 0 5p
 wrdata chain.data v(d2) v(d2_n) v(d3) v(d3_n)
 quit

@@ -4,7 +4,6 @@
 
 # Run from the project root (make study):
 #   tclsh doc/study/pair_sweep.tcl ?-out FILE? ?-work DIR?
-# Defaults: -out doc/pair_sweep.rst, -work build/study/pair_sweep.
 
 set study_root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
 foreach part {tcl/template.tcl tcl/circuit.tcl tcl/size.tcl tcl/views.tcl char/cin.tcl} {
@@ -16,7 +15,8 @@ namespace eval uskel::study {
     variable command   "tclsh doc/study/pair_sweep.tcl"
     variable deck      [file join $::study_root doc study fo4_chain.sp]
     variable arguments {iss 200e-6 swing 0.35 fanout 4 ltail 1.0}
-    # rows every 0.4 um, down to three rows past the first tail miss
+
+    # row spacing and depth
     variable spacing   0.4
     variable beyond    3
     variable corners   {tt ss}
@@ -26,7 +26,7 @@ namespace eval uskel::study {
 
 # ---- waveforms ----------------------------------------------------
 
-# wrdata columns, with wr_vecnames and wr_singlescale set
+# wrdata table by column
 proc uskel::study::read_table {path} {
     variable number_pattern
     if {![file isfile $path] || ![file readable $path]} {
@@ -101,7 +101,7 @@ proc uskel::study::crossings {times values} {
     return $found
 }
 
-# delays of a stage that does not invert
+# delays of a non-inverting stage
 proc uskel::study::stage_delays {table input output} {
     set times [column $table time]
     set edges {}
@@ -131,7 +131,7 @@ proc uskel::study::stage_delays {table input output} {
 
 # ---- netlists -----------------------------------------------------
 
-# the record that tcl/build.tcl draws the buffer from
+# record of the drawn buffer
 proc uskel::study::drive_record {} {
     variable arguments
     set own [uskel::size {*}$arguments levels 1]
@@ -152,11 +152,10 @@ proc uskel::study::cells_text {record width} {
 
 # ---- sizing figures -----------------------------------------------
 
-# The sizing's own benches, opened as uskel::size opens them, at forced
-# widths. Widths are taken in order until STOP returns 1.
+# sizing benches at forced widths
 proc uskel::study::sizing_figures {record widths stop} {
-    namespace upvar ::uskel::sizing ratio ratio memo memo applied applied s session
-    set p [uskel::sizing::check_args [concat [dict filter $record key iss swing fanout ltail] levels 1]]
+    namespace upvar ::uskel::sizing ratio ratio memo memo applied applied session session
+    set parameters [uskel::sizing::check_args [concat [dict filter $record key iss swing fanout ltail] levels 1]]
     set ratio [expr {max(1, int(round([dict get $record iss] / [dict get $record iref])))}]
     set wtail [dict get $record wtail]
     set sizes [dict create wpair [lindex $widths 0] wlower 0 wtail $wtail \
@@ -167,10 +166,10 @@ proc uskel::study::sizing_figures {record widths stop} {
     set session [uskel::sizing::session_open]
     try {
         foreach corner {tt ss} {
-            uskel::sizing::load_deck $corner [uskel::sizing::bench_deck $corner $p $sizes]
+            uskel::sizing::load_deck $corner [uskel::sizing::bench_deck $corner $parameters $sizes]
         }
         foreach width $widths {
-            set figures [uskel::sizing::figures_at $p [list $width 0 $wtail] [uskel::sizing::all_points] 1]
+            set figures [uskel::sizing::figures_at $parameters [list $width 0 $wtail] [uskel::sizing::all_points] 1]
             dict set result $width $figures
             if {[{*}$stop $width $figures]} break
         }
@@ -183,7 +182,7 @@ proc uskel::study::sizing_figures {record widths stop} {
     return $result
 }
 
-# rule keys missed, in the sizing's rule order
+# rules missed, in rule order
 proc uskel::study::missed {figures} {
     set keys {}
     foreach miss [uskel::sizing::judge 1 $figures] {
@@ -195,7 +194,7 @@ proc uskel::study::missed {figures} {
 
 # ---- rows ---------------------------------------------------------
 
-# stop a few rows past the first tail miss
+# stop past the tail floor
 proc uskel::study::past_floor {width figures} {
     variable spacing
     variable beyond
@@ -206,8 +205,7 @@ proc uskel::study::past_floor {width figures} {
     return [expr {$first_tail ne "" && $width < $first_tail - $beyond * $spacing - 1e-6}]
 }
 
-# The sweep must agree with the sizing at the chosen width and on the
-# rule that binds one width down.
+# agreement with the sizing
 proc uskel::study::agreement {record figures} {
     set chosen [dict get $record wpair]
     set swept [dict keys $figures]
@@ -229,7 +227,7 @@ proc uskel::study::agreement {record figures} {
     return [list $key $at]
 }
 
-# grid rows, the width below the choice and each rule's first miss
+# grid rows and first misses
 proc uskel::study::row_widths {widths misses spacing} {
     set chosen [lindex $widths 0]
     set last [lindex $widths end]
@@ -271,7 +269,7 @@ proc uskel::study::pin_capacitance {folder cells} {
     error "no capacitance of A in the measurement"
 }
 
-# stage 3 delay, mean of both edges
+# stage 3 delay, edge mean
 proc uskel::study::chain_delay {folder corner_name cells} {
     variable deck
     set corner [uskel::char::corner $corner_name]
@@ -385,7 +383,7 @@ proc uskel::study::main {arguments} {
     set misses [dict map {width values} $figures {missed $values}]
     lassign [agreement $record $figures] key at
 
-    # simulations of each row
+    # simulations per row
     set rows {}
     foreach width [row_widths $swept $misses $spacing] {
         set folder [file join $work $width]

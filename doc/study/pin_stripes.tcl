@@ -2,14 +2,15 @@
 #  pin_stripes.tcl  Extracted capacitance of two bare pin stripes
 # ------------------------------------------------------------------
 
-# Two template pin stripes on adjacent tracks over a VSS-tied
-# substrate, nothing else, extracted as the cells are.
+# Run from the project root (make stripes).
+
 set root [pwd]
 source [file join $root tcl template.tcl]
 set work [file join $root build study stripes]
 file mkdir $work
 cd $work
 
+# A and A_N stripes on adjacent tracks
 load pin_stripes -silent
 units microns
 foreach {name index} {A 0 A_N 1} {
@@ -20,6 +21,8 @@ foreach {name index} {A 0 A_N 1} {
     label $name c metal2
     port make [expr {$index + 1}]
 }
+
+# VSS strap and substrate tie
 box 0um -0.72um 1.44um 0.72um
 paint metal1
 label VSS c metal1
@@ -30,6 +33,7 @@ box 0.07um 0.29um 1.37um 0.55um
 paint ptapc
 save pin_stripes
 
+# extraction as for the cells
 extract all
 ext2spice cthresh 0
 ext2spice

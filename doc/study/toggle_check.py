@@ -14,11 +14,11 @@ ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT / "bench"))
 from ngspice_files import FigureError, column, prepare_folder, read_table, run_ngspice  # noqa: E402
 
-DECK = ROOT / "bench" / "buf_2_toggle.sp"
-CELLS = [ROOT / "build" / "extracted" / "uskel_buf_2.spice",
-         ROOT / "build" / "extracted" / "uskel_bias.spice"]
+DECK   = ROOT / "bench" / "buf_2_toggle.sp"
+CELLS  = [ROOT / "build" / "extracted" / "uskel_buf_2.spice",
+          ROOT / "build" / "extracted" / "uskel_bias.spice"]
 MODELS = "ihp-sg13g2/libs.tech/ngspice/models"
-LN9 = math.log(9)
+LN9    = math.log(9)
 
 # corner   mos      res      cap      temp  vdd
 CORNERS = {
@@ -26,7 +26,7 @@ CORNERS = {
     "ss": ("mos_ss", "res_wcs", "cap_wcs", 120, 1.08),
 }
 PERIODS = 3
-STEP = 1e-12
+STEP    = 1e-12
 
 
 # ---- deck ---------------------------------------------------------
@@ -56,8 +56,8 @@ def write_deck(folder, corner, ghz):
     lines = DECK.read_text().splitlines()[1:]
     replace_once(lines, r"\.param\s+freq\s*=", f".param freq = {ghz * 1e9!r}")
     replace_once(lines, r"\.param\s+periods\s*=", f".param periods = {PERIODS}")
-    # The bench steps at a fiftieth of a period, far too coarse for an
-    # edge at 0.25 GHz, so the step is fixed here.
+    # The step is fixed at 1 ps, because the bench's fiftieth of a period
+    # is far too coarse for an edge at 0.25 GHz.
     replace_once(lines, r"\.csparam\s+tstep\s*=", f".csparam tstep = {STEP!r}")
     replace_once(lines, r"wrdata\s+toggle\.data\s", "wrdata toggle.data v(a) v(a_n) v(y) v(y_n)")
     deck = Path(folder) / "toggle_check.sp"
@@ -132,13 +132,14 @@ def two_pole_amplitude(first, second, frequency):
     def end(state):
         return half_period(state, first, second, half, samples=1)[-1]
 
-    # The half-period map is affine, end = M state + c, and the steady
-    # state ends each half period at minus its start: (I + M) s = -c.
-    c = end((0.0, 0.0))
-    m1, m2 = ([end(unit)[row] - c[row] for row in (0, 1)] for unit in ((1.0, 0.0), (0.0, 1.0)))
+    # The half-period map is affine, end = M state + offset, and the
+    # steady state ends each half period at minus its start, so
+    # (I + M) state = -offset.
+    offset = end((0.0, 0.0))
+    m1, m2 = ([end(unit)[row] - offset[row] for row in (0, 1)] for unit in ((1.0, 0.0), (0.0, 1.0)))
     a, b, d, e = 1 + m1[0], m2[0], m1[1], 1 + m2[1]
     determinant = a * e - b * d
-    state = (-(e * c[0] - b * c[1]) / determinant, -(a * c[1] - d * c[0]) / determinant)
+    state = (-(e * offset[0] - b * offset[1]) / determinant, -(a * offset[1] - d * offset[0]) / determinant)
 
     # The second output peaks just after the input turns, while the
     # first still leads it, so the peak may lie at the start of the half.
@@ -179,6 +180,7 @@ def main(argv=None):
     if not 0 < options.share < 1 or options.ghz <= 0:
         parser.error("--share must lie between 0 and 1 and --ghz above 0")
 
+    # slow run of the bench deck
     try:
         folder = Path(options.folder) / options.corner
         folder.mkdir(parents=True, exist_ok=True)
@@ -203,6 +205,7 @@ def main(argv=None):
         print(f"toggle_check: {error}", file=sys.stderr)
         return 1
 
+    # estimates
     tau_driver, tau_dut = driver_rise / LN9, dut_rise / LN9
     single = 1 / (4 * math.atanh(options.share) * tau_dut)
     span = tau_driver + tau_dut
