@@ -16,7 +16,7 @@ LIBS    := build/lib/uskel_tt_1p20V_27C.lib build/lib/uskel_ss_1p08V_120C.lib
 SOURCES := $(wildcard tcl/*.tcl tcl/cells/*.tcl)
 SIZING  := tcl/size.tcl tcl/record.tcl tcl/library.tcl tcl/circuit.tcl
 
-.PHONY: all cells sizes views contacts bodies pincap stripes study check test signoff clean
+.PHONY: all cells sizes views contacts bodies pincap review stripes study check test signoff clean
 .DELETE_ON_ERROR:
 
 all: $(LIBS) build/verilog/stamp build/datasheet/sizing.rst build/datasheet/cells.rst
@@ -121,6 +121,12 @@ pincap: build/char/cin_tt.txt build/char/cin_schematic_tt.txt
 # pair width study, two minutes
 study:
 	$(TCLSH) doc/study/pair_sweep.tcl
+
+# review decks on today's drive-2 sizes, about 75 s
+review: build/extracted/stamp build/size/stack_200u_1.dict build/size/stack_200u_2.dict
+	$(TCLSH) doc/study/review/sizes.tcl build/size/stack_200u_1.dict \
+	  build/size/stack_200u_2.dict build/review/sizes.sp
+	$(TCLSH) doc/study/review/run.tcl -python $(PYTHON)
 
 # bare pin stripe capacitance
 stripes:

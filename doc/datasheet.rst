@@ -17,7 +17,7 @@ The table below is written by ``make views`` from the built cells. The current i
 
 .. include:: sizing.rst
 
-The pair is 7.28 um in 8 fingers, bound by the gain at tt, 120 C. One drawn step narrower (7.20 um) gives a gain of 1.498 there. Section 5 sweeps the width further down.
+The pair is 7.28 um in 8 fingers, bound by the gain at tt, 120 C. One drawn step narrower (7.20 um) gives a gain of 1.498 there (``make study``, section 5), which sweeps the width further down.
 
 3. Layout of uskel_buf_2
 ------------------------
@@ -43,9 +43,9 @@ The pin capacitances below come from ``make pincap``, which runs ``char/cin.tcl`
      - 11.38
      - 1.47
 
-A and A_N agree within 0.4%. The two 0.20 um Metal2 pin stripes that the template places on adjacent tracks from y = 2.40 um to 9.60 um couple 1.18 fF to each other and 0.31 fF each to the substrate (``make stripes``, a Magic extraction of the two stripes alone). Driven in antiphase they add 2.67 fF to each pin, and each poly gate bar adds about 0.9 fF, so the 1.25 ratio that the redraw aimed for is not reached on this template. The item stands on ``signoff/pending`` as ``own:pincap:uskel_buf_2``.
+A and A_N agree within 0.4%. The two 0.20 um Metal2 pin stripes that the template places on adjacent tracks from y = 2.40 um to 9.60 um couple 1.18 fF to each other and 0.31 fF each to the substrate (``make stripes``, a Magic extraction of the two stripes alone). Driven in antiphase they add 2.67 fF to each pin, so the 1.25 ratio that the redraw aimed for is not reached on this template. The item stands on ``signoff/pending`` as ``own:pincap:uskel_buf_2``.
 
-The Y output carries 6.4 fF of wiring against 4.5 fF on Y_N in the extracted netlist, most of it as coupling to the tail net where the Y drain straps run down beside the source straps.
+The Y output carries 6.41 fF of wiring against 4.49 fF on Y_N in the extracted netlist, and most of the difference is coupling to the tail net, 2.53 fF against 0.99 fF (``make review``, review figures, section 10).
 
 4. Measured figures
 -------------------
@@ -92,7 +92,7 @@ The figures below were measured on the extracted cells from ``signoff extract`` 
 
 ``swing_mv`` is the least over the two input vectors of the swing in the expected direction. ``swing_error_pct`` compares it with R_L times the measured tail current, where R_L is recomputed from the extracted rppd's width and length and the kit's sheet and end resistance at the corner and temperature. ``margin_mv`` is the least V_DS - V_DSAT over the tail fingers and the switch that carries at least half of the tail. ``delay_ps`` is the larger of the rise and fall delays between the 50% differential crossings of the input and output, with four buffer inputs and 8 fF of wire on each output. ``toggle_ghz`` is the highest square-wave rate at which half the peak-to-peak differential output stays at 80% of the DC swing, with one buffer input and 2 fF on each output, from a geometric bisection in 10 steps between 0.5 GHz and 20 GHz. Off share, its value at a 315 mV input and gain gate nothing.
 
-The toggle rate was compared with a hand calculation from the measured time constants (``python3 doc/study/toggle_check.py --corner tt``, and ``--corner ss``). The driver's and the buffer's differential outputs have time constants of 57.7 ps and 64.5 ps at tt (62.8 ps and 71.5 ps at ss) from their 10% to 90% times. A single pole of the buffer driven by a full square wave keeps 80% of its swing up to 3.53 GHz at tt and 3.18 GHz at ss, and the two poles in cascade up to 2.15 GHz and 1.96 GHz. The bench's 3.33 GHz and 2.99 GHz lie between the two, at 0.94 times the single-pole figure, because the buffer switches harder than a linear stage. Note that the bench's amplitude, half the peak-to-peak output, includes the spikes that the driver's fast input edges couple to the outputs, which stand about 3% above the settled swing at 0.25 GHz, so ``toggle_ghz`` reads somewhat high.
+The toggle rate was compared with a hand calculation from the measured time constants (``python3 doc/study/toggle_check.py --corner tt``, and ``--corner ss``). The driver's and the buffer's differential outputs have time constants of 57.7 ps and 64.5 ps at tt (62.8 ps and 71.5 ps at ss) from their 10% to 90% times. A single pole of the buffer driven by a full square wave keeps 80% of its swing up to 3.53 GHz at tt and 3.18 GHz at ss, and the two poles in cascade up to 2.15 GHz and 1.96 GHz. The bench's 3.33 GHz and 2.99 GHz lie between the two, at 0.94 times the single-pole figure, because the buffer switches harder than a linear stage. Note that the bench's amplitude, half the peak-to-peak output, includes the spikes that the driver's fast input edges couple to the outputs, so ``toggle_ghz`` reads somewhat high.
 
 The same bench on the schematic netlists (``signoff sim signoff/uskel.toml buf_2_ac --corner tt --schematic``) gives 73.4 ps and 6.03 GHz. The extracted pins, 1.47 times the schematic ones, account for most of the difference.
 

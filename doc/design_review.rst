@@ -4,7 +4,7 @@ Uskel design review
 1. Findings of the plan's review
 --------------------------------
 
-Three readers who had no part in the plan read it before any cell was drawn and hunted faults in ordinary operation, limits and budgets. The table below carries each of their findings with the fix in the plan and the test or run that covers it here. A run named "planned" belongs to the issue given with it.
+Three readers who had no part in the plan read it before any cell was drawn and hunted faults in ordinary operation, limits and budgets. Their failing cases, with the arithmetic behind each, are in the architecture's design review. The table below carries each finding with the fix in the plan and the test or run that covers it here. A run named "planned" belongs to the issue given with it.
 
 .. list-table::
    :header-rows: 1
@@ -18,28 +18,28 @@ Three readers who had no part in the plan read it before any cell was drawn and 
      - Covered by
    * - 1
      - Least-width switch pairs leave no headroom
-     - At ss, 1.08 V, -40 C a least-width pair needs V_GS of 1.0 V to 1.1 V and the tail falls into triode.
+     - At ss, 1.08 V, -40 C a least-width pair needs so much V_GS that the tail falls into triode.
      - high
-     - ``uskel::size`` sizes the upper pair for overdrive, the lower pair for a 50 mV drop and the tail for the stack at ss, 1.08 V, -40 C and 120 C, and refuses a stack that does not close.
-     - ``tests/test_size.tcl`` case size-stack-1 (a stack held to 25 um devices is refused) and size-nominal-7; rows ``*_margin`` planned in issue 3
+     - ``uskel::size`` sizes the lower pair for a 50 mV drop and the tail for the stack at ss, 1.08 V, -40 C and 120 C, and refuses a stack that does not close.
+     - ``tests/test_size.tcl`` cases size-stack-1 (a stack held to 12 um devices is refused) and size-nominal-7; rows ``*_margin`` planned in issue 3
    * - 2
      - The lower device that should be off conducts
-     - With least-width pairs the off device of an AND2 takes about 12% of the tail at tt.
+     - With least-width pairs the off lower device of an AND2 takes a large share of the tail at tt, and the swing falls.
      - high
      - ``uskel::size`` holds the off device to 2% of ``iss`` at every corner and temperature.
-     - ``uskel::size`` refuses a record over 2% (levels 2); rows ``*_swing`` and ``*_swing_error`` planned in issue 3
+     - ``tests/test_size.tcl`` case size-judge-off-lower (2.01% refused, 1.99% accepted); rows ``*_swing`` and ``*_swing_error`` planned in issue 3
    * - 3
      - Gain near 1 lets the swing shrink along a chain
-     - gm R_L = 1.15 at tt with least-width pairs, and a chain settles near 343 mV.
+     - With least-width pairs gm R_L is near 1, so each stage of a chain loses swing.
      - high
-     - The upper pair is sized for 0.2 V of overdrive and gm R_L at the crossing point must be at least 2 (section 3 below gives why not 3).
-     - ``tests/test_size.tcl`` case size-nominal-7 and size-limit-5 (swing 0.2 V refused on the gain floor); row ``buf_2_swing`` planned in issue 3
+     - The DC gain at the crossing point must be at least 1.5 at every corner and temperature (section 5, finding 15).
+     - ``tests/test_size.tcl`` cases size-judge-gain-miss and size-judge-gain-pass; row ``buf_2_swing``
    * - 4
      - Lower-pair pins are too large for the clock and the b2 net
-     - Seven latch clocks on one uskel_buf_4 give 2.0 GHz; b2 on six lower pins gives 139 ps.
+     - A lower-pair pin of an AND2 is 27.05 fF against 16.16 fF for an upper-pair pin at tt (review figures, section 3), so a clock or b2 net on lower-pair pins is slow.
      - high
      - High fan-out signals go to upper-pair pins, clocks through uskel_buf_4 trees of fan-out 2 or less.
-     - planned: ``dec3`` row ``delay_ps`` (issue 4), ``toggle_ghz`` rows (issue 5)
+     - ``pins.sp`` (review figures, section 3); planned: ``dec3`` row ``delay_ps`` (issue 4), ``toggle_ghz`` rows (issue 5)
    * - 5
      - The decoder cannot separate 001 from 010
      - The second level lacked b1, so at most 6 of 8 rows could be right.
@@ -48,37 +48,37 @@ Three readers who had no part in the plan read it before any cell was drawn and 
      - planned: ``dec3`` row ``rows_ok`` = 8 (issue 4)
    * - 6
      - signoff had neither the CML levels nor VBN as a bias port
-     - Without ``levels`` every cell fails ``logic``; without ``bias`` VBN is driven as data.
+     - Without ``levels`` every cell fails ``logic``. Without ``bias`` VBN is driven as data.
      - high
      - ``legal``, ``levels``, ``bias = {VBN = "open"}`` and the uskel_bias fixture in ``signoff/uskel.toml``.
-     - signoff ``logic`` passes on uskel_buf_2 at tt and ss (``make check``)
+     - signoff ``logic`` passes on uskel_buf_2 at tt and ss (``signoff run signoff/uskel.toml``)
    * - 7
      - ``rebuilt`` could not fail
      - ``make`` rewrote the committed views before signoff compared them.
      - high
-     - Generators write only into ``build/``; ``make views`` copies, and CI never runs it.
-     - signoff ``rebuilt`` (18 items) in ``make check``
+     - Generators write only into ``build/``. ``make views`` copies, and CI never runs it.
+     - signoff ``rebuilt``, 18 of 18 items (``signoff run signoff/uskel.toml``)
    * - 8
      - Removing M3 was caught by nothing
-     - The tail-node range moves from 0.1 mV to 70 mV without M3, but no row looked at it.
+     - Without M3 the tail node moves by 75.2 mV to 87.3 mV over the four vectors, against 1.2 mV at most with it (review figures, section 6), but no row looked at it.
      - high
      - Row ``and2_2_tail_spread`` and a fault that removes M3.
      - planned: fault ``level_matching_removed`` (issue 3), on ``signoff/pending``
    * - 9
      - Flipped rows share a rail, doubling its current
-     - A shared VSS rail carries 2.8 mA into each strap against 1.44 mA allowed.
+     - A shared VSS rail feeds the tails of two rows into each strap.
      - medium
-     - Both rows counted, 7 drive-2 tails between straps. Case 3 of section 2 moves the strap pitch to 35 um.
+     - Both rows counted, 7 drive-2 tails between straps, straps at most 43.2 um apart (section 2, case 3).
      - planned: the block's ``analyze_power_grid`` run and the strap count (issue 4)
    * - 10
      - 10% and 90% slew thresholds may never be crossed
-     - At ss, 120 C the high level settles 42 mV below VDD.
+     - With poor steering at ss, 120 C the high level settles below the 90% point.
      - medium
      - Slew thresholds at 20% and 80% of the swing, for each corner's VDD.
      - ``tests/test_views.tcl`` (thresholds at both corners against a hand calculation); signoff ``liberty``
    * - 11
      - The CI time closes only with small constraint tables
-     - 25-point setup and hold tables with 12 bisection steps need about 4,800 runs.
+     - 5 by 5 setup and hold tables with 12 bisection steps need more transient runs than the hour allows.
      - medium
      - 3 by 3 constraint tables, 8 bisection steps, 10 toggle steps.
      - the CI time in each closing note; characterisation planned in issue 5
@@ -86,7 +86,7 @@ Three readers who had no part in the plan read it before any cell was drawn and 
 2. Cases of the second review
 -----------------------------
 
-A second reading of the plan raised five cases, none of them simulated. Each was run as the shortest simulation or calculation that shows it (Uskel plan changes, section 6, gives the numbers and the decks). The table below gives the verdict, the fix and what covers it.
+A second reading of the plan raised five cases, none of them simulated. Each was run as the shortest simulation or calculation that shows it. The decks and scripts are in ``doc/study/review`` and run on today's drive-2 sizes with ``make review``, which writes every figure quoted below into ``doc/review_figures.rst`` (the review figures). The table below gives the verdict, the fix and what covers each case.
 
 .. list-table::
    :header-rows: 1
@@ -100,33 +100,33 @@ A second reading of the plan raised five cases, none of them simulated. Each was
      - Covered by
    * - 1
      - The decoder path cannot meet 50 ps
-     - Holds, with other numbers. A lower-pair pin is 18.0 fF against 11.8 fF for an upper one at ss, not several times larger, but the driving cell's own output adds 10 fF to 20 fF. The b0 path is 160 ps to 166 ps at best and the b1 path 190 ps at ss (schematic chain).
+     - Holds. At ss an AND2 lower-pair pin is 25.6 fF against 15.6 fF for an upper one, and the driving cell's own output adds 13.1 fF to 25.1 fF. From the mux output to the latch output the b0 path takes 175.4 ps to 184.5 ps and the b1 path 212.4 ps to 219.9 ps (review figures, sections 3 and 4).
      - high
-     - A stage budget in the plan; each input reaches at most one lower-pair pin; ``dec3_delay`` and ``buf_2_delay`` stay on the pending list with the budget.
-     - ``tests/cases/review7/chain.sp`` and ``fanout.sp``; planned: bench ``dec3`` (issue 4)
+     - A stage budget (Uskel plan changes, section 6.1). Each input of the decoder will reach at most one lower-pair pin, and ``dec3_delay`` and ``buf_2_delay`` stay on the pending list with the budget.
+     - ``chain.sp``, ``pins.sp`` and ``selfcap.sp``; planned: bench ``dec3`` (issue 4)
    * - 2
      - The test pattern can start and stay at 000
      - Holds. The suggested mux-fed register leaves 000 after one data clock with nonzero data.
      - medium
-     - The register takes its inputs from the mux outputs; a test run starts with one nonzero data clock.
-     - ``tests/cases/review7/lfsr.py``; planned: phase 7
+     - The register will take its inputs from the mux outputs, and a test run will start with one nonzero data clock.
+     - ``lfsr.py``; planned: phase 7
    * - 3
      - Straps 50 um apart overload the rails
-     - Holds: 1.00 mA into each strap against 0.864 mA. The largest pitch that meets both the current and the 2 mV drop is 43.2 um, not 35 um.
+     - Holds. Straps 50 um apart put 1.000 mA into a strap from each side against 0.864 mA. The largest pitch that meets both the current and the 2 mV drop is 43.2 um (review figures, section 10).
      - medium
-     - Straps at most 43.2 um apart, and a block-build check of each strap's share against 0.86 mA.
-     - planned: the block build (issue 4)
+     - Straps at most 43.2 um (90 sites) apart, and a check of each strap's share against 0.864 mA in the block build to come.
+     - ``straps.py``; planned: the block build (issue 4)
    * - 4
      - The toggle row does not check division by two
-     - Holds: a divider that misses every third edge still shows 91% of its swing.
+     - Holds. A divider that misses every third edge still shows 91.3% of its swing (review figures, section 10).
      - medium
-     - ``toggle_ghz`` of dff_2 also counts output crossings per clock period.
-     - ``tests/cases/review7/divider.py``; planned: phase 7
+     - ``toggle_ghz`` of dff_2 will also count output crossings in each clock period.
+     - ``divider.py``; planned: phase 7
    * - 5
      - The tail contact fault needs one overloaded contact
-     - The rating holds (0.18 mA per cut at 120 C), the premise does not: the drawn tail node has 48 cuts, and the fault cuts every drain column off the node instead.
+     - The rating holds (0.18 mA a cut at 120 C), the premise does not. The tail node of the built uskel_buf_2 has 66 cuts, 12 on each of the tail's four drain columns and 2 on each of the nine source columns of the switch pair (review figures, section 10). The fault cuts every drain column off the node instead.
      - medium
-     - Two cuts per 200 uA on every tail-current terminal; the fault leaves out the drain straps.
+     - Two cuts per 200 uA on every tail-current terminal, and the fault leaves out the drain straps.
      - ``submit/contacts.py`` in ``make check``; signoff fault ``tail_contact_cut``
 
 3. Findings of the first build
@@ -145,19 +145,19 @@ Drawing and checking the first cells showed faults that no reading had found. Th
      - Fix and cover
    * - B1
      - A gain of 3 and 0.2 V of overdrive exclude each other
-     - gm R_L = 3 at the crossing point needs a 16.3 um pair with 32 fF pins, in triode by 48 mV at tt, 120 C.
+     - At the crossing point gm R_L is about swing / V_OV, which is 2 at a 400 mV swing and 0.2 V of overdrive.
      - high
-     - Overdrive rule with a gain floor of 2 (Uskel plan changes, section 1); ``tests/test_size.tcl`` size-nominal-7 and size-limit-5
+     - The gain rule became a swept DC gain of at least 1.5 (section 5, finding 15); ``tests/test_size.tcl`` size-judge-gain-miss and size-judge-gain-pass
    * - B2
      - One wide finger misstates the drawn devices
-     - At 8 um, ten fingers give 25% less gm than one finger; the record's pin capacitance was 33% high and the tail's V_DSAT 10% high.
+     - The buffer's 7.28 um pair in 8 fingers has 4.3% to 5.0% less gm than one finger of the same width, and its A pin is 11.38 fF against 15.05 fF at tt (review figures, sections 3 and 7).
      - medium
-     - ``uskel::size`` simulates the drawn finger counts; ``tests/test_size.tcl`` hand estimates
+     - ``uskel::size`` simulates the drawn finger counts; ``tests/test_size.tcl`` size-nominal-6
    * - B3
-     - A wide tail mirrored from a narrow reference is off by 23%
-     - 245.7 uA for 200 uA at ss, -40 C.
+     - A tail whose fingers differ from the reference's is off
+     - On the reference's VBN a tail drawn as one 33.28 um finger carries 339.2 uA at tt, -40 C, where eight copies of the 4.16 um reference finger carry 192.7 uA (review figures, section 7).
      - high
-     - The tail is iss / iref copies of the reference finger; row ``bias_mirror`` (6.9% at most)
+     - The tail is iss / iref copies of the reference finger; row ``bias_mirror``, met with 6.95% at most (``signoff sim signoff/uskel.toml bias``)
    * - B4
      - Magic's ntap type writes an nBuLay under the load well
      - KLayout NBL.e between the well and the tail's diffusion.
@@ -182,12 +182,12 @@ Drawing and checking the first cells showed faults that no reading had found. Th
      - Magic finds an instance by the prefix of its name
      - Placing MA after MAN moved MAN, and the buffer lost half of its pair.
      - high
-     - No instance name is a prefix of another (tcl/circuit.tcl); signoff ``lvs``
+     - No instance name is a prefix of another (``tcl/circuit.tcl``); signoff ``lvs``
 
 4. Fresh review of the plan changes
 -----------------------------------
 
-One reader who had seen only the architecture plan, the locked limits and the Uskel plan changes tried to break the changes with failing cases, on schematic decks of the kit's models. The table below gives each finding, its fix and what covers it. The reader found no fault in the substrate-tie inset, the load well spacing, the EXTBlock step, the tail contact fault, the level-matching fault (78 mV to 92 mV of tail spread without M3 against 1.1 mV with it), the test-pattern logic and the strap arithmetic, and found the other DC rows of an AND2 at these sizes within their limits.
+One reader who had seen only the architecture plan, the locked limits and the Uskel plan changes tried to break the changes with failing cases. The reader found no fault in the substrate-tie inset, the load well spacing, the EXTBlock step, the tail contact fault, the test-pattern logic and the strap arithmetic. The reader's decks were not kept, so the failing cases below were run again with the review decks on today's sizes, and a figure that could not be run again was dropped. The table below gives each finding, its fix and what covers it.
 
 .. list-table::
    :header-rows: 1
@@ -201,66 +201,68 @@ One reader who had seen only the architecture plan, the locked limits and the Us
      - Covered by
    * - F1
      - The conducting switch misses the 50 mV margin at tt, 120 C
-     - 25.4 mV in buf_2 and 27.6 mV in an AND2's M3 (schematic). A 5.5 um pair gives 52 mV but gm R_L 2.04 and a lower tail node; only a 360 mV swing closed every DC row of an AND2.
+     - At a 400 mV swing, with the load lengthened to 2 kohm, the buffer's switch keeps 29.5 mV and an AND2's M3 11.2 mV at tt, 120 C (review figures, section 6). ``uskel::size`` refuses 400 mV because the narrowest pair that meets the gain rule keeps 45.40 mV (section 9).
      - high
-     - Not fixed: the 400 mV swing with inputs high at VDD puts V_GD at the swing, above V_TH at 120 C. The conflict goes to the owner of the specification, with the figures in Uskel plan changes, section 1.
-     - open: ``uskel:spec:buf_2_margin`` on the pending list with the figure; bench ``buf_2_dc`` (issue 3)
+     - The swing is 350 mV, where the same decks give 80.8 mV on the buffer's switch and 59.7 mV on M3.
+     - row ``buf_2_margin``; ``tests/test_size.tcl`` size-refuse-swing-040
    * - F2
      - A tail sized on the one-level stack can starve a two-level cell
-     - The 27.8 um tail with a 12.2 um lower pair leaves 48 mV in an AND2 at ss, 120 C.
+     - With the one-level record's 29.52 um tail and its own reference, an AND2 keeps 90.8 mV between the tail node and V_DSAT at ss, 120 C, against the 100 mV that the stack rule asks (review figures, section 6).
      - high
-     - All drive-2 tails copy one reference, so the build sizes both stacks and draws the wider tail (``uskel::circuit::shared_tail``). The two-level record's wider pair (14.7 um, for the 0.72 V budget) gives it a 26.5 um tail, so the one-level tail binds today.
-     - ``tests/test_cdl.tcl`` cases tail-1 to tail-4 (both orders, 10 nm apart, garbled); ``and2_2_margin`` planned in issue 3
+     - All drive-2 tails copy one reference, so the build sizes both stacks and draws the wider tail (``uskel::circuit::shared_tail``), which is the two-level tail of 33.28 um.
+     - ``tests/test_cdl.tcl`` cases tail-1 to tail-4; ``and2_2_margin`` planned in issue 3
    * - F3
      - dff_2 cannot reach 5 GHz at ss
-     - 320 mV peak against 336 mV (80% of 420 mV) at 5 GHz with an ideal 10 ps clock (schematic).
+     - A schematic flip-flop at the two-level record's sizes, connected as a divide-by-two with an ideal 10 ps clock, keeps 37.0% of its DC swing at 5 GHz at ss and 49.0% at tt (review figures, section 8).
      - high
-     - The latch is to be resized in phase 7; the row carries the figure meanwhile.
+     - The latch is to be resized in phase 7. The row carries the figure meanwhile.
      - open: ``uskel:spec:dff_2_toggle`` on the pending list
    * - F4
      - Delay rows can be met by lowering the rated fan-out, and the input capacitance was stated three ways
-     - buf_2 takes 36.5 ps at fan-out 1 and 96.6 ps at fan-out 4 at ss; 17.1 fF, 18.9 fF and 11.8 fF were all quoted.
+     - A schematic uskel_buf_2 takes 31.9 ps at fan-out 1 and 78.5 ps at fan-out 4 at ss (review figures, section 5).
      - medium
-     - Rated fan-out fixed at 4; one Liberty definition of pin capacitance (Uskel plan changes, section 6.1).
-     - open: ``uskel:spec:buf_2_delay`` with 94 ps; planned: bench ``buf_2_ac`` and signoff ``arcs`` (issue 5)
+     - Rated fan-out fixed at 4, and one Liberty definition of pin capacitance (Uskel plan changes, section 6.1).
+     - open: ``uskel:spec:buf_2_delay``; signoff ``arcs`` planned in issue 5
    * - F5
      - The decoder budget left out b2 and the register pins
-     - b2 comes to 313 ps to 328 ps; register pins raise the mux stage to 83 ps to 114 ps.
+     - b2 reaches six lower-pair pins through buffers, and the test register loads every mux output, but the budget covered b0 and b1 only.
      - medium
-     - Budget extended to all three inputs; ``dec3`` to print each input's delay.
+     - The budget is to cover all three inputs, and ``dec3`` is to print each input's delay.
      - open: ``uskel:spec:dec3_delay``; planned: bench ``dec3`` (issue 4)
    * - F6
      - The load strap and heads do not scale to drive 4
-     - A 0.5 um strap is rated 0.30 mA at 120 C against 400 uA; a 1.0 um head holds three cuts against four.
+     - A 0.5 um strap is rated 0.30 mA at 120 C against 400 uA, and a 1.0 um rppd head holds three cuts (review figures, section 10) against the four that 400 uA needs.
      - medium
-     - Metal1 widths for tail current now follow iss in ``tcl/cells/buf.tcl``; the drive-4 heads stand on the pending list.
+     - Metal1 widths for tail current follow iss in ``tcl/cells/buf.tcl``. The drive-4 heads stand on the pending list.
      - ``submit/contacts.py`` (``tests/test_contacts.py`` fails 2 cuts at 400 uA); ``unbuilt:review:drive4_heads``
    * - F7
      - The margin figure fails on idle devices
-     - An AND2's M3 at 1.8 uA reads -131 mV at tt, 120 C.
+     - An AND2's idle M3, which carries 1.79% of the tail, reads -89 mV at tt, 120 C (review figures, section 6).
      - medium
      - ``margin_mv`` is taken over devices that carry at least half of the tail (Uskel plan changes, section 6.6).
-     - planned: the DC bench tests of issue 3 (``unbuilt:review:margin_conducting``)
+     - bench ``buf_2_dc``; planned with bench ``and2_2_dc`` (issue 3)
    * - F8
      - The strap rule was ambiguous
-     - Read as written it fails the plan's own pitch (1.73 mA into a strap); read per side it never checks the strap or its vias.
+     - Read as written it fails the plan's own pitch, with 1.728 mA into a strap from both sides. Read per side it never checks the strap or its vias (review figures, section 10).
      - medium
-     - Per side against 0.86 mA, plus each strap and its via stacks against their own ratings.
+     - Per side against 0.864 mA, plus each strap and its via stacks against their own ratings.
      - planned: block build (``unbuilt:review:strap_share``, issue 4)
    * - F9
      - The divide-by-two rule accepted a free-running output
-     - Half periods of 0.80 T and 0.95 T passed the crossing count.
+     - An output that runs free of the clock with half periods of 0.90 T and 0.95 T passes a count of crossings 0.5 to 1.5 periods apart (review figures, section 10).
      - low
-     - Exactly one crossing per clock period at a constant lag.
-     - planned: phase 7 (``unbuilt:review:dff_toggle_count``)
+     - Exactly one crossing in each clock period at a constant lag.
+     - ``divider.py``; planned: phase 7 (``unbuilt:review:dff_toggle_count``)
    * - F10
-     - The gain floor ignores output conductance
-     - The swept differential gain of the sized buffer is 1.98 at tt, 27 C and 1.77 at tt, 120 C against a floor of 2.
+     - The gain floor ignored output conductance
+     - gm R_L leaves out the conductance of the pair and the load, so the swept gain falls below it.
      - low
-     - The floor is stated as gm R_L and the swept gain is given beside it (Uskel plan changes, section 1).
-     - ``tests/test_size.tcl`` size-nominal-7 (gm R_L); the swept gain planned with ``buf_2_dc`` (issue 3)
+     - The floor is the swept DC gain itself (section 5, finding 15).
+     - bench ``buf_2_dc`` row ``gain``
 
-One claim of the plan changes did not reproduce in the reader's run: ten 0.834 um fingers lowered gm by 6.5% at 100 uA and V_DS = 0.3 V, not by 25%. The 25% came from an operating point at 0.6 V of drain and 0.7 V of gate (``XM1`` against ``XM2`` in a two-device deck); both are bias-dependent, and the sizing simulates the drawn fingers either way.
+The reader's claim that narrow fingers cost 25% of the gm was checked with ``fingers.sp``. The buffer's switch in 8 fingers of 0.91 um loses 4.3% to 5.0% against one finger (review figures, section 7), and the sizing simulates the drawn fingers either way.
+
+Running the AND2 in all four vectors showed one more gap. The sizing's AND2 bench holds A at 1, while the vector A = 0, B = 0 is worse, because the off B device draws its leakage from Y through the A_N device. There M3 keeps 59.7 mV at tt, 120 C against the record's 66.4 mV, and the shared tail keeps 99.8 mV against the 100 mV of the stack rule at ss, 120 C (review figures, sections 1 and 6).
 
 5. The 350 mV change
 --------------------
@@ -278,10 +280,10 @@ The plan's review of the swing change (findings 12 to 18 of the architecture's d
    * - 12
      - 400 mV leaves no margin when hot
      - The swing is 350 mV in the sizing, the views and the signoff levels.
-     - Row ``buf_2_margin`` met with 84.5 mV at tt, 120 C; ``tests/test_size.tcl`` refuses swing 0.40 on the switch margin (45.4 mV at tt, 120 C with the pair that the gain rule then allows)
+     - Row ``buf_2_margin`` met with 84.5 mV at tt, 120 C; ``tests/test_size.tcl`` size-refuse-swing-040 (45.40 mV at tt, 120 C with the pair that the gain rule allows at 400 mV, review figures, section 9)
    * - 13
      - The two-level record loses its margin to wide upper devices
-     - The upper pair and M3 are the narrowest drawn width that meets the rules, and the 0.72 V V_GS budget is gone. The two-level record gives 10.80 um with 66.3 mV on M3 at tt, 120 C.
+     - The upper pair and M3 are the narrowest drawn width that meets the rules, and the 0.72 V V_GS budget is gone. The two-level record gives 10.80 um with 66.4 mV on M3 at tt, 120 C (review figures, section 1).
      - ``tests/test_size.tcl``: the nominal levels 2 record meets every rule at all six points, and the judgement refuses an M3 margin 0.1 mV short
    * - 14
      - The sizing records saturation but never checks it
@@ -304,4 +306,4 @@ The plan's review of the swing change (findings 12 to 18 of the architecture's d
      - The pair is one interleaved row with mirrored gate bars and buses. A and A_N now agree within 0.4%, but the ratio to the schematic is 1.47, because the template's adjacent pin stripes alone add 2.67 fF to each pin.
      - ``make pincap`` in ``make check``, a listed miss as ``own:pincap:uskel_buf_2``; ``make stripes``
 
-The sizing departs from the plan's wording in three places. The margin and off-share benches of ``uskel::size`` use the drawn rppd loads and a tail mirrored from the 50 uA reference, because an ideal load ignores the res_wcs corner and the real mirror moved the switch margin at tt, 120 C by about 8 mV. Each pair width tried gets its own lower pair and tail, because alternating the three searches flipped between neighbouring drawn widths. The tail is searched over whole copies of the drawn reference finger.
+The sizing departs from the plan's wording in three places. The margin and off-share benches of ``uskel::size`` use the drawn rppd loads and a tail mirrored from the 50 uA reference, because an ideal load ignores the res_wcs corner and the real mirror moves the switch margin. At tt, 120 C the buffer's switch keeps 80.8 mV on the mirrored tail and 89.5 mV on an ideal one (review figures, section 6). Each pair width tried gets its own lower pair and tail, because alternating the three searches flipped between neighbouring drawn widths. The tail is searched over whole copies of the drawn reference finger.

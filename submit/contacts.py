@@ -15,8 +15,10 @@ GATPOLY = (5, 0)
 CONT = (6, 0)
 POLYRES = (128, 0)
 
-# One cut carries 0.18 mA at 120 C (0.3 mA at 105 C, derated to 60%),
-# so two cuts are asked for each 200 uA, which also covers one cut lost.
+# One cut carries 0.18 mA at 120 C (0.3 mA at 105 C, derated to 60%).
+# Two cuts per 200 uA hold each cut to 0.1 mA, within the rating even
+# when the current splits 90 to 10. They do not cover a lost cut, which
+# would leave 0.2 mA on the other.
 CUTS_PER_STEP = 2
 CURRENT_STEP = 200e-6
 

@@ -1,3 +1,4 @@
+Output node capacitance and load resistance
 * ------------------------------------------------------------------
 *  selfcap.sp  Output node capacitance and load resistance
 * ------------------------------------------------------------------
@@ -11,6 +12,8 @@
 .include corner.sp
 .include sizes.sp
 .include cells.sp
+
+.csparam swing = {sw}
 
 VDD VDD 0 {vh}
 VSS VSS 0 0
@@ -43,26 +46,20 @@ IMH  0 MH  dc 0 ac 1
 IML  0 MLN dc 0 ac 1
 
 * ---- load resistor alone at the swing ---------------------------------
-VR  RP 0 0.4
-XRC RP 0 VDD rppd w=1u l={rl}
+VR  RP 0 {sw}
+XRC RP 0 VDD rppd w={rw} l={rl}
 
 .control
-set num_threads=1
 op
-let r_load = 0.4 / abs(i(VR))
-print r_load v(bh) v(bln) v(ah) v(aln) v(am) v(dh) v(dln) v(mh) v(mln)
+let r_load = swing / abs(i(vr))
+echo "result r_load $&r_load"
 ac lin 1 1g 1g
-let w = 2 * pi * 1e9
-let c_buf2_high = imag(1 / v(bh)) / w * 1e15
-let c_buf2_low  = imag(1 / v(bln)) / w * 1e15
-let c_and2_high = imag(1 / v(ah)) / w * 1e15
-let c_and2_low  = imag(1 / v(aln)) / w * 1e15
-let c_and2_m3   = imag(1 / v(am)) / w * 1e15
-let c_dlat_high = imag(1 / v(dh)) / w * 1e15
-let c_dlat_low  = imag(1 / v(dln)) / w * 1e15
-let c_mux2_high = imag(1 / v(mh)) / w * 1e15
-let c_mux2_low  = imag(1 / v(mln)) / w * 1e15
-print c_buf2_high c_buf2_low c_and2_high c_and2_low c_and2_m3 c_dlat_high c_dlat_low c_mux2_high c_mux2_low
+let omega = 2 * pi * 1e9
+foreach node bh bln ah aln am dh dln mh mln
+  unlet farad
+  let farad = imag(1 / v({$node})) / omega * 1e15
+  echo "result c_{$node} $&farad"
+end
 quit
 .endc
 .end

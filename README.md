@@ -1,10 +1,10 @@
 # Uskel
 
-Uskel is a library of MOS current-mode logic (MCML) cells for IHP SG13G2. Every signal is a differential pair with a 350 mV swing below VDD, every cell draws a constant tail current from one bias rail, and the cells abut on a row template of their own. It serves designers of DAC decoders and serial links who need differential gates that the kit's sg13g2_stdcell does not offer. The circuits follow the passive-load topologies of "Current Mode Logic Circuits for 10-bit 5GHz High Speed Digital to Analog Converter" (Chia, Ng, Je), sections II and III, re-sized for the kit's 1.2 V sg13_lv devices.
+Uskel is a library of MOS current-mode logic (MCML) cells for IHP SG13G2. Every signal is a differential pair with a 350 mV swing below VDD, every cell draws a constant tail current from one bias rail, and the cells abut on a row template of their own. It serves designers of DAC decoders and serial links who need differential gates that the kit's sg13g2_stdcell does not offer. The circuits follow the passive-load topologies of "Current Mode Logic Circuits for 10-bit 5GHz High Speed Digital to Analog Converter", sections II and III, re-sized for the kit's 1.2 V sg13_lv devices.
 
 ## 1. Cells
 
-The cells below are drawn and extracted, and pass signoff's drawn checks and its logic check at tt and ss. The verdict of `signoff run` is SIGNOFF OPEN, not PASS, while `signoff/pending` holds rows. The sizes are those that `make views` writes into the datasheet.
+The cells below are drawn and extracted, and pass signoff's drawn checks (DRC, LVS, extraction, abutment and LEF) and its logic check at tt and ss. They are not signed off. `signoff/pending` holds the rows that still fail, so `signoff run signoff/uskel.toml` cannot end in SIGNOFF PASS. The sizes are those that `make views` writes into the datasheet.
 
 | Cell | Function | Tail current | Size (um) |
 |---|---|---|---|
@@ -41,6 +41,6 @@ The project needs Magic 8.3, ngspice, KLayout with its Python module, Netgen, Op
 | `make` | draws every cell in Magic into `build/`, extracts them, measures input capacitances and writes the Liberty and Verilog views |
 | `make check` | runs the project's own tests and its contact and pin capacitance checks, then `signoff run signoff/uskel.toml` whole, and fails when any of them fails |
 
-Two study targets feed the datasheet and are not run by CI: `make study` sweeps the buffer's pair width, and `make stripes` extracts the two input pin stripes alone.
+Three study targets feed the documents and are not run by CI: `make study` sweeps the buffer's pair width, `make stripes` extracts the two input pin stripes alone, and `make review` runs the review decks of `doc/study/review` on today's sizes and writes `doc/review_figures.rst`.
 
 `signoff` is the project's sign-off tool. Its last line is the verdict, and only SIGNOFF PASS is signed off. While items stay on `signoff/pending` the verdict is SIGNOFF OPEN. `.ci/run` installs what is missing and runs `make check` with an empty HOME.
