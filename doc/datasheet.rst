@@ -6,14 +6,14 @@ Uskel cells are MOS current-mode logic gates for IHP SG13G2 on a 0.48 um by 11.3
 1. Cells
 --------
 
-The table below is written by ``make views`` from the built cells. The current is the tail current of a logic cell and the reference current of uskel_bias, and R_L is the drawn load at 27 C from the kit's rppd model.
+The table below is written by ``make views`` from the built cells. The current is the tail current of a logic cell and the reference current of uskel_bias, and R_L is the load that the kit's rppd model gives in ngspice at tt, 27 C during sizing.
 
 .. include:: cells.rst
 
 2. Sizing of drive 2
 --------------------
 
-``uskel::size iss 200e-6 swing 0.35 fanout 4 ltail 1.0`` sizes the buffer on the kit's models, with every device at the finger count that the layout draws and every rule checked at tt and ss, at -40 C, 27 C and 120 C. The switch pair is the narrowest drawn width that keeps a DC gain of 1.5 at the crossing point, 50 mV of V_DS - V_DSAT on the conducting switch and the tail, and the off switch within 2% of the tail current. The tail is shared with the two-level record so that one bias serves both kinds of cell. The table below is generated from the record by ``tcl/build.tcl`` and copied by ``make views``.
+``uskel::size iss 200e-6 swing 0.35 fanout 4 ltail 1.0`` sizes the buffer on the kit's models, with every device at the finger count that the layout draws and every rule checked at tt and ss, at -40 C, 27 C and 120 C. The switch pair is the narrowest drawn width that keeps a DC gain of 1.5 at the crossing point, 50 mV of V_DS - V_DSAT on the conducting switch and the tail, and the off switch within 2% of the tail current. The tail is shared with the two-level record so that one bias serves both kinds of cell. The table below is written from the record ``build/size/uskel_buf_2.dict`` by ``tclsh doc/sizing_table.tcl`` and copied by ``make views``.
 
 .. include:: sizing.rst
 
@@ -35,12 +35,12 @@ The pin capacitances below come from ``make pincap``, which runs ``char/cin.tcl`
      - Schematic (fF)
      - Ratio
    * - A
-     - 16.74
-     - 11.38
+     - 16.77
+     - 11.40
      - 1.47
    * - A_N
-     - 16.68
-     - 11.38
+     - 16.71
+     - 11.40
      - 1.47
 
 A and A_N agree within 0.4%. The two 0.20 um Metal2 pin stripes that the template places on adjacent tracks from y = 2.40 um to 9.60 um couple 1.18 fF to each other and 0.31 fF each to the substrate (``make stripes``, a Magic extraction of the two stripes alone). Driven in antiphase they add 2.67 fF to each pin, so the 1.25 ratio that the redraw aimed for is not reached on this template. The item stands on ``signoff/pending`` as ``own:pincap:uskel_buf_2``.
@@ -60,41 +60,41 @@ The figures below were measured on the extracted cells from ``signoff extract`` 
      - tt, 1.20 V, -40 / 27 / 120 C
      - ss, 1.08 V, -40 / 27 / 120 C
    * - ``swing_mv`` (315 to 385)
-     - 347.7 / 352.5 / 356.0
-     - 352.2 / 361.1 / 371.1
+     - 349.8 / 354.7 / 358.4
+     - 354.2 / 363.2 / 373.4
    * - ``swing_error_pct`` (at most 10)
-     - 0.23 / 0.63 / 2.14
-     - 0.07 / 0.25 / 1.05
+     - 0.22 / 0.59 / 2.06
+     - 0.07 / 0.23 / 1.00
    * - ``tail_error_pct`` (at most 10)
-     - 0.82 / 1.94 / 3.00
-     - 6.96 / 5.09 / 3.16
+     - 0.81 / 1.94 / 2.99
+     - 6.96 / 5.10 / 3.17
    * - ``margin_mv`` (at least 50)
-     - 188.6 / 146.5 / 84.5
-     - 153.1 / 137.4 / 106.4
+     - 186.6 / 144.5 / 82.4
+     - 153.0 / 137.2 / 106.1
    * - ``off_share_pct``, nominal input
-     - 0.12 / 0.31 / 1.07
-     - 0.04 / 0.12 / 0.52
+     - 0.11 / 0.30 / 1.03
+     - 0.03 / 0.12 / 0.50
    * - ``off_share_low_pct``, input 315 mV
-     - 0.35 / 0.87 / 2.42
-     - 0.15 / 0.49 / 1.77
+     - 0.36 / 0.87 / 2.43
+     - 0.15 / 0.50 / 1.77
    * - ``gain`` at the crossing point
-     - 1.81 / 1.70 / 1.53
-     - 1.95 / 1.84 / 1.65
+     - 1.82 / 1.71 / 1.53
+     - 1.96 / 1.85 / 1.65
    * - ``delay_ps`` at fan-out 4 (at most 50)
-     - 107.4 at 27 C
-     - 117.3 at 120 C
+     - 107.8 at 27 C
+     - 117.8 at 120 C
    * - ``toggle_ghz`` at fan-out 1 (at least 5)
-     - 3.33 at 27 C
-     - 2.99 at 120 C
+     - 3.31 at 27 C
+     - 2.97 at 120 C
    * - ``bias.mirror_error_pct`` (at most 10)
-     - 0.83 / 1.98 / 3.10
-     - 6.95 / 5.07 / 3.06
+     - 0.82 / 1.97 / 3.10
+     - 6.96 / 5.08 / 3.07
 
 ``swing_mv`` is the least over the two input vectors of the swing in the expected direction. ``swing_error_pct`` compares it with R_L times the measured tail current, where R_L is recomputed from the extracted rppd's width and length and the kit's sheet and end resistance at the corner and temperature. ``margin_mv`` is the least V_DS - V_DSAT over the tail fingers and the switch that carries at least half of the tail. ``delay_ps`` is the larger of the rise and fall delays between the 50% differential crossings of the input and output, with four buffer inputs and 8 fF of wire on each output. ``toggle_ghz`` is the highest square-wave rate at which half the peak-to-peak differential output stays at 80% of the DC swing, with one buffer input and 2 fF on each output, from a geometric bisection in 10 steps between 0.5 GHz and 20 GHz. Off share, its value at a 315 mV input and gain gate nothing.
 
-The toggle rate was compared with a hand calculation from the measured time constants (``python3 doc/study/toggle_check.py --corner tt``, and ``--corner ss``). The driver's and the buffer's differential outputs have time constants of 57.7 ps and 64.5 ps at tt (62.8 ps and 71.5 ps at ss) from their 10% to 90% times. A single pole of the buffer driven by a full square wave keeps 80% of its swing up to 3.53 GHz at tt and 3.18 GHz at ss, and the two poles in cascade up to 2.15 GHz and 1.96 GHz. The bench's 3.33 GHz and 2.99 GHz lie between the two, at 0.94 times the single-pole figure, because the buffer switches harder than a linear stage. Note that the bench's amplitude, half the peak-to-peak output, includes the spikes that the driver's fast input edges couple to the outputs, so ``toggle_ghz`` reads somewhat high.
+The toggle rate was compared with a hand calculation from the measured time constants (``python3 doc/study/toggle_check.py --corner tt``, and ``--corner ss``). The driver's and the buffer's differential outputs have time constants of 58.0 ps and 64.8 ps at tt (63.2 ps and 71.7 ps at ss) from their 10% to 90% times. A single pole of the buffer driven by a full square wave keeps 80% of its swing up to 3.51 GHz at tt and 3.17 GHz at ss, and the two poles in cascade up to 2.14 GHz and 1.95 GHz. The bench's 3.31 GHz and 2.97 GHz lie between the two, at 0.94 times the single-pole figure, because the buffer switches harder than a linear stage. Note that the bench's amplitude, half the peak-to-peak output, includes the spikes that the driver's fast input edges couple to the outputs, so ``toggle_ghz`` reads somewhat high.
 
-The same bench on the schematic netlists (``signoff sim signoff/uskel.toml buf_2_ac --corner tt --schematic``) gives 73.4 ps and 6.03 GHz. The extracted pins, 1.47 times the schematic ones, account for most of the difference.
+The same bench on the schematic netlists (``signoff sim signoff/uskel.toml buf_2_ac --corner tt --schematic``) gives 73.7 ps and 6.00 GHz. The extracted pins, 1.47 times the schematic ones, account for most of the difference.
 
 The mirror error comes from ``signoff sim signoff/uskel.toml bias``, which feeds uskel_bias with 50 uA and measures the supply current of one uskel_buf_2 on its VBN. The filler leakage from bench ``fill_leak`` reads 0 nA because a filler holds no device between its rails. That bench is there to catch a short.
 

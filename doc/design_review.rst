@@ -36,7 +36,7 @@ Three readers who had no part in the plan read it before any cell was drawn and 
      - ``tests/test_size.tcl`` cases size-judge-gain-miss and size-judge-gain-pass; row ``buf_2_swing``
    * - 4
      - Lower-pair pins are too large for the clock and the b2 net
-     - A lower-pair pin of an AND2 is 27.05 fF against 16.16 fF for an upper-pair pin at tt (review figures, section 3), so a clock or b2 net on lower-pair pins is slow.
+     - A lower-pair pin of an AND2 is 27.06 fF against 16.19 fF for an upper-pair pin at tt (review figures, section 3), so a clock or b2 net on lower-pair pins is slow.
      - high
      - High fan-out signals go to upper-pair pins, clocks through uskel_buf_4 trees of fan-out 2 or less.
      - ``pins.sp`` (review figures, section 3); planned: ``dec3`` row ``delay_ps`` (issue 4), ``toggle_ghz`` rows (issue 5)
@@ -100,7 +100,7 @@ A second reading of the plan raised five cases, none of them simulated. Each was
      - Covered by
    * - 1
      - The decoder path cannot meet 50 ps
-     - Holds. At ss an AND2 lower-pair pin is 25.6 fF against 15.6 fF for an upper one, and the driving cell's own output adds 13.1 fF to 25.1 fF. From the mux output to the latch output the b0 path takes 175.4 ps to 184.5 ps and the b1 path 212.4 ps to 219.9 ps (review figures, sections 3 and 4).
+     - Holds. At ss an AND2 lower-pair pin is 25.6 fF against 15.6 fF for an upper one, and the driving cell's own output adds 13.1 fF to 25.2 fF. From the mux output to the latch output the b0 path takes 176.1 ps to 185.3 ps and the b1 path 213.2 ps to 220.7 ps (review figures, sections 3 and 4).
      - high
      - A stage budget (Uskel plan changes, section 6.1). Each input of the decoder will reach at most one lower-pair pin, and ``dec3_delay`` and ``buf_2_delay`` stay on the pending list with the budget.
      - ``chain.sp``, ``pins.sp`` and ``selfcap.sp``; planned: bench ``dec3`` (issue 4)
@@ -150,7 +150,7 @@ Drawing and checking the first cells showed faults that no reading had found. Th
      - The gain rule became a swept DC gain of at least 1.5 (section 5, finding 15); ``tests/test_size.tcl`` size-judge-gain-miss and size-judge-gain-pass
    * - B2
      - One wide finger misstates the drawn devices
-     - The buffer's 7.28 um pair in 8 fingers has 4.3% to 5.0% less gm than one finger of the same width, and its A pin is 11.38 fF against 15.05 fF at tt (review figures, sections 3 and 7).
+     - The buffer's 7.28 um pair in 8 fingers has 4.3% to 5.0% less gm than one finger of the same width, and its A pin is 11.40 fF against 15.08 fF at tt (review figures, sections 3 and 7).
      - medium
      - ``uskel::size`` simulates the drawn finger counts; ``tests/test_size.tcl`` size-nominal-6
    * - B3
@@ -167,7 +167,7 @@ Drawing and checking the first cells showed faults that no reading had found. Th
      - Magic's GDS has no EXTBlock on rppd
      - Magic reading the GDS back finds no resistor, so ``lvs`` sees 0 of 2 loads.
      - high
-     - ``tcl/extblock.py`` adds it; signoff ``lvs``
+     - ``scripts/extblock.py`` adds it; signoff ``lvs``
    * - B6
      - Flipped rows bring substrate-tie implants too close
      - pSD edges 0.24 um apart across the shared VSS rail (pSD.b, 0.31 um).
@@ -201,25 +201,25 @@ One reader who had seen only the architecture plan, the locked limits and the Us
      - Covered by
    * - F1
      - The conducting switch misses the 50 mV margin at tt, 120 C
-     - At a 400 mV swing, with the load lengthened to 2 kohm, the buffer's switch keeps 29.5 mV and an AND2's M3 11.2 mV at tt, 120 C (review figures, section 6). ``uskel::size`` refuses 400 mV because the narrowest pair that meets the gain rule keeps 45.40 mV (section 9).
+     - At a 400 mV swing, with the load lengthened to 2 kohm, the buffer's switch keeps 27.5 mV and an AND2's M3 9.2 mV at tt, 120 C (review figures, section 6). ``uskel::size`` refuses 400 mV because the narrowest pair that meets the gain rule keeps 43.25 mV (section 9).
      - high
-     - The swing is 350 mV, where the same decks give 80.8 mV on the buffer's switch and 59.7 mV on M3.
+     - The swing is 350 mV, where the same decks give 78.8 mV on the buffer's switch and 57.6 mV on M3.
      - row ``buf_2_margin``; ``tests/test_size.tcl`` size-refuse-swing-040
    * - F2
      - A tail sized on the one-level stack can starve a two-level cell
-     - With the one-level record's 29.52 um tail and its own reference, an AND2 keeps 90.8 mV between the tail node and V_DSAT at ss, 120 C, against the 100 mV that the stack rule asks (review figures, section 6).
+     - With the one-level record's 29.52 um tail and its own reference, an AND2 keeps 90.6 mV between the tail node and V_DSAT at ss, 120 C, against the 100 mV that the stack rule asks (review figures, section 6).
      - high
      - All drive-2 tails copy one reference, so the build sizes both stacks and draws the wider tail (``uskel::circuit::shared_tail``), which is the two-level tail of 33.28 um.
      - ``tests/test_cdl.tcl`` cases tail-1 to tail-4; ``and2_2_margin`` planned in issue 3
    * - F3
      - dff_2 cannot reach 5 GHz at ss
-     - A schematic flip-flop at the two-level record's sizes, connected as a divide-by-two with an ideal 10 ps clock, keeps 37.0% of its DC swing at 5 GHz at ss and 49.0% at tt (review figures, section 8).
+     - A schematic flip-flop at the two-level record's sizes, connected as a divide-by-two with an ideal 10 ps clock, keeps 37.4% of its DC swing at 5 GHz at ss and 48.9% at tt (review figures, section 8).
      - high
      - The latch is to be resized in phase 7. The row carries the figure meanwhile.
      - open: ``uskel:spec:dff_2_toggle`` on the pending list
    * - F4
      - Delay rows can be met by lowering the rated fan-out, and the input capacitance was stated three ways
-     - A schematic uskel_buf_2 takes 31.9 ps at fan-out 1 and 78.5 ps at fan-out 4 at ss (review figures, section 5).
+     - A schematic uskel_buf_2 takes 32.1 ps at fan-out 1 and 78.9 ps at fan-out 4 at ss (review figures, section 5).
      - medium
      - Rated fan-out fixed at 4, and one Liberty definition of pin capacitance (Uskel plan changes, section 6.1).
      - open: ``uskel:spec:buf_2_delay``; signoff ``arcs`` planned in issue 5
@@ -237,7 +237,7 @@ One reader who had seen only the architecture plan, the locked limits and the Us
      - ``submit/contacts.py`` (``tests/test_contacts.py`` fails 2 cuts at 400 uA); ``unbuilt:review:drive4_heads``
    * - F7
      - The margin figure fails on idle devices
-     - An AND2's idle M3, which carries 1.79% of the tail, reads -89 mV at tt, 120 C (review figures, section 6).
+     - An AND2's idle M3, which carries 1.80% of the tail, reads -90 mV at tt, 120 C (review figures, section 6).
      - medium
      - ``margin_mv`` is taken over devices that carry at least half of the tail (Uskel plan changes, section 6.6).
      - bench ``buf_2_dc``; planned with bench ``and2_2_dc`` (issue 3)
@@ -262,7 +262,7 @@ One reader who had seen only the architecture plan, the locked limits and the Us
 
 The reader's claim that narrow fingers cost 25% of the gm was checked with ``fingers.sp``. The buffer's switch in 8 fingers of 0.91 um loses 4.3% to 5.0% against one finger (review figures, section 7), and the sizing simulates the drawn fingers either way.
 
-Running the AND2 in all four vectors showed one more gap. The sizing's AND2 bench holds A at 1, while the vector A = 0, B = 0 is worse, because the off B device draws its leakage from Y through the A_N device. There M3 keeps 59.7 mV at tt, 120 C against the record's 66.4 mV, and the shared tail keeps 99.8 mV against the 100 mV of the stack rule at ss, 120 C (review figures, sections 1 and 6).
+Running the AND2 in all four vectors showed one more gap. The sizing's AND2 bench holds A at 1, while the vector A = 0, B = 0 is worse, because the off B device draws its leakage from Y through the A_N device. There M3 keeps 57.6 mV at tt, 120 C against the record's 64.4 mV, and the shared tail keeps 99.6 mV against the 100 mV of the stack rule at ss, 120 C (review figures, sections 1 and 6).
 
 5. The 350 mV change
 --------------------
@@ -280,10 +280,10 @@ The plan's review of the swing change (findings 12 to 18 of the architecture's d
    * - 12
      - 400 mV leaves no margin when hot
      - The swing is 350 mV in the sizing, the views and the signoff levels.
-     - Row ``buf_2_margin`` met with 84.5 mV at tt, 120 C; ``tests/test_size.tcl`` size-refuse-swing-040 (45.40 mV at tt, 120 C with the pair that the gain rule allows at 400 mV, review figures, section 9)
+     - Row ``buf_2_margin`` met with 82.4 mV at tt, 120 C; ``tests/test_size.tcl`` size-refuse-swing-040 (43.25 mV at tt, 120 C with the pair that the gain rule allows at 400 mV, review figures, section 9)
    * - 13
      - The two-level record loses its margin to wide upper devices
-     - The upper pair and M3 are the narrowest drawn width that meets the rules, and the 0.72 V V_GS budget is gone. The two-level record gives 10.80 um with 66.4 mV on M3 at tt, 120 C (review figures, section 1).
+     - The upper pair and M3 are the narrowest drawn width that meets the rules, and the 0.72 V V_GS budget is gone. The two-level record gives 10.80 um with 64.4 mV on M3 at tt, 120 C (review figures, section 1).
      - ``tests/test_size.tcl``: the nominal levels 2 record meets every rule at all six points, and the judgement refuses an M3 margin 0.1 mV short
    * - 14
      - The sizing records saturation but never checks it
@@ -296,7 +296,7 @@ The plan's review of the swing change (findings 12 to 18 of the architecture's d
    * - 16
      - Margin and lower-pair steering trade one for one
      - The 2% rule holds at the nominal input, and the DC bench prints the share at a 315 mV input.
-     - ``buf_2_dc`` ``off_share_low_pct``, 2.42% at tt, 120 C for the buffer's switch
+     - ``buf_2_dc`` ``off_share_low_pct``, 2.43% at tt, 120 C for the buffer's switch
    * - 17
      - The overdrive rule does not give the least input capacitance
      - The pair is 7.28 um in 8 fingers, bound by the gain at tt, 120 C.
@@ -306,4 +306,66 @@ The plan's review of the swing change (findings 12 to 18 of the architecture's d
      - The pair is one interleaved row with mirrored gate bars and buses. A and A_N now agree within 0.4%, but the ratio to the schematic is 1.47, because the template's adjacent pin stripes alone add 2.67 fF to each pin.
      - ``make pincap`` in ``make check``, a listed miss as ``own:pincap:uskel_buf_2``; ``make stripes``
 
-The sizing departs from the plan's wording in three places. The margin and off-share benches of ``uskel::size`` use the drawn rppd loads and a tail mirrored from the 50 uA reference, because an ideal load ignores the res_wcs corner and the real mirror moves the switch margin. At tt, 120 C the buffer's switch keeps 80.8 mV on the mirrored tail and 89.5 mV on an ideal one (review figures, section 6). Each pair width tried gets its own lower pair and tail, because alternating the three searches flipped between neighbouring drawn widths. The tail is searched over whole copies of the drawn reference finger.
+The sizing departs from the plan's wording in three places. The margin and off-share benches of ``uskel::size`` use the drawn rppd loads and a tail mirrored from the 50 uA reference, because an ideal load ignores the res_wcs corner and the real mirror moves the switch margin. At tt, 120 C the buffer's switch keeps 78.8 mV on the mirrored tail and 87.5 mV on an ideal one (review figures, section 6). Each pair width tried gets its own lower pair and tail, because alternating the three searches flipped between neighbouring drawn widths. The tail is searched over whole copies of the drawn reference finger.
+
+6. Fresh review of the cell table and sizing step
+-------------------------------------------------
+
+One reader who had seen only the architecture plan, the locked limits and the change of section 7 of the Uskel plan changes tried to break it with failing cases. The table below gives each case, what was done and the test or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 24 36 36
+
+   * - #
+     - Case
+     - Action
+     - Covered by
+   * - 19
+     - A 400 uA cell or a cell with two tails cannot share the one uskel_bias, because records merge only stacks of one tail current
+     - Open until drive 4 and the flip-flop are drawn
+     - ``signoff/pending`` row ``unbuilt:review:shared_bias_drive4``
+   * - 20
+     - A two-level stack that does not close stops the build of the one-level cells
+     - Kept. ``uskel::size`` refuses a stack that does not close and writes nothing, as the plan asks
+     - ``tests/test_size.tcl`` size-stack-1
+   * - 21
+     - The rated load in the records would be stale or circular if it came from the Liberty
+     - Kept. No view reads ``cload`` or ``cin_upper`` of a record, and sizing reads nothing from ``build/lib``
+     - the Makefile's record rules, which name only Tcl sources
+   * - 22
+     - Tcl's number test passes ``nan``, ``inf`` and ``0x10`` as widths
+     - The record reader requires a positive decimal number for every size it draws from
+     - ``tests/test_library.tcl`` record-7
+   * - 23
+     - Parallel stack runs could share scratch files
+     - Kept. Every ngspice session has its own folder, named by process, time and count
+     - ``make -j4 sizes`` gives the same records as two serial runs
+   * - 24
+     - A partial record survives a failed run
+     - Records are written to a temporary name and renamed, and the Makefile deletes a target whose recipe fails
+     - ``tests/test_library.tcl`` record-2 to record-6 and cell-3
+   * - 25
+     - The load-length fault cannot be planted in a built record
+     - The patch changes ``tcl/record.tcl``, a source, and the fault's build remakes the records
+     - ``[[fault]]`` load_length_changed, caught by ``spec:buf_2_swing``
+   * - 26
+     - The swing lives in the table, the records and the signoff levels
+     - The Liberty takes the swing from the records of the sized cells, which must agree, and a test compares the signoff levels with the table
+     - ``tests/test_library.tcl`` swing-1 to swing-4 and table-10
+   * - 27
+     - A test of names only misses stale legal pairs
+     - The test compares signoff's legal pairs with the table's input pins as well
+     - ``tests/test_library.tcl`` table-9
+   * - 28
+     - The datasheet's sizing table is not held to the records
+     - ``doc/cells.rst`` and ``doc/sizing.rst`` are ``[[rebuilt]]`` pairs of the tables that ``make`` writes
+     - signoff ``rebuilt``
+   * - 29
+     - One procedure for layout and CDL would defeat LVS
+     - Kept. The circuit and the drawing are separate procedures, and the drawing makes its own connections
+     - signoff ``lvs``
+   * - 30
+     - Any edit of the table reruns sizing
+     - Kept. The two stacks take about 10 s together
+     - none

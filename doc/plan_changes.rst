@@ -6,23 +6,25 @@ The library follows its architecture plan except where the first layouts and sim
 1. Sizing of the upper pair
 ---------------------------
 
-The first build sized the upper pair for 0.2 V of overdrive at tt, 27 C with gm R_L of at least 2, at a 400 mV swing. A 400 mV swing cannot keep the conducting switch in saturation when hot, because the input high is VDD and the output low VDD - swing, so the switch sees V_GD equal to the swing. With today's buffer and its load lengthened to 2 kohm the switch keeps 29.5 mV of V_DS - V_DSAT at tt, 120 C against 50 mV (review figures, section 6), and ``uskel::size`` refuses 400 mV (section 9). The specification now states a 350 mV swing, and the overdrive rule is gone. The pair is the narrowest drawn width that meets the margin, off-share and DC gain rules at every corner and temperature, 7.28 um in 8 fingers for drive 2, bound by the gain at tt, 120 C (the datasheet, sections 2 and 5).
+The first build sized the upper pair for 0.2 V of overdrive at tt, 27 C with gm R_L of at least 2, at a 400 mV swing. A 400 mV swing cannot keep the conducting switch in saturation when hot, because the input high is VDD and the output low VDD - swing, so the switch sees V_GD equal to the swing. With today's buffer and its load lengthened to 2 kohm the switch keeps 27.5 mV of V_DS - V_DSAT at tt, 120 C against 50 mV (review figures, section 6), and ``uskel::size`` refuses 400 mV (section 9). The specification now states a 350 mV swing, and the overdrive rule is gone. The pair is the narrowest drawn width that meets the margin, off-share and DC gain rules at every corner and temperature, 7.28 um in 8 fingers for drive 2, bound by the gain at tt, 120 C (the datasheet, sections 2 and 5).
 
 ``uskel::size`` simulates every device with the finger count that the layout draws.
 
 2. Sizing of the tail
 ---------------------
 
-The tail is the narrowest that leaves 100 mV between its V_DSAT and the tail node at ss, 1.08 V, at both -40 C and 120 C. The plan names -40 C, where the node is lowest, but V_DSAT is largest at 120 C and binds there. The two-level record keeps 44.2 mV of stack margin at ss, -40 C and 0.1 mV at ss, 120 C (review figures, section 1).
+The tail is the narrowest that leaves 100 mV between its V_DSAT and the tail node at ss, 1.08 V, at both -40 C and 120 C. The plan names -40 C, where the node is lowest, but V_DSAT is largest at 120 C and binds there. The two-level record keeps 44.1 mV of stack margin at ss, -40 C and less than 0.05 mV at ss, 120 C (review figures, section 1).
 
 One uskel_bias feeds every cell of a block, so every drive-2 tail is a copy of the same reference, and the tail must leave its margin in the deepest stack that the drive draws. The build sizes the one-level and the two-level stacks and takes the wider tail of the two, which is the two-level tail of 33.28 um today.
+
+The load length takes both width offsets of the kit's rppd, the 0.006 um of the subcircuit and the 0.006 um ``xw`` of the res_rppd model, so the drawn 1.0 um by 6.54 um load is 1750.2 ohm in ngspice at tt, 27 C (``tests/test_size.tcl`` size-sim-rppd, within 0.2% of R_L). The first sizing left out ``xw`` and drew 6.50 um, which gave 1740 ohm, 0.6% under R_L.
 
 The tail is drawn as iss / iref copies of the reference device of uskel_bias, finger for finger: two 4.16 um fingers in uskel_bias and eight in uskel_buf_2. The copies give 186.1 uA to 206.2 uA over tt and ss from -40 C to 120 C, a mirror error of 6.95% at most (``signoff sim signoff/uskel.toml bias --corner tt`` and ``--corner ss``).
 
 3. Cell layouts
 ---------------
 
-The template of the plan holds. Site, rails, bias rail and pin tracks are unchanged and checked by ``tcl/template_check.py``. Within the template the choices below were made.
+The template of the plan holds. Site, rails, bias rail and pin tracks are unchanged. signoff's ``lef`` and ``abutment`` checks hold the site, the rails and the boundary, and ``scripts/pin_rules.py`` (``tests/test_pin_rules.py``) holds the pin tracks, the pair and pin order and the bias rail position. Within the template the choices below were made.
 
 .. list-table::
    :header-rows: 1
@@ -50,7 +52,7 @@ The template of the plan holds. Site, rails, bias rail and pin tracks are unchan
 4. Layout handed to signoff
 ---------------------------
 
-Magic's GDS writer leaves EXTBlock (111/0) off its rppd cells, and Magic reading that GDS back finds no resistor. ``tcl/extblock.py`` draws EXTBlock 0.18 um around each rppd's poly in the cell that holds it, and the resulting ``build/gds/CELL.gds`` is the layout that signoff checks. ``build/mag`` keeps the same cells as Magic drew them.
+Magic's GDS writer leaves EXTBlock (111/0) off its rppd cells, and Magic reading that GDS back finds no resistor. ``scripts/extblock.py`` draws EXTBlock 0.18 um around each rppd's poly in the cell that holds it, and the resulting ``build/gds/CELL.gds`` is the layout that signoff checks. ``build/mag`` keeps the same cells as Magic drew them.
 
 5. Faults
 ---------
@@ -65,11 +67,11 @@ A second reading of the plan raised five cases (issue 7). Each was run as the sh
 6.1 Decoder delay budget
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
-The rated load of a drive-2 output is fan-out 4, as ``uskel::size`` is called with, so that a delay row cannot be met by a smaller fan-out. The input capacitance in the Liberty is the charge into the pin over the swing on the extracted cell with the complementary pin moving the other way (16.74 fF for A of uskel_buf_2, ``make pincap``). The figures of this section are schematic charges of the same kind over the 350 mV swing (``pins.sp``).
+The rated load of a drive-2 output is fan-out 4, as ``uskel::size`` is called with, so that a delay row cannot be met by a smaller fan-out. The input capacitance in the Liberty is the charge into the pin over the swing on the extracted cell with the complementary pin moving the other way (16.77 fF for A of uskel_buf_2, ``make pincap``). The figures of this section are schematic charges of the same kind over the 350 mV swing (``pins.sp``).
 
-Each stage costs about 0.69 R_L C, where R_L is the load at the corner (1936 ohm at ss) and C is the sum of the driven pins, 2 fF of wire per pin and the driving cell's own output. An upper-pair pin of an AND2 measured 15.60 fF and a lower-pair pin 25.58 fF at ss, and the output of an AND2 13.06 fF and of a latch 25.13 fF (review figures, section 3). The estimate is within 15% of the simulated b0 path for the mux and gate stages, and the latch stage takes about 40% more (section 4). A stage whose input is a lower-pair pin takes about 34 ps more at ss, and the stage that drives it about 30 ps more for the larger load.
+Each stage costs about 0.69 R_L C, where R_L is the load at the corner (1948 ohm at ss) and C is the sum of the driven pins, 2 fF of wire per pin and the driving cell's own output. An upper-pair pin of an AND2 measured 15.63 fF and a lower-pair pin 25.58 fF at ss, and the output of an AND2 13.08 fF and of a latch 25.16 fF (review figures, section 3). The estimate is within 15% of the simulated b0 path for the mux and gate stages, and the latch stage takes about 40% more (section 4). A stage whose input is a lower-pair pin takes about 34 ps more at ss, and the stage that drives it about 30 ps more for the larger load.
 
-Every two-input gate has one lower-pair pin, so each input of the decoder will reach at most one of them on its way to a latch: b0 and the first-level nets will use upper-pair pins, b1 lower-pair pins at the first level, and b2 lower-pair pins at the second level through buffers with a fan-out of 2 or less. At ss the simulated chain takes 175.4 ps to 184.5 ps from b0 and 212.4 ps to 219.9 ps from b1 to the latch outputs, plus 62.9 ps to 65.3 ps for the test mux (``chain.sp``, review figures, section 4). b2 will reach six lower-pair pins through buffers, and the register pins that section 6.2 adds will load every mux output. Neither path has been simulated, and the ``dec3`` bench is to print the delay of each input bit. ``dec3_delay`` (50 ps) cannot be met with three CML stages at these currents, and it stays on ``signoff/pending`` with this budget until the stage count or the device changes. At fan-out 4 a schematic uskel_buf_2 takes 73.7 ps at tt and 78.5 ps at ss (``fanout.sp``, review figures, section 5), and the extracted cell 107.4 ps and 117.3 ps (``signoff sim signoff/uskel.toml buf_2_ac``), against 50 ps for ``buf_2_delay``.
+Every two-input gate has one lower-pair pin, so each input of the decoder will reach at most one of them on its way to a latch: b0 and the first-level nets will use upper-pair pins, b1 lower-pair pins at the first level, and b2 lower-pair pins at the second level through buffers with a fan-out of 2 or less. At ss the simulated chain takes 176.1 ps to 185.3 ps from b0 and 213.2 ps to 220.7 ps from b1 to the latch outputs, plus 63.2 ps to 65.6 ps for the test mux (``chain.sp``, review figures, section 4). b2 will reach six lower-pair pins through buffers, and the register pins that section 6.2 adds will load every mux output. Neither path has been simulated, and the ``dec3`` bench is to print the delay of each input bit. ``dec3_delay`` (50 ps) cannot be met with three CML stages at these currents, and it stays on ``signoff/pending`` with this budget until the stage count or the device changes. At fan-out 4 a schematic uskel_buf_2 takes 74.0 ps at tt and 78.9 ps at ss (``fanout.sp``, review figures, section 5), and the extracted cell 107.8 ps and 117.8 ps (``signoff sim signoff/uskel.toml buf_2_ac``), against 50 ps for ``buf_2_delay``.
 
 6.2 Test pattern source
 ~~~~~~~~~~~~~~~~~~~~~~~
@@ -94,4 +96,36 @@ Every source or drain column and every rppd head of a cell that carries tail cur
 6.6 The margin figure
 ~~~~~~~~~~~~~~~~~~~~~
 
-``margin_mv`` is the least V_DS - V_DSAT, by the model's own V_DSAT, over the tail and the upper devices that carry at least half of the tail current in the vector. Taken over every upper device it would fail every two-level cell, because an idle device sits below saturation when hot: the idle M3 of an AND2, which carries 1.79% of the tail, reads -89 mV at tt, 120 C (``margin.sp``, review figures, section 6).
+``margin_mv`` is the least V_DS - V_DSAT, by the model's own V_DSAT, over the tail and the upper devices that carry at least half of the tail current in the vector. Taken over every upper device it would fail every two-level cell, because an idle device sits below saturation when hot: the idle M3 of an AND2, which carries 1.80% of the tail, reads -90 mV at tt, 120 C (``margin.sp``, review figures, section 6).
+
+7. Cell table and sizing step
+-----------------------------
+
+The cells are listed once, in ``tcl/library.tcl``, with the signal swing, the reference current, the fan-out and the tail length that sizing uses. The table below gives the fields of each cell.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - Field
+     - Meaning
+   * - ``procedure``
+     - circuit procedure in ``uskel::circuit`` and drawing procedure in ``uskel::cells``, two separate procedures
+   * - ``placement``
+     - ``row`` for a cell placed from the netlist, ``special`` for the bias cell and the fillers
+   * - ``kind``
+     - logic, bias or filler
+   * - ``tail``
+     - current through the cell's tail terminals, which the contact check reads
+   * - ``levels``
+     - series pair levels of a logic cell
+   * - ``feeds``
+     - tail current of the cells whose reference a bias cell holds
+   * - ``sites``
+     - width of a filler
+   * - ``pins``
+     - name, direction, role and Liberty function, in port order
+
+``tclsh tcl/library.tcl make`` writes ``build/cells.mk``, which the Makefile includes. signoff keeps its own list in ``signoff/uskel.toml``, and ``tests/test_library.tcl`` compares the two lists, the legal pairs with the input pins and the signoff levels with the swing.
+
+Sizing is a make step of its own, one tclsh and one ngspice thread for each stack. ``tclsh tcl/record.tcl stack stack_200u_1`` runs ``uskel::size`` for one level and writes ``build/size/stack_200u_1.dict``, and ``stack_200u_2`` does the same for two levels. ``tclsh tcl/record.tcl cell CELL`` joins a cell's own stack with the tail of the other into ``build/size/CELL.dict``. Magic's build draws from that file, the CDL is written from the same circuit description, the Liberty writer takes its swing from the records, and ``doc/sizing_table.tcl`` writes the datasheet's sizing table. Nothing is sized inside Magic. A record is a Tcl dict, one key and value a line, below comment lines that name the command which wrote it.

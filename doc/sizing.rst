@@ -20,14 +20,14 @@
      - 1.502 at tt, 120 C
      - at least 1.5
    * - Switch V_DS - V_DSAT
-     - 82.6 mV at tt, 120 C
+     - 80.6 mV at tt, 120 C
      - at least 50 mV
    * - Tail V_DS - V_DSAT
-     - 100.2 mV at ss, 120 C
+     - 100.0 mV at ss, 120 C
      - at least 50 mV
    * - Off switch share of the tail
      - 1.2% at tt, 120 C
      - at most 2%
    * - Load, rppd W / L
-     - 1.000 um / 6.500 um
-     - R_L = swing / iss = 1750 ohm (1740.0 ohm simulated at tt, 27 C)
+     - 1.000 um / 6.540 um
+     - R_L = swing / iss = 1750 ohm (1750.2 ohm simulated at tt, 27 C)

@@ -87,17 +87,17 @@ library (uskel_ss_1p08V_120C) {
       direction : input ;
       related_power_pin : VDD ;
       related_ground_pin : VSS ;
-      capacitance : 16.557 ;
-      rise_capacitance : 16.557 ;
-      fall_capacitance : 16.557 ;
+      capacitance : 16.58 ;
+      rise_capacitance : 16.58 ;
+      fall_capacitance : 16.58 ;
     }
     pin (A_N) {
       direction : input ;
       related_power_pin : VDD ;
       related_ground_pin : VSS ;
-      capacitance : 16.492 ;
-      rise_capacitance : 16.492 ;
-      fall_capacitance : 16.492 ;
+      capacitance : 16.514 ;
+      rise_capacitance : 16.514 ;
+      fall_capacitance : 16.514 ;
     }
     pin (Y) {
       direction : output ;
@@ -115,9 +115,9 @@ library (uskel_ss_1p08V_120C) {
       direction : input ;
       related_power_pin : VDD ;
       related_ground_pin : VSS ;
-      capacitance : 272.778 ;
-      rise_capacitance : 272.778 ;
-      fall_capacitance : 272.778 ;
+      capacitance : 272.847 ;
+      rise_capacitance : 272.847 ;
+      fall_capacitance : 272.847 ;
     }
   }
 

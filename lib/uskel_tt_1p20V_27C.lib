@@ -87,17 +87,17 @@ library (uskel_tt_1p20V_27C) {
       direction : input ;
       related_power_pin : VDD ;
       related_ground_pin : VSS ;
-      capacitance : 16.742 ;
-      rise_capacitance : 16.742 ;
-      fall_capacitance : 16.742 ;
+      capacitance : 16.765 ;
+      rise_capacitance : 16.765 ;
+      fall_capacitance : 16.765 ;
     }
     pin (A_N) {
       direction : input ;
       related_power_pin : VDD ;
       related_ground_pin : VSS ;
-      capacitance : 16.684 ;
-      rise_capacitance : 16.684 ;
-      fall_capacitance : 16.684 ;
+      capacitance : 16.706 ;
+      rise_capacitance : 16.706 ;
+      fall_capacitance : 16.706 ;
     }
     pin (Y) {
       direction : output ;
@@ -115,9 +115,9 @@ library (uskel_tt_1p20V_27C) {
       direction : input ;
       related_power_pin : VDD ;
       related_ground_pin : VSS ;
-      capacitance : 279.268 ;
-      rise_capacitance : 279.268 ;
-      fall_capacitance : 279.268 ;
+      capacitance : 279.324 ;
+      rise_capacitance : 279.324 ;
+      fall_capacitance : 279.324 ;
     }
   }
 

@@ -37,8 +37,9 @@ namespace eval uskel::sizing {
     variable rppd_w        1.0
     variable rppd_rsh      260.0
     variable rppd_dw       0.006
+    variable rppd_xw       0.006
     variable rppd_rend     35.0
-    variable rppd_tol      0.01
+    variable rppd_tol      0.002
 
     # sg13_lv_nmos junction geometry
     variable wmin          0.15
@@ -118,22 +119,26 @@ proc uskel::sizing::snap {x mode} {
 }
 
 # rppd length and resistance
+# The subcircuit widens the body by rppd_dw and the res_rppd model by
+# rppd_xw again, so both count.
 proc uskel::sizing::rppd_length {r w} {
     variable rppd_rsh
     variable rppd_dw
+    variable rppd_xw
     variable rppd_rend
     set body [expr {$r - 2.0 * $rppd_rend / $w}]
     if {$body <= 0} {
         error "rppd: $r ohm is less than the two contact ends at w = $w um"
     }
-    return [expr {$body * ($w + $rppd_dw) / $rppd_rsh}]
+    return [expr {$body * ($w + $rppd_dw + $rppd_xw) / $rppd_rsh}]
 }
 
 proc uskel::sizing::rppd_res {l w} {
     variable rppd_rsh
     variable rppd_dw
+    variable rppd_xw
     variable rppd_rend
-    return [expr {$rppd_rsh * $l / ($w + $rppd_dw) + 2.0 * $rppd_rend / $w}]
+    return [expr {$rppd_rsh * $l / ($w + $rppd_dw + $rppd_xw) + 2.0 * $rppd_rend / $w}]
 }
 
 proc uskel::sizing::check_args {arglist} {

@@ -619,14 +619,14 @@ test size-nominal-13 {corners checked} {
 # ---- second simulations ---------------------------------------------------
 
 # lone rppd of the record's drawn size, 1 V across it, tt, 27 C
-test size-sim-rppd {rppd of the record is R_L within 1% in ngspice} {
+test size-sim-rppd {rppd of the record is R_L within 0.2% in ngspice} {
     set record [record_of]
     set values [spice tt [join [list "Vdd vdd 0 1.2" "Va a 0 1" \
         "XR a 0 vdd rppd w=[dict get $record rppd_w]u l=[dict get $record rppd_l]u" \
         ".control" "option temp=27" "op" "let ohms = 1 / abs(i(va))" "print ohms" ".endc"] \n]]
     puts "    rppd w [dict get $record rppd_w] um l [dict get $record rppd_l] um:\
         [format %.1f [dict get $values ohms]] ohm in ngspice, R_L [dict get $record rl] ohm"
-    near [dict get $values ohms] [dict get $record rl] 0.01
+    near [dict get $values ohms] [dict get $record rl] 0.002
 } 1
 
 # The drawn buffer, mirrored from the drawn bias cell, at the record's

@@ -67,7 +67,11 @@ proc uskel::review::read_sizes {path} {
     set sizes {}
     foreach line [split $text \n] {
         if {![regexp {^\.param\s+(.*)$} $line -> body]} continue
-        foreach {match key raw} [regexp -all -inline {(\w+)\s*=\s*(\S+)} $body] {
+        set pairs [regexp -all -inline {(\w+)\s*=\s*(\S+)} $body]
+        if {[string trim [regsub -all {(\w+)\s*=\s*(\S+)} $body ""]] ne ""} {
+            error "$path: '$line' holds more than name = value pairs"
+        }
+        foreach {match key raw} $pairs {
             dict set sizes $key [spice_value $raw]
         }
     }
@@ -460,7 +464,7 @@ proc uskel::review::crossing_times {rows column sense} {
             set rising [expr {$value > 0}]
             if {$sense eq "both" || ($sense eq "rise") == $rising} {
                 lassign $last before previous
-                lappend found [expr {$before + ($time - $before) * $previous / ($previous - $value)}]
+                lappend found [expr {$before + double($time - $before) * $previous / ($previous - $value)}]
             }
         }
         if {$value != 0} {
@@ -502,6 +506,9 @@ proc uskel::review::toggle_figures {folder found} {
         }
         lappend counts $count
     }
+    if {[llength $lags] == 0} {
+        error "toggle.sp: the output never crosses zero in clock periods 9 to 24"
+    }
     set swing [get $found dc_swing "toggle.sp"]
     if {$swing <= 0} {
         error "toggle.sp: DC swing $swing V"
@@ -510,7 +517,7 @@ proc uskel::review::toggle_figures {folder found} {
     return [dict create swing [expr {1e3 * $swing}] amplitude [expr {1e3 * $amplitude}] \
         fraction [expr {100 * $amplitude / $swing}] \
         crossings_least [least $counts] crossings_most [most $counts] \
-        lag_spread [expr {[llength $lags] ? 100 * ([most $lags] - [least $lags]) : 0}]]
+        lag_spread [expr {100 * ([most $lags] - [least $lags])}]]
 }
 
 # Total capacitance on each output of the extracted netlist, and the
@@ -525,7 +532,10 @@ proc uskel::review::wiring {path} {
     set figures [dict create y 0.0 y_n 0.0 y/tail 0.0 y_n/tail 0.0]
     set found 0
     foreach line [split $text \n] {
-        if {![regexp -nocase {^c\S*\s+(\S+)\s+(\S+)\s+(\S+)} $line -> first second value]} continue
+        if {![regexp -nocase {^c} $line]} continue
+        if {![regexp -nocase {^c\S*\s+(\S+)\s+(\S+)\s+(\S+)} $line -> first second value]} {
+            error "$path: capacitor '$line' lacks two nodes and a value"
+        }
         set first [string tolower $first]
         set second [string tolower $second]
         set farad [spice_value [string tolower $value]]

@@ -87,8 +87,12 @@ proc uskel::review::sizes_text {one two sources} {
     variable command
     variable high_swing
 
-    foreach key {iss swing iref rppd_w rppd_l ltail} {
+    foreach key {iss swing iref rppd_w rppd_l ltail lpair} {
         same $key $one $two
+    }
+    if {abs([dict get $two llower] - [dict get $two lpair]) > 1e-9} {
+        error "the decks draw every pair at lp, but the two-level record has\
+            llower [dict get $two llower] and lpair [dict get $two lpair]"
     }
     lassign [drawn_pair [dict get $one wpair] [dict get $one pair_fingers]] buffer buffer_count
     lassign [drawn_pair [dict get $two wpair] [dict get $two pair_fingers]] upper upper_count
@@ -99,6 +103,9 @@ proc uskel::review::sizes_text {one two sources} {
     set owner [expr {[dict get $shared tail_stack] == 1 ? $one : $two}]
     if {$tail_count != [dict get $owner tail_fingers]} {
         error "the tail is drawn in $tail_count fingers, the record says [dict get $owner tail_fingers]"
+    }
+    if {$own_count != [dict get $one tail_fingers]} {
+        error "the one-level tail is drawn in $own_count fingers, the record says [dict get $one tail_fingers]"
     }
 
     set iss [dict get $one iss]

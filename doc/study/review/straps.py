@@ -47,4 +47,7 @@ def main():
 
 
 if __name__ == "__main__":
+    if len(sys.argv) > 1:
+        sys.stderr.write("usage: straps.py (no arguments)\n")
+        sys.exit(2)
     sys.exit(main())
