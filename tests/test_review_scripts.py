@@ -151,7 +151,7 @@ def counted(path):
     return results(output)
 
 
-@case("cuts.py counts the TAIL columns and heads by hand")
+@case("cuts.py counts the cuts drawn on the TAIL columns and heads")
 def _():
     found = counted(draw("uskel_cuts"))
     assert found == {"net_cuts": 7, "net_columns": 2,
@@ -294,7 +294,7 @@ def _():
 
 
 # ---- lfsr.py -----------------------------------------------------
-# By hand, q0 takes q1 ^ q2, q1 takes q0 and q2 takes q1, bit 0 first:
+# With q0 taking q1 ^ q2, q1 taking q0 and q2 taking q1, bit 0 first:
 # 001 -> 010 -> 101 -> 011 -> 111 -> 110 -> 100 -> 001.
 
 @case("the shift register runs through the seven nonzero states")

@@ -731,14 +731,14 @@ test size-hand-tail-120 {tail width against the square law at ss, 120 C} {
     set record [record_of]
     set vtail [dict get $record vtail_ss_120]
     puts "    tail at ss, 120 C: [dict get $record wtail] um recorded,\
-        [format %.2f [hand_tail_width $record]] um by hand"
+        [format %.2f [hand_tail_width $record]] um by the square law"
     list [hot_tail_holds $record] [expr {$vtail > 0.3 && $vtail < 0.5}]
 } {1 1}
 
 test size-hand-tail-m40 {tail V_DSAT against the square law at ss, -40 C} {
     set record [record_of]
     puts "    tail V_DSAT at ss, -40 C: [dict get $record vdsat_tail_ss_m40] V recorded,\
-        [format %.4f [hand_tail_vdsat $record]] V by hand"
+        [format %.4f [hand_tail_vdsat $record]] V by the square law"
     cold_tail_holds $record
 } {1 1}
 

@@ -109,7 +109,7 @@ def dc_swing(folder):
     return min(swings)
 
 
-# ---- two poles by hand --------------------------------------------
+# ---- two poles in closed form -------------------------------------
 
 def half_period(state, first, second, half, samples=400):
     """States over half a period with the input at +1, from the closed form."""
