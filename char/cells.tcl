@@ -66,10 +66,5 @@ proc uskel::char::measured_pins {} {
 # ---- files --------------------------------------------------------
 
 proc uskel::char::write_file {path text} {
-    file mkdir [file dirname $path]
-    set partial $path.partial
-    set channel [open $partial w]
-    puts -nonewline $channel $text
-    close $channel
-    file rename -force $partial $path
+    uskel::library::write_file $path $text
 }

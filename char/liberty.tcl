@@ -42,7 +42,7 @@ proc uskel::liberty::thresholds {vdd swing} {
 
 # ---- LEF ----------------------------------------------------------
 
-# macro size and pins
+# macro size
 proc uskel::liberty::read_lef {path cell} {
     if {![file isfile $path] || ![file readable $path]} {
         error "LEF $path of $cell is missing"
@@ -52,9 +52,7 @@ proc uskel::liberty::read_lef {path cell} {
     close $channel
 
     set macro ""
-    set pin ""
     set size {}
-    set pins {}
     set count 0
     foreach line [split $text \n] {
         set words [regexp -all -inline {\S+} $line]
@@ -69,26 +67,7 @@ proc uskel::liberty::read_lef {path cell} {
             }
             continue
         }
-        if {$pin ne ""} {
-            switch -- $key {
-                DIRECTION { dict set pins $pin direction [lindex $words 1] }
-                USE       { dict set pins $pin use [lindex $words 1] }
-                END {
-                    if {[lindex $words 1] eq $pin} {
-                        set pin ""
-                    }
-                }
-            }
-            continue
-        }
         switch -- $key {
-            PIN {
-                set pin [lindex $words 1]
-                if {[dict exists $pins $pin]} {
-                    error "$path: pin $pin appears twice"
-                }
-                dict set pins $pin [dict create direction "" use SIGNAL]
-            }
             SIZE {
                 if {![regexp {^\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;} $line -> width height]
                     || ![string is double -strict $width] || ![string is double -strict $height]
@@ -114,13 +93,13 @@ proc uskel::liberty::read_lef {path cell} {
     if {$count > 1} {
         error "$path: more than one MACRO"
     }
-    if {$macro ne "" || $pin ne ""} {
+    if {$macro ne ""} {
         error "$path: MACRO $cell is not closed"
     }
     if {[llength $size] != 2} {
         error "$path: MACRO $cell has no SIZE"
     }
-    return [dict create width [lindex $size 0] height [lindex $size 1] pins $pins]
+    return [dict create width [lindex $size 0] height [lindex $size 1]]
 }
 
 # ---- sizing records -----------------------------------------------

@@ -205,6 +205,19 @@ proc uskel::library::all_stacks {} {
     return $stacks
 }
 
+# ---- files ------------------------------------------------------
+
+# Written under a temporary name and renamed, so that a failed run
+# leaves no partial file that make takes as up to date.
+proc uskel::library::write_file {path text} {
+    file mkdir [file dirname $path]
+    set partial $path.partial
+    set channel [open $partial w]
+    puts -nonewline $channel $text
+    close $channel
+    file rename -force $partial $path
+}
+
 # ---- Make include -------------------------------------------------
 
 proc uskel::library::make_text {} {

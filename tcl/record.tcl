@@ -32,13 +32,7 @@ proc uskel::record::text {record command} {
 }
 
 proc uskel::record::write {path record command} {
-    set text [text $record $command]
-    file mkdir [file dirname $path]
-    set partial $path.partial
-    set channel [open $partial w]
-    puts -nonewline $channel $text
-    close $channel
-    file rename -force $partial $path
+    uskel::library::write_file $path [text $record $command]
 }
 
 proc uskel::record::read {path} {

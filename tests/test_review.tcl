@@ -164,19 +164,19 @@ test records-1 {a missing record fails} -body {
 
 test records-2 {a record cut off inside a brace fails} -body {
     sizes_of [file join $cases garbled.dict] $two_path
-} -returnCodes error -match glob -result {*garbled.dict: not a Tcl dict}
+} -returnCodes error -match glob -result {*garbled.dict:*: not a key and one value*}
 
 test records-3 {a size that is no number fails} -body {
     sizes_of [record wide stack_200u_1 {wpair 7.28um}] $two_path
-} -returnCodes error -match glob -result {*: wpair = "7.28um" is not a number}
+} -returnCodes error -match glob -result {*: 'wpair' is not a positive number: '7.28um'}
 
 test records-4 {a record without a needed key fails} -body {
     sizes_of $one_path [record nolower stack_200u_2 {lower_fingers -}]
-} -returnCodes error -match glob -result {*: no lower_fingers}
+} -returnCodes error -match glob -result {*has no 'lower_fingers'}
 
 test records-5 {the records in swapped order fail} -body {
     list [fails {sizes_of $two_path $one_path} "*: levels 2, expected 1"] \
-        [fails {sizes_of $one_path $one_path} "*: no wlower"]
+        [fails {sizes_of $one_path $one_path} "*has no 'wlower'"]
 } -result {failed failed}
 
 test records-6 {records that differ in a shared figure fail, either record changed} -body {
@@ -249,7 +249,7 @@ test command-1 {a garbled record exits 1 and writes nothing} -body {
     set out [file join $scratch command.sp]
     set code [catch {exec [info nameofexecutable] [file join $review sizes.tcl] \
         [file join $cases garbled.dict] $two_path $out} message]
-    list $code [string match "sizes: *garbled.dict: not a Tcl dict*" $message] [file exists $out]
+    list $code [string match "sizes: *garbled.dict:*: not a key and one value*" $message] [file exists $out]
 } -result {1 1 0}
 
 test command-2 {a wrong argument count exits 1 with the usage} -body {

@@ -8,8 +8,7 @@
 # build/size. Widths and finger counts are those of tcl/circuit.tcl.
 
 set review_root [file dirname [file dirname [file dirname [file dirname [file normalize [info script]]]]]]
-source [file join $review_root tcl circuit.tcl]
-source [file join $review_root tcl size.tcl]
+source [file join $review_root tcl record.tcl]
 
 namespace eval uskel::review {
     variable command "tclsh doc/study/review/sizes.tcl"
@@ -22,36 +21,15 @@ namespace eval uskel::review {
 
 proc uskel::review::read_record {path levels} {
     variable needed
-    if {![file isfile $path] || ![file readable $path]} {
-        error "sizing record $path is missing"
-    }
-    set channel [open $path r]
-    set lines {}
-    foreach line [split [read $channel] \n] {
-        if {[string match "#*" [string trimleft $line]]} continue
-        lappend lines $line
-    }
-    close $channel
-    set text [join $lines \n]
-    if {[catch {dict size $text}] || [dict size $text] == 0} {
-        error "$path: not a Tcl dict"
-    }
     set keys $needed
     if {$levels == 2} {
         lappend keys wlower llower lower_fingers
     }
-    foreach key $keys {
-        if {![dict exists $text $key]} {
-            error "$path: no $key"
-        }
-        if {![string is double -strict [dict get $text $key]]} {
-            error "$path: $key = \"[dict get $text $key]\" is not a number"
-        }
+    set record [uskel::record::require [uskel::record::read $path] $keys $path]
+    if {[dict get $record levels] != $levels} {
+        error "$path: levels [dict get $record levels], expected $levels"
     }
-    if {[dict get $text levels] != $levels} {
-        error "$path: levels [dict get $text levels], expected $levels"
-    }
-    return $text
+    return $record
 }
 
 proc uskel::review::same {key one two} {
