@@ -133,6 +133,98 @@ proc uskel::circuit::uskel_buf_2 {record} {
                       pair_fingers $pair_count pair_finger_w [expr {$pair_width / $pair_count}]]]
 }
 
+# ---- two-level cells ----------------------------------------------
+
+# Tail, lower pair, upper pairs and M3 of a two-level record, as drawn.
+# M3 and the latch's hold pair take the upper pair's size.
+proc uskel::circuit::two_level_sizes {record} {
+    foreach key {wlower llower lower_fingers} {
+        if {![dict exists $record $key]} {
+            error "sizing record of a two-level cell has no '$key'"
+        }
+    }
+    set mirror [mirror $record]
+    set tail_count [dict get $mirror tail_count]
+    set pair_count [fingers [dict get $record wpair] pair]
+    set lower_count [fingers [dict get $record wlower] pair]
+    return [dict create \
+        tail_count  $tail_count \
+        tail_width  [expr {[dict get $mirror finger] * $tail_count}] \
+        pair_count  $pair_count \
+        pair_width  [grid_width [dict get $record wpair] $pair_count] \
+        lower_count $lower_count \
+        lower_width [grid_width [dict get $record wlower] $lower_count]]
+}
+
+# Devices of a two-level cell from its nets. gates holds the gate nets
+# of the lower device on N1, the lower device on N2, the upper devices
+# on N1 (drain to top, drain to bottom output) and those on N2. The top
+# output is the one whose bus runs above the devices.
+proc uskel::circuit::two_level {name record ports gates outputs} {
+    set sizes [two_level_sizes $record]
+    lassign $gates lower_1 lower_2 upper_top upper_bottom right_top right_bottom
+    lassign $outputs top bottom
+    set ltail [dict get $record ltail]
+    set lpair [dict get $record lpair]
+    set llower [dict get $record llower]
+    set pair_width [dict get $sizes pair_width]
+    set pair_count [dict get $sizes pair_count]
+    set lower_width [dict get $sizes lower_width]
+    set lower_count [dict get $sizes lower_count]
+    set load_width  [dict get $record rppd_w]
+    set load_length [dict get $record rppd_l]
+
+    set devices [list \
+        [nmos MT  TAIL VBN VSS  [dict get $sizes tail_width] $ltail [dict get $sizes tail_count]] \
+        [nmos ML1 N1   $lower_1 TAIL $lower_width $llower $lower_count] \
+        [nmos ML2 N2   $lower_2 TAIL $lower_width $llower $lower_count] \
+        [nmos MU1 $top $upper_top N1 $pair_width $lpair $pair_count] \
+        [nmos MU2 $bottom $upper_bottom N1 $pair_width $lpair $pair_count]]
+    if {$right_top ne ""} {
+        lappend devices [nmos MR1 $top $right_top N2 $pair_width $lpair $pair_count]
+    }
+    if {$right_bottom ne ""} {
+        lappend devices [nmos MR2 $bottom $right_bottom N2 $pair_width $lpair $pair_count]
+    }
+    lappend devices \
+        [rppd RL1 VDD $bottom VDD $load_width $load_length] \
+        [rppd RL2 VDD $top    VDD $load_width $load_length]
+
+    set shape [dict create gates $gates outputs $outputs]
+    foreach role {tail pair lower} {
+        set count [dict get $sizes ${role}_count]
+        dict set shape ${role}_fingers $count
+        dict set shape ${role}_finger_w [expr {[dict get $sizes ${role}_width] / $count}]
+    }
+    return [dict create \
+        name     $name \
+        ports    $ports \
+        inputs   [lrange $ports 0 3] \
+        outputs  [lrange $ports 4 5] \
+        devices  $devices \
+        record   $record \
+        shape    $shape]
+}
+
+# B pair below, A pair above, M3 from the B_N device to Y with its gate
+# on VDD
+proc uskel::circuit::uskel_and2_2 {record} {
+    return [two_level uskel_and2_2 $record {A A_N B B_N Y Y_N VBN VDD VSS} \
+                {B B_N A A_N "" VDD} {Y_N Y}]
+}
+
+# the AND2 with both input pairs and the output pair complemented
+proc uskel::circuit::uskel_or2_2 {record} {
+    return [two_level uskel_or2_2 $record {A A_N B B_N Y Y_N VBN VDD VSS} \
+                {B_N B A A_N VDD ""} {Y_N Y}]
+}
+
+# CLK pair below, track pair on N1 and the cross-coupled hold pair on N2
+proc uskel::circuit::uskel_dlat_2 {record} {
+    return [two_level uskel_dlat_2 $record {D D_N CLK CLK_N Q Q_N VBN VDD VSS} \
+                {CLK CLK_N D D_N Q Q_N} {Q_N Q}]
+}
+
 proc uskel::circuit::uskel_bias {record} {
     set mirror [mirror $record]
     set ref_count [dict get $mirror ref_count]

@@ -23,6 +23,7 @@ namespace eval uskel::library {
     # levels      series pair levels of a logic cell
     # feeds       tail current of the cells a bias cell serves, A
     # sites       filler width in sites
+    # latch       state variables, enable and data pin of a latch
     # pins        name, direction, role and Liberty function, in port order
     # roles       signal, bias (logic VBN), reference (IREF), rail (filler
     #             VBN), power, ground
@@ -51,6 +52,61 @@ namespace eval uskel::library {
                 {A_N   input   signal     ""}
                 {Y     output  signal     A}
                 {Y_N   output  signal     !A}
+                {VBN   input   bias       ""}
+                {VDD   inout   power      ""}
+                {VSS   inout   ground     ""}
+            }
+        }
+        uskel_and2_2 {
+            procedure  uskel_and2_2
+            placement  row
+            kind       logic
+            tail       200e-6
+            levels     2
+            pins {
+                {A     input   signal     ""}
+                {A_N   input   signal     ""}
+                {B     input   signal     ""}
+                {B_N   input   signal     ""}
+                {Y     output  signal     "A&B"}
+                {Y_N   output  signal     "!(A&B)"}
+                {VBN   input   bias       ""}
+                {VDD   inout   power      ""}
+                {VSS   inout   ground     ""}
+            }
+        }
+        uskel_or2_2 {
+            procedure  uskel_or2_2
+            placement  row
+            kind       logic
+            tail       200e-6
+            levels     2
+            pins {
+                {A     input   signal     ""}
+                {A_N   input   signal     ""}
+                {B     input   signal     ""}
+                {B_N   input   signal     ""}
+                {Y     output  signal     "A|B"}
+                {Y_N   output  signal     "!(A|B)"}
+                {VBN   input   bias       ""}
+                {VDD   inout   power      ""}
+                {VSS   inout   ground     ""}
+            }
+        }
+        uskel_dlat_2 {
+            procedure  uskel_dlat_2
+            placement  row
+            kind       logic
+            tail       200e-6
+            levels     2
+            latch      {IQ IQN enable CLK data_in D}
+            pins {
+                {D     input   signal     ""}
+                {D_N   input   signal     ""}
+                {CLK   input   signal     ""}
+                {CLK_N input   signal     ""}
+                {Q     output  signal     IQ}
+                {Q_N   output  signal     IQN}
                 {VBN   input   bias       ""}
                 {VDD   inout   power      ""}
                 {VSS   inout   ground     ""}
