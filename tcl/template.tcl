@@ -66,6 +66,13 @@ namespace eval uskel::template {
     dict set layout well_margin              0.30
     dict set layout vdd_strap_gap            0.20
 
+    # two-level placement
+    dict set layout devices_after_inputs     0.31
+    dict set layout tail_after_lower         0.65
+    dict set layout tail_contact_inset       0.35
+    dict set layout bar_contact_outside      0.31
+    dict set layout outputs_after_contact    0.75
+
     # bias cell placement
     dict set layout x_reference              0.55
     dict set layout node_height              0.30

@@ -23,24 +23,17 @@ proc uskel::cells::uskel_buf_2 {circuit} {
     set pair_finger [dict get $shape pair_finger_w]
     set ltail [dict get $record ltail]
     set lpair [dict get $record lpair]
-    set load_width  [dict get $record rppd_w]
     set load_length [dict get $record rppd_l]
-    set site_height $::uskel::template::site_height
     set x_a  [track_x 0]
     set x_an [track_x 1]
     set x_devices [layout x_devices]
     set gate_extension [rule gate_extension]
     set bar [bar_height]
-    set pad_half_width [expr {[layout via_pad_width] / 2.0}]
     set pad_half_height [expr {[layout via_pad_height] / 2.0}]
-    set contact_half [expr {[rule contact_size] / 2.0}]
-    set head_inset [head_metal_inset]
 
-    # Metal1 widths for tail current
+    # tail bus for the tail current
     set iss [dict get $record iss]
     set bus_height [current_width $iss [layout bus_height_min]]
-    set vdd_strap_width [current_width $iss [layout vdd_strap_width_min]]
-    set foot_height [current_width $iss [layout foot_height_min]]
 
     # Pair straps are kept narrow to hold down the drains' side coupling
     # to the source straps. Each carries a share of the tail current.
@@ -116,19 +109,6 @@ proc uskel::cells::uskel_buf_2 {circuit} {
     paint_box metal1 $bus_box
     net_label TAIL metal1 $bus_box
 
-    # output tracks and loads
-    set devices_right [expr {max([dict get $tail right], [dict get $pair right])}]
-    set y_track [expr {int(ceil(($devices_right + [layout track_clearance] \
-                                 - $::uskel::template::track_offset) \
-                                / $::uskel::template::track_pitch - 1e-9))}]
-    set x_y  [track_x $y_track]
-    set x_yn [track_x [expr {$y_track + 1}]]
-    set well_margin [layout well_margin]
-    set load_x [snap [expr {$devices_right + [layout nwell_to_ndiff] + $well_margin}]]
-    set rl2 [rppd RL2 $load_x $load_y $load_width $load_length]
-    set rl1 [rppd RL1 [expr {[dict get $rl2 right] + [layout load_spacing]}] $load_y \
-                 $load_width $load_length]
-
     # A drains to Y_N, A_N drains to Y
     set drains_yn {}
     set drains_y {}
@@ -148,45 +128,13 @@ proc uskel::cells::uskel_buf_2 {circuit} {
         via_pad $x $y_bus
     }
 
-    # The Metal2 buses end in a via one track short of Y and go on in
-    # Metal1. Y_N enters the RL2 head, and Y passes under the Y_N track
-    # and over RL2 into RL1.
-    set x_turn [expr {$x_y - $::uskel::template::track_pitch}]
-    set via_half [expr {[rule via_size] / 2.0}]
-    foreach {y first} [list $y_head [lindex $drains_yn 0] $y_bus [lindex $drains_y 0]] {
-        paint_box metal2 [list [expr {$first - $via_half}] [expr {$y - $pad_half_height}] \
-                               [expr {$x_turn + $via_half}] [expr {$y + $pad_half_height}]]
-        via_pad $x_turn $y
-    }
-    paint_box metal1 [list $x_turn [expr {$y_head - $bus_height / 2.0}] \
-                           [expr {[dict get $rl2 right] - $head_inset}] \
-                           [expr {$y_head + $bus_height / 2.0}]]
-    set y_pin [expr {$::uskel::template::pin_top - $pad_half_height}]
-    via_pad $x_yn $y_pin
-    paint_box metal1 [list [expr {$x_yn - $pad_half_width}] $y_pin \
-                           [expr {$x_yn + $pad_half_width}] $y_head]
-    paint_box metal1 [list $x_turn [expr {$y_bus - $bus_height / 2.0}] \
-                           [expr {[dict get $rl1 right] - $head_inset}] \
-                           [expr {$y_bus + $bus_height / 2.0}]]
-    via_pad $x_y $y_bus
-    paint_box metal1 [list [expr {[dict get $rl1 left] + $head_inset}] \
-                           [expr {$y_bus - $bus_height / 2.0}] \
-                           [expr {[dict get $rl1 right] - $head_inset}] \
-                           [expr {$y_head + $contact_half}]]
-
-    # bottom heads to VDD through a strap right of the loads
-    set y_foot [expr {[dict get $rl2 bottom_head] - $contact_half}]
-    set strap_left [expr {[dict get $rl1 right] + [layout vdd_strap_gap]}]
-    set strap_right [expr {$strap_left + $vdd_strap_width}]
-    paint_box metal1 [list [expr {[dict get $rl2 left] + $head_inset}] $y_foot \
-                           $strap_right [expr {$y_foot + $foot_height}]]
-    paint_box metal1 [list $strap_left $y_foot $strap_right $site_height]
-
-    # load well and its tie
-    set well_right [expr {[dict get $rl1 right] + $well_margin}]
-    set width [cell_width [expr {max($well_right + [layout nwell_space] / 2.0, \
-                                     $strap_right + [rule metal_spacing] / 2.0)}]]
-    load_well [expr {$load_x - $well_margin}] [expr {$load_y - $well_margin}] $well_right
+    # output tracks and loads
+    set devices_right [expr {max([dict get $tail right], [dict get $pair right])}]
+    set outputs [load_column $devices_right $load_y $y_head $y_bus \
+                     [lindex $drains_yn 0] [lindex $drains_y 0] $record]
+    set x_y  [dict get $outputs x_bottom]
+    set x_yn [dict get $outputs x_top]
+    set width [dict get $outputs width]
 
     # template
     rails $width
