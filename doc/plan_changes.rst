@@ -129,3 +129,33 @@ The cells are listed once, in ``tcl/library.tcl``, with the signal swing, the re
 ``tclsh tcl/library.tcl make`` writes ``build/cells.mk``, which the Makefile includes. signoff keeps its own list in ``signoff/uskel.toml``, and ``tests/test_library.tcl`` compares the two lists, the legal pairs with the input pins and the signoff levels with the swing.
 
 Sizing is a make step of its own, one tclsh and one ngspice thread for each stack. ``tclsh tcl/record.tcl stack stack_200u_1`` runs ``uskel::size`` for one level and writes ``build/size/stack_200u_1.dict``, and ``stack_200u_2`` does the same for two levels. ``tclsh tcl/record.tcl cell CELL`` joins a cell's own stack with the tail of the other into ``build/size/CELL.dict``. Magic's build draws from that file, the CDL is written from the same circuit description, the Liberty writer takes its swing from the records, and ``doc/sizing_table.tcl`` writes the datasheet's sizing table. Nothing is sized inside Magic. A record is a Tcl dict, one key and value a line, below comment lines that name the command which wrote it.
+
+8. Two-level cells
+------------------
+
+8.1 Floorplan
+~~~~~~~~~~~~~
+
+uskel_and2_2, uskel_or2_2 and uskel_dlat_2 share one drawing procedure, ``uskel::cells::two_level`` in ``tcl/cells/two_level.tcl``, and one circuit procedure, ``uskel::circuit::two_level``. The site height does not hold the tail, the lower pair and the upper pair one above the other, because the tail fingers are 4.19 um tall and the buffer's pair row alone takes the upper 3.6 um of the cell. The cell is drawn in two bands instead. The table below gives what each band holds.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - Band
+     - Contents
+   * - Lower, y = 1.3 um to 6.0 um
+     - The lower pair on the left, one row of fingers in groups of two with one gate bar below and one above, and the tail on its right, its gate bar on the VBN rail as in the buffer. Lower sources and tail drains meet on a 0.34 um Metal2 tail bus above the lower pair, labelled TAIL. The drains of the N1 device run up to the N1 bus. Those of the N2 device meet a Metal2 bus that climbs to the N2 bus between the first two tail fingers.
+   * - Upper, y = 6.4 um to 10.0 um
+     - The buffer's pair row. The upper pair stands over the lower pair on the N1 bus, and the right device stands over the tail on the N2 bus. In AND2 and OR2 the right device is M3, one device with its gate bar on VDD. In the latch it is the hold pair, whose bars reach right to a via on the output bus that drives each of them.
+
+Both bars of the lower pair and both of the upper pair reach left to their pin tracks, so the inputs take tracks 0 to 3 in port order (A, A_N, B, B_N or D, D_N, CLK, CLK_N). The lower-pair bar below the row lies under the pin stripes, and a Metal1 riser carries it up to its pin. The outputs and loads are the buffer's, drawn by the same procedure (``load_column`` in ``tcl/cells/loads.tcl``). The buffer's GDS is unchanged by that move (XOR of every layer empty).
+
+The tail stays a finger-for-finger copy of the reference. Splitting it into fingers of half the reference's width would fit it under the pair rows, but a kit-model run of a mirror with 2.08 um tail fingers against a 4.16 um reference gives 10% to 17% less current than the matched copy over tt and ss from -40 C to 120 C, through the narrow-width effect, so that was not done.
+
+The cells are 36.96 um (AND2, OR2) and 39.36 um (latch) wide, about 2.2 and 2.3 times the buffer.
+
+8.2 Sizing over all input vectors
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``uskel::size`` judged the two-level stack at A = 1 only, with B = 1 and B = 0. A review deck showed that at A = 0, B = 0 M3 keeps 57.6 mV at tt, 120 C against the 64.4 mV of the record, and the tail's stack margin at ss, 120 C is 0.4 mV short of the 100 mV of section 2. The sizing bench now holds all four vectors of A and B, and each rule takes its worst over them: the conducting switch and M3 margins, the lower drop, both off shares and the stack and tail margins of every vector. The two-level tail grows from 33.28 um to 33.52 um (reference 8.38 um in two fingers of 4.19 um), and since one bias serves every cell, the buffer and the bias cell take the wider tail too. The upper pair (10.80 um), the lower pair (17.64 um) and the buffer's pair (7.28 um) keep their widths. The record now states 59.4 mV for the switch and 57.5 mV for M3 at tt, 120 C.

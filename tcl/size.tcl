@@ -450,9 +450,9 @@ proc uskel::sizing::groups {levels} {
         }
     }
     return {
-        pair  {XU1 XU2 XM3 XV1 XV2 XN3 XG1 XG2 XGM3}
-        lower {XL1 XL2 XK1 XK2 XGL1 XGL2}
-        tail  {XT XT2 XR}
+        pair  {XU1 XU2 XM3 XV1 XV2 XN3 XC1 XC2 XC3 XD1 XD2 XD3 XG1 XG2 XGM3}
+        lower {XL1 XL2 XK1 XK2 XCL1 XCL2 XDL1 XDL2 XGL1 XGL2}
+        tail  {XT XT2 XT3 XT4 XR}
     }
 }
 
@@ -511,7 +511,7 @@ proc uskel::sizing::bench_deck {corner parameters sizes} {
     lappend lines [nmos XR vbn vbn 0 [expr {$wtail / $ratio}] $ltail]
 
     if {$levels == 2} {
-        lappend lines "* vector B = 0, where M3 carries the tail current"
+        lappend lines "* vector A = 1, B = 0, where M3 carries the tail current"
         lappend lines "XRBP vdd bp $load"
         lappend lines "XRBN vdd bn $load"
         lappend lines [nmos XV1 bn hi bu $wpair $lpair]
@@ -520,6 +520,28 @@ proc uskel::sizing::bench_deck {corner parameters sizes} {
         lappend lines [nmos XK2 bs2 hi btail $wlower $llower]
         lappend lines [nmos XN3 bp hi bs2 $wpair $lpair]
         lappend lines [nmos XT2 btail vbn 0 $wtail $ltail]
+    }
+
+    if {$levels == 2} {
+        lappend lines "* vector A = 0, B = 1"
+        lappend lines "XRCP vdd cp $load"
+        lappend lines "XRCN vdd cn $load"
+        lappend lines [nmos XC1 cn lo cu $wpair $lpair]
+        lappend lines [nmos XC2 cp hi cu $wpair $lpair]
+        lappend lines [nmos XCL1 cu hi ctail $wlower $llower]
+        lappend lines [nmos XCL2 cs2 lo ctail $wlower $llower]
+        lappend lines [nmos XC3 cp hi cs2 $wpair $lpair]
+        lappend lines [nmos XT3 ctail vbn 0 $wtail $ltail]
+
+        lappend lines "* vector A = B = 0, where M3 carries the tail current"
+        lappend lines "XRDP vdd dp $load"
+        lappend lines "XRDN vdd dn $load"
+        lappend lines [nmos XD1 dn lo du $wpair $lpair]
+        lappend lines [nmos XD2 dp hi du $wpair $lpair]
+        lappend lines [nmos XDL1 du lo dtail $wlower $llower]
+        lappend lines [nmos XDL2 ds2 hi dtail $wlower $llower]
+        lappend lines [nmos XD3 dp hi ds2 $wpair $lpair]
+        lappend lines [nmos XT4 dtail vbn 0 $wtail $ltail]
     }
 
     lappend lines "* upper inputs swept about the crossing point, loads of swing / iss"
@@ -549,7 +571,11 @@ proc uskel::sizing::bench_deck {corner parameters sizes} {
             v(sl2)=[expr {$vdd - 0.5}] v(bp)=$vlo v(bn)=$vdd \
             v(bs2)=[expr {$vdd - 0.6}] v(btail)=[expr {$vdd - 0.65}] \
             v(bu)=[expr {$vdd - 0.45}] v(gs)=[expr {$vcm - 0.55}] \
-            v(gt)=[expr {$vcm - 0.6}] v(gsl2)=[expr {$vcm - 0.5}]
+            v(gt)=[expr {$vcm - 0.6}] v(gsl2)=[expr {$vcm - 0.5}] \
+            v(cu)=[expr {$vdd - 0.6}] v(ctail)=[expr {$vdd - 0.65}] \
+            v(cs2)=[expr {$vdd - 0.5}] v(cp)=$vlo v(cn)=$vdd \
+            v(ds2)=[expr {$vdd - 0.6}] v(dtail)=[expr {$vdd - 0.65}] \
+            v(du)=[expr {$vdd - 0.45}] v(dp)=$vlo v(dn)=$vdd
     }
 
     if {$corner eq "tt"} {
@@ -620,7 +646,7 @@ proc uskel::sizing::set_width {devices w {where {tt ss}}} {
         if {$device eq "XR"} {
             set width [expr {$w / $ratio}]
             set ng [uskel::circuit::reference_fingers $width]
-        } elseif {$device in {XT XT2 XBT XBTC}} {
+        } elseif {$device in {XT XT2 XT3 XT4 XBT XBTC}} {
             set ng [expr {$ratio * [uskel::circuit::reference_fingers [expr {$w / $ratio}]]}]
         } else {
             set ng [uskel::circuit::fingers $w pair]
@@ -696,7 +722,26 @@ proc uskel::sizing::measure {parameters corner temp gain} {
             vtail_b     btail \
             ids_tail_b  {@n.xt2.nsg13_lv_nmos[ids]} \
             vds_tail_b  {@n.xt2.nsg13_lv_nmos[vds]} \
-            vdss_tail_b {@n.xt2.nsg13_lv_nmos[vdss]}
+            vdss_tail_b {@n.xt2.nsg13_lv_nmos[vdss]} \
+            vds_on_c    {@n.xc2.nsg13_lv_nmos[vds]} \
+            vdss_on_c   {@n.xc2.nsg13_lv_nmos[vdss]} \
+            ids_off_c   {@n.xc1.nsg13_lv_nmos[ids]} \
+            vcu         cu \
+            drop_c      {@n.xcl1.nsg13_lv_nmos[vds]} \
+            ids_lower_c {@n.xcl2.nsg13_lv_nmos[ids]} \
+            vtail_c     ctail \
+            ids_tail_c  {@n.xt3.nsg13_lv_nmos[ids]} \
+            vds_tail_c  {@n.xt3.nsg13_lv_nmos[vds]} \
+            vdss_tail_c {@n.xt3.nsg13_lv_nmos[vdss]} \
+            vds_m3_d    {@n.xd3.nsg13_lv_nmos[vds]} \
+            vdss_m3_d   {@n.xd3.nsg13_lv_nmos[vdss]} \
+            vds2        ds2 \
+            drop_d      {@n.xdl2.nsg13_lv_nmos[vds]} \
+            ids_lower_d {@n.xdl1.nsg13_lv_nmos[ids]} \
+            vtail_d     dtail \
+            ids_tail_d  {@n.xt4.nsg13_lv_nmos[ids]} \
+            vds_tail_d  {@n.xt4.nsg13_lv_nmos[vds]} \
+            vdss_tail_d {@n.xt4.nsg13_lv_nmos[vdss]}
     }
     set commands [list "option temp=$temp" "destroy all" "op" "print [join [dict values $queries]]"]
     set names [dict values $queries]
@@ -731,10 +776,24 @@ proc uskel::sizing::measure {parameters corner temp gain} {
         lappend vectors [list [expr {$vdd - [dict get $measured vbs2]}] \
             [expr {[dict get $measured vbs2] - [dict get $measured vtail_b]}] \
             [dict get $measured vtail_b] [dict get $measured vds_tail_b] [dict get $measured vdss_tail_b]]
-        dict set figures margin_m3 [expr {[dict get $measured vds_m3] - [dict get $measured vdss_m3]}]
-        dict set figures drop_lower [expr {max([dict get $measured drop_a], [dict get $measured drop_b])}]
+        lappend vectors [list [expr {$vdd - [dict get $measured vcu]}] \
+            [expr {[dict get $measured vcu] - [dict get $measured vtail_c]}] \
+            [dict get $measured vtail_c] [dict get $measured vds_tail_c] [dict get $measured vdss_tail_c]]
+        lappend vectors [list [expr {$vdd - [dict get $measured vds2]}] \
+            [expr {[dict get $measured vds2] - [dict get $measured vtail_d]}] \
+            [dict get $measured vtail_d] [dict get $measured vds_tail_d] [dict get $measured vdss_tail_d]]
+        dict set figures margin_switch [expr {min([dict get $figures margin_switch],
+            [dict get $measured vds_on_c] - [dict get $measured vdss_on_c])}]
+        dict set figures off_upper [expr {max([dict get $figures off_upper],
+            abs([dict get $measured ids_off_c] / [dict get $measured ids_tail_c]))}]
+        dict set figures margin_m3 [expr {min([dict get $measured vds_m3] - [dict get $measured vdss_m3],
+            [dict get $measured vds_m3_d] - [dict get $measured vdss_m3_d])}]
+        dict set figures drop_lower [expr {max([dict get $measured drop_a], [dict get $measured drop_b],
+            [dict get $measured drop_c], [dict get $measured drop_d])}]
         dict set figures off_lower [expr {max(abs([dict get $measured ids_lower_a] / [dict get $measured ids_tail]),
-                                        abs([dict get $measured ids_lower_b] / [dict get $measured ids_tail_b]))}]
+                                        abs([dict get $measured ids_lower_b] / [dict get $measured ids_tail_b]),
+                                        abs([dict get $measured ids_lower_c] / [dict get $measured ids_tail_c]),
+                                        abs([dict get $measured ids_lower_d] / [dict get $measured ids_tail_d]))}]
     }
 
     # least stack and tail margins

@@ -653,10 +653,10 @@ test size-sim-gain {gain at tt, 120 C meets 1.5 at wpair and not one step narrow
         [expr {abs([dict get $values gain1] - [lindex [dict get $record gain] 1]) < 2e-3}]
 } {1 1 1}
 
-# An AND2 stack written here from the levels 2 record, in vector A = B = 1
-# and vector B = 0, where M3 conducts, each with the drawn loads and a
-# tail mirrored from a 50 uA reference. The off lower device is the B_N
-# device in the first vector and the B device in the second.
+# An AND2 stack written here from the levels 2 record, in all four
+# vectors of A and B, each with the drawn loads and a tail mirrored from
+# a 50 uA reference. M3 conducts where B = 0. The off lower device is the
+# B_N device where B = 1 and the B device where B = 0.
 proc and2_deck {record at} {
     lassign [split $at /] corner temp
     set vdd [vdd_of $corner]
@@ -676,11 +676,22 @@ proc and2_deck {record at} {
         "XUb ynb h sb 0 $pair" "XUnb yb l sb 0 $pair" \
         "XLb sb l tb 0 $lower" "XLnb mb h tb 0 $lower" "XMb yb h mb 0 $pair" \
         "XTb tb vbn 0 0 $tail" \
+        "XRc1 vdd yc $load" "XRc2 vdd ync $load" \
+        "XUc ync l sc 0 $pair" "XUnc yc h sc 0 $pair" \
+        "XLc sc h tc 0 $lower" "XLnc mc l tc 0 $lower" "XMc yc h mc 0 $pair" \
+        "XTc tc vbn 0 0 $tail" \
+        "XRd1 vdd yd $load" "XRd2 vdd ynd $load" \
+        "XUd ynd l sd 0 $pair" "XUnd yd h sd 0 $pair" \
+        "XLd sd l td 0 $lower" "XLnd md h td 0 $lower" "XMd yd h md 0 $pair" \
+        "XTd td vbn 0 0 $tail" \
         ".control" "option temp=$temp" "op" \
         "let m3 = @n.xmb.nsg13_lv_nmos\[vds\] - @n.xmb.nsg13_lv_nmos\[vdss\]" \
+        "let m3_d = @n.xmd.nsg13_lv_nmos\[vds\] - @n.xmd.nsg13_lv_nmos\[vdss\]" \
         "let share_a = abs(@n.xlna.nsg13_lv_nmos\[ids\] / @n.xta.nsg13_lv_nmos\[ids\])" \
         "let share_b = abs(@n.xlb.nsg13_lv_nmos\[ids\] / @n.xtb.nsg13_lv_nmos\[ids\])" \
-        "print m3 share_a share_b" ".endc"] \n]
+        "let share_c = abs(@n.xlnc.nsg13_lv_nmos\[ids\] / @n.xtc.nsg13_lv_nmos\[ids\])" \
+        "let share_d = abs(@n.xld.nsg13_lv_nmos\[ids\] / @n.xtd.nsg13_lv_nmos\[ids\])" \
+        "print m3 m3_d share_a share_b share_c share_d" ".endc"] \n]
 }
 
 test size-sim-and2 {M3 margin and lower share of an AND2 stack from the record} {
@@ -689,8 +700,10 @@ test size-sim-and2 {M3 margin and lower share of an AND2 stack from the record} 
     set first [spice [lindex [split $at /] 0] [and2_deck $record $at]]
     lassign [dict get $record off_lower] share_at share
     set second [spice [lindex [split $share_at /] 0] [and2_deck $record $share_at]]
-    set worst [expr {max([dict get $second share_a], [dict get $second share_b])}]
-    list [expr {abs([dict get $first m3] - $m3) < 1e-3}] [near $worst $share 0.005]
+    set least [expr {min([dict get $first m3], [dict get $first m3_d])}]
+    set worst [expr {max([dict get $second share_a], [dict get $second share_b],
+                         [dict get $second share_c], [dict get $second share_d])}]
+    list [expr {abs($least - $m3) < 1e-3}] [near $worst $share 0.005]
 } {1 1}
 
 # ---- hand calculations ------------------------------------------------
