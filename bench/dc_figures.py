@@ -225,15 +225,23 @@ def margin(groups, currents, show, instance, outputs, bias, iss, path):
 # ---- figures ------------------------------------------------------
 
 def parse_vector(text):
-    """NAME:OUT=LEVEL[,OUT=LEVEL], for example a1:Y=1."""
-    match = re.fullmatch(r"(\w+):(\w+=[01](?:,\w+=[01])*)", text)
+    """NAME:OUT=LEVEL[,OUT=LEVEL][@last], for example a1:Y=1 or h1:Q=1@last."""
+    match = re.fullmatch(r"(\w+):(\w+=[01](?:,\w+=[01])*)(@last)?", text)
     if not match:
-        raise FigureError(f"vector '{text}' is not of the form NAME:OUT=0|1[,OUT=0|1]")
+        raise FigureError(f"vector '{text}' is not of the form NAME:OUT=0|1[,OUT=0|1][@last]")
     levels = {}
     for part in match.group(2).split(","):
         port, level = part.split("=")
         levels[port.upper()] = int(level)
-    return match.group(1), levels
+    return match.group(1), levels, bool(match.group(3))
+
+
+def parse_sweep(text):
+    """FIGURE:FILE:TRUE:COMPLEMENT, a further gain sweep."""
+    match = re.fullmatch(r"(\w+):([\w.]+):(\w+):(\w+)", text)
+    if not match:
+        raise FigureError(f"sweep '{text}' is not of the form FIGURE:FILE:TRUE:COMPLEMENT")
+    return match.group(1), match.group(2), f"{match.group(3)}:{match.group(4)}"
 
 
 def parse_pair(text):
@@ -273,16 +281,21 @@ class Cell:
         self.groups = transistor_groups(subckt)
 
 
-def vector_figures(cell, options, name, levels):
-    """Swing, errors, margin and off shares of one input vector."""
+def vector_figures(cell, options, name, levels, last=False):
+    """Swing, errors, margin, off shares and tail node of one input vector."""
     folder = Path(options.folder)
     data_path, show_path = folder / f"op_{name}.data", folder / f"op_{name}.show"
     table = read_table(data_path)
-    if len(table[1][table[0][0]]) != 1:
+    # With last, the data is a DC sweep that ends on the operating point
+    # and the show file was written after it.
+    rows = len(table[1][table[0][0]])
+    if last and rows < 2:
+        raise FigureError(f"{data_path}: expected a sweep that ends on the operating point, found {rows} row")
+    if not last and rows != 1:
         raise FigureError(f"{data_path}: expected one operating point")
 
     def value(node):
-        return column(table, node, data_path)[0]
+        return column(table, node, data_path)[-1]
 
     iss = -value(f"i({options.dut_supply})")
     low_iss = -value(f"i({options.low_supply})")
@@ -308,7 +321,7 @@ def vector_figures(cell, options, name, levels):
         raise FigureError(f"{show_path}: tail devices carry {tail_current:g} A but "
                           f"{options.dut_supply} delivers {iss:g} A")
     low_currents = group_currents(cell.groups, show, options.low, show_path)
-    return {
+    found = {
         "swing": min(swings),
         "swing_error": max(swing_errors),
         "tail_error": abs(iss / options.iss - 1),
@@ -316,14 +329,17 @@ def vector_figures(cell, options, name, levels):
         "off_share": off_share(cell.groups, currents, cell.tail, cell.bias, iss, show_path),
         "off_share_low": off_share(cell.groups, low_currents, cell.tail, cell.bias, low_iss, show_path),
     }
+    if options.tail_spread:
+        found["tail_node"] = value(f"v({options.dut}.{options.tail})")
+    return found
 
 
-def gain_figure(options):
+def gain_figure(folder, file_name, pair):
     """Slope of the differential output where it crosses zero."""
-    path = Path(options.folder) / options.gain_file
+    path = Path(folder) / file_name
     table = read_table(path)
     sweep = table[1][table[0][0]]
-    true, complement = (f"v({node})" for node in parse_pair(options.gain_pair))
+    true, complement = (f"v({node})" for node in parse_pair(pair))
     difference = [a - b for a, b in zip(column(table, true, path), column(table, complement, path))]
     try:
         found = crossings.crossings(sweep, difference, 0.0, "either")
@@ -338,17 +354,31 @@ def figures(options):
     vectors = [parse_vector(text) for text in options.vector]
     if not vectors:
         raise FigureError("no input vectors given")
+    names = [name for name, _, _ in vectors]
+    if len(set(names)) != len(names):
+        raise FigureError(f"repeated vector name in {', '.join(names)}")
+    sweeps = [parse_sweep(text) for text in options.sweep]
+    if options.tail_spread and len(vectors) < 2:
+        raise FigureError("a tail-node range needs two vectors or more")
     cell = Cell(options)
-    each = [vector_figures(cell, options, name, levels) for name, levels in vectors]
-    return {
+    each = [vector_figures(cell, options, name, levels, last) for name, levels, last in vectors]
+    values = {
         "swing_mv": min(one["swing"] for one in each) * 1e3,
         "swing_error_pct": max(one["swing_error"] for one in each) * 100,
         "tail_error_pct": max(one["tail_error"] for one in each) * 100,
         "margin_mv": min(one["margin"] for one in each) * 1e3,
-        "off_share_pct": max(one["off_share"] for one in each) * 100,
-        "off_share_low_pct": max(one["off_share_low"] for one in each) * 100,
-        "gain": gain_figure(options),
     }
+    if options.tail_spread:
+        nodes = [one["tail_node"] for one in each]
+        values["tail_spread_mv"] = (max(nodes) - min(nodes)) * 1e3
+    values["off_share_pct"] = max(one["off_share"] for one in each) * 100
+    values["off_share_low_pct"] = max(one["off_share_low"] for one in each) * 100
+    values["gain"] = gain_figure(options.folder, options.gain_file, options.gain_pair)
+    for figure, file_name, pair in sweeps:
+        if figure in values:
+            raise FigureError(f"sweep figure {figure} is printed already")
+        values[figure] = gain_figure(options.folder, file_name, pair)
+    return values
 
 
 def arguments(argv):
@@ -356,9 +386,14 @@ def arguments(argv):
     parser.add_argument("--cell", required=True)
     parser.add_argument("--iss", type=float, required=True, help="drawn tail current in A")
     parser.add_argument("--pair", action="append", required=True, help="output pair TRUE:COMPLEMENT")
-    parser.add_argument("--vector", action="append", default=[], help="NAME:OUT=LEVEL, files op_NAME.*")
+    parser.add_argument("--vector", action="append", default=[],
+                        help="NAME:OUT=LEVEL[@last], files op_NAME.*; @last reads the end of a sweep")
     parser.add_argument("--gain-pair", required=True, help="output nodes of the gain sweep")
     parser.add_argument("--gain-file", default="gain.data")
+    parser.add_argument("--sweep", action="append", default=[],
+                        help="further gain FIGURE:FILE:TRUE:COMPLEMENT")
+    parser.add_argument("--tail-spread", action="store_true",
+                        help="range of v(DUT.TAIL) over the vectors")
     parser.add_argument("--dut", default="xdut")
     parser.add_argument("--dut-supply", default="vdut")
     parser.add_argument("--low", default="xlow")

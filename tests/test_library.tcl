@@ -150,7 +150,7 @@ proc below_vdd {level} {
         lappend result $name [expr {$named eq [lsort $inputs]}]
     }
     set result
-} -result {uskel_buf_2 1}
+} -result {uskel_buf_2 1 uskel_and2_2 1 uskel_or2_2 1 uskel_dlat_2 1}
 
 ::tcltest::test table-10 {signoff's levels follow the table's swing} -body {
     set swing $uskel::library::swing
@@ -168,7 +168,7 @@ proc below_vdd {level} {
         }
     }
     set result
-} -result {1 1 1 1}
+} -result {1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1}
 
 ::tcltest::test table-11 {a level that is no drop below VDD fails} -body {
     list [fails {below_vdd "vdd + 0.1"} "*not VDD less a number*"] [below_vdd "vdd - 0.35"]
