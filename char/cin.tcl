@@ -83,6 +83,120 @@ proc uskel::cin::netlist_files {found cells} {
     return $files
 }
 
+# ---- measurement cases --------------------------------------------
+
+# signal input pairs {PIN PIN_N} in port order
+proc uskel::cin::signal_pairs {cell} {
+    set inputs {}
+    foreach pin [uskel::char::pins $cell] {
+        lassign $pin name direction role
+        if {$direction eq "input" && $role eq "signal"} {
+            lappend inputs $name
+        }
+    }
+    set pairs {}
+    foreach name $inputs {
+        if {[string match *_N $name]} {
+            if {[string range $name 0 end-2] ni $inputs} {
+                error "$cell input $name has no true pin"
+            }
+            continue
+        }
+        if {"${name}_N" ni $inputs} {
+            error "$cell input $name has no complement ${name}_N"
+        }
+        lappend pairs [list $name ${name}_N]
+    }
+    if {[llength $pairs] == 0} {
+        error "$cell has no signal input pair"
+    }
+    return $pairs
+}
+
+# every combination of logic levels on the given pairs, as dicts
+proc uskel::cin::side_states {pairs} {
+    set states [list {}]
+    foreach pair $pairs {
+        set name [lindex $pair 0]
+        set next {}
+        foreach state $states {
+            foreach level {1 0} {
+                lappend next [dict merge $state [dict create $name $level]]
+            }
+        }
+        set states $next
+    }
+    return $states
+}
+
+# One case per input pair and side state, and one for VBN with every
+# pair at 1. Each case is {step PAIR side STATE}, PAIR empty for VBN.
+proc uskel::cin::cases {cell} {
+    set pairs [signal_pairs $cell]
+    set cases {}
+    foreach pair $pairs {
+        set others [lsearch -all -inline -exact -not $pairs $pair]
+        foreach state [side_states $others] {
+            lappend cases [dict create step $pair side $state]
+        }
+    }
+    set high {}
+    foreach pair $pairs {
+        dict set high [lindex $pair 0] 1
+    }
+    lappend cases [dict create step {} side $high]
+    return $cases
+}
+
+# logic level of every signal input at time zero
+proc uskel::cin::start_levels {cell case} {
+    set levels {}
+    set step [dict get $case step]
+    foreach pair [signal_pairs $cell] {
+        lassign $pair name complement
+        if {$pair eq $step} {
+            set level 0
+        } else {
+            set level [dict get $case side $name]
+        }
+        dict set levels $name $level
+        dict set levels $complement [expr {!$level}]
+    }
+    return $levels
+}
+
+# A latch starts in the state its data input holds at time zero, so
+# that an enable edge never flips it and both edges carry one charge.
+proc uskel::cin::latch_start {cell case} {
+    set latch [uskel::char::latch $cell]
+    if {[dict size $latch] == 0} {
+        return {}
+    }
+    set state [dict get [start_levels $cell $case] [dict get $latch data_in]]
+    set start {}
+    foreach pin [uskel::char::pins $cell] {
+        lassign $pin name direction role function
+        if {$function eq [dict get $latch state]} {
+            dict set start $name $state
+        } elseif {$function eq [dict get $latch state_n]} {
+            dict set start $name [expr {!$state}]
+        }
+    }
+    return $start
+}
+
+proc uskel::cin::case_label {cell case} {
+    set step [dict get $case step]
+    if {$step eq ""} {
+        return VBN
+    }
+    set side [lmap {name level} [dict get $case side] {string cat $name = $level}]
+    if {[llength $side] == 0} {
+        return "[join $step { and }] stepping"
+    }
+    return "[join $step { and }] stepping, [join $side]"
+}
+
 # ---- decks --------------------------------------------------------
 
 proc uskel::cin::deck_head {title corner files} {
@@ -135,54 +249,93 @@ proc uskel::cin::charge_measures {label source {order up}} {
         "echo \"result ${label}_fall \$&${label}_fall\""]
 }
 
-proc uskel::cin::buffer_deck {corner files} {
+# One instance per case, each with its own sources. Charges are read
+# from vp<N> and vn<N> (the stepping pair) or vb<N> (VBN).
+proc uskel::cin::cell_deck {cell corner files cases} {
     variable stop_ns
     variable bias_step
     set vdd [format %.4g [dict get $corner vdd]]
     set low [format %.4g [expr {$vdd - $::uskel::char::swing}]]
     set half [format %.4g [expr {$bias_step / 2.0}]]
+    set ports [uskel::char::port_names $cell]
+    set roles {}
+    foreach pin [uskel::char::pins $cell] {
+        dict set roles [lindex $pin 0] [lindex $pin 2]
+    }
 
-    set lines [deck_head "Input capacitance of uskel_buf_2" $corner $files]
+    set lines [deck_head "Input capacitance of $cell" $corner $files]
     lappend lines \
         "" \
         "* bias fixture, held by an ideal follower" \
         "xfix iref vbn_fix vdd 0 uskel_bias" \
         "ifix vdd iref [format %g [expr {$::uskel::char::iref * 1e6}]]u" \
-        "bhold vbn_hold 0 v=v(vbn_fix)" \
-        "" \
-        "* A and A_N stepping in opposite directions" \
-        [step_source va1 a1 $low $vdd] \
-        [step_source van1 an1 $vdd $low] \
-        "x1 a1 an1 y1 yn1 vbn_hold vdd 0 uskel_buf_2" \
-        "" \
-        "* A alone, A_N at VDD" \
-        [step_source va2 a2 $low $vdd] \
-        "van2 an2 0 $vdd" \
-        "x2 a2 an2 y2 yn2 vbn_hold vdd 0 uskel_buf_2" \
-        "" \
-        "* A_N alone, A at VDD" \
-        "va3 a3 0 $vdd" \
-        [step_source van3 an3 $low $vdd] \
-        "x3 a3 an3 y3 yn3 vbn_hold vdd 0 uskel_buf_2" \
-        "" \
-        "* VBN stepping around the fixture level" \
-        [step_source vstep step -$half $half] \
-        "bstep vbn_drive 0 v=v(vbn_fix)+v(step)" \
-        "vvbn vbn4 vbn_drive 0" \
-        "va4 a4 0 $vdd" \
-        "van4 an4 0 $low" \
-        "x4 a4 an4 y4 yn4 vbn4 vdd 0 uskel_buf_2" \
+        "bhold vbn_hold 0 v=v(vbn_fix)"
+    set measures {}
+    set index 0
+    foreach case $cases {
+        incr index
+        lappend lines "" "* [case_label $cell $case]"
+        set step [dict get $case step]
+        set nodes {}
+        foreach port $ports {
+            set node [string tolower $port]_$index
+            switch -- [dict get $roles $port] {
+                power   { set node vdd }
+                ground  { set node 0 }
+                bias {
+                    if {$step ne ""} {
+                        set node vbn_hold
+                    }
+                }
+            }
+            dict set nodes $port $node
+        }
+
+        # inputs
+        if {$step eq ""} {
+            lappend lines \
+                [step_source vstep$index step_$index -$half $half] \
+                "bstep$index drive_$index 0 v=v(vbn_fix)+v(step_$index)" \
+                "vb$index [dict get $nodes VBN] drive_$index 0"
+            lappend measures {*}[charge_measures c$index vb$index]
+        } else {
+            lassign $step name complement
+            lappend lines \
+                [step_source vp$index [dict get $nodes $name] $low $vdd] \
+                [step_source vn$index [dict get $nodes $complement] $vdd $low]
+            lappend measures \
+                {*}[charge_measures c${index}_p vp$index] \
+                {*}[charge_measures c${index}_n vn$index down]
+        }
+        dict for {name level} [dict get $case side] {
+            lassign [list $low $vdd] true complement
+            if {$level} {
+                lassign [list $vdd $low] true complement
+            }
+            lappend lines \
+                "vh${index}_[string tolower $name] [dict get $nodes $name] 0 $true" \
+                "vh${index}_[string tolower $name]_n [dict get $nodes ${name}_N] 0 $complement"
+        }
+
+        # instance and latch state
+        lappend lines "x$index [join [lmap port $ports {dict get $nodes $port}]] $cell"
+        set start [latch_start $cell $case]
+        if {[dict size $start]} {
+            set settings {}
+            dict for {name level} $start {
+                lappend settings "v([dict get $nodes $name])=[expr {$level ? $vdd : $low}]"
+            }
+            lappend lines ".ic [join $settings]"
+        }
+    }
+
+    lappend lines \
         "" \
         ".control" \
         "tran 1p ${stop_ns}n" \
         "meas tran vbn_fixture find v(vbn_fix) at=0.1n" \
-        "echo \"result vbn_fixture \$&vbn_fixture\""
-    lappend lines \
-        {*}[charge_measures a_pair va1] \
-        {*}[charge_measures a_n_pair van1 down] \
-        {*}[charge_measures a_alone va2] \
-        {*}[charge_measures a_n_alone van3] \
-        {*}[charge_measures vbn vvbn] \
+        "echo \"result vbn_fixture \$&vbn_fixture\"" \
+        {*}$measures \
         ".endc" \
         ".end" ""
     return [join $lines \n]
@@ -310,26 +463,109 @@ proc uskel::cin::admittance_capacitance {label farad} {
 
 # ---- measurement --------------------------------------------------
 
-proc uskel::cin::measure {corner_name netlists work} {
+# the larger of two capacitances
+proc uskel::cin::larger {first second} {
+    return [expr {max($first, $second)}]
+}
+
+# pin, measure label and step voltage of each charge a case reads
+proc uskel::cin::case_charges {case index} {
     variable bias_step
+    set swing $::uskel::char::swing
+    set step [dict get $case step]
+    if {$step eq ""} {
+        return [list VBN c$index $bias_step]
+    }
+    lassign $step name complement
+    return [list $name c${index}_p $swing $complement c${index}_n $swing]
+}
+
+# pin capacitances of one logic cell, the larger over its side states
+proc uskel::cin::measure_cell {cell corner found work} {
+    set vdd [dict get $corner vdd]
+    set cases [cases $cell]
+    set files [netlist_files $found [list $cell uskel_bias]]
+    set output [run_deck [file join $work $cell] cin_$cell [cell_deck $cell $corner $files $cases]]
+
+    set names {vbn_fixture}
+    set index 0
+    foreach case $cases {
+        incr index
+        foreach {pin label size} [case_charges $case $index] {
+            lappend names ${label}_rise ${label}_fall
+        }
+    }
+    set results [parse_results $output $names]
+    set vbn_level [check_level "$cell fixture VBN" [dict get $results vbn_fixture] $vdd]
+
+    set caps {}
+    set sides {}
+    set index 0
+    foreach case $cases {
+        incr index
+        set step [dict get $case step]
+        foreach {pin label size} [case_charges $case $index] {
+            set value [charge_capacitance "$cell $pin" \
+                [dict get $results ${label}_rise] [dict get $results ${label}_fall] $size]
+            if {$step ne "" && [dict size [dict get $case side]]} {
+                dict lappend sides $pin [list [dict get $case side] $value]
+            }
+            if {[dict exists $caps $pin]} {
+                set value [larger [dict get $caps $pin] $value]
+            }
+            dict set caps $pin $value
+        }
+    }
+    return [dict create caps $caps sides $sides vbn_fixture $vbn_level]
+}
+
+# Table order of the measured pins, each with its figure. A pin of the
+# table without a figure, or a figure for no such pin, fails.
+proc uskel::cin::listed_values {values} {
+    set measured [uskel::char::measured_pins]
+    dict for {cell pins} $values {
+        foreach pin [dict keys $pins] {
+            if {[list $cell $pin] ni $measured} {
+                error "$cell $pin was measured but is not a measured input"
+            }
+        }
+    }
+    set listed {}
+    foreach entry $measured {
+        lassign $entry cell pin
+        if {![dict exists $values $cell $pin]} {
+            error "no measurement of $cell $pin"
+        }
+        lappend listed $cell $pin [dict get $values $cell $pin]
+    }
+    return $listed
+}
+
+proc uskel::cin::measure {corner_name netlists work} {
     set corner [uskel::char::corner $corner_name]
     set found [scan_netlists $netlists]
-    set swing $::uskel::char::swing
     set vdd [dict get $corner vdd]
 
-    # uskel_buf_2 pins
-    set files [netlist_files $found {uskel_buf_2 uskel_bias}]
-    set output [run_deck [file join $work uskel_buf_2] cin_uskel_buf_2 [buffer_deck $corner $files]]
-    set names {vbn_fixture}
-    foreach label {a_pair a_n_pair a_alone a_n_alone vbn} {
-        lappend names ${label}_rise ${label}_fall
+    # every netlist found before the first run
+    set logic {}
+    foreach cell [uskel::char::cell_names] {
+        if {[uskel::char::cell_kind $cell] eq "logic"} {
+            lappend logic $cell
+        }
     }
-    set buffer [parse_results $output $names]
-    set vbn_level [check_level "fixture VBN" [dict get $buffer vbn_fixture] $vdd]
-    set caps {}
-    foreach {label step} [list a_pair $swing a_n_pair $swing a_alone $swing a_n_alone $swing vbn $bias_step] {
-        dict set caps $label [charge_capacitance $label \
-            [dict get $buffer ${label}_rise] [dict get $buffer ${label}_fall] $step]
+    netlist_files $found [concat $logic uskel_bias]
+
+    # logic cells
+    set values {}
+    set sides {}
+    set vbn_levels {}
+    foreach cell $logic {
+        set measured [measure_cell $cell $corner $found $work]
+        dict for {pin value} [dict get $measured caps] {
+            dict set values $cell $pin $value
+        }
+        dict set sides $cell [dict get $measured sides]
+        lappend vbn_levels [dict get $measured vbn_fixture]
     }
 
     # IREF of uskel_bias
@@ -337,16 +573,11 @@ proc uskel::cin::measure {corner_name netlists work} {
     set output [run_deck [file join $work uskel_bias] cin_uskel_bias [bias_deck $corner $files]]
     set bias [parse_results $output {iref_level iref_farad}]
     set iref_level [check_level IREF [dict get $bias iref_level] $vdd]
-    set iref_cap [admittance_capacitance IREF [dict get $bias iref_farad]]
+    dict set values uskel_bias IREF [admittance_capacitance IREF [dict get $bias iref_farad]]
 
     return [dict create \
-        corner $corner vbn_fixture $vbn_level iref_level $iref_level \
-        values [list \
-            uskel_buf_2 A   [dict get $caps a_pair] \
-            uskel_buf_2 A_N [dict get $caps a_n_pair] \
-            uskel_buf_2 VBN [dict get $caps vbn] \
-            uskel_bias  IREF $iref_cap] \
-        alone [list A [dict get $caps a_alone] A_N [dict get $caps a_n_alone]]]
+        corner $corner vbn_fixture [lindex $vbn_levels 0] iref_level $iref_level \
+        values [listed_values $values] sides $sides]
 }
 
 proc uskel::cin::file_text {corner_name measured command} {
@@ -356,20 +587,29 @@ proc uskel::cin::file_text {corner_name measured command} {
     set vdd [dict get $corner vdd]
     set low [expr {$vdd - $::uskel::char::swing}]
     set iref_ua [expr {$::uskel::char::iref * 1e6}]
-    set alone [dict get $measured alone]
 
     set lines [list \
         "# Written by $command" \
         [format "# Input capacitance in fF at corner %s (%s, %s, VDD %.2f V, %s C), ngspice on one thread." \
             $corner_name [dict get $corner mos] [dict get $corner res] $vdd [dict get $corner temperature]] \
-        [format "# A, A_N: charge over a %.2f V to %.2f V step, the other pin of the pair stepping the opposite way," $low $vdd] \
+        [format "# Signal pins: charge over a %.2f V to %.2f V step, the complement pin stepping the opposite way," $low $vdd] \
         [format "# mean of both edges, VBN held at the level of uskel_bias fed with %g uA (%.4f V)." \
             $iref_ua [dict get $measured vbn_fixture]] \
-        [format "# VBN: charge over a %g V step centred on that level, with A at VDD and A_N low." $bias_step] \
+        "# A two-pair cell gives the larger figure over both levels of its other pair, listed below." \
+        [format "# VBN: charge over a %g V step centred on that level, with every input pair at 1." $bias_step] \
         [format "# IREF: imaginary part of the pin admittance at %g MHz, uskel_bias at %g uA (IREF at %.4f V)." \
-            [expr {$ac_hertz / 1e6}] $iref_ua [dict get $measured iref_level]] \
-        [format "# For comparison, the other pin held at VDD: A %.3f, A_N %.3f." \
-            [dict get $alone A] [dict get $alone A_N]]]
+            [expr {$ac_hertz / 1e6}] $iref_ua [dict get $measured iref_level]]]
+    dict for {cell pins} [dict get $measured sides] {
+        dict for {pin entries} $pins {
+            set words {}
+            foreach entry $entries {
+                lassign $entry side value
+                set state [join [lmap {name level} $side {string cat $name = $level}]]
+                lappend words [format "%.3f at %s" $value $state]
+            }
+            lappend lines [format "#   %-12s %-5s %s" $cell $pin [join $words ", "]]
+        }
+    }
     foreach {cell pin value} [dict get $measured values] {
         lappend lines [format "%-12s %-5s %.3f" $cell $pin $value]
     }

@@ -175,13 +175,16 @@ proc uskel::liberty::read_cin {path} {
 
 # ---- Liberty text -------------------------------------------------
 
-proc uskel::liberty::pin_group {cell pin cin} {
+proc uskel::liberty::pin_group {cell pin cin {latch {}}} {
     lassign $pin name direction role function
     set lines [list \
         "    pin ($name) \{" \
         "      direction : $direction ;" \
         "      related_power_pin : VDD ;" \
         "      related_ground_pin : VSS ;"]
+    if {[dict exists $latch enable] && [dict get $latch enable] eq $name} {
+        lappend lines "      clock : true ;"
+    }
     if {$direction eq "input"} {
         # A filler's VBN gets no capacitance, because it is bare Metal2
         # with no gate on it.
@@ -202,7 +205,17 @@ proc uskel::liberty::pin_group {cell pin cin} {
     return $lines
 }
 
+proc uskel::liberty::latch_group {latch} {
+    return [list \
+        "    latch ([dict get $latch state], [dict get $latch state_n]) \{" \
+        "      enable : \"[dict get $latch enable]\" ;" \
+        "      data_in : \"[dict get $latch data_in]\" ;" \
+        "    \}"]
+}
+
 proc uskel::liberty::cell_group {cell lef cin} {
+    uskel::char::check_functions $cell
+    set latch [uskel::char::latch $cell]
     set area [expr {[dict get $lef width] * [dict get $lef height]}]
     set lines [list "  cell ($cell) \{" "    area : [number $area] ;"]
     switch -- [uskel::char::cell_kind $cell] {
@@ -226,7 +239,10 @@ proc uskel::liberty::cell_group {cell lef cin} {
         if {[lindex $pin 2] in {power ground}} {
             continue
         }
-        lappend lines {*}[pin_group $cell $pin $cin]
+        lappend lines {*}[pin_group $cell $pin $cin $latch]
+    }
+    if {[dict size $latch]} {
+        lappend lines {*}[latch_group $latch]
     }
     lappend lines "  \}"
     return $lines
@@ -250,7 +266,8 @@ proc uskel::liberty::library_text {corner_name lefs cin swing command sources} {
         "   from $sources." \
         "   Corner $corner_name: [dict get $corner mos], [dict get $corner res], VDD [format %.2f $vdd] V, $temperature C." \
         "   No timing or power tables yet: the cells have not been characterised," \
-        "   so this library carries areas, pins, functions and input capacitances only. */" \
+        "   so this library carries areas, pins, functions, latch groups and input" \
+        "   capacitances only. */" \
         "" \
         "library ($library) \{" \
         "  delay_model : table_lookup ;" \

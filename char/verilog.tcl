@@ -9,17 +9,36 @@ source [file join [file dirname [file normalize [info script]]] cells.tcl]
 
 namespace eval uskel::verilog {}
 
-# Liberty function as Verilog
-proc uskel::verilog::expression {function ports} {
-    if {![regexp {^[A-Za-z_!&|^() ]+$} $function]} {
+# Liberty function as Verilog. states maps a latch state name to its
+# Verilog term.
+proc uskel::verilog::expression {function ports {states {}}} {
+    if {![regexp {^[A-Za-z0-9_!&|^() ]+$} $function]} {
         error "function '$function' holds operators this writer does not translate"
     }
-    foreach name [regexp -all -inline {[A-Za-z_][A-Za-z0-9_]*} $function] {
-        if {$name ni $ports} {
-            error "function '$function' names '$name', which is no port"
+    set text ""
+    foreach {token} [regexp -all -inline {[A-Za-z_][A-Za-z0-9_]*|[^A-Za-z_]+} $function] {
+        if {![regexp {^[A-Za-z_]} $token]} {
+            append text [string map {! ~} $token]
+        } elseif {[dict exists $states $token]} {
+            append text [dict get $states $token]
+        } elseif {$token in $ports} {
+            append text $token
+        } else {
+            error "function '$function' names '$token', which is no port"
         }
     }
-    return [string map {! ~} $function]
+    return $text
+}
+
+# A latch's state register, named after its first state, and the
+# Verilog terms of both states
+proc uskel::verilog::latch_terms {cell latch ports} {
+    set register [string tolower [dict get $latch state]]
+    if {$register in $ports} {
+        error "$cell: latch register '$register' is also a port"
+    }
+    return [dict create register $register \
+        states [dict create [dict get $latch state] $register [dict get $latch state_n] "~$register"]]
 }
 
 proc uskel::verilog::module_text {cell command} {
@@ -82,12 +101,31 @@ proc uskel::verilog::module_text {cell command} {
         lappend lines "`endif"
     }
 
+    # latch state
+    uskel::char::check_functions $cell
+    set latch [uskel::char::latch $cell]
+    set states {}
+    if {[dict size $latch]} {
+        set terms [latch_terms $cell $latch $ports]
+        set register [dict get $terms register]
+        set states [dict get $terms states]
+        set enable [dict get $latch enable]
+        set data_in [dict get $latch data_in]
+        lappend lines \
+            "" \
+            "    reg $register;" \
+            "" \
+            "    always @($enable or $data_in)" \
+            "        if ($enable)" \
+            "            $register <= $data_in;"
+    }
+
     # output functions
     set assigns {}
     foreach pin $pins {
         lassign $pin name direction role function
         if {$direction eq "output" && $function ne ""} {
-            lappend assigns [format "    assign %-*s = %s;" $width $name [expression $function $ports]]
+            lappend assigns [format "    assign %-*s = %s;" $width $name [expression $function $ports $states]]
         }
     }
     if {[llength $assigns]} {

@@ -150,7 +150,7 @@ proc below_vdd {level} {
         lappend result $name [expr {$named eq [lsort $inputs]}]
     }
     set result
-} -result {uskel_buf_2 1}
+} -result {uskel_buf_2 1 uskel_and2_2 1 uskel_or2_2 1 uskel_dlat_2 1}
 
 ::tcltest::test table-10 {signoff's levels follow the table's swing} -body {
     set swing $uskel::library::swing
@@ -167,8 +167,8 @@ proc below_vdd {level} {
             }
         }
     }
-    set result
-} -result {1 1 1 1}
+    list [llength $result] [lsort -unique $result]
+} -result {22 1}
 
 ::tcltest::test table-11 {a level that is no drop below VDD fails} -body {
     list [fails {below_vdd "vdd + 0.1"} "*not VDD less a number*"] [below_vdd "vdd - 0.35"]
@@ -203,9 +203,9 @@ proc below_vdd {level} {
 ::tcltest::test make-1 {the include lists cells, stacks and contact currents} -body {
     set text [uskel::library::make_text]
     list [string match "# Written by tclsh tcl/library.tcl make*" $text] \
-        [regexp {\nCELLS    := uskel_bias uskel_buf_2 uskel_fill_1 uskel_fill_2 uskel_fill_4\n} $text] \
+        [regexp {\nCELLS    := uskel_bias uskel_buf_2 uskel_and2_2 uskel_or2_2 uskel_dlat_2 uskel_fill_1 uskel_fill_2 uskel_fill_4\n} $text] \
         [regexp {\nSTACKS   := stack_200u_1 stack_200u_2\n} $text] \
-        [regexp {\nCONTACTS := --iss uskel_bias=50e-6 --iss uskel_buf_2=200e-6\n} $text] \
+        [regexp {\nCONTACTS := --iss uskel_bias=50e-6 --iss uskel_buf_2=200e-6 --iss uskel_and2_2=200e-6 [^\n]*\n} $text] \
         [regexp {\nbuild/size/uskel_buf_2.dict: build/size/stack_200u_1.dict build/size/stack_200u_2.dict\n} $text]
 } -result {1 1 1 1 1}
 
@@ -300,11 +300,19 @@ proc cell_record {own_tail other_tail} {
 
 # ---- swing for the Liberty thresholds -----------------------------
 
+# Records of every sized cell. swings holds the bias cell's swing and
+# that of the logic cells, which take the buffer's case record.
 proc swing_folder {name swings} {
     set folder [file join $::scratch $name]
     file mkdir $folder
-    foreach cell {uskel_bias uskel_buf_2} swing $swings {
-        set record [uskel::record::read [file join $::cases $cell.dict]]
+    foreach cell [uskel::library::sized_cells] {
+        set source uskel_buf_2
+        set swing [lindex $swings 1]
+        if {$cell eq "uskel_bias"} {
+            set source uskel_bias
+            set swing [lindex $swings 0]
+        }
+        set record [uskel::record::read [file join $::cases $source.dict]]
         if {$swing ne "-"} {
             uskel::record::write [file join $folder $cell.dict] [dict replace $record swing $swing] test
         }

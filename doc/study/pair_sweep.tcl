@@ -260,13 +260,9 @@ proc uskel::study::row_widths {widths misses spacing} {
 # ---- simulations --------------------------------------------------
 
 proc uskel::study::pin_capacitance {folder cells} {
-    set measured [uskel::cin::measure tt [list $cells] $folder]
-    foreach {cell pin value} [dict get $measured values] {
-        if {$cell eq "uskel_buf_2" && $pin eq "A"} {
-            return $value
-        }
-    }
-    error "no capacitance of A in the measurement"
+    set found [uskel::cin::scan_netlists [list $cells]]
+    set measured [uskel::cin::measure_cell uskel_buf_2 [uskel::char::corner tt] $found $folder]
+    return [dict get $measured caps A]
 }
 
 # stage 3 delay, edge mean
