@@ -39,7 +39,7 @@ The template of the plan holds. Site, rails, bias rail and pin tracks are unchan
    * - Well tie
      - Drawn as Magic's nsubdiff (n+ Activ in NWell) inside the load well under the VDD rail's lower edge, which the kit's KLayout LVS deck reads as a well tap. Magic's own ntap type, which it extracts as the ntap1 device, writes an nBuLay under the whole well, which fails NBL.e. No sg13g2:: generator draws ptap1 or ntap1, so both ties are painted.
    * - Loads
-     - Vertical rppd, 1.0 um wide. The output is the top head, at the level of the drain buses, and the bottom heads reach VDD through a 0.5 um Metal1 strap right of the loads, so the whole DC path runs on Metal1 and contacts with no via.
+     - Vertical rppd, 1.0 um wide. The output is the top head, at the level of the drain buses, and the bottom heads reach VDD through a 0.5 um Metal1 strap right of the loads. Each Metal2 drain bus turns down to Metal1 one track short of the outputs through two Via1 cuts, because the whole tail current can pass there. The first build had one cut at each turn (section 8.3).
    * - Gates
      - Wired by poly bars outside the diffusion, with one contact each. The generator's own gate contacts would sit within 0.08 um of the source straps.
    * - Contacts
@@ -159,3 +159,8 @@ The cells are 36.96 um (AND2, OR2) and 39.36 um (latch) wide, about 2.2 and 2.3 
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 ``uskel::size`` judged the two-level stack at A = 1 only, with B = 1 and B = 0. A review deck showed that at A = 0, B = 0 M3 keeps 57.6 mV at tt, 120 C against the 64.4 mV of the record, and the tail's stack margin at ss, 120 C is 0.4 mV short of the 100 mV of section 2. The sizing bench now holds all four vectors of A and B, and each rule takes its worst over them: the conducting switch and M3 margins, the lower drop, both off shares and the stack and tail margins of every vector. The two-level tail grows from 33.28 um to 33.52 um (reference 8.38 um in two fingers of 4.19 um), and since one bias serves every cell, the buffer and the bias cell take the wider tail too. The upper pair (10.80 um), the lower pair (17.64 um) and the buffer's pair (7.28 um) keep their widths. The record now states 59.4 mV for the switch and 57.5 mV for M3 at tt, 120 C.
+
+8.3 Via1 on tail current
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+In the two-level cells the tail current passes Via1 on three paths: the lower sources and tail drains into the Metal2 tail bus, the N2 device's drains into its Metal2 bus and that bus's climb to the N2 bus, and, in every logic cell, the turn of each drain bus down to Metal1 on its way to the load. Every such place has at least two cuts per 200 uA: one cut on each of the 19 lower source columns and each of the 4 tail drain columns, one on each of the 9 N2 drain columns, and two cuts side by side at the N2 climb and two one above the other at each drain-bus turn. ``submit/contacts.py`` counts Cont cuts only, so the Via1 count is not checked by the project's own tools yet.

@@ -8,7 +8,7 @@
      - Value
      - Rule
    * - Tail, W / L
-     - 33.28 um / 1.000 um in 8 fingers
+     - 33.52 um / 1.000 um in 8 fingers
      - the wider of the one-level and two-level tails, each with V_DSAT + 100 mV within the tail node at ss, -40 C and 120 C
    * - Tail of the one-level record
      - 29.52 um

@@ -2,7 +2,8 @@
    from build/lef/*.lef, build/size/*.dict and build/char/cin_ss.txt.
    Corner ss: mos_ss, res_wcs, VDD 1.08 V, 120 C.
    No timing or power tables yet: the cells have not been characterised,
-   so this library carries areas, pins, functions and input capacitances only. */
+   so this library carries areas, pins, functions, latch groups and input
+   capacitances only. */
 
 library (uskel_ss_1p08V_120C) {
   delay_model : table_lookup ;
@@ -62,9 +63,9 @@ library (uskel_ss_1p08V_120C) {
       direction : input ;
       related_power_pin : VDD ;
       related_ground_pin : VSS ;
-      capacitance : 211.479 ;
-      rise_capacitance : 211.479 ;
-      fall_capacitance : 211.479 ;
+      capacitance : 211.639 ;
+      rise_capacitance : 211.639 ;
+      fall_capacitance : 211.639 ;
     }
     pin (VBN) {
       direction : output ;
@@ -87,9 +88,9 @@ library (uskel_ss_1p08V_120C) {
       direction : input ;
       related_power_pin : VDD ;
       related_ground_pin : VSS ;
-      capacitance : 16.58 ;
-      rise_capacitance : 16.58 ;
-      fall_capacitance : 16.58 ;
+      capacitance : 16.581 ;
+      rise_capacitance : 16.581 ;
+      fall_capacitance : 16.581 ;
     }
     pin (A_N) {
       direction : input ;
@@ -115,9 +116,206 @@ library (uskel_ss_1p08V_120C) {
       direction : input ;
       related_power_pin : VDD ;
       related_ground_pin : VSS ;
-      capacitance : 272.847 ;
-      rise_capacitance : 272.847 ;
-      fall_capacitance : 272.847 ;
+      capacitance : 274.592 ;
+      rise_capacitance : 274.592 ;
+      fall_capacitance : 274.592 ;
+    }
+  }
+
+  cell (uskel_and2_2) {
+    area : 419.1264 ;
+    pg_pin (VDD) {
+      pg_type : primary_power ;
+      voltage_name : VDD ;
+    }
+    pg_pin (VSS) {
+      pg_type : primary_ground ;
+      voltage_name : VSS ;
+    }
+    pin (A) {
+      direction : input ;
+      related_power_pin : VDD ;
+      related_ground_pin : VSS ;
+      capacitance : 23.083 ;
+      rise_capacitance : 23.083 ;
+      fall_capacitance : 23.083 ;
+    }
+    pin (A_N) {
+      direction : input ;
+      related_power_pin : VDD ;
+      related_ground_pin : VSS ;
+      capacitance : 23.857 ;
+      rise_capacitance : 23.857 ;
+      fall_capacitance : 23.857 ;
+    }
+    pin (B) {
+      direction : input ;
+      related_power_pin : VDD ;
+      related_ground_pin : VSS ;
+      capacitance : 35.137 ;
+      rise_capacitance : 35.137 ;
+      fall_capacitance : 35.137 ;
+    }
+    pin (B_N) {
+      direction : input ;
+      related_power_pin : VDD ;
+      related_ground_pin : VSS ;
+      capacitance : 34.83 ;
+      rise_capacitance : 34.83 ;
+      fall_capacitance : 34.83 ;
+    }
+    pin (Y) {
+      direction : output ;
+      related_power_pin : VDD ;
+      related_ground_pin : VSS ;
+      function : "A&B" ;
+    }
+    pin (Y_N) {
+      direction : output ;
+      related_power_pin : VDD ;
+      related_ground_pin : VSS ;
+      function : "!(A&B)" ;
+    }
+    pin (VBN) {
+      direction : input ;
+      related_power_pin : VDD ;
+      related_ground_pin : VSS ;
+      capacitance : 276.671 ;
+      rise_capacitance : 276.671 ;
+      fall_capacitance : 276.671 ;
+    }
+  }
+
+  cell (uskel_or2_2) {
+    area : 419.1264 ;
+    pg_pin (VDD) {
+      pg_type : primary_power ;
+      voltage_name : VDD ;
+    }
+    pg_pin (VSS) {
+      pg_type : primary_ground ;
+      voltage_name : VSS ;
+    }
+    pin (A) {
+      direction : input ;
+      related_power_pin : VDD ;
+      related_ground_pin : VSS ;
+      capacitance : 23.107 ;
+      rise_capacitance : 23.107 ;
+      fall_capacitance : 23.107 ;
+    }
+    pin (A_N) {
+      direction : input ;
+      related_power_pin : VDD ;
+      related_ground_pin : VSS ;
+      capacitance : 23.834 ;
+      rise_capacitance : 23.834 ;
+      fall_capacitance : 23.834 ;
+    }
+    pin (B) {
+      direction : input ;
+      related_power_pin : VDD ;
+      related_ground_pin : VSS ;
+      capacitance : 35.773 ;
+      rise_capacitance : 35.773 ;
+      fall_capacitance : 35.773 ;
+    }
+    pin (B_N) {
+      direction : input ;
+      related_power_pin : VDD ;
+      related_ground_pin : VSS ;
+      capacitance : 34.293 ;
+      rise_capacitance : 34.293 ;
+      fall_capacitance : 34.293 ;
+    }
+    pin (Y) {
+      direction : output ;
+      related_power_pin : VDD ;
+      related_ground_pin : VSS ;
+      function : "A|B" ;
+    }
+    pin (Y_N) {
+      direction : output ;
+      related_power_pin : VDD ;
+      related_ground_pin : VSS ;
+      function : "!(A|B)" ;
+    }
+    pin (VBN) {
+      direction : input ;
+      related_power_pin : VDD ;
+      related_ground_pin : VSS ;
+      capacitance : 277.417 ;
+      rise_capacitance : 277.417 ;
+      fall_capacitance : 277.417 ;
+    }
+  }
+
+  cell (uskel_dlat_2) {
+    area : 446.3424 ;
+    pg_pin (VDD) {
+      pg_type : primary_power ;
+      voltage_name : VDD ;
+    }
+    pg_pin (VSS) {
+      pg_type : primary_ground ;
+      voltage_name : VSS ;
+    }
+    pin (D) {
+      direction : input ;
+      related_power_pin : VDD ;
+      related_ground_pin : VSS ;
+      capacitance : 23.16 ;
+      rise_capacitance : 23.16 ;
+      fall_capacitance : 23.16 ;
+    }
+    pin (D_N) {
+      direction : input ;
+      related_power_pin : VDD ;
+      related_ground_pin : VSS ;
+      capacitance : 23.9 ;
+      rise_capacitance : 23.9 ;
+      fall_capacitance : 23.9 ;
+    }
+    pin (CLK) {
+      direction : input ;
+      related_power_pin : VDD ;
+      related_ground_pin : VSS ;
+      clock : true ;
+      capacitance : 34.316 ;
+      rise_capacitance : 34.316 ;
+      fall_capacitance : 34.316 ;
+    }
+    pin (CLK_N) {
+      direction : input ;
+      related_power_pin : VDD ;
+      related_ground_pin : VSS ;
+      capacitance : 34.032 ;
+      rise_capacitance : 34.032 ;
+      fall_capacitance : 34.032 ;
+    }
+    pin (Q) {
+      direction : output ;
+      related_power_pin : VDD ;
+      related_ground_pin : VSS ;
+      function : "IQ" ;
+    }
+    pin (Q_N) {
+      direction : output ;
+      related_power_pin : VDD ;
+      related_ground_pin : VSS ;
+      function : "IQN" ;
+    }
+    pin (VBN) {
+      direction : input ;
+      related_power_pin : VDD ;
+      related_ground_pin : VSS ;
+      capacitance : 277.654 ;
+      rise_capacitance : 277.654 ;
+      fall_capacitance : 277.654 ;
+    }
+    latch (IQ, IQN) {
+      enable : "CLK" ;
+      data_in : "D" ;
     }
   }
 

@@ -2,7 +2,8 @@
    from build/lef/*.lef, build/size/*.dict and build/char/cin_tt.txt.
    Corner tt: mos_tt, res_typ, VDD 1.20 V, 27 C.
    No timing or power tables yet: the cells have not been characterised,
-   so this library carries areas, pins, functions and input capacitances only. */
+   so this library carries areas, pins, functions, latch groups and input
+   capacitances only. */
 
 library (uskel_tt_1p20V_27C) {
   delay_model : table_lookup ;
@@ -62,9 +63,9 @@ library (uskel_tt_1p20V_27C) {
       direction : input ;
       related_power_pin : VDD ;
       related_ground_pin : VSS ;
-      capacitance : 218.702 ;
-      rise_capacitance : 218.702 ;
-      fall_capacitance : 218.702 ;
+      capacitance : 218.861 ;
+      rise_capacitance : 218.861 ;
+      fall_capacitance : 218.861 ;
     }
     pin (VBN) {
       direction : output ;
@@ -87,9 +88,9 @@ library (uskel_tt_1p20V_27C) {
       direction : input ;
       related_power_pin : VDD ;
       related_ground_pin : VSS ;
-      capacitance : 16.765 ;
-      rise_capacitance : 16.765 ;
-      fall_capacitance : 16.765 ;
+      capacitance : 16.766 ;
+      rise_capacitance : 16.766 ;
+      fall_capacitance : 16.766 ;
     }
     pin (A_N) {
       direction : input ;
@@ -115,9 +116,206 @@ library (uskel_tt_1p20V_27C) {
       direction : input ;
       related_power_pin : VDD ;
       related_ground_pin : VSS ;
-      capacitance : 279.324 ;
-      rise_capacitance : 279.324 ;
-      fall_capacitance : 279.324 ;
+      capacitance : 281.171 ;
+      rise_capacitance : 281.171 ;
+      fall_capacitance : 281.171 ;
+    }
+  }
+
+  cell (uskel_and2_2) {
+    area : 419.1264 ;
+    pg_pin (VDD) {
+      pg_type : primary_power ;
+      voltage_name : VDD ;
+    }
+    pg_pin (VSS) {
+      pg_type : primary_ground ;
+      voltage_name : VSS ;
+    }
+    pin (A) {
+      direction : input ;
+      related_power_pin : VDD ;
+      related_ground_pin : VSS ;
+      capacitance : 23.384 ;
+      rise_capacitance : 23.384 ;
+      fall_capacitance : 23.384 ;
+    }
+    pin (A_N) {
+      direction : input ;
+      related_power_pin : VDD ;
+      related_ground_pin : VSS ;
+      capacitance : 24.152 ;
+      rise_capacitance : 24.152 ;
+      fall_capacitance : 24.152 ;
+    }
+    pin (B) {
+      direction : input ;
+      related_power_pin : VDD ;
+      related_ground_pin : VSS ;
+      capacitance : 36.182 ;
+      rise_capacitance : 36.182 ;
+      fall_capacitance : 36.182 ;
+    }
+    pin (B_N) {
+      direction : input ;
+      related_power_pin : VDD ;
+      related_ground_pin : VSS ;
+      capacitance : 35.823 ;
+      rise_capacitance : 35.823 ;
+      fall_capacitance : 35.823 ;
+    }
+    pin (Y) {
+      direction : output ;
+      related_power_pin : VDD ;
+      related_ground_pin : VSS ;
+      function : "A&B" ;
+    }
+    pin (Y_N) {
+      direction : output ;
+      related_power_pin : VDD ;
+      related_ground_pin : VSS ;
+      function : "!(A&B)" ;
+    }
+    pin (VBN) {
+      direction : input ;
+      related_power_pin : VDD ;
+      related_ground_pin : VSS ;
+      capacitance : 283.226 ;
+      rise_capacitance : 283.226 ;
+      fall_capacitance : 283.226 ;
+    }
+  }
+
+  cell (uskel_or2_2) {
+    area : 419.1264 ;
+    pg_pin (VDD) {
+      pg_type : primary_power ;
+      voltage_name : VDD ;
+    }
+    pg_pin (VSS) {
+      pg_type : primary_ground ;
+      voltage_name : VSS ;
+    }
+    pin (A) {
+      direction : input ;
+      related_power_pin : VDD ;
+      related_ground_pin : VSS ;
+      capacitance : 23.393 ;
+      rise_capacitance : 23.393 ;
+      fall_capacitance : 23.393 ;
+    }
+    pin (A_N) {
+      direction : input ;
+      related_power_pin : VDD ;
+      related_ground_pin : VSS ;
+      capacitance : 24.142 ;
+      rise_capacitance : 24.142 ;
+      fall_capacitance : 24.142 ;
+    }
+    pin (B) {
+      direction : input ;
+      related_power_pin : VDD ;
+      related_ground_pin : VSS ;
+      capacitance : 36.811 ;
+      rise_capacitance : 36.811 ;
+      fall_capacitance : 36.811 ;
+    }
+    pin (B_N) {
+      direction : input ;
+      related_power_pin : VDD ;
+      related_ground_pin : VSS ;
+      capacitance : 35.288 ;
+      rise_capacitance : 35.288 ;
+      fall_capacitance : 35.288 ;
+    }
+    pin (Y) {
+      direction : output ;
+      related_power_pin : VDD ;
+      related_ground_pin : VSS ;
+      function : "A|B" ;
+    }
+    pin (Y_N) {
+      direction : output ;
+      related_power_pin : VDD ;
+      related_ground_pin : VSS ;
+      function : "!(A|B)" ;
+    }
+    pin (VBN) {
+      direction : input ;
+      related_power_pin : VDD ;
+      related_ground_pin : VSS ;
+      capacitance : 283.649 ;
+      rise_capacitance : 283.649 ;
+      fall_capacitance : 283.649 ;
+    }
+  }
+
+  cell (uskel_dlat_2) {
+    area : 446.3424 ;
+    pg_pin (VDD) {
+      pg_type : primary_power ;
+      voltage_name : VDD ;
+    }
+    pg_pin (VSS) {
+      pg_type : primary_ground ;
+      voltage_name : VSS ;
+    }
+    pin (D) {
+      direction : input ;
+      related_power_pin : VDD ;
+      related_ground_pin : VSS ;
+      capacitance : 23.417 ;
+      rise_capacitance : 23.417 ;
+      fall_capacitance : 23.417 ;
+    }
+    pin (D_N) {
+      direction : input ;
+      related_power_pin : VDD ;
+      related_ground_pin : VSS ;
+      capacitance : 24.175 ;
+      rise_capacitance : 24.175 ;
+      fall_capacitance : 24.175 ;
+    }
+    pin (CLK) {
+      direction : input ;
+      related_power_pin : VDD ;
+      related_ground_pin : VSS ;
+      clock : true ;
+      capacitance : 35.447 ;
+      rise_capacitance : 35.447 ;
+      fall_capacitance : 35.447 ;
+    }
+    pin (CLK_N) {
+      direction : input ;
+      related_power_pin : VDD ;
+      related_ground_pin : VSS ;
+      capacitance : 35.036 ;
+      rise_capacitance : 35.036 ;
+      fall_capacitance : 35.036 ;
+    }
+    pin (Q) {
+      direction : output ;
+      related_power_pin : VDD ;
+      related_ground_pin : VSS ;
+      function : "IQ" ;
+    }
+    pin (Q_N) {
+      direction : output ;
+      related_power_pin : VDD ;
+      related_ground_pin : VSS ;
+      function : "IQN" ;
+    }
+    pin (VBN) {
+      direction : input ;
+      related_power_pin : VDD ;
+      related_ground_pin : VSS ;
+      capacitance : 284.085 ;
+      rise_capacitance : 284.085 ;
+      fall_capacitance : 284.085 ;
+    }
+    latch (IQ, IQN) {
+      enable : "CLK" ;
+      data_in : "D" ;
     }
   }
 

@@ -254,6 +254,33 @@ proc uskel::draw::via_pad {x y} {
                          [expr {$x + $half}] [expr {$y + $half}]]
 }
 
+# Two or more Via1 cuts in a row along x or y, on one pad of Metal1 and
+# one of Metal2, for a path that carries tail current.
+proc uskel::draw::via_cuts {x y count axis} {
+    set pitch [expr {[rule via_size] + [layout via_spacing]}]
+    set pad_half_width [expr {[layout via_pad_width] / 2.0}]
+    set pad_half_height [expr {[layout via_pad_height] / 2.0}]
+    set half [expr {[rule via_size] / 2.0}]
+    set reach [expr {($count - 1) * $pitch / 2.0}]
+    if {$axis eq "x"} {
+        set box [list [expr {$x - $reach - $pad_half_width}] [expr {$y - $pad_half_height}] \
+                      [expr {$x + $reach + $pad_half_width}] [expr {$y + $pad_half_height}]]
+    } else {
+        set box [list [expr {$x - $pad_half_width}] [expr {$y - $reach - $pad_half_height}] \
+                      [expr {$x + $pad_half_width}] [expr {$y + $reach + $pad_half_height}]]
+    }
+    paint_box metal1 $box
+    paint_box metal2 $box
+    for {set index 0} {$index < $count} {incr index} {
+        set offset [expr {$index * $pitch - $reach}]
+        set cx [expr {$axis eq "x" ? $x + $offset : $x}]
+        set cy [expr {$axis eq "x" ? $y : $y + $offset}]
+        paint_box via1 [list [expr {$cx - $half}] [expr {$cy - $half}] \
+                             [expr {$cx + $half}] [expr {$cy + $half}]]
+    }
+    return $box
+}
+
 # device with chosen gates only
 proc uskel::draw::gate_subset {geometry indices} {
     set spans [dict get $geometry gates]

@@ -38,10 +38,12 @@ namespace eval uskel::template {
     dict set layout nwell_to_ndiff           0.31   ;# NW.d
     dict set layout nwell_tie_enclosure      0.24   ;# NW.e
     dict set layout salblock_to_contact      0.20   ;# Rppd.c
+    dict set layout via_spacing              0.22   ;# V1.b
 
     # via pads
     dict set layout via_pad_width            0.29
     dict set layout via_pad_height           0.34
+    dict set layout tail_current_cuts        2
 
     # tie strips
     dict set layout substrate_tie_bottom     0.22

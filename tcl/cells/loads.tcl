@@ -35,8 +35,9 @@ proc uskel::cells::load_column {devices_right load_y y_top y_bottom first_top fi
     set rl1 [rppd RL1 [expr {[dict get $rl2 right] + [layout load_spacing]}] $load_y \
                  $load_width $load_length]
 
-    # The Metal2 buses end in a via one track short of the bottom output
-    # and go on in Metal1. The top output enters the RL2 head, and the
+    # The Metal2 buses end in two Via1 cuts one track short of the bottom
+    # output, because the whole tail current can pass there, and go on in
+    # Metal1. The top output enters the RL2 head, and the
     # bottom output passes under the top output's track and over RL2
     # into RL1.
     set x_turn [expr {$x_bottom - $::uskel::template::track_pitch}]
@@ -44,7 +45,7 @@ proc uskel::cells::load_column {devices_right load_y y_top y_bottom first_top fi
     foreach {y first} [list $y_top $first_top $y_bottom $first_bottom] {
         paint_box metal2 [list [expr {$first - $via_half}] [expr {$y - $pad_half_height}] \
                                [expr {$x_turn + $via_half}] [expr {$y + $pad_half_height}]]
-        via_pad $x_turn $y
+        via_cuts $x_turn $y [layout tail_current_cuts] y
     }
     paint_box metal1 [list $x_turn [expr {$y_top - $bus_height / 2.0}] \
                            [expr {[dict get $rl2 right] - $head_inset}] \

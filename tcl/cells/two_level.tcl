@@ -134,7 +134,7 @@ proc uskel::cells::two_level {circuit} {
     paint_box metal2 [list [expr {[lindex $drains_n2 0] - $via_half}] \
                            [expr {$y_n2_bus - $bus_height / 2.0}] \
                            [expr {$x_stub + $via_half}] [expr {$y_n2_bus + $bus_height / 2.0}]]
-    via_pad $x_stub $y_n2_bus
+    via_cuts $x_stub $y_n2_bus [layout tail_current_cuts] x
     paint_box metal1 [list [expr {$x_stub - $stub_width / 2.0}] [expr {$y_n2_bus - $pad_half_height}] \
                            [expr {$x_stub + $stub_width / 2.0}] [lindex $source_bus 1]]
 
