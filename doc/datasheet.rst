@@ -22,7 +22,7 @@ The pair is 7.28 um in 8 fingers, bound by the gain at tt, 120 C. One drawn step
 3. Layout of uskel_buf_2
 ------------------------
 
-The switch pair is one row of sixteen fingers in groups of two, A and A_N in turn, so that every drain column belongs to one output and every source column to the tail. The A gates meet a poly bar below the row and the A_N gates one above it. The Y drains run down across the A bar to a Metal2 bus and the Y_N drains up across the A_N bar to another, so each input sees the same bar, crossings and bus. Nothing but an input's own via pad lies under its pin stripe. The load heads sit above the pin tracks, which leaves the height under the pair to the shared tail of 8 fingers of 4.16 um.
+The switch pair is one row of sixteen fingers in groups of two, A and A_N in turn, so that every drain column belongs to one output and every source column to the tail. The A gates meet a poly bar below the row and the A_N gates one above it. The Y drains run down across the A bar to a Metal2 bus and the Y_N drains up across the A_N bar to another, so each input sees the same bar, crossings and bus. Nothing but an input's own via pad lies under its pin stripe. The load heads sit above the pin tracks, which leaves the height under the pair to the shared tail of 8 fingers of 4.19 um.
 
 The pin capacitances below come from ``make pincap``, which runs ``char/cin.tcl`` on the extracted netlist and on the CDL at tt, 27 C (charge over the swing with the pair driven differentially) and ``char/pincap.py`` on both.
 
@@ -60,17 +60,17 @@ The figures below were measured on the extracted cells from ``signoff extract`` 
      - tt, 1.20 V, -40 / 27 / 120 C
      - ss, 1.08 V, -40 / 27 / 120 C
    * - ``swing_mv`` (315 to 385)
-     - 349.8 / 354.7 / 358.4
-     - 354.2 / 363.2 / 373.4
+     - 349.9 / 354.8 / 358.5
+     - 354.3 / 363.3 / 373.5
    * - ``swing_error_pct`` (at most 10)
      - 0.22 / 0.59 / 2.06
      - 0.07 / 0.23 / 1.00
    * - ``tail_error_pct`` (at most 10)
-     - 0.81 / 1.94 / 2.99
-     - 6.96 / 5.10 / 3.17
+     - 0.84 / 1.97 / 3.03
+     - 6.95 / 5.08 / 3.14
    * - ``margin_mv`` (at least 50)
-     - 186.6 / 144.5 / 82.4
-     - 153.0 / 137.2 / 106.1
+     - 186.5 / 144.4 / 82.3
+     - 153.4 / 137.6 / 106.6
    * - ``off_share_pct``, nominal input
      - 0.11 / 0.30 / 1.03
      - 0.03 / 0.12 / 0.50
@@ -81,18 +81,18 @@ The figures below were measured on the extracted cells from ``signoff extract`` 
      - 1.82 / 1.71 / 1.53
      - 1.96 / 1.85 / 1.65
    * - ``delay_ps`` at fan-out 4 (at most 50)
-     - 107.8 at 27 C
-     - 117.8 at 120 C
+     - 107.9 at 27 C
+     - 117.9 at 120 C
    * - ``toggle_ghz`` at fan-out 1 (at least 5)
-     - 3.31 at 27 C
-     - 2.97 at 120 C
+     - 3.30 at 27 C
+     - 2.96 at 120 C
    * - ``bias.mirror_error_pct`` (at most 10)
-     - 0.82 / 1.97 / 3.10
-     - 6.96 / 5.08 / 3.07
+     - 0.85 / 2.01 / 3.14
+     - 6.95 / 5.06 / 3.04
 
 ``swing_mv`` is the least over the two input vectors of the swing in the expected direction. ``swing_error_pct`` compares it with R_L times the measured tail current, where R_L is recomputed from the extracted rppd's width and length and the kit's sheet and end resistance at the corner and temperature. ``margin_mv`` is the least V_DS - V_DSAT over the tail fingers and the switch that carries at least half of the tail. ``delay_ps`` is the larger of the rise and fall delays between the 50% differential crossings of the input and output, with four buffer inputs and 8 fF of wire on each output. ``toggle_ghz`` is the highest square-wave rate at which half the peak-to-peak differential output stays at 80% of the DC swing, with one buffer input and 2 fF on each output, from a geometric bisection in 10 steps between 0.5 GHz and 20 GHz. Off share, its value at a 315 mV input and gain gate nothing.
 
-The toggle rate was compared with a hand calculation from the measured time constants (``python3 doc/study/toggle_check.py --corner tt``, and ``--corner ss``). The driver's and the buffer's differential outputs have time constants of 58.0 ps and 64.8 ps at tt (63.2 ps and 71.7 ps at ss) from their 10% to 90% times. A single pole of the buffer driven by a full square wave keeps 80% of its swing up to 3.51 GHz at tt and 3.17 GHz at ss, and the two poles in cascade up to 2.14 GHz and 1.95 GHz. The bench's 3.31 GHz and 2.97 GHz lie between the two, at 0.94 times the single-pole figure, because the buffer switches harder than a linear stage. Note that the bench's amplitude, half the peak-to-peak output, includes the spikes that the driver's fast input edges couple to the outputs, so ``toggle_ghz`` reads somewhat high.
+The toggle rate was compared with a hand calculation from the measured time constants (``python3 doc/study/toggle_check.py --corner tt``, and ``--corner ss``). The driver's and the buffer's differential outputs have time constants of 58.2 ps and 65.0 ps at tt (63.4 ps and 72.0 ps at ss) from their 10% to 90% times. A single pole of the buffer driven by a full square wave keeps 80% of its swing up to 3.50 GHz at tt and 3.16 GHz at ss, and the two poles in cascade up to 2.14 GHz and 1.94 GHz. The bench's 3.30 GHz and 2.96 GHz lie between the two, at 0.94 times the single-pole figure, because the buffer switches harder than a linear stage. Note that the bench's amplitude, half the peak-to-peak output, includes the spikes that the driver's fast input edges couple to the outputs, so ``toggle_ghz`` reads somewhat high.
 
 The same bench on the schematic netlists (``signoff sim signoff/uskel.toml buf_2_ac --corner tt --schematic``) gives 73.7 ps and 6.00 GHz. The extracted pins, 1.47 times the schematic ones, account for most of the difference.
 
@@ -101,13 +101,108 @@ The mirror error comes from ``signoff sim signoff/uskel.toml bias``, which feeds
 5. Pair width study
 -------------------
 
-The table below is written by ``make study`` (``tclsh doc/study/pair_sweep.tcl``), which evaluates the sizing's own rules at forced pair widths with the drawn 33.28 um tail, measures the schematic pin with ``char/cin.tcl`` and runs the five-stage chain of ``doc/study/fo4_chain.sp``. Its delays are those of a schematic chain whose next stage is one of the four loads, so they differ from ``buf_2_ac``.
+The table below is written by ``make study`` (``tclsh doc/study/pair_sweep.tcl``), which evaluates the sizing's own rules at forced pair widths with the drawn 33.52 um tail, measures the schematic pin with ``char/cin.tcl`` and runs the five-stage chain of ``doc/study/fo4_chain.sp``. Its delays are those of a schematic chain whose next stage is one of the four loads, so they differ from ``buf_2_ac``.
 
 .. include:: pair_sweep.rst
 
 The gain binds first, at 7.20 um. Below it the stack rule fails from 6.72 um, the off share from 5.28 um and the tail margin from 4.32 um.
 
-6. Not yet measured
+6. Two-level cells
+------------------
+
+uskel_and2_2, uskel_or2_2 and uskel_dlat_2 stack an upper pair on a lower pair over the shared tail. The two-level record ``build/size/stack_200u_2.dict`` gives the upper pair 10.80 um in 12 fingers, the lower pair 17.64 um in 18 fingers and the tail 33.52 um in 8 fingers, the same tail as the buffer's. In the AND2 the level-matching device M3 (10.80 um, gate on VDD) joins the lower B_N device to Y, so both lower devices see the same drain level and the tail node stays put over the four input vectors. The OR2 is the same circuit with every pair complemented. In the latch the right device is the cross-coupled hold pair, and CLK on the lower pair selects between the track pair (D) and the hold pair. The floorplan is given in the Uskel plan changes, section 8.1.
+
+The table below gives the input capacitances of the Liberty, from ``char/cin.tcl`` on the extracted cells (charge over the swing with the complement pin moving the other way, the larger figure over both levels of the other pair), and the same measurement on the CDL at tt.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Pin
+     - Extracted, tt (fF)
+     - Extracted, ss (fF)
+     - Schematic, tt (fF)
+   * - AND2 A / A_N (upper)
+     - 23.38 / 24.15
+     - 23.08 / 23.86
+     - 16.20 / 16.21
+   * - AND2 B / B_N (lower)
+     - 36.18 / 35.82
+     - 35.14 / 34.83
+     - 27.07 / 27.09
+   * - OR2 A / A_N (upper)
+     - 23.39 / 24.14
+     - 23.11 / 23.83
+     - 16.21 / 16.20
+   * - OR2 B / B_N (lower)
+     - 36.81 / 35.29
+     - 35.77 / 34.29
+     - 27.09 / 27.05
+   * - DLAT D / D_N (upper)
+     - 23.42 / 24.18
+     - 23.16 / 23.90
+     - 16.23 / 16.23
+   * - DLAT CLK / CLK_N (lower)
+     - 35.45 / 35.04
+     - 34.32 / 34.03
+     - 26.44 / 26.45
+
+An upper-pair pin loads its driver about 1.4 times as much as a buffer input and a lower-pair pin about 2.2 times. The extracted pins are 1.3 to 1.5 times the schematic ones, and only the buffer's pin is held to a limit (section 3). The AND2's A pin is 23.38 fF with B = 1 and 16.69 fF with B = 0, because with B = 0 the upper pair carries no current and its gate-source capacitance falls.
+
+The DC figures below come from benches ``and2_2_dc``, ``or2_2_dc`` and ``dlat_2_dc`` on the extracted cells in the run of ``make check`` on this release, with the same drivers, bias and definitions as ``buf_2_dc`` (section 4). The AND2 and OR2 rows take the worst over the four input vectors, and the latch rows the worst over D = 0 and D = 1 while CLK is high (track) and the same two states held with CLK low and D turned against them (hold). ``tail_spread_mv`` is the range of the tail node over the four vectors. The OR2 gives the AND2's figures to the last printed digit, because it is the AND2 with every pair and every vector complemented.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 33 33
+
+   * - Figure (limit)
+     - tt, 1.20 V, -40 / 27 / 120 C
+     - ss, 1.08 V, -40 / 27 / 120 C
+   * - AND2, OR2 ``swing_mv`` (315 to 385)
+     - 347.8 / 351.3 / 348.8
+     - 352.5 / 361.0 / 367.8
+   * - AND2, OR2 ``swing_error_pct`` (at most 10)
+     - 0.45 / 1.26 / 4.46
+     - 0.14 / 0.50 / 2.20
+   * - AND2, OR2 ``tail_error_pct`` (at most 10)
+     - 0.47 / 1.66 / 2.82
+     - 7.35 / 5.45 / 3.47
+   * - AND2, OR2 ``margin_mv`` (at least 50)
+     - 175.3 / 129.1 / 57.8
+     - 144.3 / 128.5 / 93.2
+   * - AND2, OR2 ``tail_spread_mv`` (at most 20)
+     - 0.22 / 0.69 / 2.42
+     - 0.08 / 0.36 / 1.71
+   * - AND2, OR2 ``off_share_pct``
+     - 0.18 / 0.49 / 1.70
+     - 0.06 / 0.20 / 0.85
+   * - AND2, OR2 ``gain``, upper / lower pair
+     - 1.98 / 1.84 / 1.62, 2.35 / 2.18 / 1.86
+     - 2.16 / 2.01 / 1.77, 2.56 / 2.39 / 2.05
+   * - DLAT ``swing_mv`` (315 to 385)
+     - 347.7 / 351.1 / 347.1
+     - 352.5 / 360.9 / 367.5
+   * - DLAT ``swing_error_pct`` (at most 10)
+     - 0.46 / 1.31 / 4.89
+     - 0.14 / 0.51 / 2.26
+   * - DLAT ``tail_error_pct`` (at most 10)
+     - 0.46 / 1.64 / 2.76
+     - 7.36 / 5.45 / 3.48
+   * - DLAT ``margin_mv`` (at least 50)
+     - 175.8 / 130.6 / 63.4
+     - 144.3 / 128.4 / 96.8
+   * - DLAT ``off_share_pct``
+     - 0.18 / 0.50 / 1.78
+     - 0.06 / 0.20 / 0.86
+   * - DLAT ``gain``, transparent
+     - 2.16 / 2.06 / 1.91
+     - 2.30 / 2.21 / 2.06
+
+Most of the tail error at ss, -40 C is the mirror's own, 6.95% in ``bias.mirror_error_pct`` (section 4). Off share and gain gate nothing.
+
+Two figures were compared with a second calculation. ``swing_error_pct`` of the extracted AND2 at tt, 27 C is 1.2626%, and R_L times the measured supply current, with R_L = 1750.24 ohm from the extracted rppd's w = 1 um and l = 6.54 um and the kit's sheet and end resistance, gives the same 1.2626% in the worst vector, A = 1 and B = 1 (``tests/test_dc_two_level.py``). ``tail_spread_mv`` was simulated again outside the bench on the schematic netlist by ``python3 doc/study/tail_spread.py --corner tt`` and ``--corner ss`` after ``signoff sim signoff/uskel.toml and2_2_dc --schematic``, which agree within 0.2 uV. The same study removes M3 and joins the B_N device to Y, and the tail node then moves by 75.2 mV to 87.7 mV over the four vectors, which the fault ``level_matching_removed`` relies on.
+
+7. Not yet measured
 -------------------
 
 The Liberty timing tables and the comparison with the kit's sg13g2_stdcell cells are not built yet. Each stands on ``signoff/pending`` with its reason.

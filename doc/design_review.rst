@@ -21,25 +21,25 @@ Three readers who had no part in the plan read it before any cell was drawn and 
      - At ss, 1.08 V, -40 C a least-width pair needs so much V_GS that the tail falls into triode.
      - high
      - ``uskel::size`` sizes the lower pair for a 50 mV drop and the tail for the stack at ss, 1.08 V, -40 C and 120 C, and refuses a stack that does not close.
-     - ``tests/test_size.tcl`` cases size-stack-1 (a stack held to 12 um devices is refused) and size-nominal-7; rows ``*_margin`` planned in issue 3
+     - ``tests/test_size.tcl`` cases size-stack-1 (a stack held to 12 um devices is refused) and size-nominal-7; rows ``buf_2_margin``, ``and2_2_margin``, ``or2_2_margin`` and ``dlat_2_margin`` at tt and ss from -40 C to 120 C (benches ``CELL_dc`` on the extracted cells, least 57.8 mV for the AND2 at tt, 120 C)
    * - 2
      - The lower device that should be off conducts
      - With least-width pairs the off lower device of an AND2 takes a large share of the tail at tt, and the swing falls.
      - high
      - ``uskel::size`` holds the off device to 2% of ``iss`` at every corner and temperature.
-     - ``tests/test_size.tcl`` case size-judge-off-lower (2.01% refused, 1.99% accepted); rows ``*_swing`` and ``*_swing_error`` planned in issue 3
+     - ``tests/test_size.tcl`` case size-judge-off-lower (2.01% refused, 1.99% accepted); rows ``*_swing`` and ``*_swing_error`` of the four logic cells; ``swing_error_pct`` of the extracted AND2 at tt, 27 C matched by R_L I_SS from the netlist's rppd w and l by hand, 1.2626% both (``tests/test_dc_two_level.py``)
    * - 3
      - Gain near 1 lets the swing shrink along a chain
      - With least-width pairs gm R_L is near 1, so each stage of a chain loses swing.
      - high
      - The DC gain at the crossing point must be at least 1.5 at every corner and temperature (section 5, finding 15).
-     - ``tests/test_size.tcl`` cases size-judge-gain-miss and size-judge-gain-pass; row ``buf_2_swing``
+     - ``tests/test_size.tcl`` cases size-judge-gain-miss and size-judge-gain-pass; rows ``*_swing`` of the four logic cells; ``gain`` printed ungated by every DC bench (AND2 upper pair 1.62 and lower pair 1.86 at tt, 120 C); fault ``load_length_changed`` caught by ``spec:buf_2_swing``
    * - 4
      - Lower-pair pins are too large for the clock and the b2 net
      - A lower-pair pin of an AND2 is 27.06 fF against 16.19 fF for an upper-pair pin at tt (review figures, section 3), so a clock or b2 net on lower-pair pins is slow.
      - high
      - High fan-out signals go to upper-pair pins, clocks through uskel_buf_4 trees of fan-out 2 or less.
-     - ``pins.sp`` (review figures, section 3); planned: ``dec3`` row ``delay_ps`` (issue 4), ``toggle_ghz`` rows (issue 5)
+     - ``pins.sp`` (review figures, section 3); the extracted AND2's pins in the Liberty, 23.4 fF on A and 36.2 fF on B at tt (``char/cin.tcl``); planned: ``dec3`` row ``delay_ps`` (issue 4), ``toggle_ghz`` rows (issue 5)
    * - 5
      - The decoder cannot separate 001 from 010
      - The second level lacked b1, so at most 6 of 8 rows could be right.
@@ -63,7 +63,7 @@ Three readers who had no part in the plan read it before any cell was drawn and 
      - Without M3 the tail node moves by 75.2 mV to 87.3 mV over the four vectors, against 1.2 mV at most with it (review figures, section 6), but no row looked at it.
      - high
      - Row ``and2_2_tail_spread`` and a fault that removes M3.
-     - planned: fault ``level_matching_removed`` (issue 3), on ``signoff/pending``
+     - row ``and2_2_tail_spread``, 0.08 mV to 2.42 mV with M3; fault ``level_matching_removed`` caught by ``spec:and2_2_tail_spread``; a second simulation of the schematic netlist (``python3 doc/study/tail_spread.py --corner tt`` and ``--corner ss``) agrees with the bench within 0.2 uV with M3 and gives 75.2 mV to 87.7 mV without it
    * - 9
      - Flipped rows share a rail, doubling its current
      - A shared VSS rail feeds the tails of two rows into each strap.
@@ -209,8 +209,8 @@ One reader who had seen only the architecture plan, the locked limits and the Us
      - A tail sized on the one-level stack can starve a two-level cell
      - With the one-level record's 29.52 um tail and its own reference, an AND2 keeps 90.6 mV between the tail node and V_DSAT at ss, 120 C, against the 100 mV that the stack rule asks (review figures, section 6).
      - high
-     - All drive-2 tails copy one reference, so the build sizes both stacks and draws the wider tail (``uskel::circuit::shared_tail``), which is the two-level tail of 33.28 um.
-     - ``tests/test_cdl.tcl`` cases tail-1 to tail-4; ``and2_2_margin`` planned in issue 3
+     - All drive-2 tails copy one reference, so the build sizes both stacks and draws the wider tail (``uskel::circuit::shared_tail``), which is the two-level tail, 33.52 um since the sizing holds all four input vectors (Uskel plan changes, section 8.2).
+     - ``tests/test_cdl.tcl`` cases tail-1 to tail-4; rows ``and2_2_margin`` and ``dlat_2_margin`` (57.8 mV and 63.4 mV at tt, 120 C)
    * - F3
      - dff_2 cannot reach 5 GHz at ss
      - A schematic flip-flop at the two-level record's sizes, connected as a divide-by-two with an ideal 10 ps clock, keeps 37.4% of its DC swing at 5 GHz at ss and 48.9% at tt (review figures, section 8).
@@ -240,7 +240,7 @@ One reader who had seen only the architecture plan, the locked limits and the Us
      - An AND2's idle M3, which carries 1.80% of the tail, reads -90 mV at tt, 120 C (review figures, section 6).
      - medium
      - ``margin_mv`` is taken over devices that carry at least half of the tail (Uskel plan changes, section 6.6).
-     - bench ``buf_2_dc``; planned with bench ``and2_2_dc`` (issue 3)
+     - benches ``buf_2_dc``, ``and2_2_dc``, ``or2_2_dc`` and ``dlat_2_dc``
    * - F8
      - The strap rule was ambiguous
      - Read as written it fails the plan's own pitch, with 1.728 mA into a strap from both sides. Read per side it never checks the strap or its vias (review figures, section 10).

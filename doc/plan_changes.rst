@@ -15,11 +15,11 @@ The first build sized the upper pair for 0.2 V of overdrive at tt, 27 C with gm 
 
 The tail is the narrowest that leaves 100 mV between its V_DSAT and the tail node at ss, 1.08 V, at both -40 C and 120 C. The plan names -40 C, where the node is lowest, but V_DSAT is largest at 120 C and binds there. The two-level record keeps 44.1 mV of stack margin at ss, -40 C and less than 0.05 mV at ss, 120 C (review figures, section 1).
 
-One uskel_bias feeds every cell of a block, so every drive-2 tail is a copy of the same reference, and the tail must leave its margin in the deepest stack that the drive draws. The build sizes the one-level and the two-level stacks and takes the wider tail of the two, which is the two-level tail of 33.28 um today.
+One uskel_bias feeds every cell of a block, so every drive-2 tail is a copy of the same reference, and the tail must leave its margin in the deepest stack that the drive draws. The build sizes the one-level and the two-level stacks and takes the wider tail of the two, which is the two-level tail of 33.52 um today.
 
 The load length takes both width offsets of the kit's rppd, the 0.006 um of the subcircuit and the 0.006 um ``xw`` of the res_rppd model, so the drawn 1.0 um by 6.54 um load is 1750.2 ohm in ngspice at tt, 27 C (``tests/test_size.tcl`` size-sim-rppd, within 0.2% of R_L). The first sizing left out ``xw`` and drew 6.50 um, which gave 1740 ohm, 0.6% under R_L.
 
-The tail is drawn as iss / iref copies of the reference device of uskel_bias, finger for finger: two 4.16 um fingers in uskel_bias and eight in uskel_buf_2. The copies give 186.1 uA to 206.2 uA over tt and ss from -40 C to 120 C, a mirror error of 6.95% at most (``signoff sim signoff/uskel.toml bias --corner tt`` and ``--corner ss``).
+The tail is drawn as iss / iref copies of the reference device of uskel_bias, finger for finger: two 4.19 um fingers in uskel_bias and eight in every drive-2 tail. The copies give 186.1 uA to 206.3 uA over tt and ss from -40 C to 120 C, a mirror error of 6.95% at most (``signoff sim signoff/uskel.toml bias --corner tt`` and ``--corner ss``).
 
 3. Cell layouts
 ---------------
@@ -62,7 +62,7 @@ The tail contact fault of the plan removes "the only contact" on the tail drain 
 6. Budgets and rules from the second review
 -------------------------------------------
 
-A second reading of the plan raised five cases (issue 7). Each was run as the shortest simulation or calculation that shows it, on schematic netlists because only the buffer and the bias cell are drawn. The decks are in ``doc/study/review``, and ``make review`` runs them at tt and ss on the sizes of today's sizing records. The two-level cells of the decks take the two-level record's sizes (10.80 um upper pairs and M3, 17.64 um lower pairs) and the buffer the one-level record's 7.28 um pair, all on the shared 33.28 um tail. The plan takes the rules below.
+A second reading of the plan raised five cases (issue 7). Each was run as the shortest simulation or calculation that shows it, on schematic netlists because only the buffer and the bias cell were drawn then. The decks are in ``doc/study/review``, and ``make review`` runs them at tt and ss on the sizes of today's sizing records. The two-level cells of the decks take the two-level record's sizes (10.80 um upper pairs and M3, 17.64 um lower pairs) and the buffer the one-level record's 7.28 um pair, all on the shared 33.52 um tail. The plan takes the rules below.
 
 6.1 Decoder delay budget
 ~~~~~~~~~~~~~~~~~~~~~~~~
@@ -71,7 +71,7 @@ The rated load of a drive-2 output is fan-out 4, as ``uskel::size`` is called wi
 
 Each stage costs about 0.69 R_L C, where R_L is the load at the corner (1948 ohm at ss) and C is the sum of the driven pins, 2 fF of wire per pin and the driving cell's own output. An upper-pair pin of an AND2 measured 15.63 fF and a lower-pair pin 25.58 fF at ss, and the output of an AND2 13.08 fF and of a latch 25.16 fF (review figures, section 3). The estimate is within 15% of the simulated b0 path for the mux and gate stages, and the latch stage takes about 40% more (section 4). A stage whose input is a lower-pair pin takes about 34 ps more at ss, and the stage that drives it about 30 ps more for the larger load.
 
-Every two-input gate has one lower-pair pin, so each input of the decoder will reach at most one of them on its way to a latch: b0 and the first-level nets will use upper-pair pins, b1 lower-pair pins at the first level, and b2 lower-pair pins at the second level through buffers with a fan-out of 2 or less. At ss the simulated chain takes 176.1 ps to 185.3 ps from b0 and 213.2 ps to 220.7 ps from b1 to the latch outputs, plus 63.2 ps to 65.6 ps for the test mux (``chain.sp``, review figures, section 4). b2 will reach six lower-pair pins through buffers, and the register pins that section 6.2 adds will load every mux output. Neither path has been simulated, and the ``dec3`` bench is to print the delay of each input bit. ``dec3_delay`` (50 ps) cannot be met with three CML stages at these currents, and it stays on ``signoff/pending`` with this budget until the stage count or the device changes. At fan-out 4 a schematic uskel_buf_2 takes 74.0 ps at tt and 78.9 ps at ss (``fanout.sp``, review figures, section 5), and the extracted cell 107.8 ps and 117.8 ps (``signoff sim signoff/uskel.toml buf_2_ac``), against 50 ps for ``buf_2_delay``.
+Every two-input gate has one lower-pair pin, so each input of the decoder will reach at most one of them on its way to a latch: b0 and the first-level nets will use upper-pair pins, b1 lower-pair pins at the first level, and b2 lower-pair pins at the second level through buffers with a fan-out of 2 or less. At ss the simulated chain takes 176.1 ps to 185.3 ps from b0 and 213.2 ps to 220.7 ps from b1 to the latch outputs, plus 63.2 ps to 65.6 ps for the test mux (``chain.sp``, review figures, section 4). b2 will reach six lower-pair pins through buffers, and the register pins that section 6.2 adds will load every mux output. Neither path has been simulated, and the ``dec3`` bench is to print the delay of each input bit. ``dec3_delay`` (50 ps) cannot be met with three CML stages at these currents, and it stays on ``signoff/pending`` with this budget until the stage count or the device changes. At fan-out 4 a schematic uskel_buf_2 takes 74.0 ps at tt and 78.9 ps at ss (``fanout.sp``, review figures, section 5), and the extracted cell 107.9 ps and 117.9 ps (``signoff sim signoff/uskel.toml buf_2_ac``), against 50 ps for ``buf_2_delay``.
 
 6.2 Test pattern source
 ~~~~~~~~~~~~~~~~~~~~~~~
@@ -151,7 +151,7 @@ uskel_and2_2, uskel_or2_2 and uskel_dlat_2 share one drawing procedure, ``uskel:
 
 Both bars of the lower pair and both of the upper pair reach left to their pin tracks, so the inputs take tracks 0 to 3 in port order (A, A_N, B, B_N or D, D_N, CLK, CLK_N). The lower-pair bar below the row lies under the pin stripes, and a Metal1 riser carries it up to its pin. The outputs and loads are the buffer's, drawn by the same procedure (``load_column`` in ``tcl/cells/loads.tcl``). The buffer's GDS is unchanged by that move (XOR of every layer empty).
 
-The tail stays a finger-for-finger copy of the reference. Splitting it into fingers of half the reference's width would fit it under the pair rows, but a kit-model run of a mirror with 2.08 um tail fingers against a 4.16 um reference gives 10% to 17% less current than the matched copy over tt and ss from -40 C to 120 C, through the narrow-width effect, so that was not done.
+The tail stays a finger-for-finger copy of the reference. Splitting it into fingers of half the reference's width would fit it under the pair rows, but a kit-model run of a mirror with 2.08 um tail fingers against a 4.16 um reference, made while the layout was planned and not kept as a deck, gave 10% to 17% less current than the matched copy over tt and ss from -40 C to 120 C, through the narrow-width effect, so that was not done.
 
 The cells are 36.96 um (AND2, OR2) and 39.36 um (latch) wide, about 2.2 and 2.3 times the buffer.
 

@@ -432,6 +432,28 @@ def _():
     near(passes(and2_run(copy_case("and2_tt27")))["swing_error_pct"], hand, 1e-3)
 
 
+# From signoff sim signoff/uskel.toml and2_2_dc --corner tt on the
+# extracted cells: both loads of uskel_and2_2 are extracted as
+# "rppd l=6.54u w=1u", and the bench printed swing_error_pct=1.2626 at
+# 27 C. The extracted run folder is not committed.
+@case("swing error of the extracted tt, 27 C AND2 matches R_L * I_SS by hand")
+def _():
+    load = 260 * 6.54 / (1 + 0.006 + 0.006) + 2 * 35 / 1
+    vectors = {
+        "a0b0": (1.1999998106, 0.84414487880, 2.0331779011e-4),
+        "a1b0": (1.1982742054, 0.84585615660, 2.0332598451e-4),
+        "a0b1": (1.1995100310, 0.84470281579, 2.0327884724e-4),
+        "a1b1": (1.1977533374, 0.84644498699, 2.0328715305e-4),
+    }
+    hand = max(abs((high - low) / (load * current) - 1) for high, low, current in vectors.values()) * 100
+    near(hand, 1.2626, 1e-3)
+    # a1b1 is the one vector with Y high, where Y's load also feeds the
+    # off A_N device and M3 over the off B_N device
+    worst = max(vectors, key=lambda name: abs((vectors[name][0] - vectors[name][1])
+                                              / (load * vectors[name][2]) - 1))
+    assert worst == "a1b1", worst
+
+
 @case("the kit's rppd in ngspice matches R_L from w and l")
 def _():
     models = Path(dc_figures.kit_models())

@@ -10,9 +10,12 @@ The cells below are drawn and extracted, and pass signoff's drawn checks (DRC, L
 |---|---|---|---|
 | uskel_bias | VBN for a row from a 50 uA reference into IREF | 50 uA reference | 11.04 x 11.34 |
 | uskel_buf_2 | Y = A, Y_N = !A (an inverter by crossing Y and Y_N) | 200 uA | 16.80 x 11.34 |
+| uskel_and2_2 | Y = A & B (a NAND2 from Y_N), B on the lower pair, level-matching device M3 | 200 uA | 36.96 x 11.34 |
+| uskel_or2_2 | Y = A \| B (a NOR2 from Y_N), the AND2 with every pair complemented | 200 uA | 36.96 x 11.34 |
+| uskel_dlat_2 | Q follows D while CLK is high and holds while it is low, CLK on the lower pair | 200 uA | 39.36 x 11.34 |
 | uskel_fill_1, _2, _4 | rails, bias rail and substrate ties only | none | 0.48, 0.96, 1.92 x 11.34 |
 
-The AND2, OR2, latch, MUX2, XOR2, flip-flop and drive-4 buffer, the demonstrator decoder and the timing views are not built yet. `signoff/pending` lists each of them with its reason.
+In the two-level cells the A or D pair is the upper pair, whose pins are about 23 fF, and the B or CLK pair the lower, about 36 fF (extracted, tt). A net of high fan-out should drive upper-pair pins. The MUX2, XOR2, flip-flop and drive-4 buffer, the demonstrator decoder and the timing views are not built yet. `signoff/pending` lists each of them with its reason.
 
 ## 2. Signal levels and pins
 
