@@ -552,6 +552,133 @@ test fingers-6 {finger figures in mS, mV and uA} -body {
             "fingers.sp printed no tail_current_1_27"]
 } -result {{4.0 250.0 200.0} failed}
 
+# ---- limits figures ----------------------------------------------
+
+# A healthy limits.sp at every temperature: 1% of the tail in the off
+# lower device, 45 mV on the conducting one, drivers 5 mV and 355 mV
+# below VDD.
+proc limits_found {{changes {}}} {
+    set iss $::iss
+    set copies {}
+    foreach vector {00 01 10 11} {
+        lappend copies ideal_$vector {*}[split $vector ""]
+        foreach b {0 1} {
+            lappend copies driven_${vector}_$b [expr {$vector eq "11"}] $b
+        }
+    }
+    set found {}
+    foreach celsius {-40 27 120} {
+        set at _$celsius
+        foreach vector {00 01 10 11} {
+            lassign [expr {$vector eq "11" ? {y yn} : {yn y}}] high low
+            dict set found driver_${vector}_${high}_$celsius 0.005
+            dict set found driver_${vector}_${low}_$celsius 0.355
+        }
+        foreach {copy a b} $copies {
+            set lower [expr {$b ? "xmb" : "xmbn"}]
+            set upper [expr {$b ? ($a ? "xma" : "xman") : "xm3"}]
+            foreach device {xmt xmb xmbn xma xman xm3} {
+                if {$device in [list xmt $lower $upper]} {
+                    set current $iss
+                } elseif {$device in {xmb xmbn}} {
+                    set current 2e-6
+                } else {
+                    set current 1e-9
+                }
+                dict set found ${copy}_${device}_ids$at $current
+                dict set found ${copy}_${device}_vds$at [expr {$device eq $lower ? 0.045 : 0.30}]
+                dict set found ${copy}_${device}_margin$at [expr {
+                    $device ne $upper ? -0.20 : ($b ? 0.10 : 0.08)}]
+            }
+        }
+    }
+    return [dict merge $found $changes]
+}
+
+proc limits {changes keys} {
+    set figures [uskel::review::limits_figures [limits_found $changes] 0.35]
+    return [lmap key $keys {
+        lassign [split $key /] cell celsius figure
+        format %.2f [dict get $figures $cell/$celsius $figure]
+    }]
+}
+
+set stack_keys {ideal/27/upper ideal/27/m3 ideal/27/share ideal/27/drop}
+
+test limits-1 {a healthy AND2, its driven copies and drivers} -body {
+    list [limits {} $stack_keys] [limits {} {driven/120/upper driven/120/m3 driven/120/share driven/120/drop}] \
+        [limits {} {driver/-40/00 driver/-40/11}]
+} -result {{100.00 80.00 1.00 45.00} {100.00 80.00 1.00 45.00} {5.00 5.00}}
+
+test limits-2 {a selected device at exactly half of the tail is judged, one just under fails} -body {
+    list [limits {ideal_11_xma_ids_27 1e-4 ideal_11_xma_margin_27 0.03} ideal/27/upper] \
+        [fails {limits {ideal_11_xma_ids_27 0.9998e-4} ideal/27/upper} \
+            "limits.sp: ideal_11 at 27 C carries its tail through {xmb}, expected xmb and xma"] \
+        [fails {limits {ideal_01_xmb_ids_27 0.9998e-4} ideal/27/upper} \
+            "limits.sp: ideal_01 at 27 C carries its tail through {xman}, expected xmb and xman"]
+} -result {30.00 failed failed}
+
+test limits-3 {an off lower device at half of the tail fails, just under passes} -body {
+    list [fails {limits {ideal_00_xmb_ids_-40 1e-4} ideal/-40/share} \
+            "limits.sp: ideal_00 at -40 C carries its tail through {xmb xmbn xm3}, expected xmbn and xm3"] \
+        [limits {ideal_00_xmb_ids_-40 0.9998e-4} ideal/-40/share]
+} -result {failed 49.99}
+
+test limits-4 {the tail through M3 with B = 1 fails, and so does A taken the wrong way} -body {
+    list [fails {limits {ideal_11_xma_ids_120 1e-9 ideal_11_xm3_ids_120 2e-4} ideal/120/m3} \
+            "*ideal_11 at 120 C carries its tail through {xmb xm3}, expected xmb and xma"] \
+        [fails {limits {driven_10_1_xman_ids_27 1e-9 driven_10_1_xma_ids_27 2e-4} driven/27/upper} \
+            "*driven_10_1 at 27 C carries its tail through {xmb xma}, expected xmb and xman"]
+} -result {failed failed}
+
+test limits-5 {the least upper and M3 margins, both orders} -body {
+    list [limits {ideal_11_xma_margin_27 0.09 ideal_01_xman_margin_27 0.11} ideal/27/upper] \
+        [limits {ideal_11_xma_margin_27 0.11 ideal_01_xman_margin_27 0.09} ideal/27/upper] \
+        [limits {ideal_00_xm3_margin_27 -0.005 ideal_10_xm3_margin_27 0.02} ideal/27/m3] \
+        [limits {ideal_00_xm3_margin_27 0.02 ideal_10_xm3_margin_27 -0.005} ideal/27/m3]
+} -result {90.00 90.00 -5.00 -5.00}
+
+test limits-6 {the largest off share of either sign, both orders} -body {
+    list [limits {ideal_00_xmb_ids_120 4.4e-6 ideal_11_xmbn_ids_120 3e-6} ideal/120/share] \
+        [limits {ideal_00_xmb_ids_120 3e-6 ideal_11_xmbn_ids_120 4.4e-6} ideal/120/share] \
+        [limits {ideal_01_xmbn_ids_120 -5e-6} ideal/120/share]
+} -result {2.20 2.20 2.50}
+
+test limits-7 {the largest lower drop, both orders} -body {
+    list [limits {ideal_10_xmbn_vds_120 0.0497 ideal_11_xmb_vds_120 0.0471} ideal/120/drop] \
+        [limits {ideal_10_xmbn_vds_120 0.0471 ideal_11_xmb_vds_120 0.0497} ideal/120/drop]
+} -result {49.70 49.70}
+
+test limits-8 {driven and ideal copies are judged apart} -body {
+    limits {driven_00_1_xmbn_ids_120 4.4e-6 ideal_01_xmbn_ids_120 2.6e-6} {driven/120/share ideal/120/share}
+} -result {2.20 1.30}
+
+test limits-9 {each driver's high output is Y for 11 and Y_N otherwise} -body {
+    limits {driver_00_yn_27 0.0 driver_01_yn_27 0.0024 driver_10_yn_27 0.0072 driver_11_y_27 0.0094
+            driver_00_y_27 0.3654 driver_11_yn_27 0.3561} {driver/27/00 driver/27/01 driver/27/10 driver/27/11}
+} -result {0.00 2.40 7.20 9.40}
+
+test limits-10 {outputs just over half the swing apart pass, just under fail} -body {
+    list [limits {driver_01_y_27 0.1801} driver/27/01] \
+        [fails {limits {driver_01_y_27 0.1799} driver/27/01} \
+            "limits.sp: driver 01 at 27 C has not switched, its outputs are 174.9 mV apart"] \
+        [fails {limits {driver_11_y_27 0.355 driver_11_yn_27 0.005} driver/27/11} \
+            "limits.sp: driver 11 at 27 C has not switched, its outputs are -350.0 mV apart"]
+} -result {5.00 failed failed}
+
+test limits-11 {a missing result or a tail of no current fails} -body {
+    list [fails {uskel::review::limits_figures [dict remove [limits_found] driven_11_0_xm3_margin_120] 0.35} \
+            "limits.sp printed no driven_11_0_xm3_margin_120"] \
+        [fails {uskel::review::limits_figures [dict remove [limits_found] driver_01_yn_-40] 0.35} \
+            "limits.sp printed no driver_01_yn_-40"] \
+        [fails {limits {ideal_10_xmt_ids_27 0} ideal/27/share} \
+            "limits.sp: ideal_10 at 27 C has a tail current of 0 A"]
+} -result {failed failed failed}
+
+test limits-12 {a garbled line of limits.sp fails} -body {
+    uskel::review::results "result ideal_00_xmb_ids_27 3.7E-06\nresult ideal_00_xmbn_ids_27 2.0E-04A\n" limits/ff
+} -returnCodes error -result {limits/ff: ideal_00_xmbn_ids_27: '2.0E-04A' is not a number}
+
 # ---- toggle waveform ---------------------------------------------
 
 # toggle.txt of a clock rising at 100 ps and every 200 ps after, and
@@ -716,6 +843,34 @@ test prepare-2 {a kit without .spiceinit fails} -setup {fake_kit 0} -body {
     uskel::review::prepare [file join $scratch work] fanout tt [file join $cases sizes.sp]
 } -cleanup restore_kit -returnCodes error -match glob -result {the kit's .spiceinit is missing at *}
 
+# ---- corners of each deck ----------------------------------------
+
+test corners-1 {a deck not listed runs at tt and ss, limits.sp at its own corners} -body {
+    list [uskel::review::corners_of fanout] [uskel::review::corners_of limits]
+} -result {{tt ss} {tt ss fs ff tt_high}}
+
+test corners-2 {a deck listing an unknown corner fails} -setup {
+    set saved_corners $uskel::review::deck_corners
+    dict set uskel::review::deck_corners fanout {tt nocorner}
+} -body {
+    uskel::review::corners_of fanout
+} -cleanup {
+    set uskel::review::deck_corners $saved_corners
+} -returnCodes error -result {fanout: no corner nocorner}
+
+test corners-3 {corner labels name the MOS corner and the supply} -body {
+    lmap corner {tt ss fs ff tt_high} {uskel::review::corner_label $corner}
+} -result {{tt 1.20 V} {ss 1.08 V} {fs 1.20 V} {ff 1.20 V} {tt 1.32 V}}
+
+test prepare-3 {the fast and high-supply corners write their models and supply} -setup fake_kit -body {
+    lmap corner {ff tt_high} {
+        set folder [uskel::review::prepare [file join $scratch work] limits $corner [file join $cases sizes.sp]]
+        list [file exists [file join $folder limits.sp]] [lrange [split [slurp [file join $folder corner.sp]] \n] 1 4]
+    }
+} -cleanup restore_kit -result [list \
+    {1 {{.lib cornerMOSlv.lib mos_ff} {.lib cornerRES.lib res_typ} {.temp 120} {.param vh = 1.20}}} \
+    {1 {{.lib cornerMOSlv.lib mos_tt} {.lib cornerRES.lib res_typ} {.temp 27} {.param vh = 1.32}}}]
+
 # ngspice stand-in for the fanout deck alone
 proc fake_ngspice {script} {
     fake_kit
@@ -763,6 +918,17 @@ test pool-4 {no ngspice on PATH fails} -setup {
 } -body {
     uskel::review::run_all [file join $scratch pool] [file join $cases sizes.sp]
 } -cleanup restore_ngspice -returnCodes error -result {ngspice or timeout is not on PATH}
+
+test pool-5 {a deck with its own corner list runs at exactly those} -setup {
+    fake_ngspice {echo "result delay_fo4_1 12.5"}
+    set saved_corners $uskel::review::deck_corners
+    set uskel::review::deck_corners {fanout {tt fs tt_high}}
+} -body {
+    lsort [dict keys [uskel::review::run_all [file join $scratch pool] [file join $cases sizes.sp]]]
+} -cleanup {
+    set uskel::review::deck_corners $saved_corners
+    restore_ngspice
+} -result {fanout/fs fanout/tt fanout/tt_high}
 
 # ---- scripts and main --------------------------------------------
 

@@ -20,10 +20,18 @@ namespace eval uskel::review {
     variable jobs_max 3
     variable timeout  1200
     variable corners {
-        tt {mos mos_tt res res_typ vdd 1.20 temperature 27}
-        ss {mos mos_ss res res_wcs vdd 1.08 temperature 120}
+        tt      {mos mos_tt res res_typ vdd 1.20 temperature 27}
+        ss      {mos mos_ss res res_wcs vdd 1.08 temperature 120}
+        fs      {mos mos_fs res res_typ vdd 1.20 temperature 120}
+        ff      {mos mos_ff res res_typ vdd 1.20 temperature 120}
+        tt_high {mos mos_tt res res_typ vdd 1.32 temperature 27}
     }
-    variable decks    {chain pins selfcap fanout margin fingers toggle}
+    variable decks    {chain pins selfcap fanout margin fingers toggle limits}
+    # decks not listed run at the default corners
+    variable default_corners {tt ss}
+    variable deck_corners {
+        limits {tt ss fs ff tt_high}
+    }
     variable temperatures {-40 27 120}
     variable number_pattern {^[+-]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][+-]?[0-9]+)?$}
     # state of the job pool
@@ -127,6 +135,29 @@ proc uskel::review::span {values digits} {
 }
 
 # ---- ngspice jobs -------------------------------------------------
+
+proc uskel::review::corners_of {deck} {
+    variable corners
+    variable default_corners
+    variable deck_corners
+    set names $default_corners
+    if {[dict exists $deck_corners $deck]} {
+        set names [dict get $deck_corners $deck]
+    }
+    foreach name $names {
+        if {![dict exists $corners $name]} {
+            error "$deck: no corner $name"
+        }
+    }
+    return $names
+}
+
+# tt_high as "tt 1.32 V"
+proc uskel::review::corner_label {corner} {
+    variable corners
+    set values [dict get $corners $corner]
+    return "[regsub {^mos_} [dict get $values mos] {}] [format %.2f [dict get $values vdd]] V"
+}
 
 proc uskel::review::corner_text {corner} {
     variable corners
@@ -238,7 +269,6 @@ proc uskel::review::fill {} {
 
 proc uskel::review::run_all {work sizes_path} {
     variable decks
-    variable corners
     variable queue
     variable outputs
     variable failures
@@ -249,7 +279,7 @@ proc uskel::review::run_all {work sizes_path} {
     set ::env(PDK) ihp-sg13g2
     set queue {}
     foreach deck $decks {
-        foreach corner [dict keys $corners] {
+        foreach corner [corners_of $deck] {
             lappend queue [list $deck $corner [prepare $work $deck $corner $sizes_path]]
         }
     }
@@ -431,6 +461,91 @@ proc uskel::review::finger_figures {found} {
     return $figures
 }
 
+# One AND2 copy of limits.sp with inputs A and B. Exactly the lower and
+# upper device that the inputs select must carry at least half of the
+# tail, and the other lower device is the off one.
+proc uskel::review::copy_figures {found copy celsius a b} {
+    set at _$celsius
+    set tail [get $found ${copy}_xmt_ids$at "limits.sp"]
+    if {$tail <= 0} {
+        error "limits.sp: $copy at $celsius C has a tail current of $tail A"
+    }
+    set lower [expr {$b ? "xmb" : "xmbn"}]
+    set off [expr {$b ? "xmbn" : "xmb"}]
+    set upper [expr {$b ? ($a ? "xma" : "xman") : "xm3"}]
+    set conducting {}
+    foreach device {xmb xmbn xma xman xm3} {
+        if {[get $found ${copy}_${device}_ids$at "limits.sp"] >= $tail / 2.0} {
+            lappend conducting $device
+        }
+    }
+    if {$conducting ne [list $lower $upper]} {
+        error "limits.sp: $copy at $celsius C carries its tail through {$conducting}, expected $lower and $upper"
+    }
+    return [dict create \
+        path [expr {$b ? "upper" : "m3"}] \
+        margin [get $found ${copy}_${upper}_margin$at "limits.sp"] \
+        share [expr {abs([get $found ${copy}_${off}_ids$at "limits.sp"]) / $tail}] \
+        drop [get $found ${copy}_${lower}_vds$at "limits.sp"]]
+}
+
+# least margins and largest off share and lower drop over COPIES, each
+# {NAME A B}, in mV and percent
+proc uskel::review::stack_figures {found copies celsius} {
+    set margins {upper {} m3 {}}
+    set shares {}
+    set drops {}
+    foreach copy $copies {
+        lassign $copy name a b
+        set figures [copy_figures $found $name $celsius $a $b]
+        dict lappend margins [dict get $figures path] [dict get $figures margin]
+        lappend shares [dict get $figures share]
+        lappend drops [dict get $figures drop]
+    }
+    return [dict create \
+        upper [expr {1e3 * [least [dict get $margins upper]]}] \
+        m3 [expr {1e3 * [least [dict get $margins m3]]}] \
+        share [expr {100 * [most $shares]}] \
+        drop [expr {1e3 * [most $drops]}]]
+}
+
+# The driver's high output is Y for vector 11 and Y_N otherwise, given
+# in mV below VDD for each vector. Outputs less than half the swing
+# apart mean the driver has not switched.
+proc uskel::review::driver_figures {found celsius swing} {
+    set drops {}
+    foreach vector {00 01 10 11} {
+        lassign [expr {$vector eq "11" ? {y yn} : {yn y}}] high low
+        set high_drop [get $found driver_${vector}_${high}_$celsius "limits.sp"]
+        set low_drop [get $found driver_${vector}_${low}_$celsius "limits.sp"]
+        if {$low_drop - $high_drop < $swing / 2.0} {
+            error "limits.sp: driver $vector at $celsius C has not switched, its outputs are\
+                [format %.1f [expr {1e3 * ($low_drop - $high_drop)}]] mV apart"
+        }
+        dict set drops $vector [expr {1e3 * $high_drop}]
+    }
+    return $drops
+}
+
+proc uskel::review::limits_figures {found swing} {
+    variable temperatures
+    set ideal {}
+    set driven {}
+    foreach vector {00 01 10 11} {
+        lappend ideal [list ideal_$vector {*}[split $vector ""]]
+        foreach b {0 1} {
+            lappend driven [list driven_${vector}_$b [expr {$vector eq "11"}] $b]
+        }
+    }
+    set figures {}
+    foreach celsius $temperatures {
+        dict set figures ideal/$celsius [stack_figures $found $ideal $celsius]
+        dict set figures driven/$celsius [stack_figures $found $driven $celsius]
+        dict set figures driver/$celsius [driver_figures $found $celsius $swing]
+    }
+    return $figures
+}
+
 # wrdata columns time, out and clock
 proc uskel::review::read_waveform {path} {
     if {![file isfile $path]} {
@@ -606,8 +721,10 @@ proc uskel::review::document {sizes records found sizing scripts} {
         writes from the drive-2 sizing records ``build/size/stack_200u_1.dict`` and\
         ``build/size/stack_200u_2.dict``. Each deck runs at tt (1.20 V, 27 C) and ss\
         (1.08 V, 120 C, res_wcs), and the DC decks also at -40 C and the other two\
-        temperatures of each corner. A latch, a flip-flop, an AND2 and a MUX2 are\
-        not drawn yet, so their decks take the two-level record's sizes.\n"
+        temperatures of each corner. ``limits.sp`` also runs at the fs and ff MOS\
+        corners (1.20 V, res_typ) and at tt with 1.32 V. A latch, a flip-flop, an\
+        AND2 and a MUX2 are not drawn yet, so their decks take the two-level\
+        record's sizes.\n"
 
     # records
     lappend parts [heading "1. Sizing records" -]
@@ -944,6 +1061,60 @@ proc uskel::review::document {sizes records found sizing scripts} {
     lappend parts ""
     lappend parts "``lfsr.py`` enumerates the eight states of the 3-bit test register for both\
         wirings and ends with \"[string trim [lindex [split [string trim [dict get $scripts lfsr]] \n] end]]\".\n"
+
+    # corner limits and driven inputs
+    lappend parts [heading "11. AND2 at the corner limits and on driven inputs" -]
+    set columns {tt fs ff tt_high}
+    set rows {}
+    foreach {key label digits} {
+        upper "Upper switch V_DS - V_DSAT (mV)" 1
+        m3 "M3 V_DS - V_DSAT (mV)" 1
+        share "Lower off share (%)" 2
+        drop "Lower on V_DS (mV)" 1
+    } {
+        set row [list $label]
+        foreach corner $columns {
+            lappend row [join [lmap celsius $temperatures {
+                fixed $digits [dict get $found limits/$corner ideal/$celsius $key]
+            }] " / "]
+        }
+        lappend rows $row
+    }
+    lappend parts [table "The table below gives the AND2 of ``limits.sp`` on ideal inputs at VDD and\
+        VDD - [dict get $sizes sw] V with res_typ loads, at the tt, fs and ff MOS corners at\
+        1.20 V and at tt with VDD 10% high. Each column gives -40 C, 27 C and 120 C.\
+        The margins are the least over the four input vectors on the device that\
+        carries the tail, and the off share and the V_DS of the conducting lower\
+        device are the largest, measured as ``uskel::size`` measures them." \
+        [list Figure {*}[lmap corner $columns {corner_label $corner}]] $rows]
+
+    set columns {tt ss}
+    set rows {}
+    foreach {key label digits} {
+        driver/00 "Driver 00, Y_N below VDD (mV)" 1
+        driver/01 "Driver 01, Y_N below VDD (mV)" 1
+        driver/10 "Driver 10, Y_N below VDD (mV)" 1
+        driver/11 "Driver 11, Y below VDD (mV)" 1
+        driven/share "Lower off share, A driven (%)" 2
+        ideal/share "Lower off share, A ideal (%)" 2
+    } {
+        lassign [split $key /] cell figure
+        set row [list $label]
+        foreach corner $columns {
+            lappend row [join [lmap celsius $temperatures {
+                fixed $digits [dict get $found limits/$corner $cell/$celsius $figure]
+            }] " / "]
+        }
+        lappend rows $row
+    }
+    lappend parts [table "The table below gives the AND2 of ``limits.sp`` with its upper-pair inputs\
+        (A, A_N) taken from the outputs of a second AND2 and B from ideal sources. The\
+        driver runs in each of its four vectors (A and B), and each driver vector\
+        drives one AND2 with B = 0 and one with B = 1. The high output of each driver\
+        is given as its distance below VDD. The off share is the largest over the\
+        eight driven copies, and the last row repeats it for ideal inputs. Each\
+        column gives -40 C, 27 C and 120 C." \
+        [list Figure {*}[lmap corner $columns {corner_label $corner}]] $rows]
     return [join $parts \n]
 }
 
@@ -951,7 +1122,7 @@ proc uskel::review::document {sizes records found sizing scripts} {
 
 proc uskel::review::main {arguments} {
     variable root
-    variable corners
+    variable default_corners
     set usage "usage: tclsh doc/study/review/run.tcl ?-records DIR? ?-sizes FILE? ?-work DIR? ?-out FILE? ?-gds FILE? ?-netlist FILE? ?-python EXE?"
     set records [file join $root build size]
     set sizes_path [file join $root build review sizes.sp]
@@ -1004,7 +1175,7 @@ proc uskel::review::main {arguments} {
     # decks, three at a time
     set runs [run_all $work $sizes_path]
     set found {}
-    foreach corner [dict keys $corners] {
+    foreach corner $default_corners {
         dict set found chain/$corner [chain_figures [dict get $runs chain/$corner]]
         dict set found pins/$corner [pin_figures [dict get $runs pins/$corner]]
         dict set found outputs/$corner [output_figures [dict get $runs selfcap/$corner]]
@@ -1012,6 +1183,9 @@ proc uskel::review::main {arguments} {
         dict set found margin/$corner [margin_figures [dict get $runs margin/$corner] [dict get $sizes iss]]
         dict set found fingers/$corner [finger_figures [dict get $runs fingers/$corner]]
         dict set found toggle/$corner [toggle_figures [file join $work toggle-$corner] [dict get $runs toggle/$corner]]
+    }
+    foreach corner [corners_of limits] {
+        dict set found limits/$corner [limits_figures [dict get $runs limits/$corner] [dict get $sizes sw]]
     }
 
     set text [document $sizes [list $one $two] $found $sizing $scripts]
