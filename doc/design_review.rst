@@ -60,7 +60,7 @@ Three readers who had no part in the plan read it before any cell was drawn and 
      - signoff ``rebuilt``, 18 of 18 items (``signoff run signoff/uskel.toml``)
    * - 8
      - Removing M3 was caught by nothing
-     - Without M3 the tail node moves by 75.2 mV to 87.3 mV over the four vectors, against 1.2 mV at most with it (review figures, section 6), but no row looked at it.
+     - Without M3 the tail node moves by 75.2 mV to 87.2 mV over the four vectors, against 1.2 mV at most with it (review figures, section 6), but no row looked at it.
      - high
      - Row ``and2_2_tail_spread`` and a fault that removes M3.
      - row ``and2_2_tail_spread``, 0.08 mV to 2.42 mV with M3; fault ``level_matching_removed`` caught by ``spec:and2_2_tail_spread``; a second simulation of the schematic netlist (``python3 doc/study/tail_spread.py --corner tt`` and ``--corner ss``) agrees with the bench within 0.2 uV with M3 and gives 75.2 mV to 87.7 mV without it
@@ -100,7 +100,7 @@ A second reading of the plan raised five cases, none of them simulated. Each was
      - Covered by
    * - 1
      - The decoder path cannot meet 50 ps
-     - Holds. At ss an AND2 lower-pair pin is 25.6 fF against 15.6 fF for an upper one, and the driving cell's own output adds 13.1 fF to 25.2 fF. From the mux output to the latch output the b0 path takes 176.1 ps to 185.3 ps and the b1 path 213.2 ps to 220.7 ps (review figures, sections 3 and 4).
+     - Holds. At ss an AND2 lower-pair pin is 25.6 fF against 15.6 fF for an upper one, and the driving cell's own output adds 13.1 fF to 25.2 fF. From the mux output to the latch output the b0 path takes 176.1 ps to 185.4 ps and the b1 path 213.2 ps to 220.7 ps (review figures, sections 3 and 4).
      - high
      - A stage budget (Uskel plan changes, section 6.1). Each input of the decoder will reach at most one lower-pair pin, and ``dec3_delay`` and ``buf_2_delay`` stay on the pending list with the budget.
      - ``chain.sp``, ``pins.sp`` and ``selfcap.sp``; planned: bench ``dec3`` (issue 4)
@@ -155,7 +155,7 @@ Drawing and checking the first cells showed faults that no reading had found. Th
      - ``uskel::size`` simulates the drawn finger counts; ``tests/test_size.tcl`` size-nominal-6
    * - B3
      - A tail whose fingers differ from the reference's is off
-     - On the reference's VBN a tail drawn as one 33.28 um finger carries 339.2 uA at tt, -40 C, where eight copies of the 4.16 um reference finger carry 192.7 uA (review figures, section 7).
+     - On the reference's VBN a tail drawn as one 33.52 um finger carries 339.8 uA at tt, -40 C, where eight copies of the 4.19 um reference finger carry 192.8 uA (review figures, section 7).
      - high
      - The tail is iss / iref copies of the reference finger; row ``bias_mirror``, met with 6.95% at most (``signoff sim signoff/uskel.toml bias``)
    * - B4
@@ -201,9 +201,9 @@ One reader who had seen only the architecture plan, the locked limits and the Us
      - Covered by
    * - F1
      - The conducting switch misses the 50 mV margin at tt, 120 C
-     - At a 400 mV swing, with the load lengthened to 2 kohm, the buffer's switch keeps 27.5 mV and an AND2's M3 9.2 mV at tt, 120 C (review figures, section 6). ``uskel::size`` refuses 400 mV because the narrowest pair that meets the gain rule keeps 43.25 mV (section 9).
+     - At a 400 mV swing, with the load lengthened to 2 kohm, the buffer's switch keeps 27.4 mV and an AND2's M3 9.1 mV at tt, 120 C (review figures, section 6). ``uskel::size`` refuses 400 mV because the narrowest pair that meets the gain rule keeps 43.25 mV (section 9).
      - high
-     - The swing is 350 mV, where the same decks give 78.8 mV on the buffer's switch and 57.6 mV on M3.
+     - The swing is 350 mV, where the same decks give 78.7 mV on the buffer's switch and 57.5 mV on M3.
      - row ``buf_2_margin``; ``tests/test_size.tcl`` size-refuse-swing-040
    * - F2
      - A tail sized on the one-level stack can starve a two-level cell
@@ -213,7 +213,7 @@ One reader who had seen only the architecture plan, the locked limits and the Us
      - ``tests/test_cdl.tcl`` cases tail-1 to tail-4; rows ``and2_2_margin`` and ``dlat_2_margin`` (57.8 mV and 63.4 mV at tt, 120 C)
    * - F3
      - dff_2 cannot reach 5 GHz at ss
-     - A schematic flip-flop at the two-level record's sizes, connected as a divide-by-two with an ideal 10 ps clock, keeps 37.4% of its DC swing at 5 GHz at ss and 48.9% at tt (review figures, section 8).
+     - A schematic flip-flop at the two-level record's sizes, connected as a divide-by-two with an ideal 10 ps clock, keeps 37.4% of its DC swing at 5 GHz at ss and 49.0% at tt (review figures, section 8).
      - high
      - The latch is to be resized in phase 7. The row carries the figure meanwhile.
      - open: ``uskel:spec:dff_2_toggle`` on the pending list
@@ -262,7 +262,7 @@ One reader who had seen only the architecture plan, the locked limits and the Us
 
 The reader's claim that narrow fingers cost 25% of the gm was checked with ``fingers.sp``. The buffer's switch in 8 fingers of 0.91 um loses 4.3% to 5.0% against one finger (review figures, section 7), and the sizing simulates the drawn fingers either way.
 
-Running the AND2 in all four vectors showed one more gap. The sizing's AND2 bench holds A at 1, while the vector A = 0, B = 0 is worse, because the off B device draws its leakage from Y through the A_N device. There M3 keeps 57.6 mV at tt, 120 C against the record's 64.4 mV, and the shared tail keeps 99.6 mV against the 100 mV of the stack rule at ss, 120 C (review figures, sections 1 and 6).
+Running the AND2 in all four vectors showed one more gap. The sizing's AND2 bench held A at 1, while the vector A = 0, B = 0 is worse, because the off B device draws its leakage from Y through the A_N device. On the sizes of that build M3 kept 57.6 mV at tt, 120 C against the record's 64.4 mV, and the shared tail 99.6 mV against the 100 mV of the stack rule at ss, 120 C. The sizing now judges all four vectors (Uskel plan changes, section 8.2), and the review decks give 57.5 mV on M3, as the record states, and 100.1 mV on the tail (review figures, sections 1 and 6).
 
 5. The 350 mV change
 --------------------
@@ -283,7 +283,7 @@ The plan's review of the swing change (findings 12 to 18 of the architecture's d
      - Row ``buf_2_margin`` met with 82.4 mV at tt, 120 C; ``tests/test_size.tcl`` size-refuse-swing-040 (43.25 mV at tt, 120 C with the pair that the gain rule allows at 400 mV, review figures, section 9)
    * - 13
      - The two-level record loses its margin to wide upper devices
-     - The upper pair and M3 are the narrowest drawn width that meets the rules, and the 0.72 V V_GS budget is gone. The two-level record gives 10.80 um with 64.4 mV on M3 at tt, 120 C (review figures, section 1).
+     - The upper pair and M3 are the narrowest drawn width that meets the rules, and the 0.72 V V_GS budget is gone. The two-level record gives 10.80 um with 57.5 mV on M3 at tt, 120 C (review figures, section 1).
      - ``tests/test_size.tcl``: the nominal levels 2 record meets every rule at all six points, and the judgement refuses an M3 margin 0.1 mV short
    * - 14
      - The sizing records saturation but never checks it
@@ -306,7 +306,7 @@ The plan's review of the swing change (findings 12 to 18 of the architecture's d
      - The pair is one interleaved row with mirrored gate bars and buses. A and A_N now agree within 0.4%, but the ratio to the schematic is 1.47, because the template's adjacent pin stripes alone add 2.67 fF to each pin.
      - ``make pincap`` in ``make check``, a listed miss as ``own:pincap:uskel_buf_2``; ``make stripes``
 
-The sizing departs from the plan's wording in three places. The margin and off-share benches of ``uskel::size`` use the drawn rppd loads and a tail mirrored from the 50 uA reference, because an ideal load ignores the res_wcs corner and the real mirror moves the switch margin. At tt, 120 C the buffer's switch keeps 78.8 mV on the mirrored tail and 87.5 mV on an ideal one (review figures, section 6). Each pair width tried gets its own lower pair and tail, because alternating the three searches flipped between neighbouring drawn widths. The tail is searched over whole copies of the drawn reference finger.
+The sizing departs from the plan's wording in three places. The margin and off-share benches of ``uskel::size`` use the drawn rppd loads and a tail mirrored from the 50 uA reference, because an ideal load ignores the res_wcs corner and the real mirror moves the switch margin. At tt, 120 C the buffer's switch keeps 78.7 mV on the mirrored tail and 87.5 mV on an ideal one (review figures, section 6). Each pair width tried gets its own lower pair and tail, because alternating the three searches flipped between neighbouring drawn widths. The tail is searched over whole copies of the drawn reference finger.
 
 6. Fresh review of the cell table and sizing step
 -------------------------------------------------
@@ -369,3 +369,43 @@ One reader who had seen only the architecture plan, the locked limits and the ch
      - Any edit of the table reruns sizing
      - Kept. The two stacks take about 10 s together
      - none
+
+7. Fresh review of the two-level cells
+--------------------------------------
+
+One reader who had seen only the architecture plan, the locked limits and section 8 of the Uskel plan changes tried to break the two-level cells and their sizing with failing cases. The reader's decks were not kept. Cases 31 to 33 were run again with ``doc/study/review/limits.sp`` (``make review``, review figures, section 11), which gives every figure that the reader reported. The table below gives each case, what was done and what covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 36 30
+
+   * - #
+     - Case
+     - Action
+     - Covered by
+   * - 31
+     - At 1.20 V, 120 C the two-level record leaves M3 26.3 mV at fs and -4.8 mV at ff against 50 mV, and the off lower device takes 2.14% and 2.33% of the tail against 2%
+     - Open. The sizing rules name tt and ss only, and the reader reported from a sweep that was not kept that no pair width meets both rules at ff, 120 C. The specification must say whether the rules hold at the fast corners before ``make corners`` is built
+     - ``limits.sp``; ``signoff/pending`` row ``unbuilt:review:fast_corners_hot``
+   * - 32
+     - The sizing and the DC benches drive an upper pair from VDD or from a buffer, but an AND2's high output sits up to 9.4 mV below VDD at tt, 120 C, and an AND2 driven by an AND2 gives its off lower device 2.20% of the tail against 1.98% on ideal inputs
+     - Open. ``dlat_2_dc`` holds the latch with D turned against the held state, but every bench still drives the upper pair from a buffer
+     - ``limits.sp``; row ``unbuilt:review:driven_upper_inputs``
+   * - 33
+     - ``uskel::size`` judges tt at 1.20 V only. At tt, 1.32 V, 120 C the off lower device takes 2.08% of the tail and the conducting lower device drops 50.5 mV, against 2% and 50 mV
+     - Open until the supply sweep is built
+     - ``limits.sp``; row ``unbuilt:review:supply_range``
+   * - 34
+     - The cells are extracted with capacitance only, so no bench sees the series resistance of the Metal2 tail and N2 buses and their Via1 cuts, while the record keeps 0.1 mV of stack margin at ss, 120 C
+     - Open. The reader's hand estimate from the kit's technology LEF (Metal2 0.103 ohm per square, 20 ohm a Via1 cut) puts about 9 ohm on the tail path and 15 ohm on the N2 path, 1.7 mV and 2.9 mV at 200 uA. The estimate was not repeated here, and nothing was simulated. signoff can extract resistance too (parasitics "rc"), but that splits the tail, N1, N2 and output nets into pieces and adds ``postsim=1`` to each rppd, which ``bench/dc_figures.py`` cannot read yet
+     - row ``unbuilt:review:bus_resistance``
+   * - 35
+     - The plan changes stated two Via1 cuts per 200 uA on every tail-current path, but the drain-bus turns of every logic cell and the N2 climb had one cut, and ``submit/contacts.py`` counts Cont cuts only
+     - Fixed in the layout. Each turn and the N2 climb now has two cuts (``via_cuts`` in ``tcl/draw.tcl``), and the text of Uskel plan changes, sections 3 and 8.3, was corrected. No own check counts Via1 cuts yet
+     - signoff ``drc``, ``lvs`` and ``abutment`` on the redrawn cells (``make check``); row ``unbuilt:review:via_cuts``
+   * - 36
+     - The mirror figures of Uskel plan changes, section 2, were those of the 33.28 um tail
+     - The section now gives the run of this release, 186.1 uA to 206.3 uA and 6.95% at most
+     - bench ``bias`` (``signoff sim signoff/uskel.toml bias --corner tt`` and ``--corner ss``)
+
+One more case was found while the cells were built rather than by the reader. The extracted lower-pair pins are 1.34 times the schematic ones and the upper-pair pins 1.44 to 1.49 times, and only the buffer's pin is held to 1.25 times by ``make pincap`` (row ``unbuilt:review:pincap_two_level``).

@@ -6,14 +6,14 @@ The library follows its architecture plan except where the first layouts and sim
 1. Sizing of the upper pair
 ---------------------------
 
-The first build sized the upper pair for 0.2 V of overdrive at tt, 27 C with gm R_L of at least 2, at a 400 mV swing. A 400 mV swing cannot keep the conducting switch in saturation when hot, because the input high is VDD and the output low VDD - swing, so the switch sees V_GD equal to the swing. With today's buffer and its load lengthened to 2 kohm the switch keeps 27.5 mV of V_DS - V_DSAT at tt, 120 C against 50 mV (review figures, section 6), and ``uskel::size`` refuses 400 mV (section 9). The specification now states a 350 mV swing, and the overdrive rule is gone. The pair is the narrowest drawn width that meets the margin, off-share and DC gain rules at every corner and temperature, 7.28 um in 8 fingers for drive 2, bound by the gain at tt, 120 C (the datasheet, sections 2 and 5).
+The first build sized the upper pair for 0.2 V of overdrive at tt, 27 C with gm R_L of at least 2, at a 400 mV swing. A 400 mV swing cannot keep the conducting switch in saturation when hot, because the input high is VDD and the output low VDD - swing, so the switch sees V_GD equal to the swing. With today's buffer and its load lengthened to 2 kohm the switch keeps 27.4 mV of V_DS - V_DSAT at tt, 120 C against 50 mV (review figures, section 6), and ``uskel::size`` refuses 400 mV (section 9). The specification now states a 350 mV swing, and the overdrive rule is gone. The pair is the narrowest drawn width that meets the margin, off-share and DC gain rules at every corner and temperature, 7.28 um in 8 fingers for drive 2, bound by the gain at tt, 120 C (the datasheet, sections 2 and 5).
 
 ``uskel::size`` simulates every device with the finger count that the layout draws.
 
 2. Sizing of the tail
 ---------------------
 
-The tail is the narrowest that leaves 100 mV between its V_DSAT and the tail node at ss, 1.08 V, at both -40 C and 120 C. The plan names -40 C, where the node is lowest, but V_DSAT is largest at 120 C and binds there. The two-level record keeps 44.1 mV of stack margin at ss, -40 C and less than 0.05 mV at ss, 120 C (review figures, section 1).
+The tail is the narrowest that leaves 100 mV between its V_DSAT and the tail node at ss, 1.08 V, at both -40 C and 120 C. The plan names -40 C, where the node is lowest, but V_DSAT is largest at 120 C and binds there. The two-level record keeps 44.5 mV of stack margin at ss, -40 C and 0.1 mV at ss, 120 C (review figures, section 1).
 
 One uskel_bias feeds every cell of a block, so every drive-2 tail is a copy of the same reference, and the tail must leave its margin in the deepest stack that the drive draws. The build sizes the one-level and the two-level stacks and takes the wider tail of the two, which is the two-level tail of 33.52 um today.
 
@@ -71,7 +71,7 @@ The rated load of a drive-2 output is fan-out 4, as ``uskel::size`` is called wi
 
 Each stage costs about 0.69 R_L C, where R_L is the load at the corner (1948 ohm at ss) and C is the sum of the driven pins, 2 fF of wire per pin and the driving cell's own output. An upper-pair pin of an AND2 measured 15.63 fF and a lower-pair pin 25.58 fF at ss, and the output of an AND2 13.08 fF and of a latch 25.16 fF (review figures, section 3). The estimate is within 15% of the simulated b0 path for the mux and gate stages, and the latch stage takes about 40% more (section 4). A stage whose input is a lower-pair pin takes about 34 ps more at ss, and the stage that drives it about 30 ps more for the larger load.
 
-Every two-input gate has one lower-pair pin, so each input of the decoder will reach at most one of them on its way to a latch: b0 and the first-level nets will use upper-pair pins, b1 lower-pair pins at the first level, and b2 lower-pair pins at the second level through buffers with a fan-out of 2 or less. At ss the simulated chain takes 176.1 ps to 185.3 ps from b0 and 213.2 ps to 220.7 ps from b1 to the latch outputs, plus 63.2 ps to 65.6 ps for the test mux (``chain.sp``, review figures, section 4). b2 will reach six lower-pair pins through buffers, and the register pins that section 6.2 adds will load every mux output. Neither path has been simulated, and the ``dec3`` bench is to print the delay of each input bit. ``dec3_delay`` (50 ps) cannot be met with three CML stages at these currents, and it stays on ``signoff/pending`` with this budget until the stage count or the device changes. At fan-out 4 a schematic uskel_buf_2 takes 74.0 ps at tt and 78.9 ps at ss (``fanout.sp``, review figures, section 5), and the extracted cell 107.9 ps and 117.9 ps (``signoff sim signoff/uskel.toml buf_2_ac``), against 50 ps for ``buf_2_delay``.
+Every two-input gate has one lower-pair pin, so each input of the decoder will reach at most one of them on its way to a latch: b0 and the first-level nets will use upper-pair pins, b1 lower-pair pins at the first level, and b2 lower-pair pins at the second level through buffers with a fan-out of 2 or less. At ss the simulated chain takes 176.1 ps to 185.4 ps from b0 and 213.2 ps to 220.7 ps from b1 to the latch outputs, plus 63.2 ps to 65.6 ps for the test mux (``chain.sp``, review figures, section 4). b2 will reach six lower-pair pins through buffers, and the register pins that section 6.2 adds will load every mux output. Neither path has been simulated, and the ``dec3`` bench is to print the delay of each input bit. ``dec3_delay`` (50 ps) cannot be met with three CML stages at these currents, and it stays on ``signoff/pending`` with this budget until the stage count or the device changes. At fan-out 4 a schematic uskel_buf_2 takes 74.0 ps at tt and 78.9 ps at ss (``fanout.sp``, review figures, section 5), and the extracted cell 107.9 ps and 117.9 ps (``signoff sim signoff/uskel.toml buf_2_ac``), against 50 ps for ``buf_2_delay``.
 
 6.2 Test pattern source
 ~~~~~~~~~~~~~~~~~~~~~~~
@@ -86,7 +86,7 @@ A 1.44 um Metal1 rail carries 0.864 mA into each strap at 120 C (1 mA per um, 60
 6.4 Divide-by-two toggle rate
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-A flip-flop whose master misses every third clock edge still shows 91.3% of its DC swing, so a swing test alone accepts a clock that is too fast (``divider.py``, a behavioural model, review figures, section 10). A looser count (crossings 0.5 to 1.5 periods apart) also accepts a divider that runs free of the clock with half periods of 0.90 and 0.95 periods. The ``toggle_ghz`` bench of uskel_dff_2, when it is written, is to accept a clock frequency only when, over 16 clock periods after 8 settling periods, the differential output crosses zero exactly once in each clock period, the lag of each crossing after its clock edge is constant to within 10% of a period, and between every two crossings the output reaches 80% of its DC swing. A schematic dff_2 at the two-level record's sizes reaches 37.0% of its swing at 5 GHz at ss and 49.0% at tt with an ideal clock (``toggle.sp``, review figures, section 8), so row ``dff_2_toggle`` is expected to be missed until the latch is resized.
+A flip-flop whose master misses every third clock edge still shows 91.3% of its DC swing, so a swing test alone accepts a clock that is too fast (``divider.py``, a behavioural model, review figures, section 10). A looser count (crossings 0.5 to 1.5 periods apart) also accepts a divider that runs free of the clock with half periods of 0.90 and 0.95 periods. The ``toggle_ghz`` bench of uskel_dff_2, when it is written, is to accept a clock frequency only when, over 16 clock periods after 8 settling periods, the differential output crosses zero exactly once in each clock period, the lag of each crossing after its clock edge is constant to within 10% of a period, and between every two crossings the output reaches 80% of its DC swing. A schematic dff_2 at the two-level record's sizes reaches 37.4% of its swing at 5 GHz at ss and 49.0% at tt with an ideal clock (``toggle.sp``, review figures, section 8), so row ``dff_2_toggle`` is expected to be missed until the latch is resized.
 
 6.5 Contacts on tail current
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
