@@ -412,22 +412,29 @@ def _():
 
 # ---- cross-checks -------------------------------------------------
 
+# R_L from the netlist's rppd (w = 1 um, l = 6.54 um) and the kit's
+# rsh_rppd = 260, xw = dw = 0.006 um, rzspec = 35 ohm um per end
+HAND_LOAD = 260 * 6.54 / (1 + 0.006 + 0.006) + 2 * 35 / 1
+
+
+def hand_swing_errors(vectors):
+    """Per-vector swing error in percent from v(high), v(low) and -i(vdut)."""
+    return {name: abs((high - low) / (HAND_LOAD * current) - 1) * 100
+            for name, (high, low, current) in vectors.items()}
+
+
 # and2_tt27 holds the run folder of signoff sim signoff/uskel.toml
 # and2_2_dc --schematic --corner tt at 27 C.
 @case("swing error of a recorded tt, 27 C AND2 run matches R_L * I_SS by hand")
 def _():
-    # R_L from the netlist's rppd (w = 1 um, l = 6.54 um) and the kit's
-    # rsh_rppd = 260, xw = dw = 0.006 um, rzspec = 35 ohm um per end.
-    load = 260 * 6.54 / (1 + 0.006 + 0.006) + 2 * 35 / 1
-    near(load, 1750.237, 1e-3)
-    # v(high), v(low) and -i(vdut) of each vector, from its op_*.data
-    vectors = {
+    near(HAND_LOAD, 1750.237, 1e-3)
+    errors = hand_swing_errors({
         "a0b0": (1.1999998096, 0.84426422040, 2.0324960566e-4),
         "a1b0": (1.1982709483, 0.84597877012, 2.0325779100e-4),
         "a0b1": (1.1995089751, 0.84482288698, 2.0321084838e-4),
         "a1b1": (1.1977490391, 0.84656831734, 2.0321914459e-4),
-    }
-    hand = max(abs((high - low) / (load * current) - 1) for high, low, current in vectors.values()) * 100
+    })
+    hand = max(errors.values())
     near(hand, 1.2655, 1e-3)
     near(passes(and2_run(copy_case("and2_tt27")))["swing_error_pct"], hand, 1e-3)
 
@@ -438,19 +445,16 @@ def _():
 # 27 C. The extracted run folder is not committed.
 @case("swing error of the extracted tt, 27 C AND2 matches R_L * I_SS by hand")
 def _():
-    load = 260 * 6.54 / (1 + 0.006 + 0.006) + 2 * 35 / 1
-    vectors = {
+    errors = hand_swing_errors({
         "a0b0": (1.1999998106, 0.84414487880, 2.0331779011e-4),
         "a1b0": (1.1982742054, 0.84585615660, 2.0332598451e-4),
         "a0b1": (1.1995100310, 0.84470281579, 2.0327884724e-4),
         "a1b1": (1.1977533374, 0.84644498699, 2.0328715305e-4),
-    }
-    hand = max(abs((high - low) / (load * current) - 1) for high, low, current in vectors.values()) * 100
-    near(hand, 1.2626, 1e-3)
+    })
+    near(max(errors.values()), 1.2626, 1e-3)
     # a1b1 is the one vector with Y high, where Y's load also feeds the
     # off A_N device and M3 over the off B_N device
-    worst = max(vectors, key=lambda name: abs((vectors[name][0] - vectors[name][1])
-                                              / (load * vectors[name][2]) - 1))
+    worst = max(errors, key=errors.get)
     assert worst == "a1b1", worst
 
 
