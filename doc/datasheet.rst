@@ -45,7 +45,7 @@ The pin capacitances below come from ``make pincap``, which runs ``char/cin.tcl`
 
 A and A_N agree within 0.4%. The two 0.20 um Metal2 pin stripes that the template places on adjacent tracks from y = 2.40 um to 9.60 um couple 1.18 fF to each other and 0.31 fF each to the substrate (``make stripes``, a Magic extraction of the two stripes alone). Driven in antiphase they add 2.67 fF to each pin, so the 1.25 ratio that the redraw aimed for is not reached on this template. The item stands on ``signoff/pending`` as ``own:pincap:uskel_buf_2``.
 
-The Y output carries 6.41 fF of wiring against 4.49 fF on Y_N in the extracted netlist, and most of the difference is coupling to the tail net, 2.53 fF against 0.99 fF (``make review``, review figures, section 10).
+The Y output carries 6.47 fF of wiring against 4.57 fF on Y_N in the extracted netlist, and most of the difference is coupling to the tail net, 2.53 fF against 0.99 fF (``make review``, review figures, section 10).
 
 4. Measured figures
 -------------------

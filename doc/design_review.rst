@@ -27,7 +27,7 @@ Three readers who had no part in the plan read it before any cell was drawn and 
      - With least-width pairs the off lower device of an AND2 takes a large share of the tail at tt, and the swing falls.
      - high
      - ``uskel::size`` holds the off device to 2% of ``iss`` at every corner and temperature.
-     - ``tests/test_size.tcl`` case size-judge-off-lower (2.01% refused, 1.99% accepted); rows ``*_swing`` and ``*_swing_error`` of the four logic cells; ``swing_error_pct`` of the extracted AND2 at tt, 27 C matched by R_L I_SS from the netlist's rppd w and l by hand, 1.2626% both (``tests/test_dc_two_level.py``)
+     - ``tests/test_size.tcl`` case size-judge-off-lower (2.01% refused, 1.99% accepted); rows ``*_swing`` and ``*_swing_error`` of the four logic cells; ``swing_error_pct`` of the extracted AND2 at tt, 27 C matched by R_L I_SS, which the test computes from the netlist's rppd w and l, 1.2626% both (``tests/test_dc_two_level.py``)
    * - 3
      - Gain near 1 lets the swing shrink along a chain
      - With least-width pairs gm R_L is near 1, so each stage of a chain loses swing.

@@ -20,58 +20,17 @@ import dc_figures  # noqa: E402
 import ngspice_files  # noqa: E402
 import crossings  # noqa: E402
 from cases_run import Cases  # noqa: E402
+import bench_cases  # noqa: E402
+from bench_cases import LOAD_7U, LOAD_8U, edit_data, edit_show, near, replace  # noqa: E402
 
-CASES = ROOT / "tests" / "cases" / "bench"
 WORK = Path(tempfile.mkdtemp(prefix="uskel_bench_"))
 case = Cases("bench")
-
-# hand loads at res_typ, 27 C, 260 * l / (1 + 0.006 + 0.006) + 2 * 35 ohm
-LOAD_7U = 1868.419
-LOAD_8U = 2125.336
 
 
 # ---- helpers ------------------------------------------------------
 
 def copy_case(name):
-    target = Path(tempfile.mkdtemp(prefix=f"{name}_", dir=WORK))
-    for path in (CASES / name).iterdir():
-        shutil.copy(path, target / path.name)
-    return target
-
-
-def replace(path, old, new):
-    text = path.read_text()
-    assert text.count(old) == 1, f"{old!r} is in {path.name} {text.count(old)} times"
-    path.write_text(text.replace(old, new))
-
-
-def edit_show(path, instance, finger, parameter, value):
-    """Set one device's value in a show file, keeping its column."""
-    lines = path.read_text().splitlines()
-    names = None
-    for k, line in enumerate(lines):
-        words = line.split()
-        if words and words[0] == "device":
-            names = words[1:]
-        elif not words:
-            names = None
-        elif names and words[0] == parameter:
-            for index, name in enumerate(names):
-                if name.startswith(f"n.{instance}.{finger}."):
-                    words[index + 1] = value
-                    lines[k] = f"{words[0]:>11}" + "".join(f"{word:>22}" for word in words[1:])
-                    path.write_text("\n".join(lines) + "\n")
-                    return
-    raise AssertionError(f"no {parameter} of {instance}.{finger} in {path.name}")
-
-
-def edit_data(path, name, value):
-    lines = path.read_text().splitlines()
-    names = lines[0].split()
-    words = lines[1].split()
-    words[names.index(name)] = f"{value:.8e}"
-    lines[1] = " " + "  ".join(words)
-    path.write_text("\n".join(lines) + "\n")
+    return bench_cases.copy_case(name, WORK)
 
 
 def dc_run(folder, *extra, netlist=None, models=None, vectors=("a1:Y=1", "a0:Y=0")):
@@ -105,9 +64,6 @@ def dc_fails(folder, words, *extra, **keys):
     assert code != 0, f"passed with {values}"
     assert words in err, f"message {err.strip()!r} lacks {words!r}"
 
-
-def near(found, expected, tolerance=1e-3):
-    assert abs(found - expected) <= tolerance, f"{found} against {expected}"
 
 
 def fails(function, kind, words=""):

@@ -16,14 +16,11 @@ sys.path.insert(0, str(ROOT / "char"))
 import dc_figures  # noqa: E402
 import ngspice_files  # noqa: E402
 from cases_run import Cases  # noqa: E402
+import bench_cases  # noqa: E402
+from bench_cases import LOAD_7U, LOAD_8U, edit_data, edit_show, near, replace  # noqa: E402
 
-CASES = ROOT / "tests" / "cases" / "bench"
 WORK = Path(tempfile.mkdtemp(prefix="uskel_two_level_"))
 case = Cases("dc_two_level")
-
-# hand loads at res_typ, 27 C, 260 * l / (1 + 0.006 + 0.006) + 2 * 35 ohm
-LOAD_7U = 1868.419
-LOAD_8U = 2125.336
 
 AND2_VECTORS = ("a0b0:Y=0", "a1b0:Y=0", "a0b1:Y=0", "a1b1:Y=1")
 LATCH_VECTORS = ("d1:Q=1", "h1:Q=1@last")
@@ -32,47 +29,7 @@ LATCH_VECTORS = ("d1:Q=1", "h1:Q=1@last")
 # ---- helpers ------------------------------------------------------
 
 def copy_case(name):
-    target = Path(tempfile.mkdtemp(prefix=f"{name}_", dir=WORK))
-    for path in (CASES / name).iterdir():
-        shutil.copy(path, target / path.name)
-    return target
-
-
-def replace(path, old, new):
-    text = path.read_text()
-    assert text.count(old) == 1, f"{old!r} is in {path.name} {text.count(old)} times"
-    path.write_text(text.replace(old, new))
-
-
-def edit_show(path, instance, finger, parameter, value):
-    """Set one device's value in a show file, keeping its column."""
-    lines = path.read_text().splitlines()
-    names = None
-    for k, line in enumerate(lines):
-        words = line.split()
-        if words and words[0] == "device":
-            names = words[1:]
-        elif not words:
-            names = None
-        elif names and words[0] == parameter:
-            for index, name in enumerate(names):
-                if name.startswith(f"n.{instance}.{finger}."):
-                    words[index + 1] = value
-                    lines[k] = f"{words[0]:>11}" + "".join(f"{word:>22}" for word in words[1:])
-                    path.write_text("\n".join(lines) + "\n")
-                    return
-    raise AssertionError(f"no {parameter} of {instance}.{finger} in {path.name}")
-
-
-def edit_data(path, name, value, row=-1):
-    """Set one value of a wrdata file, by default in its last row."""
-    lines = path.read_text().splitlines()
-    names = lines[0].split()
-    rows = lines[1:]
-    words = rows[row].split()
-    words[names.index(name)] = f"{value:.8e}"
-    rows[row] = " " + "  ".join(words)
-    path.write_text("\n".join([lines[0], *rows]) + "\n")
+    return bench_cases.copy_case(name, WORK)
 
 
 def run(folder, cell, pair, vectors, *extra, netlist=None):
@@ -113,9 +70,6 @@ def fails(result, words):
     assert code != 0, f"passed with {values}"
     assert words in err, f"message {err.strip()!r} lacks {words!r}"
 
-
-def near(found, expected, tolerance=1e-3):
-    assert abs(found - expected) <= tolerance, f"{found} against {expected}"
 
 
 # ---- hand cases ---------------------------------------------------
@@ -425,7 +379,7 @@ def hand_swing_errors(vectors):
 
 # and2_tt27 holds the run folder of signoff sim signoff/uskel.toml
 # and2_2_dc --schematic --corner tt at 27 C.
-@case("swing error of a recorded tt, 27 C AND2 run matches R_L * I_SS by hand")
+@case("swing error of a recorded tt, 27 C AND2 run matches R_L * I_SS from w and l")
 def _():
     near(HAND_LOAD, 1750.237, 1e-3)
     errors = hand_swing_errors({
@@ -443,7 +397,7 @@ def _():
 # extracted cells: both loads of uskel_and2_2 are extracted as
 # "rppd l=6.54u w=1u", and the bench printed swing_error_pct=1.2626 at
 # 27 C. The extracted run folder is not committed.
-@case("swing error of the extracted tt, 27 C AND2 matches R_L * I_SS by hand")
+@case("swing error of the extracted tt, 27 C AND2 matches R_L * I_SS from w and l")
 def _():
     errors = hand_swing_errors({
         "a0b0": (1.1999998106, 0.84414487880, 2.0331779011e-4),

@@ -722,9 +722,9 @@ proc uskel::review::document {sizes records found sizing scripts} {
         ``build/size/stack_200u_2.dict``. Each deck runs at tt (1.20 V, 27 C) and ss\
         (1.08 V, 120 C, res_wcs), and the DC decks also at -40 C and the other two\
         temperatures of each corner. ``limits.sp`` also runs at the fs and ff MOS\
-        corners (1.20 V, res_typ) and at tt with 1.32 V. A latch, a flip-flop, an\
-        AND2 and a MUX2 are not drawn yet, so their decks take the two-level\
-        record's sizes.\n"
+        corners (1.20 V, res_typ) and at tt with 1.32 V. The AND2, latch, flip-flop\
+        and MUX2 of the decks are schematic subcircuits of ``cells.sp`` at the\
+        two-level record's sizes, whether or not the cell is drawn.\n"
 
     # records
     lappend parts [heading "1. Sizing records" -]
