@@ -13,132 +13,13 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "bench"))
 sys.path.insert(0, str(ROOT / "char"))
 import crossings  # noqa: E402
-from ngspice_files import (FigureError, column, device_values, logical_lines,  # noqa: E402
+import rppd  # noqa: E402
+from ngspice_files import (FigureError, column, device_values,  # noqa: E402
                            number, read_show, read_subckt, read_table, report)
 
 # limits
 STEERED        = 0.5
 TAIL_AGREEMENT = 0.02
-
-# A card that sets any of these r3_cmc terms is refused, because the
-# load formula leaves them out.
-UNREAD = {"xl", "xlw", "nwxw", "wexw", "fdxwinf", "rcw", "tc1l", "tc2l", "tc1w", "tc2w", "tc1wl", "tc2wl"}
-
-
-# ---- rppd model ---------------------------------------------------
-
-def kit_models():
-    root = os.environ.get("PDK_ROOT")
-    return str(Path(root) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models") if root else None
-
-
-def assignments(text, where):
-    found = {}
-    for word in re.sub(r"\s*=\s*", "=", text).split():
-        if "=" in word:
-            key, value = word.split("=", 1)
-            if not value:
-                raise FigureError(f"{where}: '{word}' has no value")
-            found[key.lower()] = value
-    return found
-
-
-def sheet_resistance(path, corner):
-    """rsh_rppd of the library res_CORNER in cornerRES.lib."""
-    inside, value = False, None
-    for line_number, text in logical_lines(path):
-        words = text.split()
-        if words[0].lower() == ".lib" and len(words) > 1:
-            inside = words[1].lower() == f"res_{corner}".lower()
-        elif words[0].lower() == ".endl":
-            if inside:
-                break
-        elif inside and words[0].lower() == ".param":
-            found = assignments(text, f"{path}:{line_number}")
-            if "rsh_rppd" in found:
-                value = number(found["rsh_rppd"], f"{path}:{line_number}")
-    if value is None:
-        raise FigureError(f"{path}: no rsh_rppd in library res_{corner}")
-    if value <= 0:
-        raise FigureError(f"{path}: rsh_rppd of res_{corner} is {value:g}")
-    return value
-
-
-def rppd_model(path):
-    """Width offsets, end resistance and temperature terms of subckt rppd."""
-    inside, subckt, instance, model = False, {}, {}, {}
-    for line_number, text in logical_lines(path):
-        where = f"{path}:{line_number}"
-        words = text.split()
-        keyword = words[0].lower()
-        if keyword == ".subckt" and len(words) > 1 and words[1].lower() == "rppd":
-            inside = True
-        elif not inside:
-            continue
-        elif keyword == ".ends":
-            break
-        elif keyword == ".param":
-            subckt |= assignments(text, where)
-        elif keyword[0] == "n":
-            instance = assignments(text, where) | {"where": where}
-        elif keyword == ".model" and len(words) > 2 and words[1].lower() == "res_rppd":
-            model = assignments(text, where) | {"where": where}
-    if not inside:
-        raise FigureError(f"{path}: no subckt rppd")
-    if not instance or not model:
-        raise FigureError(f"{path}: subckt rppd lacks its {'r3_cmc instance' if not instance else 'model res_rppd'}")
-
-    def expect(table, key, pattern, source):
-        value = table.get(key)
-        match = re.fullmatch(pattern, value or "", re.I)
-        if not match:
-            raise FigureError(f"{source}: {key}={value} is not of the form read here ({pattern})")
-        return match
-
-    subckt_where = f"{path}: subckt rppd"
-    dw = number(expect(subckt, "weff", r"w\+(\S+)", subckt_where).group(1), subckt_where)
-    expect(subckt, "leff", r"\(b\+1\)\*l\+.*\*b", subckt_where)
-    expect(subckt, "b", r"0", subckt_where)
-    expect(subckt, "postsim", r"0", subckt_where)
-    expect(subckt, "rz", r"rzspec/w(-\(postsim>0\).*)?", subckt_where)
-    expect(instance, "l", r"leff", instance["where"])
-    expect(instance, "w", r"weff", instance["where"])
-    expect(model, "rsh", r"rsh_rppd", model["where"])
-    expect(model, "rc", r"rz", model["where"])
-    for key in sorted(UNREAD & set(model)):
-        if number(model[key], model["where"]) != 0:
-            raise FigureError(f"{model['where']}: {key}={model[key]} is not in the load formula")
-
-    def value(table, key, source, default=None):
-        if key not in table:
-            if default is None:
-                raise FigureError(f"{source}: no {key}")
-            return default
-        return number(table[key], source)
-
-    # r3_cmc defaults where the card is silent
-    return {
-        "dw": dw,
-        "rzspec": value(subckt, "rzspec", subckt_where),
-        "c1": value(instance, "c1", instance["where"]),
-        "c2": value(instance, "c2", instance["where"]),
-        "xw": value(model, "xw", model["where"]) * 1e-6,
-        "tc1": value(model, "tc1", model["where"]),
-        "tc2": value(model, "tc2", model["where"]),
-        "tc1rc": value(model, "tc1rc", model["where"], 0.0),
-        "tc2rc": value(model, "tc2rc", model["where"], 0.0),
-        "tnom": value(model, "tnom", model["where"], 27.0),
-    }
-
-
-def rppd_resistance(model, rsh, width, length, temp):
-    """Low-field resistance of one rppd body with its two contact ends."""
-    delta = temp - model["tnom"]
-    body = rsh * length / (width + model["dw"] + model["xw"])
-    ends = model["rzspec"] / width * (1 / model["c1"] + 1 / model["c2"])
-    return (body * (1 + delta * (model["tc1"] + delta * model["tc2"]))
-            + ends * (1 + delta * (model["tc1rc"] + delta * model["tc2rc"])))
-
 
 # ---- cell structure -----------------------------------------------
 
@@ -268,14 +149,12 @@ class Cell:
         if not any(self.tail in device.nodes for device in subckt.devices):
             raise FigureError(f"{netlist}: {options.cell} has no node {options.tail}")
 
-        models = Path(options.models)
-        rsh = sheet_resistance(models / "cornerRES.lib", options.res)
-        model = rppd_model(models / "resistors_mod.lib")
+        kit = rppd.Kit(options.res, options.models)
         try:
             chains = load_chains(subckt, self.outputs, self.supply)
         except FigureError as error:
             raise FigureError(f"{netlist}: {error}") from None
-        self.loads = {output: sum(rppd_resistance(model, rsh, width, length, options.temp)
+        self.loads = {output: sum(kit.resistance(width, length, options.temp)
                                   for width, length in chain)
                       for output, chain in chains.items()}
         self.groups = transistor_groups(subckt)
@@ -405,7 +284,7 @@ def arguments(argv):
     parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
     parser.add_argument("--res", default=os.environ.get("SIGNOFF_RES"))
     parser.add_argument("--temp", type=float, default=os.environ.get("SIGNOFF_TEMP"))
-    parser.add_argument("--models", default=kit_models(), help="the kit's ngspice model folder")
+    parser.add_argument("--models", default=rppd.kit_models(), help="the kit's ngspice model folder")
     options = parser.parse_args(argv)
     for name in ("folder", "netlist", "res", "temp", "models"):
         if getattr(options, name) is None:

@@ -17,6 +17,7 @@ sys.path.insert(0, str(ROOT / "bench"))
 sys.path.insert(0, str(ROOT / "char"))
 import ac_figures  # noqa: E402
 import dc_figures  # noqa: E402
+import rppd  # noqa: E402
 import ngspice_files  # noqa: E402
 import crossings  # noqa: E402
 from cases_run import Cases  # noqa: E402
@@ -78,7 +79,7 @@ def fails(function, kind, words=""):
 def kit_copy(edit):
     """The kit's rppd files with one line edited."""
     folder = Path(tempfile.mkdtemp(prefix="models_", dir=WORK))
-    source = Path(dc_figures.kit_models())
+    source = Path(rppd.kit_models())
     for name in ("cornerRES.lib", "resistors_mod.lib"):
         shutil.copy(source / name, folder / name)
     old, new = edit
@@ -202,21 +203,21 @@ def _():
 
 @case("R_L from w and l matches the hand value, typ at 27 C")
 def _():
-    models = Path(dc_figures.kit_models())
-    model = dc_figures.rppd_model(models / "resistors_mod.lib")
-    rsh = dc_figures.sheet_resistance(models / "cornerRES.lib", "typ")
+    models = Path(rppd.kit_models())
+    model = rppd.rppd_model(models / "resistors_mod.lib")
+    rsh = rppd.sheet_resistance(models / "cornerRES.lib", "typ")
     # 260 * 7.47 / 1.012 + 70
-    near(dc_figures.rppd_resistance(model, rsh, 1e-6, 7.47e-6, 27.0), 1989.170, 0.01)
-    near(dc_figures.rppd_resistance(model, rsh, 1e-6, 7e-6, 27.0), LOAD_7U, 0.01)
+    near(rppd.resistance(model, rsh, 1e-6, 7.47e-6, 27.0), 1989.170, 0.01)
+    near(rppd.resistance(model, rsh, 1e-6, 7e-6, 27.0), LOAD_7U, 0.01)
 
 
 @case("R_L from w and l matches the hand value, wcs at 120 C")
 def _():
-    models = Path(dc_figures.kit_models())
-    model = dc_figures.rppd_model(models / "resistors_mod.lib")
-    rsh = dc_figures.sheet_resistance(models / "cornerRES.lib", "wcs")
+    models = Path(rppd.kit_models())
+    model = rppd.rppd_model(models / "resistors_mod.lib")
+    rsh = rppd.sheet_resistance(models / "cornerRES.lib", "wcs")
     # 286 * 7.47 / 1.012 * (1 + 93 * 170e-6 + 93^2 * 0.4e-6) + 70 * (1 - 93 * 950e-6)
-    near(dc_figures.rppd_resistance(model, rsh, 1e-6, 7.47e-6, 120.0), 2215.582, 0.01)
+    near(rppd.resistance(model, rsh, 1e-6, 7.47e-6, 120.0), 2215.582, 0.01)
 
 
 @case("a model without tc1 fails")

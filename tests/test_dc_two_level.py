@@ -14,6 +14,7 @@ sys.path.insert(0, str(ROOT / "tests"))
 sys.path.insert(0, str(ROOT / "bench"))
 sys.path.insert(0, str(ROOT / "char"))
 import dc_figures  # noqa: E402
+import rppd  # noqa: E402
 import ngspice_files  # noqa: E402
 from cases_run import Cases  # noqa: E402
 import bench_cases  # noqa: E402
@@ -414,8 +415,8 @@ def _():
 
 @case("the kit's rppd in ngspice matches R_L from w and l")
 def _():
-    models = Path(dc_figures.kit_models())
-    model = dc_figures.rppd_model(models / "resistors_mod.lib")
+    models = Path(rppd.kit_models())
+    model = rppd.rppd_model(models / "resistors_mod.lib")
     for corner, temp in (("typ", 27.0), ("wcs", 120.0)):
         folder = Path(tempfile.mkdtemp(prefix="rppd_", dir=WORK))
         ngspice_files.prepare_folder(folder)
@@ -427,8 +428,8 @@ def _():
         ngspice_files.run_ngspice(deck, folder)
         table = ngspice_files.read_table(folder / "rppd.data")
         simulated = -0.35 / ngspice_files.column(table, "i(v1)", "rppd.data")[0]
-        rsh = dc_figures.sheet_resistance(models / "cornerRES.lib", corner)
-        computed = dc_figures.rppd_resistance(model, rsh, 1e-6, 6.54e-6, temp)
+        rsh = rppd.sheet_resistance(models / "cornerRES.lib", corner)
+        computed = rppd.resistance(model, rsh, 1e-6, 6.54e-6, temp)
         assert abs(simulated / computed - 1) < 0.005, (corner, temp, simulated, computed)
 
 
