@@ -26,13 +26,13 @@ Three readers who had no part in the plan read it before any cell was drawn and 
      - The lower device that should be off conducts
      - With least-width pairs the off lower device of an AND2 takes a large share of the tail at tt, and the swing falls.
      - high
-     - ``uskel::size`` holds the off device to 2% of ``iss`` at every corner and temperature.
+     - ``uskel::size`` holds the off device to 2% of ``iss`` at tt, 1.20 V and ss, 1.08 V, each at -40 C, 27 C and 120 C (Uskel plan changes, section 1).
      - ``tests/test_size.tcl`` case size-judge-off-lower (2.01% refused, 1.99% accepted); rows ``*_swing`` and ``*_swing_error`` of the four logic cells; ``swing_error_pct`` of the extracted AND2 at tt, 27 C matched by R_L I_SS, which the test computes from the netlist's rppd w and l, 1.2626% both (``tests/test_dc_two_level.py``)
    * - 3
      - Gain near 1 lets the swing shrink along a chain
      - With least-width pairs gm R_L is near 1, so each stage of a chain loses swing.
      - high
-     - The DC gain at the crossing point must be at least 1.5 at every corner and temperature (section 5, finding 15).
+     - The DC gain at the crossing point must be at least 1.5 at tt, 1.20 V and ss, 1.08 V, each at -40 C, 27 C and 120 C (Uskel plan changes, section 1) (section 5, finding 15).
      - ``tests/test_size.tcl`` cases size-judge-gain-miss and size-judge-gain-pass; rows ``*_swing`` of the four logic cells; ``gain`` printed ungated by every DC bench (AND2 upper pair 1.62 and lower pair 1.86 at tt, 120 C); fault ``load_length_changed`` caught by ``spec:buf_2_swing``
    * - 4
      - Lower-pair pins are too large for the clock and the b2 net
@@ -109,7 +109,7 @@ A second reading of the plan raised five cases, none of them simulated. Each was
      - Holds. The suggested mux-fed register leaves 000 after one data clock with nonzero data.
      - medium
      - The register will take its inputs from the mux outputs, and a test run will start with one nonzero data clock.
-     - ``lfsr.py``; planned: phase 7
+     - ``lfsr.py``; planned: phase 5
    * - 3
      - Straps 50 um apart overload the rails
      - Holds. Straps 50 um apart put 1.000 mA into a strap from each side against 0.864 mA. The largest pitch that meets both the current and the 2 mV drop is 43.2 um (review figures, section 10).
@@ -121,7 +121,7 @@ A second reading of the plan raised five cases, none of them simulated. Each was
      - Holds. A divider that misses every third edge still shows 91.3% of its swing (review figures, section 10).
      - medium
      - ``toggle_ghz`` of dff_2 will also count output crossings in each clock period.
-     - ``divider.py``; planned: phase 7
+     - ``divider.py``; planned: phase 5
    * - 5
      - The tail contact fault needs one overloaded contact
      - The rating holds (0.18 mA a cut at 120 C), the premise does not. The tail node of the built uskel_buf_2 has 66 cuts, 12 on each of the tail's four drain columns and 2 on each of the nine source columns of the switch pair (review figures, section 10). The fault cuts every drain column off the node instead.
@@ -215,7 +215,7 @@ One reader who had seen only the architecture plan, the locked limits and the Us
      - dff_2 cannot reach 5 GHz at ss
      - A schematic flip-flop at the two-level record's sizes, connected as a divide-by-two with an ideal 10 ps clock, keeps 37.4% of its DC swing at 5 GHz at ss and 49.0% at tt (review figures, section 8).
      - high
-     - The latch is to be resized in phase 7. The row carries the figure meanwhile.
+     - The latch is to be resized in phase 5. The row carries the figure meanwhile.
      - open: ``uskel:spec:dff_2_toggle`` on the pending list
    * - F4
      - Delay rows can be met by lowering the rated fan-out, and the input capacitance was stated three ways
@@ -252,7 +252,7 @@ One reader who had seen only the architecture plan, the locked limits and the Us
      - An output that runs free of the clock with half periods of 0.90 T and 0.95 T passes a count of crossings 0.5 to 1.5 periods apart (review figures, section 10).
      - low
      - Exactly one crossing in each clock period at a constant lag.
-     - ``divider.py``; planned: phase 7 (``unbuilt:review:dff_toggle_count``)
+     - ``divider.py``; planned: phase 5 (``unbuilt:review:dff_toggle_count``)
    * - F10
      - The gain floor ignored output conductance
      - gm R_L leaves out the conductance of the pair and the load, so the swept gain falls below it.
@@ -291,7 +291,7 @@ The plan's review of the swing change (findings 12 to 18 of the architecture's d
      - ``tests/test_size.tcl`` cases just past each limit of the judgement
    * - 15
      - A gm R_L floor of 2 refuses swings below about 352 mV
-     - The rule is a DC differential gain of at least 1.5 from a sweep at the crossing point, at every corner and temperature.
+     - The rule is a DC differential gain of at least 1.5 from a sweep at the crossing point, at tt, 1.20 V and ss, 1.08 V, each at -40 C, 27 C and 120 C (Uskel plan changes, section 1).
      - ``tests/test_size.tcl`` gain 1.49 refused and 1.51 accepted; ``buf_2_dc`` prints ``gain``, 1.53 at tt, 120 C
    * - 16
      - Margin and lower-pair steering trade one for one
@@ -385,19 +385,19 @@ One reader who had seen only the architecture plan, the locked limits and sectio
      - Covered by
    * - 31
      - At 1.20 V, 120 C the two-level record leaves M3 26.3 mV at fs and -4.8 mV at ff against 50 mV, and the off lower device takes 2.14% and 2.33% of the tail against 2%
-     - Open. The sizing rules name tt and ss only, and the reader reported from a sweep that was not kept that no pair width meets both rules at ff, 120 C. The specification must say whether the rules hold at the fast corners before ``make corners`` is built
-     - ``limits.sp``; ``signoff/pending`` row ``unbuilt:review:fast_corners_hot``
+     - Open. The specification holds every sizing rule at ff, sf and fs with the limits of tt and ss (architecture, section 7), and ``uskel::size`` judges tt and ss only. The points stay on the pending list as unmet until ``make corners`` judges them in phase 8. sf was not run
+     - ``limits.sp``; ``signoff/pending`` rows ``unmet:corners:two_level_margin_fast_hot`` and ``unmet:corners:two_level_off_fast_hot``
    * - 32
      - The sizing and the DC benches drive an upper pair from VDD or from a buffer, but an AND2's high output sits up to 9.4 mV below VDD at tt, 120 C, and an AND2 driven by an AND2 gives its off lower device 2.20% of the tail against 1.98% on ideal inputs
      - Open. ``dlat_2_dc`` holds the latch with D turned against the held state, but every bench still drives the upper pair from a buffer
      - ``limits.sp``; row ``unbuilt:review:driven_upper_inputs``
    * - 33
      - ``uskel::size`` judges tt at 1.20 V only. At tt, 1.32 V, 120 C the off lower device takes 2.08% of the tail and the conducting lower device drops 50.5 mV, against 2% and 50 mV
-     - Open until the supply sweep is built
-     - ``limits.sp``; row ``unbuilt:review:supply_range``
+     - Open. The specification holds every sizing rule from 1.08 V to 1.32 V with the same limits, and ``uskel::size`` judges tt at 1.20 V only. The points stay on the pending list as unmet until ``make sweep`` judges them in phase 8
+     - ``limits.sp``; rows ``unmet:supply:two_level_off_1p32v`` and ``unmet:supply:two_level_drop_1p32v``
    * - 34
      - The cells are extracted with capacitance only, so no bench sees the series resistance of the Metal2 tail and N2 buses and their Via1 cuts, while the record keeps 0.1 mV of stack margin at ss, 120 C
-     - Open. The reader's hand estimate from the kit's technology LEF (Metal2 0.103 ohm per square, 20 ohm a Via1 cut) puts about 9 ohm on the tail path and 15 ohm on the N2 path, 1.7 mV and 2.9 mV at 200 uA. The estimate was not repeated here, and nothing was simulated. signoff can extract resistance too (parasitics "rc"), but that splits the tail, N1, N2 and output nets into pieces and adds ``postsim=1`` to each rppd, which ``bench/dc_figures.py`` cannot read yet
+     - Open. The reader gave a resistance estimate for the tail and N2 paths that no committed deck or command reproduces, so it is not quoted. Nothing was simulated. signoff can extract resistance too (parasitics "rc"), but that splits the tail, N1, N2 and output nets into pieces and adds ``postsim=1`` to each rppd, which ``bench/dc_figures.py`` cannot read yet
      - row ``unbuilt:review:bus_resistance``
    * - 35
      - The plan changes stated two Via1 cuts per 200 uA on every tail-current path, but the drain-bus turns of every logic cell and the N2 climb had one cut, and ``submit/contacts.py`` counts Cont cuts only

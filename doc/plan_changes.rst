@@ -6,7 +6,37 @@ The library follows its architecture plan except where the first layouts and sim
 1. Sizing of the upper pair
 ---------------------------
 
-The first build sized the upper pair for 0.2 V of overdrive at tt, 27 C with gm R_L of at least 2, at a 400 mV swing. A 400 mV swing cannot keep the conducting switch in saturation when hot, because the input high is VDD and the output low VDD - swing, so the switch sees V_GD equal to the swing. With today's buffer and its load lengthened to 2 kohm the switch keeps 27.4 mV of V_DS - V_DSAT at tt, 120 C against 50 mV (review figures, section 6), and ``uskel::size`` refuses 400 mV (section 9). The specification now states a 350 mV swing, and the overdrive rule is gone. The pair is the narrowest drawn width that meets the margin, off-share and DC gain rules at every corner and temperature, 7.28 um in 8 fingers for drive 2, bound by the gain at tt, 120 C (the datasheet, sections 2 and 5).
+The first build sized the upper pair for 0.2 V of overdrive at tt, 27 C with gm R_L of at least 2, at a 400 mV swing. A 400 mV swing cannot keep the conducting switch in saturation when hot, because the input high is VDD and the output low VDD - swing, so the switch sees V_GD equal to the swing. With today's buffer and its load lengthened to 2 kohm the switch keeps 27.4 mV of V_DS - V_DSAT at tt, 120 C against 50 mV (review figures, section 6), and ``uskel::size`` refuses 400 mV (section 9). The specification now states a 350 mV swing, and the overdrive rule is gone. The pair is the narrowest drawn width that meets the margin, off-share and DC gain rules at the points of the table below, 7.28 um in 8 fingers for drive 2, bound by the gain at tt, 120 C (the datasheet, sections 2 and 5).
+
+The table below gives the points at which ``uskel::size`` judges each rule. The tt point uses mos_tt and res_typ at 1.20 V and the ss point mos_ss and res_wcs at 1.08 V. The sizing benches are schematic netlists, so no capacitance corner applies.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 16 50
+
+   * - Rule
+     - Limit
+     - Judged at
+   * - Upper switch and M3 V_DS - V_DSAT
+     - 50 mV or more
+     - tt and ss, each at -40 C, 27 C and 120 C
+   * - Tail V_DS - V_DSAT
+     - 50 mV or more
+     - tt and ss, each at -40 C, 27 C and 120 C
+   * - Stack, V_GS + V_DS + V_DSAT + 100 mV within VDD
+     - 0 mV or more
+     - ss at -40 C and 120 C
+   * - Conducting lower device V_DS
+     - 50 mV or less
+     - tt and ss, each at -40 C, 27 C and 120 C
+   * - Off upper and off lower device share of the tail
+     - 2% or less
+     - tt and ss, each at -40 C, 27 C and 120 C
+   * - DC differential gain at the crossing point
+     - 1.5 or more
+     - tt and ss, each at -40 C, 27 C and 120 C
+
+No rule is judged at ff, sf or fs, at 1.32 V, at tt with 1.08 V or at ss with 1.20 V. The specification holds every row and every sizing rule at those points too with the same limits (architecture, section 7), and ``make corners`` and ``make sweep`` are to judge them in phase 8. At 1.20 V and 120 C the two-level record already misses the margin and off-share rules at fs and ff, and at tt, 1.32 V, 120 C the off-share and lower-drop rules (review figures, section 11). Those points stand on ``signoff/pending`` as ``unmet:`` rows.
 
 ``uskel::size`` simulates every device with the finger count that the layout draws.
 
@@ -151,7 +181,7 @@ uskel_and2_2, uskel_or2_2 and uskel_dlat_2 share one drawing procedure, ``uskel:
 
 Both bars of the lower pair and both of the upper pair reach left to their pin tracks, so the inputs take tracks 0 to 3 in port order (A, A_N, B, B_N or D, D_N, CLK, CLK_N). The lower-pair bar below the row lies under the pin stripes, and a Metal1 riser carries it up to its pin. The outputs and loads are the buffer's, drawn by the same procedure (``load_column`` in ``tcl/cells/loads.tcl``). The buffer's GDS is unchanged by that move (XOR of every layer empty).
 
-The tail stays a finger-for-finger copy of the reference. Splitting it into fingers of half the reference's width would fit it under the pair rows, but a kit-model run of a mirror with 2.08 um tail fingers against a 4.16 um reference, made while the layout was planned and not kept as a deck, gave 10% to 17% less current than the matched copy over tt and ss from -40 C to 120 C, through the narrow-width effect, so that was not done.
+The tail stays a finger-for-finger copy of the reference. Splitting it into fingers of half the reference's width would fit it under the pair rows, but the narrow fingers would no longer match the reference's, and the narrow-width effect would move the mirrored current by an amount that no committed run has measured. That was not done.
 
 The cells are 36.96 um (AND2, OR2) and 39.36 um (latch) wide, about 2.2 and 2.3 times the buffer.
 
