@@ -109,19 +109,32 @@ def read_subckt(path, cell):
 
 # ---- wrdata tables ------------------------------------------------
 
+def leading_comments(numbered):
+    """Count of the '*' lines that open a file; ngspice never writes them."""
+    count = 0
+    for _, line in numbered:
+        if not line.startswith("*"):
+            break
+        count += 1
+    return count
+
+
 def read_table(path):
     """A wrdata file written with wr_vecnames and wr_singlescale."""
     path = Path(path)
     if not path.exists():
         raise FigureError(f"{path}: missing, the simulation did not write it")
-    lines = [line for line in path.read_text().splitlines() if line.strip()]
-    if len(lines) < 2:
+    numbered = [(line_number, line) for line_number, line in
+                enumerate(path.read_text().splitlines(), 1) if line.strip()]
+    numbered = numbered[leading_comments(numbered):]
+    if len(numbered) < 2:
         raise FigureError(f"{path}: no data rows")
-    names = [name.lower() for name in lines[0].split()]
+    header_number, header = numbered[0]
+    names = [name.lower() for name in header.split()]
     columns = {name: [] for name in names}
     if len(columns) != len(names):
-        raise FigureError(f"{path}:1: repeated column name in '{lines[0]}'")
-    for line_number, line in enumerate(lines[1:], 2):
+        raise FigureError(f"{path}:{header_number}: repeated column name in '{header}'")
+    for line_number, line in numbered[1:]:
         words = line.split()
         if len(words) != len(names):
             raise FigureError(f"{path}:{line_number}: {len(words)} values for {len(names)} columns")
@@ -148,7 +161,8 @@ def read_show(path):
     if not path.exists():
         raise FigureError(f"{path}: missing, the simulation did not write it")
     devices, names = {}, None
-    for line_number, line in enumerate(path.read_text().splitlines(), 1):
+    numbered = list(enumerate(path.read_text().splitlines(), 1))
+    for line_number, line in numbered[leading_comments(numbered):]:
         words = line.split()
         if not words:
             names = None
@@ -205,19 +219,20 @@ def prepare_folder(folder):
         handle.write("\nset num_threads=1\n")
 
 
-def run_ngspice(deck, folder, minutes=2):
+def run_ngspice(deck, folder):
     """Run one deck in folder and fail on any error that ngspice reports."""
     folder, deck = Path(folder), Path(deck)
     log = deck.with_suffix(".log")
     environment = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
+
+    # No wall-clock limit: ngspice's own iteration counts (itl1, itl2,
+    # itl4) and its least time step end a run that does not converge, and
+    # the errors it then prints fail below.
     try:
         done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, env=environment,
-                              stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True,
-                              timeout=minutes * 60)
+                              stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
     except FileNotFoundError:
         raise FigureError("ngspice is not installed") from None
-    except subprocess.TimeoutExpired:
-        raise FigureError(f"{deck}: ngspice ran longer than {minutes} minutes") from None
     log.write_text(done.stdout)
 
     # Some warnings count as faults, because ngspice only warns of an

@@ -1,17 +1,37 @@
 # ------------------------------------------------------------------
-#  bench_cases.py  Recorded bench run folders for the bench tests
+#  bench_cases.py  Shared helpers of the bench tests
 # ------------------------------------------------------------------
 
+import functools
 import shutil
+import sys
 import tempfile
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "bench"
+sys.path.insert(0, str(ROOT / "bench"))
+import rppd  # noqa: E402
 
-# hand loads at res_typ, 27 C, 260 * l / (1 + 0.006 + 0.006) + 2 * 35 ohm
-LOAD_7U = 1868.419
-LOAD_8U = 2125.336
+
+@functools.cache
+def typical_kit():
+    return rppd.Kit("typ")
+
+
+def typical_load(length):
+    """R_L of a 1 um wide rppd at res_typ, 27 C, from bench/rppd.py."""
+    return typical_kit().resistance(1e-6, length, 27.0)
+
+
+def kit_copy(work, old, new, name="resistors_mod.lib"):
+    """The kit's two rppd model files in a folder of work, one line edited."""
+    folder = Path(tempfile.mkdtemp(prefix="models_", dir=work))
+    source = Path(rppd.kit_models())
+    for model_file in ("cornerRES.lib", "resistors_mod.lib"):
+        shutil.copy(source / model_file, folder / model_file)
+    replace(folder / name, old, new)
+    return folder
 
 
 def copy_case(name, work):

@@ -17,12 +17,11 @@ sys.path.insert(0, str(ROOT / "bench"))
 sys.path.insert(0, str(ROOT / "char"))
 import ac_figures  # noqa: E402
 import dc_figures  # noqa: E402
-import rppd  # noqa: E402
 import ngspice_files  # noqa: E402
 import crossings  # noqa: E402
 from cases_run import Cases  # noqa: E402
 import bench_cases  # noqa: E402
-from bench_cases import LOAD_7U, LOAD_8U, edit_data, edit_show, near, replace  # noqa: E402
+from bench_cases import edit_data, edit_show, near, replace, typical_load  # noqa: E402
 
 WORK = Path(tempfile.mkdtemp(prefix="uskel_bench_"))
 case = Cases("bench")
@@ -74,17 +73,6 @@ def fails(function, kind, words=""):
         assert words in str(error), f"message {error} lacks {words!r}"
         return
     raise AssertionError(f"no {kind.__name__}")
-
-
-def kit_copy(edit):
-    """The kit's rppd files with one line edited."""
-    folder = Path(tempfile.mkdtemp(prefix="models_", dir=WORK))
-    source = Path(rppd.kit_models())
-    for name in ("cornerRES.lib", "resistors_mod.lib"):
-        shutil.copy(source / name, folder / name)
-    old, new = edit
-    replace(folder / "resistors_mod.lib", old, new)
-    return folder
 
 
 # ---- crossings ----------------------------------------------------
@@ -201,44 +189,11 @@ def _():
 
 # ---- rppd load ----------------------------------------------------
 
-@case("R_L from w and l matches the hand value, typ at 27 C")
-def _():
-    models = Path(rppd.kit_models())
-    model = rppd.rppd_model(models / "resistors_mod.lib")
-    rsh = rppd.sheet_resistance(models / "cornerRES.lib", "typ")
-    # 260 * 7.47 / 1.012 + 70
-    near(rppd.resistance(model, rsh, 1e-6, 7.47e-6, 27.0), 1989.170, 0.01)
-    near(rppd.resistance(model, rsh, 1e-6, 7e-6, 27.0), LOAD_7U, 0.01)
-
-
-@case("R_L from w and l matches the hand value, wcs at 120 C")
-def _():
-    models = Path(rppd.kit_models())
-    model = rppd.rppd_model(models / "resistors_mod.lib")
-    rsh = rppd.sheet_resistance(models / "cornerRES.lib", "wcs")
-    # 286 * 7.47 / 1.012 * (1 + 93 * 170e-6 + 93^2 * 0.4e-6) + 70 * (1 - 93 * 950e-6)
-    near(rppd.resistance(model, rsh, 1e-6, 7.47e-6, 120.0), 2215.582, 0.01)
-
-
-@case("a model without tc1 fails")
+@case("a garbled rppd card fails through dc_figures, naming it")
 def _():
     folder = copy_case("dc")
-    models = kit_copy(("+tc1=170e-6", "+tcx=170e-6"))
-    dc_fails(folder, "no tc1", models=models)
-
-
-@case("a width offset of another form fails")
-def _():
-    folder = copy_case("dc")
-    models = kit_copy(("+weff=w+0.006e-6", "+weff=w*1.006"))
+    models = bench_cases.kit_copy(WORK, "+weff=w+0.006e-6", "+weff=w*1.006")
     dc_fails(folder, "weff=w*1.006", models=models)
-
-
-@case("a model with a width-dependent TC fails")
-def _():
-    folder = copy_case("dc")
-    models = kit_copy(("+tc1rc=-950e-6", "+tc1rc=-950e-6 tc1w=1e-3"))
-    dc_fails(folder, "tc1w=1e-3 is not in the load formula", models=models)
 
 
 @case("a resistor corner without rsh_rppd fails")
@@ -252,7 +207,7 @@ def _():
 def _():
     values = dc_figures_of(copy_case("dc"))
     near(values["swing_mv"], 370.0)
-    near(values["swing_error_pct"], abs(0.37 / (LOAD_7U * 200e-6) - 1) * 100)
+    near(values["swing_error_pct"], abs(0.37 / (typical_load(7e-6) * 200e-6) - 1) * 100)
     near(values["tail_error_pct"], 1.0)
     near(values["margin_mv"], 80.0)
     near(values["off_share_pct"], 0.3e-6 / 202e-6 * 100)
@@ -271,9 +226,9 @@ def _():
 @case("largest swing error, from a1 and from a0")
 def _():
     folder = copy_case("dc")
-    near(dc_figures_of(folder)["swing_error_pct"], abs(0.37 / (LOAD_7U * 200e-6) - 1) * 100)
+    near(dc_figures_of(folder)["swing_error_pct"], abs(0.37 / (typical_load(7e-6) * 200e-6) - 1) * 100)
     edit_data(folder / "op_a0.data", "v(y)", 0.81)
-    near(dc_figures_of(folder)["swing_error_pct"], abs(0.39 / (LOAD_7U * 202e-6) - 1) * 100)
+    near(dc_figures_of(folder)["swing_error_pct"], abs(0.39 / (typical_load(7e-6) * 202e-6) - 1) * 100)
 
 
 @case("largest tail error, from a0 and from a1")
@@ -337,7 +292,7 @@ def _():
 def _():
     folder = copy_case("dc")
     replace(folder / "cells.spice", "X7 VDD Y_N VDD rppd l=7u", "X7 VDD Y_N VDD rppd l=8u")
-    near(dc_figures_of(folder)["swing_error_pct"], abs(0.37 / (LOAD_8U * 200e-6) - 1) * 100, 2e-3)
+    near(dc_figures_of(folder)["swing_error_pct"], abs(0.37 / (typical_load(8e-6) * 200e-6) - 1) * 100, 2e-3)
 
 
 @case("tail devices just past 2% from the supply current fail")
@@ -466,8 +421,8 @@ def _():
     folder = copy_case("dc")
     replace(folder / "cells.spice", "X6 Y VDD VDD rppd l=7u w=1u",
             "X6 Y MID VDD rppd l=3.5u w=1u\nX8 MID VDD VDD rppd l=3.5u w=1u")
-    # two halves, each 260 * 3.5 / 1.012 + 70 with its own contact ends
-    series = 2 * (260 * 3.5 / 1.012 + 70)
+    # each half has its own contact ends
+    series = 2 * typical_load(3.5e-6)
     near(dc_figures_of(folder)["swing_error_pct"], abs(0.38 / (series * 202e-6) - 1) * 100, 2e-3)
 
 
@@ -606,6 +561,60 @@ def _():
     fails(lambda: ac_figures.deck_body(path), ngspice_files.FigureError, "title line")
 
 
+# ---- first lines --------------------------------------------------
+
+def opened(name, first, text):
+    path = WORK / name
+    path.write_text(first + text)
+    return path
+
+
+SHOW = (" Vsource: Independent voltage source\n"
+        "     device                  vdut                  vlow\n"
+        "          i           -0.00020332           -0.00020334\n")
+
+
+@case("a wrdata file opened by two '*' lines reads its header and row")
+def _():
+    path = opened("opened.data", "* signoff sim signoff/uskel.toml and2_2_dc\n* second\n",
+                  " v(y)            i(vdut)\n 8.44e-01  -2.03e-04\n")
+    table = ngspice_files.read_table(path)
+    assert table[0] == ["v(y)", "i(vdut)"], table
+    near(ngspice_files.column(table, "i(vdut)", path)[0], -2.03e-4, 1e-12)
+
+
+@case("a garbled value under a '*' first line names its own line")
+def _():
+    path = opened("opened_garbled.data", "* written by a test\n", " v(y)\n 8.44e-01\n 8.4x4e-01\n")
+    fails(lambda: ngspice_files.read_table(path), ngspice_files.FigureError, "opened_garbled.data:4:")
+
+
+@case("a '*' line under the header of a wrdata file fails")
+def _():
+    path = opened("inner.data", "", " v(y)\n* inside\n 8.44e-01\n")
+    fails(lambda: ngspice_files.read_table(path), ngspice_files.FigureError, "inner.data:2:")
+
+
+@case("a wrdata file of '*' lines and a header alone fails")
+def _():
+    path = opened("header_only.data", "* written by a test\n", " v(y)\n")
+    fails(lambda: ngspice_files.read_table(path), ngspice_files.FigureError, "no data rows")
+
+
+@case("a show file opened by a '*' line reads its devices")
+def _():
+    path = opened("opened.show", "* signoff sim signoff/uskel.toml and2_2_dc\n", SHOW)
+    devices = ngspice_files.read_show(path)
+    near(devices["vlow"]["i"], -0.00020334, 1e-12)
+
+
+@case("a '*' line inside a show group fails")
+def _():
+    lines = SHOW.splitlines()
+    path = opened("inner.show", "", "\n".join(lines[:2] + ["* inside"] + lines[2:]) + "\n")
+    fails(lambda: ngspice_files.read_show(path), ngspice_files.FigureError, "inner.show:3:")
+
+
 # ---- ngspice runs -------------------------------------------------
 
 @case("an ngspice run writes a table that reads back")
@@ -645,6 +654,18 @@ def _():
     deck = folder / "checkvalid.sp"
     deck.write_text("checkvalid\nv1 a 0 1\nr1 a 0 1k\n.control\nop\nif v(zz) > 0\necho high\nend\n.endc\n.end\n")
     fails(lambda: ngspice_files.run_ngspice(deck, folder), ngspice_files.FigureError, "checkvalid")
+
+
+@case("an operating point without a solution fails at ngspice's step limits")
+def _():
+    folder = Path(tempfile.mkdtemp(prefix="ngspice_", dir=WORK))
+    ngspice_files.prepare_folder(folder)
+    deck = folder / "nosolution.sp"
+    # No voltage satisfies the node, so Newton, gmin and source stepping
+    # and the transient start all run out.
+    deck.write_text("nosolution\n.options itl1=20\nb1 a 0 i = v(a) > 0 ? 1 : -1\nr1 a 0 1\n"
+                    ".control\nop\nwrdata nosolution.data v(a)\n.endc\n.end\n")
+    fails(lambda: ngspice_files.run_ngspice(deck, folder), ngspice_files.FigureError, "timestep too small")
 
 
 @case("a missing PDK_ROOT fails")

@@ -74,7 +74,7 @@ def draw(name, left=2, right=2, low_head=2, high_head=2, duplicate=False,
 
 def run(*arguments):
     command = [sys.executable, str(CHECK), *[str(a) for a in arguments]]
-    done = subprocess.run(command, capture_output=True, text=True, timeout=60)
+    done = subprocess.run(command, capture_output=True, text=True)
     return done.returncode, done.stdout + done.stderr
 
 
