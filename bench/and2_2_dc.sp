@@ -48,11 +48,16 @@ vgainl VGAINL 0 {vdd}
 set wr_vecnames
 set wr_singlescale
 
+* The op_*_rppd.show files hold the voltage and current of every rppd
+* body, which the tests divide for R_L. The kit's MOS fingers are n
+* devices too and print as ????????? there.
+
 * ---- vector a0b0
 alter vsela dc = 0
 alter vselb dc = 0
 op
 show all : vds vdss ids > op_a0b0.show
+show n : v ibody > op_a0b0_rppd.show
 wrdata op_a0b0.data v(a) v(a_n) v(b) v(b_n) v(y) v(y_n) v(xdut.tail) i(vdut) i(vlow)
 
 * ---- vector a1b0
@@ -60,6 +65,7 @@ alter vsela dc = 1
 alter vselb dc = 0
 op
 show all : vds vdss ids > op_a1b0.show
+show n : v ibody > op_a1b0_rppd.show
 wrdata op_a1b0.data v(a) v(a_n) v(b) v(b_n) v(y) v(y_n) v(xdut.tail) i(vdut) i(vlow)
 
 * ---- vector a0b1
@@ -67,6 +73,7 @@ alter vsela dc = 0
 alter vselb dc = 1
 op
 show all : vds vdss ids > op_a0b1.show
+show n : v ibody > op_a0b1_rppd.show
 wrdata op_a0b1.data v(a) v(a_n) v(b) v(b_n) v(y) v(y_n) v(xdut.tail) i(vdut) i(vlow)
 
 * ---- vector a1b1
@@ -74,6 +81,7 @@ alter vsela dc = 1
 alter vselb dc = 1
 op
 show all : vds vdss ids > op_a1b1.show
+show n : v ibody > op_a1b1_rppd.show
 wrdata op_a1b1.data v(a) v(a_n) v(b) v(b_n) v(y) v(y_n) v(xdut.tail) i(vdut) i(vlow)
 
 * ---- gain at the crossing point

@@ -3,7 +3,10 @@
 # ------------------------------------------------------------------
 
 import contextlib
+import functools
+import importlib.util
 import io
+import re
 import shutil
 import sys
 import tempfile
@@ -18,11 +21,12 @@ import rppd  # noqa: E402
 import ngspice_files  # noqa: E402
 from cases_run import Cases  # noqa: E402
 import bench_cases  # noqa: E402
-from bench_cases import LOAD_7U, LOAD_8U, edit_data, edit_show, near, replace  # noqa: E402
+from bench_cases import edit_data, edit_show, near, replace, typical_load  # noqa: E402
 
 WORK = Path(tempfile.mkdtemp(prefix="uskel_two_level_"))
 case = Cases("dc_two_level")
 
+RECORDED = bench_cases.CASES / "and2_tt27"
 AND2_VECTORS = ("a0b0:Y=0", "a1b0:Y=0", "a0b1:Y=0", "a1b1:Y=1")
 LATCH_VECTORS = ("d1:Q=1", "h1:Q=1@last")
 
@@ -33,7 +37,7 @@ def copy_case(name):
     return bench_cases.copy_case(name, WORK)
 
 
-def run(folder, cell, pair, vectors, *extra, netlist=None):
+def run(folder, cell, pair, vectors, *extra, netlist=None, figures=dc_figures):
     argv = ["--cell", cell, "--iss", "200e-6", "--pair", pair,
             *[word for vector in vectors for word in ("--vector", vector)],
             "--folder", str(folder), "--netlist", str(netlist or folder / "cells.spice"),
@@ -41,7 +45,7 @@ def run(folder, cell, pair, vectors, *extra, netlist=None):
     out, err = io.StringIO(), io.StringIO()
     with contextlib.redirect_stdout(out), contextlib.redirect_stderr(err):
         try:
-            code = dc_figures.main(argv)
+            code = figures.main(argv)
         except SystemExit as stop:
             code = stop.code
     values = {}
@@ -51,9 +55,9 @@ def run(folder, cell, pair, vectors, *extra, netlist=None):
     return code, values, err.getvalue()
 
 
-def and2_run(folder, *extra, vectors=AND2_VECTORS):
+def and2_run(folder, *extra, vectors=AND2_VECTORS, figures=dc_figures):
     return run(folder, "uskel_and2_2", "Y:Y_N", vectors, "--tail-spread", "--gain-pair", "GY:GY_N",
-               "--sweep", "gain_lower:gain.data:GLY:GLY_N", *extra)
+               "--sweep", "gain_lower:gain.data:GLY:GLY_N", *extra, figures=figures)
 
 
 def latch_run(folder, *extra, vectors=LATCH_VECTORS):
@@ -79,7 +83,7 @@ def fails(result, words):
 def _():
     values = passes(and2_run(copy_case("dc_and2")))
     near(values["swing_mv"], 355.0)
-    near(values["swing_error_pct"], abs(0.355 / (LOAD_7U * 200e-6) - 1) * 100)
+    near(values["swing_error_pct"], abs(0.355 / (typical_load(7e-6) * 200e-6) - 1) * 100)
     near(values["tail_error_pct"], 0.0)
     near(values["margin_mv"], 85.0)
     near(values["tail_spread_mv"], 1.0)
@@ -93,7 +97,7 @@ def _():
 def _():
     values = passes(latch_run(copy_case("dc_dlat")))
     near(values["swing_mv"], 350.0)
-    near(values["swing_error_pct"], abs(0.35 / (LOAD_7U * 201e-6) - 1) * 100)
+    near(values["swing_error_pct"], abs(0.35 / (typical_load(7e-6) * 201e-6) - 1) * 100)
     near(values["tail_error_pct"], 0.5)
     near(values["margin_mv"], 70.0)
     near(values["off_share_pct"], 0.5e-6 / 201e-6 * 100)
@@ -109,8 +113,8 @@ def _():
                                     "--gain-pair", "GY:GY_N", "--folder", str(folder),
                                     "--netlist", str(folder / "cells.spice"), "--res", "typ", "--temp", "27"])
     loads = dc_figures.Cell(options).loads
-    near(loads["Y"], LOAD_7U, 0.01)
-    near(loads["Y_N"], LOAD_7U, 0.01)
+    near(loads["Y"], typical_load(7e-6), 0.01)
+    near(loads["Y_N"], typical_load(7e-6), 0.01)
 
 
 @case("unequal AND2 loads, each vector against its own low output")
@@ -118,7 +122,7 @@ def _():
     folder = copy_case("dc_and2")
     replace(folder / "cells.spice", "X8 VDD Y_N VDD rppd l=7u w=1u", "X8 VDD Y_N VDD rppd l=8u w=1u")
     # a1b1 pulls Y_N low through the longer load
-    expected = max(abs(0.37 / (LOAD_8U * 200e-6) - 1), abs(0.355 / (LOAD_7U * 200e-6) - 1)) * 100
+    expected = max(abs(0.37 / (typical_load(8e-6) * 200e-6) - 1), abs(0.355 / (typical_load(7e-6) * 200e-6) - 1)) * 100
     near(passes(and2_run(folder))["swing_error_pct"], expected, 2e-3)
 
 
@@ -149,9 +153,9 @@ def _():
 @case("largest swing error, from a1b0 and from a0b0")
 def _():
     folder = copy_case("dc_and2")
-    near(passes(and2_run(folder))["swing_error_pct"], abs(0.355 / (LOAD_7U * 200e-6) - 1) * 100)
+    near(passes(and2_run(folder))["swing_error_pct"], abs(0.355 / (typical_load(7e-6) * 200e-6) - 1) * 100)
     edit_data(folder / "op_a0b0.data", "v(y)", 0.86)
-    near(passes(and2_run(folder))["swing_error_pct"], abs(0.34 / (LOAD_7U * 200e-6) - 1) * 100)
+    near(passes(and2_run(folder))["swing_error_pct"], abs(0.34 / (typical_load(7e-6) * 200e-6) - 1) * 100)
 
 
 @case("an AND2 output at the wrong level reads as a negative swing")
@@ -365,72 +369,135 @@ def _():
     fails(and2_run(copy_case("dc_and2"), vectors=("a0b0:Y=0", "a0b0:Y=0")), "repeated vector name")
 
 
-# ---- cross-checks -------------------------------------------------
+# ---- cross-check against ngspice ----------------------------------
 
-# R_L from the netlist's rppd (w = 1 um, l = 6.54 um) and the kit's
-# rsh_rppd = 260, xw = dw = 0.006 um, rzspec = 35 ohm um per end
-HAND_LOAD = 260 * 6.54 / (1 + 0.006 + 0.006) + 2 * 35 / 1
+# swing_error_pct must agree with the figure from V / I of the low
+# output's rppd to this many percentage points. A factor of 2 in R_L
+# moves it by about 50, the contact ends alone by about 4.
+AGREEMENT = 0.005
 
 
-def hand_swing_errors(vectors):
-    """Per-vector swing error in percent from v(high), v(low) and -i(vdut)."""
-    return {name: abs((high - low) / (HAND_LOAD * current) - 1) * 100
-            for name, (high, low, current) in vectors.items()}
+def data_row(path):
+    """The single row of an op_*.data file, read apart from ngspice_files."""
+    lines = [line for line in path.read_text().splitlines() if line.strip() and not line.startswith("*")]
+    assert len(lines) == 2, f"{path.name}: {len(lines) - 1} rows"
+    names, values = lines[0].lower().split(), lines[1].split()
+    assert len(names) == len(values), f"{path.name}: {len(values)} values for {len(names)} names"
+    return dict(zip(names, map(float, values)))
+
+
+def load_lines(netlist, cell="uskel_and2_2", outputs=("Y", "Y_N"), supply="VDD"):
+    """Each output's rppd line in CELL, the one that joins it to the supply."""
+    text = netlist.read_text()
+    body = text[text.index(f".subckt {cell} "):]
+    body = body[:body.index(".ends")]
+    found = {}
+    for line in body.splitlines():
+        words = line.split()
+        if len(words) > 4 and words[4] == "rppd":
+            for output in outputs:
+                if sorted(words[1:3]) == sorted((output, supply)):
+                    assert output not in found, f"two loads on {output}"
+                    found[output] = line
+    assert sorted(found) == sorted(outputs), found
+    return found
+
+
+def probed_swing_error(folder, vectors=("a0b0", "a1b0", "a0b1", "a1b1")):
+    """Largest |swing / (R_L * I_SS) - 1| in percent, with R_L as V / I of
+    the low output's rppd body in ngspice."""
+    devices = {output: f"n.xdut.{line.split()[0].lower()}.nr1"
+               for output, line in load_lines(folder / "cells.spice").items()}
+    errors = []
+    for vector in vectors:
+        row = data_row(folder / f"op_{vector}.data")
+        low, high = sorted(devices, key=lambda output: row[f"v({output.lower()})"])
+        body = ngspice_files.read_show(folder / f"op_{vector}_rppd.show")[devices[low]]
+        load = body["v"] / body["ibody"]
+        swing = row[f"v({high.lower()})"] - row[f"v({low.lower()})"]
+        errors.append(abs(swing / (load * -row["i(vdut)"]) - 1) * 100)
+    return max(errors)
+
+
+def planted(name, old, new):
+    """A copy of dc_figures.py with one line changed, loaded as a module of its own."""
+    text = (ROOT / "bench" / "dc_figures.py").read_text()
+    assert text.count(old) == 1, f"{old!r} is in dc_figures.py {text.count(old)} times"
+    folder = Path(tempfile.mkdtemp(prefix=f"{name}_", dir=WORK)) / "bench"
+    folder.mkdir()
+    path = folder / "dc_figures.py"
+    path.write_text(text.replace(old, new))
+    spec = importlib.util.spec_from_file_location(f"dc_figures_{name}", path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def doubled_load():
+    return planted("doubled", "self.loads = {output: sum(", "self.loads = {output: 2 * sum(")
+
+
+def swapped_load():
+    # Y_N's load is read for Y and the other way round.
+    return planted("swapped", "(cell.loads[low] * iss)", "(cell.loads[high] * iss)")
+
+
+def lengthened_run(length):
+    """The bench deck in ngspice on the recorded cells, Y_N's load set to length."""
+    folder = Path(tempfile.mkdtemp(prefix="lengthened_", dir=WORK))
+    netlist = folder / "cells.spice"
+    shutil.copy(RECORDED / "cells.spice", netlist)
+    line = load_lines(netlist)["Y_N"]
+    replace(netlist, line, re.sub(r"\bl=\S+", f"l={length}", line))
+    models = rppd.kit_models()
+    header = [f"and2_2_dc with the Y_N load at l={length}", f".lib {models}/cornerMOSlv.lib mos_tt",
+              f".lib {models}/cornerRES.lib res_typ", ".temp 27", ".param vdd=1.2", ".include cells.spice"]
+    body = (ROOT / "bench" / "and2_2_dc.sp").read_text().splitlines()[1:]
+    deck = folder / "lengthened.sp"
+    deck.write_text("\n".join(header + body) + "\n")
+    ngspice_files.prepare_folder(folder)
+    ngspice_files.run_ngspice(deck, folder)
+    return folder
 
 
 # and2_tt27 holds the run folder of signoff sim signoff/uskel.toml
-# and2_2_dc --schematic --corner tt at 27 C.
-@case("swing error of a recorded tt, 27 C AND2 run matches R_L * I_SS from w and l")
+# and2_2_dc --corner tt --at temp=27 on the extracted cells, whose two
+# loads are both rppd l=6.54u w=1u.
+@case("swing error of the extracted tt, 27 C AND2 matches V / I of its low output's rppd")
 def _():
-    near(HAND_LOAD, 1750.237, 1e-3)
-    errors = hand_swing_errors({
-        "a0b0": (1.1999998096, 0.84426422040, 2.0324960566e-4),
-        "a1b0": (1.1982709483, 0.84597877012, 2.0325779100e-4),
-        "a0b1": (1.1995089751, 0.84482288698, 2.0321084838e-4),
-        "a1b1": (1.1977490391, 0.84656831734, 2.0321914459e-4),
-    })
-    hand = max(errors.values())
-    near(hand, 1.2655, 1e-3)
-    near(passes(and2_run(copy_case("and2_tt27")))["swing_error_pct"], hand, 1e-3)
+    figure = passes(and2_run(copy_case("and2_tt27")))["swing_error_pct"]
+    probed = probed_swing_error(RECORDED)
+    near(figure, probed, AGREEMENT)
 
 
-# From signoff sim signoff/uskel.toml and2_2_dc --corner tt on the
-# extracted cells: both loads of uskel_and2_2 are extracted as
-# "rppd l=6.54u w=1u", and the bench printed swing_error_pct=1.2626 at
-# 27 C. The extracted run folder is not committed.
-@case("swing error of the extracted tt, 27 C AND2 matches R_L * I_SS from w and l")
+@case("the cross-check on the extracted AND2 fails a dc_figures copy with R_L doubled")
 def _():
-    errors = hand_swing_errors({
-        "a0b0": (1.1999998106, 0.84414487880, 2.0331779011e-4),
-        "a1b0": (1.1982742054, 0.84585615660, 2.0332598451e-4),
-        "a0b1": (1.1995100310, 0.84470281579, 2.0327884724e-4),
-        "a1b1": (1.1977533374, 0.84644498699, 2.0328715305e-4),
-    })
-    near(max(errors.values()), 1.2626, 1e-3)
-    # a1b1 is the one vector with Y high, where Y's load also feeds the
-    # off A_N device and M3 over the off B_N device
-    worst = max(errors, key=errors.get)
-    assert worst == "a1b1", worst
+    figure = passes(and2_run(copy_case("and2_tt27"), figures=doubled_load()))["swing_error_pct"]
+    probed = probed_swing_error(RECORDED)
+    assert abs(figure - probed) > AGREEMENT, (figure, probed)
 
 
-@case("the kit's rppd in ngspice matches R_L from w and l")
+# Both extracted loads are equal, so a swapped load shows only on a run
+# with unequal ones. This run lengthens Y_N's load to 8 um.
+@functools.cache
+def lengthened():
+    return lengthened_run("8u")
+
+
+@case("swing error with Y_N's load at 8 um in ngspice matches V / I of each low output's rppd")
 def _():
-    models = Path(rppd.kit_models())
-    model = rppd.rppd_model(models / "resistors_mod.lib")
-    for corner, temp in (("typ", 27.0), ("wcs", 120.0)):
-        folder = Path(tempfile.mkdtemp(prefix="rppd_", dir=WORK))
-        ngspice_files.prepare_folder(folder)
-        deck = folder / "rppd.sp"
-        deck.write_text(f"rppd load\n.lib {models}/cornerRES.lib res_{corner}\n.temp {temp}\n"
-                        "v1 A 0 0.35\nx1 A 0 0 rppd w=1u l=6.54u\n"
-                        ".control\nset wr_vecnames\nset wr_singlescale\nop\n"
-                        "wrdata rppd.data i(v1)\n.endc\n.end\n")
-        ngspice_files.run_ngspice(deck, folder)
-        table = ngspice_files.read_table(folder / "rppd.data")
-        simulated = -0.35 / ngspice_files.column(table, "i(v1)", "rppd.data")[0]
-        rsh = rppd.sheet_resistance(models / "cornerRES.lib", corner)
-        computed = rppd.resistance(model, rsh, 1e-6, 6.54e-6, temp)
-        assert abs(simulated / computed - 1) < 0.005, (corner, temp, simulated, computed)
+    folder = lengthened()
+    figure = passes(and2_run(folder))["swing_error_pct"]
+    probed = probed_swing_error(folder)
+    near(figure, probed, AGREEMENT)
+
+
+@case("the cross-check with Y_N's load at 8 um fails a dc_figures copy that swaps the loads")
+def _():
+    folder = lengthened()
+    figure = passes(and2_run(folder, figures=swapped_load()))["swing_error_pct"]
+    probed = probed_swing_error(folder)
+    assert abs(figure - probed) > AGREEMENT, (figure, probed)
 
 
 # ---- report -------------------------------------------------------
