@@ -112,11 +112,19 @@ bodies: build/extracted/stamp
 	$(PYTHON) scripts/rppd_body.py --cdl build/cdl --extracted build/extracted $(SIZED)
 
 # drawn against schematic pin capacitance
+# Every rule runs under its own pending key, so that a listed miss of
+# one rule cannot excuse another.
+PINCAP_RULES := ratio mismatch feedthrough
+
 pincap: build/char/cin_tt.txt build/char/cin_schematic_tt.txt
-	bash tests/listed.sh own:pincap:uskel_buf_2 \
-	  $(PYTHON) char/pincap.py --cell uskel_buf_2 --pins A,A_N --outputs Y,Y_N \
-	  --extracted build/char/cin_tt.txt --schematic build/char/cin_schematic_tt.txt \
-	  --netlist build/extracted/uskel_buf_2.spice
+	@status=0; \
+	for rule in $(PINCAP_RULES); do \
+	  bash tests/listed.sh own:pincap:uskel_buf_2:$$rule \
+	    $(PYTHON) char/pincap.py --rule $$rule --cell uskel_buf_2 --pins A,A_N --outputs Y,Y_N \
+	    --extracted build/char/cin_tt.txt --schematic build/char/cin_schematic_tt.txt \
+	    --netlist build/extracted/uskel_buf_2.spice || status=1; \
+	done; \
+	exit $$status
 
 # pair width study, two minutes
 study:

@@ -12,6 +12,8 @@ import sys
 RATIO_MAX    = 1.25
 MISMATCH_MAX = 0.05
 
+RULES = ("ratio", "mismatch", "feedthrough")
+
 
 class InputError(Exception):
     pass
@@ -87,7 +89,7 @@ def read_couplings(path, cell):
 # ---- judgement ----------------------------------------------------
 
 def judge(drawn, schematic, couplings, pins, outputs):
-    """Figures and misses for one input pair and its output pair."""
+    """Figures and misses, as (rule, text), for one input pair and its outputs."""
     true_pin, complement = pins
     true_out, complement_out = outputs
     misses = []
@@ -99,14 +101,14 @@ def judge(drawn, schematic, couplings, pins, outputs):
         ratio = drawn[pin] / schematic[pin]
         rows.append((pin, drawn[pin], schematic[pin], ratio))
         if ratio > RATIO_MAX:
-            misses.append(f"{pin}: extracted {drawn[pin]:.3f} fF is {ratio:.3f} times "
-                          f"the schematic {schematic[pin]:.3f} fF, limit {RATIO_MAX}")
+            misses.append(("ratio", f"{pin}: extracted {drawn[pin]:.3f} fF is {ratio:.3f} times "
+                                    f"the schematic {schematic[pin]:.3f} fF, limit {RATIO_MAX}"))
     larger = max(drawn[true_pin], drawn[complement])
     smaller = min(drawn[true_pin], drawn[complement])
     mismatch = larger / smaller - 1
     if mismatch > MISMATCH_MAX:
-        misses.append(f"{true_pin} and {complement} differ by {100 * mismatch:.2f}%, "
-                      f"limit {100 * MISMATCH_MAX:.0f}%")
+        misses.append(("mismatch", f"{true_pin} and {complement} differ by {100 * mismatch:.2f}%, "
+                                   f"limit {100 * MISMATCH_MAX:.0f}%"))
 
     # The output pair moves in antiphase, so the charge it couples into
     # an input is set by the difference of that input's two couplings.
@@ -117,9 +119,9 @@ def judge(drawn, schematic, couplings, pins, outputs):
     imbalance = abs(feed_true - feed_complement)
     bound = MISMATCH_MAX * min(schematic[true_pin], schematic[complement])
     if imbalance > bound:
-        misses.append(f"output coupling of {true_pin} ({feed_true:.3f} fF) and "
-                      f"{complement} ({feed_complement:.3f} fF) differ by {imbalance:.3f} fF, "
-                      f"limit {bound:.3f} fF")
+        misses.append(("feedthrough", f"output coupling of {true_pin} ({feed_true:.3f} fF) and "
+                                      f"{complement} ({feed_complement:.3f} fF) differ by {imbalance:.3f} fF, "
+                                      f"limit {bound:.3f} fF"))
     figures = {
         "rows": rows,
         "mismatch": mismatch,
@@ -133,6 +135,8 @@ def judge(drawn, schematic, couplings, pins, outputs):
 
 def main(argv):
     parser = argparse.ArgumentParser(description="drawn against schematic pin capacitance")
+    parser.add_argument("--rule", required=True, choices=RULES,
+                        help="the one rule whose miss sets exit status 1")
     parser.add_argument("--cell", required=True)
     parser.add_argument("--pins", required=True, help="true and complement input, A,A_N")
     parser.add_argument("--outputs", required=True, help="true and complement output, Y,Y_N")
@@ -153,17 +157,25 @@ def main(argv):
         print(f"pincap: {error}", file=sys.stderr)
         return 2
 
-    print(f"{'pin':<6} {'extracted fF':>13} {'schematic fF':>13} {'ratio':>7}")
-    for pin, extracted, drawn_schematic, ratio in figures["rows"]:
-        print(f"{pin:<6} {extracted:>13.3f} {drawn_schematic:>13.3f} {ratio:>7.3f}")
-    print(f"mismatch {100 * figures['mismatch']:.2f}%")
-    for (pin, output), value in figures["couplings"].items():
-        print(f"coupling {pin}-{output} {value:.3f} fF")
-    print("output feedthrough {:.3f} fF and {:.3f} fF".format(*figures["feed"]))
-    for miss in misses:
-        print(f"pincap: {args.cell}: {miss}")
-    print(f"pincap: {args.cell} {'FAIL' if misses else 'PASS'}")
-    return 1 if misses else 0
+    # figures of the rule
+    if args.rule == "ratio":
+        print(f"{'pin':<6} {'extracted fF':>13} {'schematic fF':>13} {'ratio':>7}")
+        for pin, extracted, drawn_schematic, ratio in figures["rows"]:
+            print(f"{pin:<6} {extracted:>13.3f} {drawn_schematic:>13.3f} {ratio:>7.3f}")
+    elif args.rule == "mismatch":
+        print(f"mismatch {100 * figures['mismatch']:.2f}%")
+    else:
+        for (pin, output), value in figures["couplings"].items():
+            print(f"coupling {pin}-{output} {value:.3f} fF")
+        print("output feedthrough {:.3f} fF and {:.3f} fF".format(*figures["feed"]))
+
+    # Each rule has a key of its own on signoff/pending, so a listed miss
+    # of one rule must not hide a miss of another.
+    failed = [text for rule, text in misses if rule == args.rule]
+    for text in failed:
+        print(f"pincap: {args.cell}: {text}")
+    print(f"pincap: {args.cell} {args.rule} {'FAIL' if failed else 'PASS'}")
+    return 1 if failed else 0
 
 
 if __name__ == "__main__":

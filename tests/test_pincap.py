@@ -46,13 +46,13 @@ def _():
 @case("ratio just over 1.25 fails, A only")
 def _():
     figures, misses = judge(12.501, 12.3)
-    assert len(misses) == 1 and misses[0].startswith("A:"), misses
+    assert len(misses) == 1 and misses[0][0] == "ratio" and misses[0][1].startswith("A:"), misses
 
 
 @case("ratio just over 1.25 fails, A_N only")
 def _():
     figures, misses = judge(12.3, 12.501)
-    assert len(misses) == 1 and misses[0].startswith("A_N:"), misses
+    assert len(misses) == 1 and misses[0][0] == "ratio" and misses[0][1].startswith("A_N:"), misses
 
 
 # ---- mismatch, both orders ------------------------------------------
@@ -66,13 +66,13 @@ def _():
 @case("mismatch 5.01% fails, A larger")
 def _():
     figures, misses = judge(10.501, 10.0)
-    assert any("differ by 5.01%" in miss for miss in misses), misses
+    assert misses == [("mismatch", "A and A_N differ by 5.01%, limit 5%")], misses
 
 
 @case("mismatch 5.01% fails, A_N larger")
 def _():
     figures, misses = judge(10.0, 10.501)
-    assert any("differ by 5.01%" in miss for miss in misses), misses
+    assert misses == [("mismatch", "A and A_N differ by 5.01%, limit 5%")], misses
 
 
 @case("mismatch 4.99% passes, A_N larger")
@@ -97,7 +97,7 @@ def _():
 @case("feedthrough imbalance just over 5% of the pin fails")
 def _():
     figures, misses = judge(10.0, 10.0, couplings=couplings(0.501, 0.0, 0.0, 0.0))
-    assert any("output coupling" in miss for miss in misses), misses
+    assert [rule for rule, _ in misses] == ["feedthrough"], misses
 
 
 @case("feedthrough imbalance just under 5% of the pin passes")
@@ -164,50 +164,72 @@ def _():
 
 # ---- command exit codes ---------------------------------------------
 
-def command(*arguments):
-    return subprocess.run([sys.executable, str(ROOT / "char" / "pincap.py"), *arguments],
-                          capture_output=True, text=True)
+def command(*arguments, pending=None):
+    environment = dict(os.environ)
+    with tempfile.TemporaryDirectory() as folder:
+        if pending is not None:
+            path = Path(folder) / "pending"
+            path.write_text(pending)
+            environment["PENDING"] = str(path)
+        return subprocess.run([*arguments], capture_output=True, text=True, env=environment)
 
 
-def standard(drawn="drawn.txt", netlist="wiring.spice"):
-    return ["--cell", "uskel_buf_2", "--pins", "A,A_N", "--outputs", "Y,Y_N",
-            "--extracted", str(CASES / drawn), "--schematic", str(CASES / "schematic.txt"),
+def pincap_command(rule, drawn="drawn.txt", schematic="schematic.txt", netlist="wiring.spice"):
+    return [sys.executable, str(ROOT / "char" / "pincap.py"), "--rule", rule,
+            "--cell", "uskel_buf_2", "--pins", "A,A_N", "--outputs", "Y,Y_N",
+            "--extracted", str(CASES / drawn), "--schematic", str(CASES / schematic),
             "--netlist", str(CASES / netlist)]
 
 
-@case("command: within limits exits 0")
+def exits(rules, **files):
+    """Exit status of pincap.py for each rule."""
+    return {rule: command(*pincap_command(rule, **files)).returncode for rule in rules}
+
+
+@case("command: within limits, every rule exits 0")
 def _():
-    result = command(*standard())
-    assert result.returncode == 0 and "pincap: uskel_buf_2 PASS" in result.stdout, result
+    for rule in pincap.RULES:
+        result = command(*pincap_command(rule))
+        assert result.returncode == 0 and f"uskel_buf_2 {rule} PASS" in result.stdout, result
+
+
+@case("command: a ratio past its limit exits 1 for ratio alone")
+def _():
+    found = exits(pincap.RULES, drawn="matched.txt", schematic="schematic_buf.txt")
+    assert found == {"ratio": 1, "mismatch": 0, "feedthrough": 0}, found
+
+
+@case("command: a mismatch past its limit exits 1 for mismatch alone")
+def _():
+    found = exits(pincap.RULES, drawn="mismatch_only.txt")
+    assert found == {"ratio": 0, "mismatch": 1, "feedthrough": 0}, found
+
+
+@case("command: a feedthrough imbalance exits 1 for feedthrough alone")
+def _():
+    found = exits(pincap.RULES, netlist="unbalanced.spice")
+    assert found == {"ratio": 0, "mismatch": 0, "feedthrough": 1}, found
 
 
 @case("command: garbled input exits 2")
 def _():
-    result = command(*standard(drawn="garbled.txt"))
+    result = command(*pincap_command("ratio", drawn="garbled.txt"))
     assert result.returncode == 2, result
 
 
-@case("command: a limit past exits 1")
+@case("command: no rule or an unknown rule exits 2")
 def _():
-    with tempfile.TemporaryDirectory() as folder:
-        path = Path(folder) / "wide.txt"
-        path.write_text("uskel_buf_2 A 12.6\nuskel_buf_2 A_N 12.6\n")
-        arguments = standard()
-        arguments[arguments.index("--extracted") + 1] = str(path)
-        result = command(*arguments)
-    assert result.returncode == 1 and "FAIL" in result.stdout, result
+    arguments = pincap_command("ratio")
+    index = arguments.index("--rule")
+    assert command(*arguments[:index], *arguments[index + 2:]).returncode == 2
+    arguments[index + 1] = "all"
+    assert command(*arguments).returncode == 2
 
 
 # ---- listed.sh --------------------------------------------------------
 
 def listed(rows, code):
-    with tempfile.TemporaryDirectory() as folder:
-        pending = Path(folder) / "pending"
-        pending.write_text(rows)
-        environment = dict(os.environ, PENDING=str(pending))
-        return subprocess.run(["bash", str(ROOT / "tests" / "listed.sh"), "own:x",
-                               "sh", "-c", f"exit {code}"],
-                              capture_output=True, text=True, env=environment)
+    return command("bash", str(ROOT / "tests" / "listed.sh"), "own:x", "sh", "-c", f"exit {code}", pending=rows)
 
 
 @case("listed: a listed failure is a listed miss")
@@ -238,6 +260,39 @@ def _():
 def _():
     result = listed("own:x  reason\n", 2)
     assert result.returncode == 2, result
+
+
+# ---- one key per rule -------------------------------------------------
+
+RATIO_ROW = "own:pincap:uskel_buf_2:ratio   A and A_N over 1.25 times the schematic\n"
+
+
+def listed_rules(drawn, pending):
+    """Exit status of listed.sh over pincap.py for each rule, keyed as make pincap keys it."""
+    found = {}
+    for rule in pincap.RULES:
+        result = command("bash", str(ROOT / "tests" / "listed.sh"), f"own:pincap:uskel_buf_2:{rule}",
+                         *pincap_command(rule, drawn=drawn, schematic="schematic_buf.txt"), pending=pending)
+        found[rule] = result.returncode
+    return found
+
+
+@case("listed: today's pins with the ratio row listed pass every rule")
+def _():
+    found = listed_rules("matched.txt", RATIO_ROW)
+    assert found == {"ratio": 0, "mismatch": 0, "feedthrough": 0}, found
+
+
+@case("listed: an A_N of 19.5 fF against 16.77 fF fails the unlisted mismatch rule while the ratio row excuses its own")
+def _():
+    found = listed_rules("mismatched.txt", RATIO_ROW)
+    assert found == {"ratio": 0, "mismatch": 1, "feedthrough": 0}, found
+
+
+@case("listed: a row on the wrong rule excuses nothing and fails under a pass")
+def _():
+    found = listed_rules("matched.txt", RATIO_ROW.replace("ratio", "mismatch", 1))
+    assert found == {"ratio": 1, "mismatch": 1, "feedthrough": 0}, found
 
 
 case.finish()
