@@ -43,7 +43,7 @@ The pin capacitances below come from ``make pincap``, which runs ``char/cin.tcl`
      - 11.40
      - 1.47
 
-A and A_N agree within 0.4%. The two 0.20 um Metal2 pin stripes that the template places on adjacent tracks from y = 2.40 um to 9.60 um couple 1.18 fF to each other and 0.31 fF each to the substrate (``make stripes``, a Magic extraction of the two stripes alone). Driven in antiphase they add 2.67 fF to each pin, so the 1.25 ratio that the redraw aimed for is not reached on this template. The item stands on ``signoff/pending`` as ``own:pincap:uskel_buf_2``.
+A and A_N agree within 0.4%. The two 0.20 um Metal2 pin stripes that the template places on adjacent tracks from y = 2.40 um to 9.60 um couple 1.18 fF to each other and 0.31 fF each to the substrate (``make stripes``, a Magic extraction of the two stripes alone). Driven in antiphase they add 2.67 fF to each pin, so the 1.25 ratio that the redraw aimed for is not reached on this template. The item stands on ``signoff/pending`` as ``own:pincap:uskel_buf_2:ratio``.
 
 The Y output carries 6.47 fF of wiring against 4.57 fF on Y_N in the extracted netlist, and most of the difference is coupling to the tail net, 2.53 fF against 0.99 fF (``make review``, review figures, section 10).
 
@@ -200,7 +200,7 @@ The DC figures below come from benches ``and2_2_dc``, ``or2_2_dc`` and ``dlat_2_
 
 Most of the tail error at ss, -40 C is the mirror's own, 6.95% in ``bias.mirror_error_pct`` (section 4). Off share and gain gate nothing.
 
-Two figures were compared with a second calculation. ``swing_error_pct`` of the extracted AND2 at tt, 27 C is 1.2626%, and R_L times the measured supply current, with R_L = 1750.24 ohm from the extracted rppd's w = 1 um and l = 6.54 um and the kit's sheet and end resistance, gives the same 1.2626% in the worst vector, A = 1 and B = 1 (``tests/test_dc_two_level.py``). ``tail_spread_mv`` was simulated again outside the bench on the schematic netlist by ``python3 doc/study/tail_spread.py --corner tt`` and ``--corner ss`` after ``signoff sim signoff/uskel.toml and2_2_dc --schematic``, which agree within 0.2 uV. The same study removes M3 and joins the B_N device to Y, and the tail node then moves by 75.2 mV to 87.7 mV over the four vectors, which the fault ``level_matching_removed`` relies on.
+Two figures were compared with a second simulation. ``swing_error_pct`` of the extracted AND2 at tt, 27 C is 1.2626% from ``bench/dc_figures.py``, which takes R_L from the extracted rppd's w and l through the kit's model (``bench/rppd.py``). The same run also prints each rppd's voltage and current from ngspice, and R_L taken as their ratio on the load of the low output, 1750.24 ohm in every vector, gives 1.2626% in the worst vector, A = 1 and B = 1. The run folder is committed as ``tests/cases/bench/and2_tt27`` (``signoff sim signoff/uskel.toml and2_2_dc --corner tt --at temp=27``), and ``tests/test_dc_two_level.py`` compares the two within 0.005 percentage points, which a doubled R_L (50.6%) or the loads of Y and Y_N swapped on a cell with unequal loads fail. ``tail_spread_mv`` was simulated again outside the bench on the schematic netlist by ``python3 doc/study/tail_spread.py --corner tt`` and ``--corner ss`` after ``signoff sim signoff/uskel.toml and2_2_dc --schematic``, which agree within 0.2 uV. The same study removes M3 and joins the B_N device to Y, and the tail node then moves by 75.2 mV to 87.7 mV over the four vectors, which the fault ``level_matching_removed`` relies on.
 
 7. Not yet measured
 -------------------

@@ -27,7 +27,7 @@ Three readers who had no part in the plan read it before any cell was drawn and 
      - With least-width pairs the off lower device of an AND2 takes a large share of the tail at tt, and the swing falls.
      - high
      - ``uskel::size`` holds the off device to 2% of ``iss`` at tt, 1.20 V and ss, 1.08 V, each at -40 C, 27 C and 120 C (Uskel plan changes, section 1).
-     - ``tests/test_size.tcl`` case size-judge-off-lower (2.01% refused, 1.99% accepted); rows ``*_swing`` and ``*_swing_error`` of the four logic cells; ``swing_error_pct`` of the extracted AND2 at tt, 27 C matched by R_L I_SS, which the test computes from the netlist's rppd w and l, 1.2626% both (``tests/test_dc_two_level.py``)
+     - ``tests/test_size.tcl`` case size-judge-off-lower (2.01% refused, 1.99% accepted); rows ``*_swing`` and ``*_swing_error`` of the four logic cells; ``swing_error_pct`` of the extracted AND2 at tt, 27 C, 1.2626%, matched by R_L I_SS with R_L taken as V / I of the rppd in the same ngspice run (``tests/test_dc_two_level.py`` on the committed run folder ``tests/cases/bench/and2_tt27``)
    * - 3
      - Gain near 1 lets the swing shrink along a chain
      - With least-width pairs gm R_L is near 1, so each stage of a chain loses swing.
@@ -304,7 +304,7 @@ The plan's review of the swing change (findings 12 to 18 of the architecture's d
    * - 18
      - The drawn input pin is half again the schematic pin
      - The pair is one interleaved row with mirrored gate bars and buses. A and A_N now agree within 0.4%, but the ratio to the schematic is 1.47, because the template's adjacent pin stripes alone add 2.67 fF to each pin.
-     - ``make pincap`` in ``make check``, a listed miss as ``own:pincap:uskel_buf_2``; ``make stripes``
+     - ``make pincap`` in ``make check``, a listed miss as ``own:pincap:uskel_buf_2:ratio``; ``make stripes``
 
 The sizing departs from the plan's wording in three places. The margin and off-share benches of ``uskel::size`` use the drawn rppd loads and a tail mirrored from the 50 uA reference, because an ideal load ignores the res_wcs corner and the real mirror moves the switch margin. At tt, 120 C the buffer's switch keeps 78.7 mV on the mirrored tail and 87.5 mV on an ideal one (review figures, section 6). Each pair width tried gets its own lower pair and tail, because alternating the three searches flipped between neighbouring drawn widths. The tail is searched over whole copies of the drawn reference finger.
 
