@@ -122,10 +122,8 @@ pincap: build/char/cin_tt.txt build/char/cin_schematic_tt.txt
 study:
 	$(TCLSH) doc/study/pair_sweep.tcl
 
-# review decks on today's drive-2 sizes, about 75 s
+# review decks on today's drive-2 sizes, about 80 s
 review: build/extracted/stamp build/size/stack_200u_1.dict build/size/stack_200u_2.dict
-	$(TCLSH) doc/study/review/sizes.tcl build/size/stack_200u_1.dict \
-	  build/size/stack_200u_2.dict build/review/sizes.sp
 	$(TCLSH) doc/study/review/run.tcl -python $(PYTHON)
 
 # bare pin stripe capacitance

@@ -158,19 +158,35 @@ CD_mo_n D_mo_n 0 {cw}
 CD_ma D_ma 0 {cw}
 CD_ma_n D_ma_n 0 {cw}
 
-* ---- crossing times -------------------------------------------------------
-* Edge 1 is b0 rising, edge 2 b0 falling. The runner takes the stage
-* delays from the differences.
+* ---- stage delays ---------------------------------------------------------
+* Edge 1 is b0 rising, edge 2 b0 falling. Each stage of the lower,
+* upper and mixed copies gives its least and greatest delay in ps over
+* both edges and the or and and copy.
 .control
-tran 1p 4.2n
+set numdgt=10
+define least4(x1, x2, x3, x4) min(min(x1, x2), min(x3, x4))
+define most4(x1, x2, x3, x4) max(max(x1, x2), max(x3, x4))
+* The run stops at 3 ns, after the last crossing at ss (2.62 ns). The step
+* is held at 1 ps, so the crossings are those of a longer run.
+tran 1p 3n
 foreach copy lo la uo ua mo ma
-  foreach net d b n1 n2 q
-    foreach edge 1 2
-      unlet value
+  foreach edge 1 2
+    foreach net d b n1 n2 q
       meas tran at_{$net}_{$copy}_$edge when v({$net}_{$copy})=v({$net}_{$copy}_n) cross=$edge
-      let value = at_{$net}_{$copy}_$edge
-      echo "result cross_{$net}_{$copy}_$edge $&value"
     end
+    let mux_{$copy}_$edge = (at_b_{$copy}_$edge - at_d_{$copy}_$edge) * 1e12
+    let first_{$copy}_$edge = (at_n1_{$copy}_$edge - at_b_{$copy}_$edge) * 1e12
+    let second_{$copy}_$edge = (at_n2_{$copy}_$edge - at_n1_{$copy}_$edge) * 1e12
+    let latch_{$copy}_$edge = (at_q_{$copy}_$edge - at_n2_{$copy}_$edge) * 1e12
+    let path_{$copy}_$edge = (at_q_{$copy}_$edge - at_b_{$copy}_$edge) * 1e12
+  end
+end
+foreach pins l u m
+  foreach stage mux first second latch path
+    let {$pins}_{$stage}_least = least4({$stage}_{$pins}o_1, {$stage}_{$pins}o_2, {$stage}_{$pins}a_1, {$stage}_{$pins}a_2)
+    let {$pins}_{$stage}_most = most4({$stage}_{$pins}o_1, {$stage}_{$pins}o_2, {$stage}_{$pins}a_1, {$stage}_{$pins}a_2)
+    print {$pins}_{$stage}_least
+    print {$pins}_{$stage}_most
   end
 end
 quit

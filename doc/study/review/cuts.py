@@ -71,18 +71,24 @@ def main(argv):
         print(f"cuts: no source/drain column on {net_name}")
         return 1
 
-    print(f"result net_cuts {total}")
-    print(f"result net_columns {len(counts)}")
-    for index, (height, count) in enumerate(sorted(counts, reverse=True)):
-        print(f"result column_{index}_height_um {height:.3f}")
-        print(f"result column_{index}_cuts {count}")
+    # columns of one height to the hundredth of a um, tallest first
+    groups = {}
+    for height, count in sorted(counts, reverse=True):
+        groups.setdefault(f"{height:.2f}", []).append(count)
+    print(f"net_cuts = {total}")
+    print(f"groups = {len(groups)}")
+    for index, (height, group) in enumerate(groups.items()):
+        print(f"group_{index}_height_um = {height}")
+        print(f"group_{index}_columns = {len(group)}")
+        print(f"group_{index}_cuts_least = {min(group)}")
+        print(f"group_{index}_cuts_most = {max(group)}")
     heads = [cuts.overlapping(db.Region(polygon)).count()
              for kind, polygon in found if kind == "rppd head"]
     if not heads:
         print("cuts: no rppd head")
         return 1
-    print(f"result head_cuts_least {min(heads)}")
-    print(f"result head_cuts_most {max(heads)}")
+    print(f"head_cuts_least = {min(heads)}")
+    print(f"head_cuts_most = {max(heads)}")
     return 0
 
 

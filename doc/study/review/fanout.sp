@@ -37,14 +37,16 @@ CY1   Y1   0 {cw}
 CY1N  Y1_N 0 {cw}
 
 .control
-tran 1p 4.2n
+set numdgt=10
+* The run stops at 3 ns, after the last crossing at ss (2.31 ns). The step
+* is held at 1 ps, so the crossings are those of a longer run.
+tran 1p 3n
 foreach load 4 1
   foreach edge 1 2
-    unlet delay
     meas tran in_{$load}_$edge when v(a{$load})=v(a{$load}_n) cross=$edge
     meas tran out_{$load}_$edge when v(y{$load})=v(y{$load}_n) cross=$edge
-    let delay = (out_{$load}_$edge - in_{$load}_$edge) * 1e12
-    echo "result delay_fo{$load}_$edge $&delay"
+    let fo{$load}_$edge = (out_{$load}_$edge - in_{$load}_$edge) * 1e12
+    print fo{$load}_$edge
   end
 end
 quit

@@ -33,10 +33,8 @@ ITD  VDD GD {iss}
 IT1  VDD G1 {iss}
 XTDD GD GD 0 0 sg13_lv_nmos w={wt} l={lt} ng={ngt}
 XT1D G1 G1 0 0 sg13_lv_nmos w={wt} l={lt} ng=1
-VTD  NODE TD 0
-VT1  NODE T1 0
-XTD  TD GD 0 0 sg13_lv_nmos w={wt} l={lt} ng={ngt}
-XT1  T1 G1 0 0 sg13_lv_nmos w={wt} l={lt} ng=1
+XTD  NODE GD 0 0 sg13_lv_nmos w={wt} l={lt} ng={ngt}
+XT1  NODE G1 0 0 sg13_lv_nmos w={wt} l={lt} ng=1
 
 * ---- mirror ---------------------------------------------------------
 XBIAS VBN 0 bias
@@ -45,20 +43,30 @@ VM1  NODE M1 0
 XMD  MD VBN 0 0 sg13_lv_nmos w={wt} l={lt} ng={ngt}
 XM1  M1 VBN 0 0 sg13_lv_nmos w={wt} l={lt} ng=1
 
+* Figures in mS, mV and uA, and each one-finger figure against the
+* drawn one in percent.
 .control
+set numdgt=10
 foreach celsius -40 27 120
   option temp=$celsius
   op
-  foreach form d 1
-    unlet gm vdsat tail mirror
-    let gm = @n.xsw{$form}.nsg13_lv_nmos[gm]
-    let tail = i(vt{$form})
-    let vdsat = @n.xt{$form}.nsg13_lv_nmos[vdss]
-    let mirror = i(vm{$form})
-    echo "result switch_gm_{$form}_$celsius $&gm"
-    echo "result tail_current_{$form}_$celsius $&tail"
-    echo "result tail_vdsat_{$form}_$celsius $&vdsat"
-    echo "result mirror_current_{$form}_$celsius $&mirror"
+  * figure names write -40 C as m40
+  set at = $celsius
+  if $celsius lt 0
+    let magnitude = abs($celsius)
+    set at = m$&magnitude
+  end
+  let gm_d_$at = @n.xswd.nsg13_lv_nmos[gm] * 1e3
+  let gm_1_$at = @n.xsw1.nsg13_lv_nmos[gm] * 1e3
+  let vdsat_d_$at = @n.xtd.nsg13_lv_nmos[vdss] * 1e3
+  let vdsat_1_$at = @n.xt1.nsg13_lv_nmos[vdss] * 1e3
+  let mirror_d_$at = i(vmd) * 1e6
+  let mirror_1_$at = i(vm1) * 1e6
+  let gm_lost_$at = 100 * (1 - gm_d_$at / gm_1_$at)
+  let vdsat_excess_$at = 100 * (vdsat_1_$at / vdsat_d_$at - 1)
+  let mirror_excess_$at = 100 * (mirror_1_$at / mirror_d_$at - 1)
+  foreach figure gm_d gm_1 vdsat_d vdsat_1 mirror_d mirror_1 gm_lost vdsat_excess mirror_excess
+    print {$figure}_$at
   end
 end
 quit

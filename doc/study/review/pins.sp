@@ -54,16 +54,15 @@ XMUX_S  LO  HI   HI  LO   RS  RSN YS1 YS2 VBN VDD VSS mux2
 XBUF_A  RU  RUN  YU1 YU2  VBN VDD VSS buf2
 XBUF_1  RO  RON  YO1 YO2  VBN VDD VSS buf2 npair=1
 
+* Each pin's figure is the mean of the rising and falling step, in fF.
 .control
+set numdgt=10
 tran 1p 4n
 foreach pin a b1 b0 d m s u o
-  unlet rise fall
   meas tran q_{$pin}_up integ i(v{$pin}) from=0 to=2n
   meas tran q_{$pin}_dn integ i(v{$pin}) from=2n to=4n
-  let rise = -q_{$pin}_up / swing * 1e15
-  let fall = q_{$pin}_dn / swing * 1e15
-  echo "result cin_{$pin}_rise $&rise"
-  echo "result cin_{$pin}_fall $&fall"
+  let cin_{$pin} = (q_{$pin}_dn - q_{$pin}_up) / 2 / swing * 1e15
+  print cin_{$pin}
 end
 quit
 .endc

@@ -49,17 +49,25 @@ IML  0 MLN dc 0 ac 1
 VR  RP 0 {sw}
 XRC RP 0 VDD rppd w={rw} l={rl}
 
+* Each output's figure is the mean of its high and low state, in fF,
+* and the M3 output's its low state alone.
 .control
+set numdgt=10
 op
 let r_load = swing / abs(i(vr))
-echo "result r_load $&r_load"
+print r_load
 ac lin 1 1g 1g
-let omega = 2 * pi * 1e9
-foreach node bh bln ah aln am dh dln mh mln
-  unlet farad
-  let farad = imag(1 / v({$node})) / omega * 1e15
-  echo "result c_{$node} $&farad"
-end
+let scale = 1e15 / (2 * pi * 1e9)
+let c_buffer = (imag(1 / v(bh)) + imag(1 / v(bln))) / 2 * scale
+let c_and2 = (imag(1 / v(ah)) + imag(1 / v(aln))) / 2 * scale
+let c_and2_m3 = imag(1 / v(am)) * scale
+let c_dlat = (imag(1 / v(dh)) + imag(1 / v(dln))) / 2 * scale
+let c_mux2 = (imag(1 / v(mh)) + imag(1 / v(mln))) / 2 * scale
+print c_buffer
+print c_and2
+print c_and2_m3
+print c_dlat
+print c_mux2
 quit
 .endc
 .end

@@ -33,16 +33,16 @@ def main():
                            / (CURRENT_UA_PER_UM * 1e-6 * SHEET_OHM_120C))
     sites = math.floor(min(current_pitch, drop_pitch) / SITE_UM + 1e-9)
 
-    print(f"result rail_rating_ma {rating_ma:.3f}")
-    print(f"result strap_total_ma {2.0 * rating_ma:.3f}")
-    print(f"result contact_ma {CONTACT_MA * DERATING_120C:.3f}")
-    print(f"result pitch_current_um {current_pitch:.2f}")
-    print(f"result pitch_drop_um {drop_pitch:.2f}")
-    print(f"result pitch_um {sites * SITE_UM:.2f}")
-    print(f"result pitch_sites {sites}")
+    print(f"rail_rating_ma = {rating_ma:.3f}")
+    print(f"strap_total_ma = {2.0 * rating_ma:.3f}")
+    print(f"contact_ma = {CONTACT_MA * DERATING_120C:.3f}")
+    print(f"pitch_current_um = {current_pitch:.2f}")
+    print(f"pitch_drop_um = {drop_pitch:.2f}")
+    print(f"pitch_um = {sites * SITE_UM:.2f}")
+    print(f"pitch_sites = {sites}")
     for label, length in (("50", 50.0), ("pitch", sites * SITE_UM)):
-        print(f"result side_current_{label}_ma {side_current_ma(length):.3f}")
-        print(f"result drop_{label}_mv {drop_mv(length):.2f}")
+        print(f"side_current_{label}_ma = {side_current_ma(length):.3f}")
+        print(f"drop_{label}_mv = {drop_mv(length):.2f}")
     return 0
 
 
