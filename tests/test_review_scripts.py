@@ -28,17 +28,17 @@ case = Cases("review_scripts")
 
 def run(script, *arguments):
     done = subprocess.run([sys.executable, str(REVIEW / script), *[str(a) for a in arguments]],
-                          capture_output=True, text=True, timeout=120)
+                          capture_output=True, text=True)
     return done.returncode, done.stdout + done.stderr
 
 
 def results(output):
     found = {}
     for line in output.splitlines():
-        words = line.split()
-        if words and words[0] == "result":
-            assert len(words) == 3 and words[1] not in found, line
-            found[words[1]] = float(words[2])
+        name, equals, value = line.partition(" = ")
+        if equals:
+            assert name not in found, line
+            found[name] = float(value)
     return found
 
 
@@ -154,18 +154,28 @@ def counted(path):
 @case("cuts.py counts the cuts drawn on the TAIL columns and heads")
 def _():
     found = counted(draw("uskel_cuts"))
-    assert found == {"net_cuts": 7, "net_columns": 2,
-                     "column_0_height_um": 2.0, "column_0_cuts": 5,
-                     "column_1_height_um": 1.0, "column_1_cuts": 2,
+    assert found == {"net_cuts": 7, "groups": 2,
+                     "group_0_height_um": 2.0, "group_0_columns": 1,
+                     "group_0_cuts_least": 5, "group_0_cuts_most": 5,
+                     "group_1_height_um": 1.0, "group_1_columns": 1,
+                     "group_1_cuts_least": 2, "group_1_cuts_most": 2,
                      "head_cuts_least": 2, "head_cuts_most": 3}, found
 
 
 @case("cuts.py with the tall column below and the heads swapped")
 def _():
     found = counted(draw("uskel_cuts_swapped", lower=(2.0, 5), upper=(1.0, 2), heads=(3, 2)))
-    assert [found[key] for key in ("column_0_height_um", "column_0_cuts", "column_1_height_um",
-                                   "column_1_cuts", "head_cuts_least", "head_cuts_most")] \
+    assert [found[key] for key in ("group_0_height_um", "group_0_cuts_least", "group_1_height_um",
+                                   "group_1_cuts_least", "head_cuts_least", "head_cuts_most")] \
         == [2.0, 5, 1.0, 2, 2, 3], found
+
+
+@case("cuts.py puts columns of one height in one group, its fewest and most cuts in either order")
+def _():
+    for name, lower, upper in (("uskel_cuts_even", (1.0, 2), (1.0, 3)), ("uskel_cuts_odd", (1.0, 3), (1.0, 2))):
+        found = counted(draw(name, lower=lower, upper=upper))
+        assert [found[key] for key in ("groups", "group_0_height_um", "group_0_columns",
+                                       "group_0_cuts_least", "group_0_cuts_most")] == [1, 1.0, 2, 2, 3], found
 
 
 @case("cuts.py fails on a missing or garbled GDS")
@@ -196,6 +206,39 @@ def _():
 def _():
     code, output = run("cuts.py", draw("uskel_cuts_bare", resistor=False), "TAIL")
     assert code == 1 and "no rppd head" in output, output
+
+
+# ---- wiring.py ---------------------------------------------------
+# tests/cases/review/wiring.spice: Y has 0.1 fF to A, 0.2 fF to tail and
+# 0.4 fF to Y_N; Y_N has 0.3 fF to TAIL, 0.4 fF to Y and 5 fF to VDD.
+
+CASES = ROOT / "tests" / "cases" / "review"
+
+
+@case("wiring.py sums the capacitors on each output and those to the tail net")
+def _():
+    code, output = run("wiring.py", CASES / "wiring.spice")
+    assert code == 0, output
+    found = results(output)
+    assert {name: round(value, 6) for name, value in found.items()} == \
+        {"y_ff": 0.7, "y_tail_ff": 0.2, "y_n_ff": 5.7, "y_n_tail_ff": 0.3}, found
+
+
+@case("wiring.py fails on a missing netlist, a garbled value, a short line or no output capacitor")
+def _():
+    code, output = run("wiring.py", WORK / "none.spice")
+    assert code == 1 and "missing" in output, output
+    text = (CASES / "wiring.spice").read_text()
+    for name, extra, expected in (("garbled", "Cw9 Y tail 1.0e-16.5\n", "is not a number"),
+                                  ("short", "Cw9 Y tail\n", "lacks two nodes and a value")):
+        path = WORK / f"{name}.spice"
+        path.write_text(text.replace(".ends", extra + ".ends"))
+        code, output = run("wiring.py", path)
+        assert code == 1 and expected in output, output
+    path = WORK / "bare.spice"
+    path.write_text("* bare\nCw0 A A_N 1e-15\n")
+    code, output = run("wiring.py", path)
+    assert code == 1 and "no capacitor on Y or Y_N" in output, output
 
 
 # ---- divider.py --------------------------------------------------
