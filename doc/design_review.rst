@@ -100,7 +100,7 @@ A second reading of the plan raised five cases, none of them simulated. Each was
      - Covered by
    * - 1
      - The decoder path cannot meet 50 ps
-     - Holds. At ss an AND2 lower-pair pin is 25.6 fF against 15.6 fF for an upper one, and the driving cell's own output adds 13.1 fF to 25.2 fF. From the mux output to the latch output the b0 path takes 176.1 ps to 185.4 ps and the b1 path 213.2 ps to 220.7 ps (review figures, sections 3 and 4).
+     - Holds. At ss an AND2 lower-pair pin is 25.6 fF against 15.6 fF for an upper one, and the driving cell's own output adds 13.1 fF to 25.2 fF. From the mux output to the latch output the b0 path takes 176.1 ps to 185.4 ps and the b1 path 213.2 ps to 220.8 ps (review figures, sections 3 and 4).
      - high
      - A stage budget (Uskel plan changes, section 6.1). Each input of the decoder will reach at most one lower-pair pin, and ``dec3_delay`` and ``buf_2_delay`` stay on the pending list with the budget.
      - ``chain.sp``, ``pins.sp`` and ``selfcap.sp``; planned: bench ``dec3`` (issue 4)

@@ -101,7 +101,7 @@ The rated load of a drive-2 output is fan-out 4, as ``uskel::size`` is called wi
 
 Each stage costs about 0.69 R_L C, where R_L is the load at the corner (1948 ohm at ss) and C is the sum of the driven pins, 2 fF of wire per pin and the driving cell's own output. An upper-pair pin of an AND2 measured 15.63 fF and a lower-pair pin 25.58 fF at ss, and the output of an AND2 13.08 fF and of a latch 25.16 fF (review figures, section 3). The estimate is within 15% of the simulated b0 path for the mux and gate stages, and the latch stage takes about 40% more (section 4). A stage whose input is a lower-pair pin takes about 34 ps more at ss, and the stage that drives it about 30 ps more for the larger load.
 
-Every two-input gate has one lower-pair pin, so each input of the decoder will reach at most one of them on its way to a latch: b0 and the first-level nets will use upper-pair pins, b1 lower-pair pins at the first level, and b2 lower-pair pins at the second level through buffers with a fan-out of 2 or less. At ss the simulated chain takes 176.1 ps to 185.4 ps from b0 and 213.2 ps to 220.7 ps from b1 to the latch outputs, plus 63.2 ps to 65.6 ps for the test mux (``chain.sp``, review figures, section 4). b2 will reach six lower-pair pins through buffers, and the register pins that section 6.2 adds will load every mux output. Neither path has been simulated, and the ``dec3`` bench is to print the delay of each input bit. ``dec3_delay`` (50 ps) cannot be met with three CML stages at these currents, and it stays on ``signoff/pending`` with this budget until the stage count or the device changes. At fan-out 4 a schematic uskel_buf_2 takes 74.0 ps at tt and 78.9 ps at ss (``fanout.sp``, review figures, section 5), and the extracted cell 107.9 ps and 117.9 ps (``signoff sim signoff/uskel.toml buf_2_ac``), against 50 ps for ``buf_2_delay``.
+Every two-input gate has one lower-pair pin, so each input of the decoder will reach at most one of them on its way to a latch: b0 and the first-level nets will use upper-pair pins, b1 lower-pair pins at the first level, and b2 lower-pair pins at the second level through buffers with a fan-out of 2 or less. At ss the simulated chain takes 176.1 ps to 185.4 ps from b0 and 213.2 ps to 220.8 ps from b1 to the latch outputs, plus 63.2 ps to 65.6 ps for the test mux (``chain.sp``, review figures, section 4). b2 will reach six lower-pair pins through buffers, and the register pins that section 6.2 adds will load every mux output. Neither path has been simulated, and the ``dec3`` bench is to print the delay of each input bit. ``dec3_delay`` (50 ps) cannot be met with three CML stages at these currents, and it stays on ``signoff/pending`` with this budget until the stage count or the device changes. At fan-out 4 a schematic uskel_buf_2 takes 74.0 ps at tt and 78.9 ps at ss (``fanout.sp``, review figures, section 5), and the extracted cell 107.9 ps and 117.9 ps (``signoff sim signoff/uskel.toml buf_2_ac``), against 50 ps for ``buf_2_delay``.
 
 6.2 Test pattern source
 ~~~~~~~~~~~~~~~~~~~~~~~
