@@ -14,7 +14,7 @@ SIGNOFF ?= signoff
 CORNERS := tt ss
 LIBS    := build/lib/uskel_tt_1p20V_27C.lib build/lib/uskel_ss_1p08V_120C.lib
 SOURCES := $(wildcard tcl/*.tcl tcl/cells/*.tcl)
-SIZING  := tcl/size.tcl tcl/record.tcl tcl/library.tcl tcl/circuit.tcl
+SIZING  := tcl/size.tcl $(wildcard tcl/size/*.tcl) tcl/record.tcl tcl/library.tcl tcl/circuit.tcl
 
 .PHONY: all cells sizes views contacts bodies pincap review stripes study check test signoff clean
 .DELETE_ON_ERROR:

@@ -167,6 +167,53 @@ test size-segments {widths are grouped by finger count} {
         [uskel::sizing::segments {} whole]
 } {{{0 1} {2 3} {4 4}} {}}
 
+# ---- input vectors of the benches ---------------------------------------
+
+test size-vector-1 {four vectors of A and B at two levels, one at one level} {
+    list [uskel::sizing::vectors 2] [uskel::sizing::vectors 1]
+} {{{a 1 1} {b 1 0} {c 0 1} {d 0 0}} {{a 1 1}}}
+
+# device read for each figure of a vector
+proc read_devices {levels vector} {
+    set found {}
+    dict for {key name} [uskel::sizing::vector_queries $levels $vector] {
+        if {[regexp {^@n\.([a-z0-9]+)\.} $name -> device]} {
+            lappend found $key $device
+        } else {
+            lappend found $key $name
+        }
+    }
+    return $found
+}
+
+test size-vector-2 {conducting and off devices read in each vector} {
+    lmap vector [uskel::sizing::vectors 2] { read_devices 2 $vector }
+} [list \
+    {vtail atail ids_tail xta vds_tail xta vdss_tail xta vnode au vds_on xu1a vdss_on xu1a ids_off xu2a drop xl1a ids_lower_off xl2a} \
+    {vtail btail ids_tail xtb vds_tail xtb vdss_tail xtb vnode bs2 vds_m3 xm3b vdss_m3 xm3b drop xl2b ids_lower_off xl1b} \
+    {vtail ctail ids_tail xtc vds_tail xtc vdss_tail xtc vnode cu vds_on xu2c vdss_on xu2c ids_off xu1c drop xl1c ids_lower_off xl2c} \
+    {vtail dtail ids_tail xtd vds_tail xtd vdss_tail xtd vnode ds2 vds_m3 xm3d vdss_m3 xm3d drop xl2d ids_lower_off xl1d}]
+
+test size-vector-3 {one-level pair sits on the tail node, no lower figures} {
+    read_devices 1 {a 1 1}
+} {vtail atail ids_tail xta vds_tail xta vdss_tail xta vds_on xu1a vdss_on xu1a ids_off xu2a}
+
+set vector_sizes {wpair 10.8 wlower 17.64 wtail 33.52 ltail 1.000 rppd_l 6.54}
+
+test size-vector-4 {stack lines take the inputs of A = 0, B = 1} {
+    lmap line [lrange [uskel::sizing::vector_lines 2 {c 0 1} $vector_sizes] 1 end] { lrange $line 0 3 }
+} {{XRPc vdd coutp vdd} {XRNc vdd coutn vdd} {XU1c coutn lo cu} {XU2c coutp hi cu} {XL1c cu hi ctail} {XL2c cs2 lo ctail} {XM3c coutp hi cs2} {XTc ctail vbn 0}}
+
+test size-vector-5 {stack lines take the inputs of A = 1, B = 0} {
+    lmap line [lrange [uskel::sizing::vector_lines 2 {b 1 0} $vector_sizes] 4 7] { lrange $line 0 3 }
+} {{XU2b boutp lo bu} {XL1b bu lo btail} {XL2b bs2 hi btail} {XM3b boutp hi bs2}}
+
+test size-vector-6 {width groups hold every stack device once} {
+    set groups [uskel::sizing::groups 2]
+    list [llength [dict get $groups pair]] [llength [dict get $groups lower]] \
+        [dict get $groups tail] [dict keys [uskel::sizing::groups 1]]
+} {15 10 {XTa XTb XTc XTd XR} {pair tail}}
+
 # ---- searches, on made-up metrics ---------------------------------------
 
 proc falling {root i} {
@@ -824,6 +871,18 @@ test size-stack-1 {a stack that does not close is refused} -setup {
 } -cleanup {
     set uskel::sizing::wmax $saved
 } -result {error 1 1 {} {}}
+
+test size-reset {a call refused after its searches leaves no search state} -setup {
+    set saved $uskel::sizing::wmax
+    set uskel::sizing::wmax 12.0
+} -body {
+    lassign [run_size {*}$nominal levels 2] status
+    list $status $uskel::sizing::memo $uskel::sizing::applied $uskel::sizing::stacks \
+        $uskel::sizing::pairs $uskel::sizing::session $uskel::sizing::ratio \
+        $uskel::sizing::tail_hint $uskel::sizing::lower_ratio
+} -cleanup {
+    set uskel::sizing::wmax $saved
+} -result {error {} {} {} {} {} 1 0 {}}
 
 # ---- ngspice missing, dying or talking nonsense ------------------------
 

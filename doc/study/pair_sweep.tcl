@@ -154,14 +154,12 @@ proc uskel::study::cells_text {record width} {
 
 # sizing benches at forced widths
 proc uskel::study::sizing_figures {record widths stop} {
-    namespace upvar ::uskel::sizing ratio ratio memo memo applied applied session session
+    namespace upvar ::uskel::sizing ratio ratio session session
     set parameters [uskel::sizing::check_args [concat [dict filter $record key iss swing fanout ltail] levels 1]]
     set ratio [expr {max(1, int(round([dict get $record iss] / [dict get $record iref])))}]
     set wtail [dict get $record wtail]
     set sizes [dict create wpair [lindex $widths 0] wlower 0 wtail $wtail \
         ltail [dict get $record ltail] rppd_l [dict get $record rppd_l]]
-    set memo {}
-    set applied {}
     set result {}
     set session [uskel::sizing::session_open]
     try {
@@ -175,9 +173,7 @@ proc uskel::study::sizing_figures {record widths stop} {
         }
     } finally {
         uskel::sizing::session_close $session
-        set session {}
-        set memo {}
-        set applied {}
+        uskel::sizing::reset
     }
     return $result
 }

@@ -1,0 +1,223 @@
+# ------------------------------------------------------------------
+#  session.tcl  One interactive ngspice session over a pipe
+# ------------------------------------------------------------------
+
+namespace eval uskel::sizing {
+    variable timeout       60
+    variable counter       0
+}
+
+# PATH is searched on every call, so a changed PATH takes effect.
+proc uskel::sizing::find_ngspice {} {
+    if {![info exists ::env(PATH)]} {
+        error "uskel::size: ngspice not found: PATH is not set"
+    }
+    foreach dir [split $::env(PATH) :] {
+        if {$dir eq ""} { set dir . }
+        set exe [file join $dir ngspice]
+        if {[file isfile $exe] && [file executable $exe]} {
+            return $exe
+        }
+    }
+    error "uskel::size: ngspice not found on PATH ($::env(PATH))"
+}
+
+proc uskel::sizing::session_open {} {
+    variable counter
+    set exe [find_ngspice]
+    if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} {
+        error "uskel::size: PDK_ROOT is not set"
+    }
+    set init [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit]
+    if {![file readable $init]} {
+        error "uskel::size: cannot read the kit's $init"
+    }
+
+    # private folder
+    set base /tmp
+    if {[info exists ::env(TMPDIR)] && [file isdirectory $::env(TMPDIR)]
+            && [file writable $::env(TMPDIR)]} {
+        set base $::env(TMPDIR)
+    }
+    while 1 {
+        set dir [file join $base \
+            uskel_size_[pid]_[::tcl::clock::microseconds]_[incr counter]]
+        if {![file exists $dir]} break
+    }
+    file mkdir $dir
+    set session [dict create dir $dir chan "" seq 0 cur ""]
+
+    try {
+        # kit start-up file, one thread
+        set init_channel [open $init r]
+        set text [read $init_channel]
+        close $init_channel
+        set copy_channel [open [file join $dir .spiceinit] w]
+        puts -nonewline $copy_channel $text
+        puts $copy_channel "\nset num_threads=1"
+        close $copy_channel
+
+        # The kit's .spiceinit reads PDK, so it is set while ngspice
+        # starts and restored afterwards.
+        set had_pdk [info exists ::env(PDK)]
+        if {$had_pdk} { set old_pdk $::env(PDK) }
+        set ::env(PDK) ihp-sg13g2
+        set here [pwd]
+        cd $dir
+        try {
+            set chan [open |[list $exe -p 2>@1] r+]
+        } finally {
+            cd $here
+            if {$had_pdk} { set ::env(PDK) $old_pdk } else { unset ::env(PDK) }
+        }
+        fconfigure $chan -blocking 0 -buffering line -translation lf
+        dict set session chan $chan
+    } on error {message options} {
+        catch {file delete -force $dir}
+        return -options $options $message
+    }
+    return $session
+}
+
+proc uskel::sizing::session_close {session} {
+    set chan [dict get $session chan]
+    if {$chan ne ""} {
+        set pids [pid $chan]
+        catch {
+            puts $chan "set noaskquit"
+            puts $chan "quit"
+            flush $chan
+        }
+
+        # two seconds to quit, then kill
+        set start [::tcl::clock::milliseconds]
+        while {[::tcl::clock::milliseconds] - $start < 2000} {
+            if {[catch {read $chan}] || [eof $chan]} break
+            after 10
+        }
+        if {[catch {eof $chan} gone] || !$gone} {
+            foreach id $pids { catch {exec kill $id} }
+        }
+        catch {close $chan}
+    }
+    catch {file delete -force [dict get $session dir]}
+}
+
+# Magic has no clock command, so ::tcl::clock::milliseconds is called
+# directly.
+proc uskel::sizing::read_line {chan deadline} {
+    variable wake
+    while 1 {
+        if {[gets $chan line] >= 0} {
+            return $line
+        }
+        if {[eof $chan]} {
+            error "uskel::size: ngspice ended unexpectedly"
+        }
+        set remaining [expr {$deadline - [::tcl::clock::milliseconds]}]
+        if {$remaining <= 0} {
+            error "uskel::size: ngspice did not answer within the time allowed"
+        }
+        set wake ""
+        fileevent $chan readable [list set [namespace current]::wake readable]
+        set timer [after $remaining [list set [namespace current]::wake timeout]]
+        vwait [namespace current]::wake
+        after cancel $timer
+        fileevent $chan readable {}
+    }
+}
+
+# one exchange with ngspice
+proc uskel::sizing::send {commands} {
+    variable session
+    variable timeout
+    set chan [dict get $session chan]
+    dict incr session seq
+    set sequence [dict get $session seq]
+    set mark "@@uskel_end_$sequence"
+    if {[catch {
+        foreach command $commands {
+            puts $chan $command
+        }
+        puts $chan "echo $mark"
+        flush $chan
+    } message]} {
+        error "uskel::size: ngspice ended unexpectedly (cannot write to it: $message)"
+    }
+
+    # output up to the echoed mark, prompts dropped
+    set deadline [expr {[::tcl::clock::milliseconds] + 1000 * $timeout}]
+    set out {}
+    while 1 {
+        set line [read_line $chan $deadline]
+        if {$line eq $mark || [regexp "^ngspice \\d+ -> $mark\$" $line]} {
+            break
+        }
+        if {[regexp {^ngspice \d+ -> } $line]} {
+            continue
+        }
+        lappend out $line
+    }
+
+    # ngspice goes on after most errors, so its messages are caught here.
+    foreach line $out {
+        if {[regexp -nocase {error|abort|not available|no convergence|too small|cannot|can't|not found|unknown} $line]} {
+            error "uskel::size: ngspice reported \"[string trim $line]\" for: [join $commands {; }]"
+        }
+    }
+    return $out
+}
+
+# "name = value" lines
+proc uskel::sizing::parse_values {lines names} {
+    set found {}
+    foreach line $lines {
+        if {[regexp {^\s*([^\s=]+)\s*=\s*(\S+)} $line -> name value]} {
+            dict set found [string tolower $name] $value
+        }
+    }
+    set result {}
+    foreach name $names {
+        set key [string tolower $name]
+        if {![dict exists $found $key]} {
+            error "uskel::size: ngspice output has no value for $name"
+        }
+        set value [dict get $found $key]
+        if {![string is double -strict $value] || $value != $value || abs($value) > 1e30} {
+            error "uskel::size: cannot parse ngspice value \"$value\" for $name"
+        }
+        dict set result $name $value
+    }
+    return $result
+}
+
+proc uskel::sizing::load_deck {name text} {
+    variable session
+    set file [file join [dict get $session dir] $name.cir]
+    set channel [open $file w]
+    puts -nonewline $channel $text
+    close $channel
+    set out [send [list "source $file"]]
+    if {[lsearch -glob $out "*Circuit: * uskel_size*"] < 0} {
+        error "uskel::size: ngspice did not load $name.cir: [join $out { | }]"
+    }
+    dict set session cur $name
+}
+
+# ngspice numbers the newest circuit 1, so ss (loaded second) is 1 and
+# tt is 2.
+proc uskel::sizing::batch {corner commands} {
+    variable session
+    set switching [expr {[dict get $session cur] ne $corner}]
+    if {$switching} {
+        set commands [linsert $commands 0 "setcirc [dict get {ss 1 tt 2} $corner]"]
+    }
+    set out [send $commands]
+    if {$switching} {
+        if {[lsearch -glob $out "*uskel_size $corner"] < 0} {
+            error "uskel::size: ngspice did not switch to the $corner bench: [join $out { | }]"
+        }
+        dict set session cur $corner
+    }
+    return $out
+}
