@@ -100,11 +100,10 @@ proc uskel::sizing::run {parameters} {
         set wref [ref_width $parameters $wtail]
 
         # load and input charge at tt
-        set_width pair {XBA XBAN} $wpair tt
-        set_width tail {XBT XBTC} $wtail tt
         set simulated [load_check [dict get $derived swing] [dict get $derived rppd_l] \
             [dict get $derived rppd_r]]
-        set cin [input_charge [dict get $derived swing]]
+        set cin [input_charge $parameters [dict merge [dict get $derived sizes] \
+            [dict create wpair $wpair wtail $wtail]]]
         set record [record $parameters $derived [list $wpair $wlower $wtail $wref] \
             $figures $wpair_rule $simulated $cin]
     } finally {

@@ -438,24 +438,18 @@ foreach {name arglist pattern} {
 
 # ---- a second simulation, written here ------------------------------------
 
-# "name = value" pairs that the .control block of DECK prints, run in
-# ngspice with the kit's models, one thread
+# "name = value" pairs that the .control block of a whole deck prints,
+# run in ngspice with the kit's models, one thread
 set spice_runs 0
-proc spice {corner deck} {
+proc spice_text {text} {
     set folder [file join $::scratch spice_[incr ::spice_runs]]
     file mkdir $folder
     file copy [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit] $folder
     set channel [open [file join $folder .spiceinit] a]
     puts $channel "set num_threads=1"
     close $channel
-
-    set libraries [dict get {tt {mos_tt res_typ} ss {mos_ss res_wcs}} $corner]
     set channel [open [file join $folder deck.cir] w]
-    puts $channel "* test_size second simulation"
-    puts $channel ".lib cornerMOSlv.lib [lindex $libraries 0]"
-    puts $channel ".lib cornerRES.lib [lindex $libraries 1]"
-    puts $channel $deck
-    puts $channel ".end"
+    puts -nonewline $channel $text
     close $channel
 
     set here [pwd]
@@ -475,6 +469,14 @@ proc spice {corner deck} {
         }
     }
     return $values
+}
+
+# the same for a deck body at CORNER
+proc spice {corner deck} {
+    set libraries [dict get {tt {mos_tt res_typ} ss {mos_ss res_wcs}} $corner]
+    return [spice_text [join [list "* test_size second simulation" \
+        ".lib cornerMOSlv.lib [lindex $libraries 0]" \
+        ".lib cornerRES.lib [lindex $libraries 1]" $deck ".end"] \n]\n]
 }
 
 proc vdd_of {corner} {
@@ -752,6 +754,114 @@ test size-sim-and2 {M3 margin and lower share of an AND2 stack from the record} 
                          [dict get $second share_c], [dict get $second share_d])}]
     list [expr {abs($least - $m3) < 1e-3}] [near $worst $share 0.005]
 } {1 1}
+
+# ---- input charge against char/cin.tcl -------------------------------
+
+# A pin of a cin.tcl result file, fF
+proc cin_figure {path cell pin} {
+    if {![file isfile $path]} {
+        error "$path is missing"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    foreach line [split $text \n] {
+        if {[llength $line] == 3 && [lindex $line 0] eq $cell && [lindex $line 1] eq $pin} {
+            set value [lindex $line 2]
+            if {![string is double -strict $value] || !($value > 0)} {
+                error "$path: $cell $pin is not a positive number: '$value'"
+            }
+            return $value
+        }
+    }
+    error "$path has no $cell $pin"
+}
+
+# char/cin.tcl on the CDL of make cells, as make writes
+# build/char/cin_schematic_tt.txt
+proc schematic_cin {cell pin} {
+    set netlists {}
+    foreach name [uskel::library::sized_cells] {
+        set path [file join $::root build cdl $name.cdl]
+        if {![file isfile $path]} {
+            error "$path is missing (make cells)"
+        }
+        lappend netlists $path
+    }
+    set out [file join $::scratch cin_schematic_tt.txt]
+    exec tclsh [file join $::root char cin.tcl] -out $out -work [file join $::scratch cin_work] \
+        tt {*}$netlists 2>@1
+    set value [cin_figure $out $cell $pin]
+    file delete -force $out [file join $::scratch cin_work]
+    return $value
+}
+
+proc cin_agrees {sized schematic} {
+    return [expr {abs($sized / $schematic - 1) <= 0.05}]
+}
+
+set schematic_a ""
+test size-cin-schematic {cin_upper within 5% of the buffer's A pin by char/cin.tcl} {
+    set ::schematic_a [schematic_cin uskel_buf_2 A]
+    set sized [expr {[dict get [record_of] cin_upper] * 1e15}]
+    puts "    cin_upper [format %.3f $sized] fF, char/cin.tcl A pin [format %.3f $::schematic_a] fF"
+    cin_agrees $sized $::schematic_a
+} 1
+
+# The charge bench of the nominal record, once at its drawn finger
+# counts and once with one finger for each device.
+proc charge_bench {record fingers} {
+    set parameters {iss 200e-6 swing 0.35 levels 1}
+    set sizes [dict filter $record key wpair wtail ltail rppd_l]
+    set saved $uskel::sizing::ratio
+    set uskel::sizing::ratio 4
+    try {
+        set deck [uskel::sizing::charge_deck $parameters $sizes]
+    } finally {
+        set uskel::sizing::ratio $saved
+    }
+    if {$fingers eq "one"} {
+        set deck [regsub -all {ng=[0-9]+} $deck ng=1]
+    }
+    set control [join {.control "tran 0.5p 1n" "meas tran charge integ i(va) from=0 to=1n"
+        "let cin = abs(charge) / 0.35" "print cin" .endc .end} \n]
+    return [dict get [spice_text [regsub {\.end\n$} $deck $control\n]] cin]
+}
+
+test size-cin-one-finger {one finger per device misses the schematic figure, the drawn counts meet it} {
+    set record [record_of]
+    set drawn [expr {[charge_bench $record drawn] * 1e15}]
+    set one [expr {[charge_bench $record one] * 1e15}]
+    puts "    charge bench: drawn fingers [format %.3f $drawn] fF, one finger [format %.3f $one] fF"
+    list [near $drawn [expr {[dict get $record cin_upper] * 1e15}] 1e-3] \
+        [cin_agrees $drawn $::schematic_a] [cin_agrees $one $::schematic_a]
+} {1 1 0}
+
+test size-cin-limit {5% apart passes, just past it fails, both ways} {
+    list [cin_agrees 10.499 10.0] [cin_agrees 10.501 10.0] \
+        [cin_agrees 9.501 10.0] [cin_agrees 9.499 10.0]
+} {1 0 1 0}
+
+foreach {name text pattern} {
+    missing-pin {uskel_buf_2  A_N   11.404}       {*has no uskel_buf_2 A}
+    garbled     {uskel_buf_2  A     11.4o5}       {*not a positive number*}
+    zero        {uskel_buf_2  A     0}            {*not a positive number*}
+} {
+    test size-cin-read-$name "a $name figure of cin.tcl fails" -setup {
+        set path [file join $scratch cin_$name.txt]
+        set channel [open $path w]
+        puts $channel "# Written by test_size.tcl\n$text"
+        close $channel
+    } -body {
+        cin_figure $path uskel_buf_2 A
+    } -cleanup {
+        file delete $path
+    } -returnCodes error -match glob -result $pattern
+}
+
+test size-cin-read-missing-file {a missing cin.tcl result fails} -body {
+    cin_figure [file join $scratch none.txt] uskel_buf_2 A
+} -returnCodes error -match glob -result {*none.txt is missing}
 
 # ---- hand calculations ------------------------------------------------
 

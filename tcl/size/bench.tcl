@@ -17,8 +17,8 @@ proc uskel::sizing::um {x} {
     return [format %.3fu $x]
 }
 
-proc uskel::sizing::nmos {name d g s w l} {
-    return "$name $d $g $s 0 sg13_lv_nmos w=[um $w] l=[um $l] ng=1"
+proc uskel::sizing::nmos {name d g s w l {ng 1}} {
+    return "$name $d $g $s 0 sg13_lv_nmos w=[um $w] l=[um $l] ng=$ng"
 }
 
 proc uskel::sizing::probe {device quantity} {
@@ -229,23 +229,56 @@ proc uskel::sizing::bench_deck {corner parameters sizes} {
     lappend lines "Igt gt 0 $iss"
 
     if {$corner eq "tt"} {
-        lappend lines "* buffer with this record for the input charge: A rises, A_N falls"
-        lappend lines "Va a 0 PWL(0 $vlo 100p $vlo 150p $vdd)"
-        lappend lines "Van an 0 PWL(0 $vdd 100p $vdd 150p $vlo)"
-        lappend lines "XRY vdd y vdd rppd w=[um $rppd_w] l=[um $load_length]"
-        lappend lines "XRYN vdd yn vdd rppd w=[um $rppd_w] l=[um $load_length]"
-        lappend lines [nmos XBA yn a bt $wpair $lpair]
-        lappend lines [nmos XBAN y an bt $wpair $lpair]
-        lappend lines [nmos XBT bt bvbn 0 $wtail $ltail]
-        lappend lines [nmos XBTC bvbn bvbn 0 $wtail $ltail]
-        lappend lines "Ibcp vdd bvbn $iss"
         lappend lines "* the load resistor alone, the swing across it"
         lappend lines "Vr rp 0 $swing"
         lappend lines "XRC rp 0 vdd rppd w=[um $rppd_w] l=[um $load_length]"
-        lappend nodesets v(bt)=[expr {$vdd - 0.6}] v(bvbn)=0.6 v(y)=$vlo v(yn)=$vdd
     }
     lappend lines "* starting guesses only (they speed up the operating point)"
     lappend lines ".nodeset [join $nodesets]"
+    lappend lines ".end"
+    return [join $lines \n]\n
+}
+
+# The buffer of the final widths for its input charge. Every device
+# takes its drawn finger count on the instance line, because an nf
+# changed by alter leaves the transient gate charge at one finger.
+proc uskel::sizing::charge_deck {parameters sizes} {
+    variable corners
+    variable ratio
+    variable lpair
+    variable rppd_w
+    set conditions [dict get $corners tt]
+    set vdd [dict get $conditions vdd]
+    set vlo [expr {$vdd - [dict get $parameters swing]}]
+    set wpair [dict get $sizes wpair]
+    set wtail [dict get $sizes wtail]
+    set ltail [dict get $sizes ltail]
+    set pair_fingers [uskel::circuit::fingers $wpair pair]
+    set tail_fingers [expr {$ratio * [uskel::circuit::reference_fingers [expr {$wtail / $ratio}]]}]
+    set load "vdd rppd w=[um $rppd_w] l=[um [dict get $sizes rppd_l]]"
+
+    set lines {}
+    lappend lines "* uskel_size charge"
+    lappend lines ".lib cornerMOSlv.lib [dict get $conditions mos]"
+    lappend lines ".lib cornerRES.lib [dict get $conditions res]"
+    lappend lines ".option reltol=1e-6 vntol=1e-8 abstol=1e-14"
+    lappend lines "Vdd vdd 0 $vdd"
+
+    lappend lines "* A rises, A_N falls"
+    lappend lines "Va a 0 PWL(0 $vlo 100p $vlo 150p $vdd)"
+    lappend lines "Van an 0 PWL(0 $vdd 100p $vdd 150p $vlo)"
+
+    lappend lines "* buffer, tail mirrored one to one"
+    lappend lines "XRY vdd y $load"
+    lappend lines "XRYN vdd yn $load"
+    lappend lines [nmos XBA yn a bt $wpair $lpair $pair_fingers]
+    lappend lines [nmos XBAN y an bt $wpair $lpair $pair_fingers]
+    lappend lines [nmos XBT bt bvbn 0 $wtail $ltail $tail_fingers]
+    lappend lines [nmos XBTC bvbn bvbn 0 $wtail $ltail $tail_fingers]
+    lappend lines "Ibcp vdd bvbn [dict get $parameters iss]"
+
+    lappend lines "* starting guesses only"
+    lappend lines ".nodeset v(bt)=[expr {$vdd - 0.6}] v(bvbn)=0.6 v(y)=$vlo v(yn)=$vdd"
     lappend lines ".end"
     return [join $lines \n]\n
 }
@@ -256,7 +289,7 @@ proc uskel::sizing::bench_deck {corner parameters sizes} {
 # draws, with as/ad/ps/pd from the kit's formula for that count. Narrow
 # fingers move gm by 6% to 25% and the tail's V_DSAT by some 10%, so one
 # wide finger would not do. The reference XR gets a tail over ratio.
-proc uskel::sizing::set_width {role devices w {where {tt ss}}} {
+proc uskel::sizing::set_width {role devices w} {
     variable wmin
     variable z1
     variable z2
@@ -296,7 +329,7 @@ proc uskel::sizing::set_width {role devices w {where {tt ss}}} {
             lappend commands "alter $instance\[$name\] = $value"
         }
     }
-    foreach corner $where {
+    foreach corner {tt ss} {
         batch $corner $commands
     }
 }

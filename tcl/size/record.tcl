@@ -84,12 +84,12 @@ proc uskel::sizing::final_check {parameters levels wpair wlower wtail} {
 
 # ---- input charge --------------------------------------------------
 
-# schematic input charge over one swing
-proc uskel::sizing::input_charge {swing} {
-    set out [batch tt [list "destroy all" "tran 0.5p 1n" \
-        "meas tran charge integ i(va) from=0 to=1n"]]
+# schematic input charge of the buffer over one swing
+proc uskel::sizing::input_charge {parameters sizes} {
+    load_deck charge [charge_deck $parameters $sizes]
+    set out [batch charge [list "tran 0.5p 1n" "meas tran charge integ i(va) from=0 to=1n"]]
     set charge [dict get [parse_values $out charge] charge]
-    set cin [expr {abs($charge) / $swing}]
+    set cin [expr {abs($charge) / [dict get $parameters swing]}]
     if {!($cin > 1e-16 && $cin < 1e-11)} {
         error "uskel::size: implausible input capacitance $cin F from the charge $charge C"
     }

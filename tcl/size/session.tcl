@@ -45,7 +45,7 @@ proc uskel::sizing::session_open {} {
         if {![file exists $dir]} break
     }
     file mkdir $dir
-    set session [dict create dir $dir chan "" seq 0 cur ""]
+    set session [dict create dir $dir chan "" seq 0 cur "" loaded {}]
 
     try {
         # kit start-up file, one thread
@@ -201,23 +201,29 @@ proc uskel::sizing::load_deck {name text} {
     if {[lsearch -glob $out "*Circuit: * uskel_size*"] < 0} {
         error "uskel::size: ngspice did not load $name.cir: [join $out { | }]"
     }
+    dict lappend session loaded $name
     dict set session cur $name
 }
 
-# ngspice numbers the newest circuit 1, so ss (loaded second) is 1 and
-# tt is 2.
-proc uskel::sizing::batch {corner commands} {
+# ngspice numbers the newest circuit 1, so a bench loaded before N
+# others is number N + 1.
+proc uskel::sizing::batch {name commands} {
     variable session
-    set switching [expr {[dict get $session cur] ne $corner}]
+    set switching [expr {[dict get $session cur] ne $name}]
     if {$switching} {
-        set commands [linsert $commands 0 "setcirc [dict get {ss 1 tt 2} $corner]"]
+        set loaded [dict get $session loaded]
+        set position [lsearch -exact $loaded $name]
+        if {$position < 0} {
+            error "uskel::size: no $name bench is loaded"
+        }
+        set commands [linsert $commands 0 "setcirc [expr {[llength $loaded] - $position}]"]
     }
     set out [send $commands]
     if {$switching} {
-        if {[lsearch -glob $out "*uskel_size $corner"] < 0} {
-            error "uskel::size: ngspice did not switch to the $corner bench: [join $out { | }]"
+        if {[lsearch -glob $out "*uskel_size $name"] < 0} {
+            error "uskel::size: ngspice did not switch to the $name bench: [join $out { | }]"
         }
-        dict set session cur $corner
+        dict set session cur $name
     }
     return $out
 }
