@@ -15,7 +15,11 @@ namespace eval uskel::cin {
     variable bias_step    0.1
     variable ac_hertz     1e6
     variable charge_match 0.05
-    variable timeout_s    600
+
+    # Counts that end a run: ngspice's own iteration limits (its
+    # defaults) and accepted time points of the transient.
+    variable iterations   {itl1 100 itl2 50 itl4 10}
+    variable step_limit   20000
     variable number_pattern {^[+-]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][+-]?[0-9]+)?$}
 }
 
@@ -200,10 +204,12 @@ proc uskel::cin::case_label {cell case} {
 # ---- decks --------------------------------------------------------
 
 proc uskel::cin::deck_head {title corner files} {
+    variable iterations
     set lines [list \
         "* $title" \
         ".lib cornerMOSlv.lib [dict get $corner mos]" \
-        ".lib cornerRES.lib [dict get $corner res]"]
+        ".lib cornerRES.lib [dict get $corner res]" \
+        ".option [join [lmap {name count} $iterations {string cat $name = $count}]]"]
     foreach path $files {
         lappend lines ".include \"$path\""
     }
@@ -251,6 +257,14 @@ proc uskel::cin::charge_measures {label source {order up}} {
 
 # One instance per case, each with its own sources. Charges are read
 # from vp<N> and vn<N> (the stepping pair) or vb<N> (VBN).
+# A transient held to step_limit points. ngspice reports the stop at
+# the last point even when the run ends there, so the stop is set one
+# point past the limit.
+proc uskel::cin::transient {analysis} {
+    variable step_limit
+    return [list "stop after [expr {$step_limit + 1}]" $analysis]
+}
+
 proc uskel::cin::cell_deck {cell corner files cases} {
     variable stop_ns
     variable bias_step
@@ -332,7 +346,7 @@ proc uskel::cin::cell_deck {cell corner files cases} {
     lappend lines \
         "" \
         ".control" \
-        "tran 1p ${stop_ns}n" \
+        {*}[transient "tran 1p ${stop_ns}n"] \
         "meas tran vbn_fixture find v(vbn_fix) at=0.1n" \
         "echo \"result vbn_fixture \$&vbn_fixture\"" \
         {*}$measures \
@@ -363,9 +377,11 @@ proc uskel::cin::bias_deck {corner files} {
 
 # ---- ngspice ------------------------------------------------------
 
-# one batch run in a fresh folder
+# One batch run in a fresh folder. ngspice ends on its own counts, and
+# a run that reaches one fails here.
 proc uskel::cin::run_deck {folder name text {files {}}} {
-    variable timeout_s
+    variable iterations
+    variable step_limit
     global env
     if {![info exists env(PDK_ROOT)]} {
         error "PDK_ROOT is not set"
@@ -374,8 +390,8 @@ proc uskel::cin::run_deck {folder name text {files {}}} {
     if {![file readable $init]} {
         error "the kit's .spiceinit is missing at $init"
     }
-    if {[auto_execok ngspice] eq "" || [auto_execok timeout] eq ""} {
-        error "ngspice or timeout is not on PATH"
+    if {[auto_execok ngspice] eq ""} {
+        error "ngspice is not on PATH"
     }
 
     file delete -force $folder
@@ -394,11 +410,22 @@ proc uskel::cin::run_deck {folder name text {files {}}} {
     set log [file join $folder $name.log]
     set here [pwd]
     cd $folder
-    set failed [catch {exec timeout $timeout_s ngspice -b $name.sp >& $name.log} message]
+    set failed [catch {exec ngspice -b $name.sp >& $name.log} message]
     cd $here
     set channel [open $log r]
     set output [read $channel]
     close $channel
+    foreach line [split $output \n] {
+        if {[regexp -nocase {condition met: stop} $line]} {
+            error "the transient of [file join $folder $name.sp] needs more than\
+                $step_limit time points (step_limit), see $log"
+        }
+        if {[regexp -nocase {iteration limit|no convergence|timestep too small} $line]} {
+            set limits [join [lmap {key count} $iterations {string cat "$key $count"}] ", "]
+            error "ngspice reached its iteration limits ($limits) on\
+                [file join $folder $name.sp]: \"[string trim $line]\", see $log"
+        }
+    }
     if {$failed} {
         error "ngspice failed on [file join $folder $name.sp] ($message), see $log"
     }

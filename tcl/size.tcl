@@ -81,7 +81,7 @@ proc uskel::sizing::run {parameters} {
     variable pairs
     variable pair_segments
     variable session
-    try {
+    set failed [catch {
         set derived [setup $parameters]
         set levels [dict get $derived levels]
         set session [session_open]
@@ -106,11 +106,19 @@ proc uskel::sizing::run {parameters} {
             [dict create wpair $wpair wtail $wtail]]]
         set record [record $parameters $derived [list $wpair $wlower $wtail $wref] \
             $figures $wpair_rule $simulated $cin]
-    } finally {
-        if {$session ne ""} {
-            session_close $session
-        }
-        reset
+    } message options]
+
+    # A failed close is reported only when the run itself went well.
+    set closing 0
+    if {$session ne ""} {
+        set closing [catch {session_close $session} close_message]
+    }
+    reset
+    if {$failed} {
+        return -options $options $message
+    }
+    if {$closing} {
+        error $close_message
     }
     return $record
 }

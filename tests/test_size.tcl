@@ -1043,6 +1043,174 @@ done}
     set env(PATH) $old_path
 } -match glob -result {*cannot parse ngspice value "1.2.3e-4x"*}
 
+# ---- counts that end a run ------------------------------------------
+
+# A fake ngspice that echoes markers, prints N lines for "flood N",
+# prints an ngspice failure for "op", and at quit runs QUIT.
+proc counting_ngspice {quit} {
+    fake_ngspice [string map [list @QUIT@ $quit] {set -f
+while IFS= read -r line; do
+  case "$line" in
+    "flood "*) seq 1 "${line#flood }" ;;
+    "echo "*) printf '%s\n' "${line#echo }" ;;
+    op) echo "doAnalyses: iteration limit reached"; echo "run simulation(s) aborted" ;;
+    quit) @QUIT@ ;;
+  esac
+done}]
+}
+
+# an exchange with the fake as {ok LINES} or {error MESSAGE}, and the
+# outcome of closing its session
+proc fake_exchange {quit commands} {
+    counting_ngspice $quit
+    set old_path $::env(PATH)
+    set ::env(PATH) $::fake_bin:$old_path
+    try {
+        set uskel::sizing::session [uskel::sizing::session_open]
+    } finally {
+        set ::env(PATH) $old_path
+    }
+    set status [catch {uskel::sizing::send $commands} result]
+    set closed [catch {uskel::sizing::session_close $uskel::sizing::session} message]
+    uskel::sizing::reset
+    return [list [expr {$status ? "error" : "ok"}] $result [expr {$closed ? $message : "closed"}]]
+}
+
+test size-count-lines-inside {line_limit lines before the end marker are read} {
+    lassign [fake_exchange {exit 0} [list "flood $uskel::sizing::line_limit"]] status lines closed
+    list $status [llength $lines] [lindex $lines end] $closed
+} [list ok $uskel::sizing::line_limit $uskel::sizing::line_limit closed]
+
+test size-count-lines-past {one line more than line_limit fails} {
+    lassign [fake_exchange {exit 0} [list "flood [expr {$uskel::sizing::line_limit + 1}]"]] status message
+    list $status [string match "*more than $uskel::sizing::line_limit lines (line_limit)*" $message]
+} {error 1}
+
+test size-count-no-marker {an ngspice that ends without the end marker fails} {
+    lassign [fake_exchange {exit 0} {"flood 3" quit}] status message
+    list $status [string match "*ended after 3 lines, before the end marker (line_limit*" $message]
+} {error 1}
+
+test size-count-quit-inside {quit_reads lines after quit are read} {
+    lindex [fake_exchange "seq 1 $uskel::sizing::quit_reads; exit 0" {"flood 1"}] 2
+} closed
+
+test size-count-quit-past {one line more than quit_reads after quit fails} {
+    lindex [fake_exchange "seq 1 [expr {$uskel::sizing::quit_reads + 1}]; exit 0" {"flood 1"}] 2
+} "uskel::size: ngspice printed more than $uskel::sizing::quit_reads lines after quit (quit_reads) and was ended"
+
+test size-count-quit-never {an ngspice that talks on after quit is ended} {
+    string match "*more than $uskel::sizing::quit_reads lines after quit*" \
+        [lindex [fake_exchange {yes} {"flood 1"}] 2]
+} 1
+
+test size-count-iterations {an iteration limit reached names ngspice's limits} {
+    lassign [fake_exchange {exit 0} {op}] status message
+    list $status [string match "*reached its iteration limits (itl1 100, itl2 50, itl4 10)*iteration limit reached*" $message]
+} {error 1}
+
+test size-count-options {both benches and the charge bench carry the limits} {
+    set parameters [uskel::sizing::check_args $nominal]
+    set sizes {wpair 7.28 wlower 0 wtail 29.52 ltail 1.000 rppd_l 6.540}
+    lmap deck [list [uskel::sizing::bench_deck tt $parameters $sizes] \
+                    [uskel::sizing::bench_deck ss $parameters $sizes] \
+                    [uskel::sizing::charge_deck $parameters $sizes]] {
+        regexp -line {^\.option .*itl1=100 itl2=50 itl4=10$} $deck
+    }
+} {1 1 1}
+
+# time points the charge transient of the nominal record needs
+proc charge_points {record} {
+    set parameters {iss 200e-6 swing 0.35 levels 1}
+    set saved $uskel::sizing::ratio
+    set uskel::sizing::ratio 4
+    try {
+        set deck [uskel::sizing::charge_deck $parameters [dict filter $record key wpair wtail ltail rppd_l]]
+    } finally {
+        set uskel::sizing::ratio $saved
+    }
+    set control [join {.control "tran 0.5p 1n" "let points = length(time)" "print points" .endc .end} \n]
+    return [expr {int([dict get [spice_text [regsub {\.end\n$} $deck $control\n]] points])}]
+}
+
+# input_charge of the nominal record on a real session at STEPS
+proc charge_at {record steps} {
+    set saved $uskel::sizing::step_limit
+    set uskel::sizing::step_limit $steps
+    set uskel::sizing::ratio 4
+    set uskel::sizing::session [uskel::sizing::session_open]
+    try {
+        set status [catch {uskel::sizing::input_charge {iss 200e-6 swing 0.35 levels 1} \
+            [dict filter $record key wpair wtail ltail rppd_l]} result]
+    } finally {
+        uskel::sizing::session_close $uskel::sizing::session
+        uskel::sizing::reset
+        set uskel::sizing::step_limit $saved
+    }
+    return [list $status $result]
+}
+
+test size-count-steps {a charge transient of step_limit points passes, one point fewer fails} {
+    set record [record_of]
+    set points [charge_points $record]
+    lassign [charge_at $record $points] inside value
+    lassign [charge_at $record [expr {$points - 1}]] past message
+    puts "    charge transient: $points time points, step_limit $uskel::sizing::step_limit"
+    list $inside [near $value [dict get $record cin_upper] 1e-4] $past \
+        [string match "*needs more than [expr {$points - 1}] time points (step_limit)*" $message] \
+        [expr {$points < $uskel::sizing::step_limit}]
+} {0 1 1 1 1}
+
+# ---- counts of char/cin.tcl --------------------------------------------
+
+namespace eval uskel::char {}
+source [file join $root char cin.tcl]
+
+set rc_deck [join {"* cin.tcl count case" "V1 a 0 PWL(0 0 1n 1)" "R1 a b 1k" "C1 b 0 1p"} \n]
+
+# run_deck of cin.tcl on the RC deck held to STEPS time points
+proc rc_run {steps} {
+    set saved $uskel::cin::step_limit
+    set uskel::cin::step_limit $steps
+    try {
+        set text [join [concat [list $::rc_deck .control] [uskel::cin::transient "tran 1p 2n"] \
+            {"let points = length(time)" "echo \"result points $&points\"" .endc .end}] \n]
+        set status [catch {uskel::cin::run_deck [file join $::scratch cin_rc] rc $text} result]
+    } finally {
+        set uskel::cin::step_limit $saved
+        file delete -force [file join $::scratch cin_rc]
+    }
+    if {$status} {
+        return [list error $result]
+    }
+    return [list ok [dict get [uskel::cin::parse_results $result points] points]]
+}
+
+test size-cin-count-steps {cin.tcl: step_limit points pass, one point fewer fails} {
+    lassign [rc_run $uskel::cin::step_limit] status points
+    set points [expr {int($points)}]
+    lassign [rc_run $points] inside
+    lassign [rc_run [expr {$points - 1}]] past message
+    list $status $inside $past \
+        [string match "*needs more than [expr {$points - 1}] time points (step_limit)*" $message]
+} {ok ok error 1}
+
+test size-cin-count-iterations {cin.tcl: an iteration limit reached names ngspice's limits} -setup {
+    fake_ngspice {echo "doAnalyses: iteration limit reached"; echo "run simulation(s) aborted"; exit 1}
+    set old_path $env(PATH)
+    set env(PATH) $fake_bin:$old_path
+} -body {
+    uskel::cin::run_deck [file join $scratch cin_fake] fake "* fake\n.end\n"
+} -cleanup {
+    set env(PATH) $old_path
+    file delete -force [file join $scratch cin_fake]
+} -returnCodes error -match glob -result {ngspice reached its iteration limits (itl1 100, itl2 50, itl4 10) on *iteration limit reached*}
+
+test size-cin-count-options {cin.tcl decks carry ngspice's limits and the step stop} {
+    set head [uskel::cin::deck_head x {mos mos_tt res res_typ temperature 27 vdd 1.2} {}]
+    list [lsearch -inline $head .option*] [uskel::cin::transient "tran 1p 5.5n"]
+} [list ".option itl1=100 itl2=50 itl4=10" [list "stop after [expr {$uskel::cin::step_limit + 1}]" "tran 1p 5.5n"]]
+
 test size-clean {no temporary folder is left behind} {
     leftovers
 } {}

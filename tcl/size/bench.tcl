@@ -188,7 +188,7 @@ proc uskel::sizing::bench_deck {corner parameters sizes} {
     lappend lines "* uskel_size $corner"
     lappend lines ".lib cornerMOSlv.lib [dict get $conditions mos]"
     lappend lines ".lib cornerRES.lib [dict get $conditions res]"
-    lappend lines ".option reltol=1e-6 vntol=1e-8 abstol=1e-14"
+    lappend lines ".option reltol=1e-6 vntol=1e-8 abstol=1e-14 [limit_options]"
     lappend lines "Vdd vdd 0 $vdd"
     lappend lines "Vhi hi 0 $vdd"
     lappend lines "Vlo lo 0 $vlo"
@@ -261,7 +261,7 @@ proc uskel::sizing::charge_deck {parameters sizes} {
     lappend lines "* uskel_size charge"
     lappend lines ".lib cornerMOSlv.lib [dict get $conditions mos]"
     lappend lines ".lib cornerRES.lib [dict get $conditions res]"
-    lappend lines ".option reltol=1e-6 vntol=1e-8 abstol=1e-14"
+    lappend lines ".option reltol=1e-6 vntol=1e-8 abstol=1e-14 [limit_options]"
     lappend lines "Vdd vdd 0 $vdd"
 
     lappend lines "* A rises, A_N falls"

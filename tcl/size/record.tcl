@@ -86,8 +86,13 @@ proc uskel::sizing::final_check {parameters levels wpair wlower wtail} {
 
 # schematic input charge of the buffer over one swing
 proc uskel::sizing::input_charge {parameters sizes} {
+    variable step_limit
     load_deck charge [charge_deck $parameters $sizes]
-    set out [batch charge [list "tran 0.5p 1n" "meas tran charge integ i(va) from=0 to=1n"]]
+
+    # ngspice reports the stop at the last point even when the run ends
+    # there, so the stop is set one point past the limit.
+    set out [batch charge [list "stop after [expr {$step_limit + 1}]" "tran 0.5p 1n" \
+        "meas tran charge integ i(va) from=0 to=1n"]]
     set charge [dict get [parse_values $out charge] charge]
     set cin [expr {abs($charge) / [dict get $parameters swing]}]
     if {!($cin > 1e-16 && $cin < 1e-11)} {

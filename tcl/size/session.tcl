@@ -3,7 +3,14 @@
 # ------------------------------------------------------------------
 
 namespace eval uskel::sizing {
-    variable timeout       60
+    # Counts that end a run: ngspice's own iteration limits (its
+    # defaults), accepted time points of a transient, lines read before
+    # an end marker and lines read after quit.
+    variable iterations    {itl1 100 itl2 50 itl4 10}
+    variable step_limit    10000
+    variable line_limit    20000
+    variable quit_reads    50
+
     variable counter       0
 }
 
@@ -70,7 +77,7 @@ proc uskel::sizing::session_open {} {
             cd $here
             if {$had_pdk} { set ::env(PDK) $old_pdk } else { unset ::env(PDK) }
         }
-        fconfigure $chan -blocking 0 -buffering line -translation lf
+        fconfigure $chan -buffering line -translation lf
         dict set session chan $chan
     } on error {message options} {
         catch {file delete -force $dir}
@@ -79,8 +86,12 @@ proc uskel::sizing::session_open {} {
     return $session
 }
 
+# The reads after quit are counted, so an ngspice that goes on talking
+# is ended by its process id.
 proc uskel::sizing::session_close {session} {
+    variable quit_reads
     set chan [dict get $session chan]
+    set message ""
     if {$chan ne ""} {
         set pids [pid $chan]
         catch {
@@ -88,49 +99,36 @@ proc uskel::sizing::session_close {session} {
             puts $chan "quit"
             flush $chan
         }
-
-        # two seconds to quit, then kill
-        set start [::tcl::clock::milliseconds]
-        while {[::tcl::clock::milliseconds] - $start < 2000} {
-            if {[catch {read $chan}] || [eof $chan]} break
-            after 10
-        }
-        if {[catch {eof $chan} gone] || !$gone} {
-            foreach id $pids { catch {exec kill $id} }
+        set reads 0
+        while {![catch {gets $chan line} length] && $length >= 0} {
+            if {[incr reads] > $quit_reads} {
+                set message "uskel::size: ngspice printed more than $quit_reads lines\
+                    after quit (quit_reads) and was ended"
+                foreach id $pids { catch {exec kill $id} }
+                break
+            }
         }
         catch {close $chan}
     }
     catch {file delete -force [dict get $session dir]}
-}
-
-# Magic has no clock command, so ::tcl::clock::milliseconds is called
-# directly.
-proc uskel::sizing::read_line {chan deadline} {
-    variable wake
-    while 1 {
-        if {[gets $chan line] >= 0} {
-            return $line
-        }
-        if {[eof $chan]} {
-            error "uskel::size: ngspice ended unexpectedly"
-        }
-        set remaining [expr {$deadline - [::tcl::clock::milliseconds]}]
-        if {$remaining <= 0} {
-            error "uskel::size: ngspice did not answer within the time allowed"
-        }
-        set wake ""
-        fileevent $chan readable [list set [namespace current]::wake readable]
-        set timer [after $remaining [list set [namespace current]::wake timeout]]
-        vwait [namespace current]::wake
-        after cancel $timer
-        fileevent $chan readable {}
+    if {$message ne ""} {
+        error $message
     }
 }
 
-# one exchange with ngspice
+# iteration limits as an option line
+proc uskel::sizing::limit_options {} {
+    variable iterations
+    return [join [lmap {name count} $iterations {string cat $name = $count}]]
+}
+
+# One exchange with ngspice. Reads block, because ngspice ends every
+# command, and the lines before the end marker are counted.
 proc uskel::sizing::send {commands} {
     variable session
-    variable timeout
+    variable line_limit
+    variable step_limit
+    variable iterations
     set chan [dict get $session chan]
     dict incr session seq
     set sequence [dict get $session seq]
@@ -146,12 +144,19 @@ proc uskel::sizing::send {commands} {
     }
 
     # output up to the echoed mark, prompts dropped
-    set deadline [expr {[::tcl::clock::milliseconds] + 1000 * $timeout}]
     set out {}
+    set count 0
     while 1 {
-        set line [read_line $chan $deadline]
+        if {[catch {gets $chan line} length] || $length < 0} {
+            error "uskel::size: ngspice ended after $count lines, before the end marker\
+                (line_limit $line_limit), for: [join $commands {; }]"
+        }
         if {$line eq $mark || [regexp "^ngspice \\d+ -> $mark\$" $line]} {
             break
+        }
+        if {[incr count] > $line_limit} {
+            error "uskel::size: ngspice printed more than $line_limit lines (line_limit)\
+                without the end marker, for: [join $commands {; }]"
         }
         if {[regexp {^ngspice \d+ -> } $line]} {
             continue
@@ -161,7 +166,16 @@ proc uskel::sizing::send {commands} {
 
     # ngspice goes on after most errors, so its messages are caught here.
     foreach line $out {
-        if {[regexp -nocase {error|abort|not available|no convergence|too small|cannot|can't|not found|unknown} $line]} {
+        if {[regexp -nocase {condition met: stop} $line]} {
+            error "uskel::size: the transient needs more than $step_limit time points (step_limit)\
+                for: [join $commands {; }]"
+        }
+        if {[regexp -nocase {iteration limit|no convergence|timestep too small} $line]} {
+            set limits [join [lmap {name count} $iterations {string cat "$name $count"}] ", "]
+            error "uskel::size: ngspice reached its iteration limits ($limits):\
+                \"[string trim $line]\" for: [join $commands {; }]"
+        }
+        if {[regexp -nocase {error|abort|not available|too small|cannot|can't|not found|unknown} $line]} {
             error "uskel::size: ngspice reported \"[string trim $line]\" for: [join $commands {; }]"
         }
     }
