@@ -120,140 +120,37 @@ set two {levels 2 wtail 30.1 wref 7.5 lref 1.0 stack_margin_ss_120 0.0}
 
 # ---- datasheet ----------------------------------------------------
 
-# SPICE lines of PATH with continuations joined and comments dropped
-proc spice_lines {path} {
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    set lines {}
-    foreach line [split $text \n] {
-        regsub {;.*$} $line "" line
-        set line [string trim $line]
-        if {$line eq "" || [string index $line 0] eq "*"} {
-            continue
-        }
-        if {[string index $line 0] eq "+" && [llength $lines]} {
-            lset lines end "[lindex $lines end] [string range $line 1 end]"
-        } else {
-            lappend lines $line
-        }
+# ohm of one rppd at res_typ, 27 C by bench/rppd.py, the reader of the
+# kit's model, width and length in um
+proc kit_rppd_ohms {width length} {
+    set python python3
+    if {[info exists ::env(PYTHON_EXE)] && $::env(PYTHON_EXE) ne ""} {
+        set python $::env(PYTHON_EXE)
     }
-    return $lines
-}
-
-proc assignments {line} {
-    set values {}
-    foreach {- name value} [regexp -all -inline {(\w+)\s*=\s*(\S+)} $line] {
-        dict set values [string tolower $name] $value
+    set ohms [exec $python [file join $::root bench rppd.py] resistance --res typ --temp 27 \
+        --width [expr {$width * 1e-6}] --length [expr {$length * 1e-6}]]
+    if {![string is double -strict $ohms] || !($ohms > 0)} {
+        error "bench/rppd.py printed '$ohms'"
     }
-    return $values
-}
-
-proc kit_number {values key where} {
-    if {![dict exists $values $key]} {
-        error "$where: no $key"
-    }
-    set value [dict get $values $key]
-    if {![string is double -strict $value]} {
-        error "$where: $key = $value is not a number"
-    }
-    return $value
-}
-
-proc kit_form {values key pattern where} {
-    if {![dict exists $values $key]} {
-        error "$where: no $key"
-    }
-    if {![regexp -nocase -- $pattern [dict get $values $key] -> match]} {
-        error "$where: $key = [dict get $values $key] is not of the form $pattern"
-    }
-    return $match
-}
-
-# sheet resistance of a resistor corner in cornerRES.lib
-proc kit_sheet {path corner} {
-    set inside 0
-    foreach line [spice_lines $path] {
-        set words [string tolower $line]
-        if {[lindex $words 0] eq ".lib" && [lindex $words 1] eq $corner} {
-            set inside 1
-        } elseif {$inside && [lindex $words 0] eq ".endl"} {
-            break
-        } elseif {$inside && [lindex $words 0] eq ".param" && [dict exists [assignments $line] rsh_rppd]} {
-            return [kit_number [assignments $line] rsh_rppd "$path $corner"]
-        }
-    }
-    error "$path: no rsh_rppd in library $corner"
-}
-
-# Width terms, end resistance and contact counts of subckt rppd in
-# resistors_mod.lib. The card gives no tnom, so r3_cmc takes 27 C and the
-# temperature terms vanish at 27 C. A tnom in the card is refused.
-proc kit_rppd {path} {
-    set inside 0
-    set subckt {}
-    set instance {}
-    set model {}
-    foreach line [spice_lines $path] {
-        set words [string tolower $line]
-        if {[lindex $words 0] eq ".subckt" && [lindex $words 1] eq "rppd"} {
-            set inside 1
-        } elseif {!$inside} {
-            continue
-        } elseif {[lindex $words 0] eq ".ends"} {
-            break
-        } elseif {[lindex $words 0] eq ".param"} {
-            set subckt [dict merge $subckt [assignments $line]]
-        } elseif {[string index [lindex $words 0] 0] eq "n"} {
-            set instance [assignments $line]
-        } elseif {[lindex $words 0] eq ".model" && [lindex $words 1] eq "res_rppd"} {
-            set model [assignments $line]
-        }
-    }
-    if {!$inside || $instance eq {} || $model eq {}} {
-        error "$path: no subckt rppd with its instance and model res_rppd"
-    }
-    set where "$path: rppd"
-    kit_form $subckt b {^(0)$} $where
-    kit_form $subckt postsim {^(0)$} $where
-    kit_form $subckt leff {^(\(b\+1\)\*l\+.*\*b)$} $where
-    kit_form $subckt rz {^(rzspec/w)(-\(postsim>0\).*)?$} $where
-    kit_form $instance l {^(leff)$} $where
-    kit_form $instance w {^(weff)$} $where
-    kit_form $model rsh {^(rsh_rppd)$} $where
-    kit_form $model rc {^(rz)$} $where
-    if {[dict exists $model tnom]} {
-        error "$where: tnom is not read here"
-    }
-    return [dict create \
-        width_bias [kit_form $subckt weff {^w\+([0-9.eE+-]+)$} $where] \
-        end_resistance [kit_number $subckt rzspec $where] \
-        contacts_one [kit_number $instance c1 $where] \
-        contacts_two [kit_number $instance c2 $where] \
-        narrowing [expr {[kit_number $model xw $where] * 1e-6}]]
-}
-
-# ohm of one rppd body and its two ends, width and length in um
-proc kit_rppd_ohms {card sheet width length} {
-    set width [expr {$width * 1e-6}]
-    set length [expr {$length * 1e-6}]
-    set body [expr {$sheet * $length
-        / ($width + [dict get $card width_bias] + [dict get $card narrowing])}]
-    set ends [expr {[dict get $card end_resistance] / $width
-        * (1.0 / [dict get $card contacts_one] + 1.0 / [dict get $card contacts_two])}]
-    return [expr {$body + $ends}]
+    return $ohms
 }
 
 ::tcltest::test datasheet-1 {drawn load within 1% of the kit's rppd at tt, 27 C} -body {
-    set models [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models]
-    set card [kit_rppd [file join $models resistors_mod.lib]]
-    set sheet [kit_sheet [file join $models cornerRES.lib] res_typ]
     set sized [uskel::record::read [file join $root tests cases size uskel_buf_2.dict]]
-    set kit [kit_rppd_ohms $card $sheet [dict get $sized rppd_w] [dict get $sized rppd_l]]
+    set kit [kit_rppd_ohms [dict get $sized rppd_w] [dict get $sized rppd_l]]
     set drawn [lindex [uskel::views::datasheet_row [uskel::circuit::uskel_buf_2 $sized] 16.80] 5]
     puts "    R_L datasheet $drawn ohm, kit [format %.1f $kit] ohm"
     expr {abs($drawn / $kit - 1) <= 0.01}
 } -result 1
+
+::tcltest::test datasheet-2 {a kit without the rppd model fails} -setup {
+    set old_root $::env(PDK_ROOT)
+    set ::env(PDK_ROOT) [file join $root tests cases nokit]
+} -body {
+    kit_rppd_ohms 1.0 6.54
+} -cleanup {
+    set ::env(PDK_ROOT) $old_root
+} -returnCodes error -match glob -result {rppd: *nokit*}
 
 # ---- summary ------------------------------------------------------
 

@@ -863,6 +863,60 @@ test size-cin-read-missing-file {a missing cin.tcl result fails} -body {
     cin_figure [file join $scratch none.txt] uskel_buf_2 A
 } -returnCodes error -match glob -result {*none.txt is missing}
 
+# ---- the load, by bench/rppd.py ----------------------------------------
+
+test size-rppd-round {length and resistance of bench/rppd.py invert each other} {
+    lmap {ohms width} {1750 1.0 7000 1.0 350 2.0} {
+        near [uskel::sizing::rppd_res [uskel::sizing::rppd_length $ohms $width] $width] $ohms 1e-9
+    }
+} {1 1 1}
+
+test size-rppd-record {the drive-2 load is 6.540 um and 1750.2 ohm} {
+    set length [uskel::sizing::snap [uskel::sizing::rppd_length 1750.0 1.0] near]
+    list $length [format %.1f [uskel::sizing::rppd_res $length 1.0]]
+} {6.540 1750.2}
+
+test size-rppd-ends {just above the two contact ends has a length, just below fails} {
+    set ends [uskel::sizing::rppd_res 0 1.0]
+    set above [uskel::sizing::rppd_length [expr {$ends * 1.001}] 1.0]
+    set below [catch {uskel::sizing::rppd_length [expr {$ends * 0.999}] 1.0} message]
+    list [expr {$above > 0 && $above < 0.01}] $below [string match {*not more than the two contact ends*} $message]
+} {1 1 1}
+
+proc with_python {script body} {
+    set path [file join $::scratch fake_python]
+    set channel [open $path w]
+    puts $channel "#!/bin/sh\n$script"
+    close $channel
+    file attributes $path -permissions 0755
+    set had [info exists ::env(PYTHON_EXE)]
+    if {$had} { set old $::env(PYTHON_EXE) }
+    set ::env(PYTHON_EXE) $path
+    try {
+        return [uplevel 1 $body]
+    } finally {
+        if {$had} { set ::env(PYTHON_EXE) $old } else { unset ::env(PYTHON_EXE) }
+        file delete $path
+    }
+}
+
+test size-rppd-garbled {a garbled figure of bench/rppd.py fails} -body {
+    with_python {echo 1750.2x} { uskel::sizing::rppd_res 6.54 1.0 }
+} -returnCodes error -match glob -result {*printed '1750.2x', not a positive number}
+
+test size-rppd-exit {an exit status of 1 fails with the reader's message} -body {
+    with_python {echo "rppd: no model" >&2; exit 1} { uskel::sizing::rppd_length 1750 1.0 }
+} -returnCodes error -match glob -result {*rppd.py length * failed: rppd: no model}
+
+test size-rppd-nokit {a kit without the rppd model fails} -setup {
+    set old_root $env(PDK_ROOT)
+    set env(PDK_ROOT) [file join $scratch nokit]
+} -body {
+    uskel::sizing::rppd_res 6.54 1.0
+} -cleanup {
+    set env(PDK_ROOT) $old_root
+} -returnCodes error -match glob -result {*failed: rppd: *nokit*}
+
 # ---- hand calculations ------------------------------------------------
 
 # Tail, square law Id = k'/2 (W/L) Vov^2 with V_DSAT = a * Vov. k' and a

@@ -6,40 +6,45 @@ namespace eval uskel::sizing {
     # wire load of one fanout, F
     variable wire_cap      2e-15
 
-    # rppd at res_typ
-    variable rppd_rsh      260.0
-    variable rppd_dw       0.006
-    variable rppd_xw       0.006
-    variable rppd_rend     35.0
+    # reader of the kit's rppd model, and the simulated load's tolerance
+    variable rppd_script   [file join [file dirname [file dirname [file dirname \
+                               [file normalize [info script]]]]] bench rppd.py]
     variable rppd_tol      0.002
 }
 
 # ---- load ---------------------------------------------------------
 
-# rppd length and resistance
-# The subcircuit widens the body by rppd_dw and the res_rppd model by
-# rppd_xw again, so both count.
-proc uskel::sizing::rppd_length {r w} {
-    variable rppd_rsh
-    variable rppd_dw
-    variable rppd_xw
-    variable rppd_rend
-    set body [expr {$r - 2.0 * $rppd_rend / $w}]
-    if {$body <= 0} {
-        error "rppd: $r ohm is less than the two contact ends at w = $w um"
+# One figure of bench/rppd.py, the reader of the kit's rppd model, at
+# res_typ and 27 C. Arguments and result are in SI units.
+proc uskel::sizing::rppd_model {what args} {
+    variable rppd_script
+    set python python3
+    if {[info exists ::env(PYTHON_EXE)] && $::env(PYTHON_EXE) ne ""} {
+        set python $::env(PYTHON_EXE)
     }
-    return [expr {$body * ($w + $rppd_dw + $rppd_xw) / $rppd_rsh}]
+    set command [list $python $rppd_script $what --res typ --temp 27 {*}$args]
+    if {[catch {exec {*}$command 2>@1} output]} {
+        regsub {\n?child process exited abnormally$} $output "" output
+        error "uskel::size: [join $command] failed: [string trim $output]"
+    }
+    set value [string trim $output]
+    if {![string is double -strict $value] || !($value > 0) || $value > 1e30} {
+        error "uskel::size: [join $command] printed '$value', not a positive number"
+    }
+    return $value
 }
 
+# rppd length in um for R ohm at width W um
+proc uskel::sizing::rppd_length {r w} {
+    return [expr {1e6 * [rppd_model length --width [expr {$w * 1e-6}] --ohms $r]}]
+}
+
+# rppd resistance in ohm of length L um at width W um
 proc uskel::sizing::rppd_res {l w} {
-    variable rppd_rsh
-    variable rppd_dw
-    variable rppd_xw
-    variable rppd_rend
-    return [expr {$rppd_rsh * $l / ($w + $rppd_dw + $rppd_xw) + 2.0 * $rppd_rend / $w}]
+    return [rppd_model resistance --width [expr {$w * 1e-6}] --length [expr {$l * 1e-6}]]
 }
 
-# simulated load against the model formula
+# simulated load against the kit's model read by bench/rppd.py
 proc uskel::sizing::load_check {swing rppd_l rppd_r} {
     variable rppd_w
     variable rppd_tol
@@ -52,7 +57,7 @@ proc uskel::sizing::load_check {swing rppd_l rppd_r} {
     if {abs($simulated / $rppd_r - 1) > $rppd_tol} {
         error "uskel::size: rppd w $rppd_w um l $rppd_l um simulates to\
             [format %.1f $simulated] ohm at tt, 27 C, against [format %.1f $rppd_r] ohm\
-            from the model formula (more than [expr {100 * $rppd_tol}]% apart)"
+            from bench/rppd.py (more than [expr {100 * $rppd_tol}]% apart)"
     }
     return $simulated
 }
