@@ -82,6 +82,23 @@ test size-worst-6 {a garbled value is refused} -body {
     uskel::sizing::worst max {a 1 b x}
 } -returnCodes error -match glob -result {*not a number*}
 
+# the worst over the vectors of one point, as measure keeps it
+proc kept {sense values} {
+    set figures {}
+    foreach value $values {
+        uskel::sizing::worst_into figures $sense margin $value
+    }
+    dict get $figures margin
+}
+
+test size-worst-into-1 {least over vectors, both orders} {
+    list [kept min {0.06 0.05}] [kept min {0.05 0.06}] [kept min {0.07 -0.01 0.03 0.02}]
+} {0.05 0.05 -0.01}
+
+test size-worst-into-2 {largest over vectors, both orders} {
+    list [kept max {0.019 0.021}] [kept max {0.021 0.019}] [kept max {0.01 0.02 0.04 0.03}]
+} {0.021 0.021 0.04}
+
 # ---- ngspice output parsing -------------------------------------------
 
 test size-parse-1 {a value is read} {
@@ -1217,7 +1234,6 @@ test size-count-steps {a charge transient of step_limit points passes, one point
 
 # ---- counts of char/cin.tcl --------------------------------------------
 
-namespace eval uskel::char {}
 source [file join $root char cin.tcl]
 
 set rc_deck [join {"* cin.tcl count case" "V1 a 0 PWL(0 0 1n 1)" "R1 a b 1k" "C1 b 0 1p"} \n]
