@@ -82,6 +82,23 @@ test size-worst-6 {a garbled value is refused} -body {
     uskel::sizing::worst max {a 1 b x}
 } -returnCodes error -match glob -result {*not a number*}
 
+# the worst over the vectors of one point, as measure keeps it
+proc kept {sense values} {
+    set figures {}
+    foreach value $values {
+        uskel::sizing::worst_into figures $sense margin $value
+    }
+    dict get $figures margin
+}
+
+test size-worst-into-1 {least over vectors, both orders} {
+    list [kept min {0.06 0.05}] [kept min {0.05 0.06}] [kept min {0.07 -0.01 0.03 0.02}]
+} {0.05 0.05 -0.01}
+
+test size-worst-into-2 {largest over vectors, both orders} {
+    list [kept max {0.019 0.021}] [kept max {0.021 0.019}] [kept max {0.01 0.02 0.04 0.03}]
+} {0.021 0.021 0.04}
+
 # ---- ngspice output parsing -------------------------------------------
 
 test size-parse-1 {a value is read} {
@@ -166,6 +183,53 @@ test size-segments {widths are grouped by finger count} {
     list [uskel::sizing::segments {1.2 1.8 2.0 2.5 4.0} whole] \
         [uskel::sizing::segments {} whole]
 } {{{0 1} {2 3} {4 4}} {}}
+
+# ---- input vectors of the benches ---------------------------------------
+
+test size-vector-1 {four vectors of A and B at two levels, one at one level} {
+    list [uskel::sizing::vectors 2] [uskel::sizing::vectors 1]
+} {{{a 1 1} {b 1 0} {c 0 1} {d 0 0}} {{a 1 1}}}
+
+# device read for each figure of a vector
+proc read_devices {levels vector} {
+    set found {}
+    dict for {key name} [uskel::sizing::vector_queries $levels $vector] {
+        if {[regexp {^@n\.([a-z0-9]+)\.} $name -> device]} {
+            lappend found $key $device
+        } else {
+            lappend found $key $name
+        }
+    }
+    return $found
+}
+
+test size-vector-2 {conducting and off devices read in each vector} {
+    lmap vector [uskel::sizing::vectors 2] { read_devices 2 $vector }
+} [list \
+    {vtail atail ids_tail xta vds_tail xta vdss_tail xta vnode au vds_on xu1a vdss_on xu1a ids_off xu2a drop xl1a ids_lower_off xl2a} \
+    {vtail btail ids_tail xtb vds_tail xtb vdss_tail xtb vnode bs2 vds_m3 xm3b vdss_m3 xm3b drop xl2b ids_lower_off xl1b} \
+    {vtail ctail ids_tail xtc vds_tail xtc vdss_tail xtc vnode cu vds_on xu2c vdss_on xu2c ids_off xu1c drop xl1c ids_lower_off xl2c} \
+    {vtail dtail ids_tail xtd vds_tail xtd vdss_tail xtd vnode ds2 vds_m3 xm3d vdss_m3 xm3d drop xl2d ids_lower_off xl1d}]
+
+test size-vector-3 {one-level pair sits on the tail node, no lower figures} {
+    read_devices 1 {a 1 1}
+} {vtail atail ids_tail xta vds_tail xta vdss_tail xta vds_on xu1a vdss_on xu1a ids_off xu2a}
+
+set vector_sizes {wpair 10.8 wlower 17.64 wtail 33.52 ltail 1.000 rppd_l 6.54}
+
+test size-vector-4 {stack lines take the inputs of A = 0, B = 1} {
+    lmap line [lrange [uskel::sizing::vector_lines 2 {c 0 1} $vector_sizes] 1 end] { lrange $line 0 3 }
+} {{XRPc vdd coutp vdd} {XRNc vdd coutn vdd} {XU1c coutn lo cu} {XU2c coutp hi cu} {XL1c cu hi ctail} {XL2c cs2 lo ctail} {XM3c coutp hi cs2} {XTc ctail vbn 0}}
+
+test size-vector-5 {stack lines take the inputs of A = 1, B = 0} {
+    lmap line [lrange [uskel::sizing::vector_lines 2 {b 1 0} $vector_sizes] 4 7] { lrange $line 0 3 }
+} {{XU2b boutp lo bu} {XL1b bu lo btail} {XL2b bs2 hi btail} {XM3b boutp hi bs2}}
+
+test size-vector-6 {width groups hold every stack device once} {
+    set groups [uskel::sizing::groups 2]
+    list [llength [dict get $groups pair]] [llength [dict get $groups lower]] \
+        [dict get $groups tail] [dict keys [uskel::sizing::groups 1]]
+} {15 10 {XTa XTb XTc XTd XR} {pair tail}}
 
 # ---- searches, on made-up metrics ---------------------------------------
 
@@ -391,24 +455,18 @@ foreach {name arglist pattern} {
 
 # ---- a second simulation, written here ------------------------------------
 
-# "name = value" pairs that the .control block of DECK prints, run in
-# ngspice with the kit's models, one thread
+# "name = value" pairs that the .control block of a whole deck prints,
+# run in ngspice with the kit's models, one thread
 set spice_runs 0
-proc spice {corner deck} {
+proc spice_text {text} {
     set folder [file join $::scratch spice_[incr ::spice_runs]]
     file mkdir $folder
     file copy [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit] $folder
     set channel [open [file join $folder .spiceinit] a]
     puts $channel "set num_threads=1"
     close $channel
-
-    set libraries [dict get {tt {mos_tt res_typ} ss {mos_ss res_wcs}} $corner]
     set channel [open [file join $folder deck.cir] w]
-    puts $channel "* test_size second simulation"
-    puts $channel ".lib cornerMOSlv.lib [lindex $libraries 0]"
-    puts $channel ".lib cornerRES.lib [lindex $libraries 1]"
-    puts $channel $deck
-    puts $channel ".end"
+    puts -nonewline $channel $text
     close $channel
 
     set here [pwd]
@@ -428,6 +486,14 @@ proc spice {corner deck} {
         }
     }
     return $values
+}
+
+# the same for a deck body at CORNER
+proc spice {corner deck} {
+    set libraries [dict get {tt {mos_tt res_typ} ss {mos_ss res_wcs}} $corner]
+    return [spice_text [join [list "* test_size second simulation" \
+        ".lib cornerMOSlv.lib [lindex $libraries 0]" \
+        ".lib cornerRES.lib [lindex $libraries 1]" $deck ".end"] \n]\n]
 }
 
 proc vdd_of {corner} {
@@ -706,6 +772,168 @@ test size-sim-and2 {M3 margin and lower share of an AND2 stack from the record} 
     list [expr {abs($least - $m3) < 1e-3}] [near $worst $share 0.005]
 } {1 1}
 
+# ---- input charge against char/cin.tcl -------------------------------
+
+# A pin of a cin.tcl result file, fF
+proc cin_figure {path cell pin} {
+    if {![file isfile $path]} {
+        error "$path is missing"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    foreach line [split $text \n] {
+        if {[llength $line] == 3 && [lindex $line 0] eq $cell && [lindex $line 1] eq $pin} {
+            set value [lindex $line 2]
+            if {![string is double -strict $value] || !($value > 0)} {
+                error "$path: $cell $pin is not a positive number: '$value'"
+            }
+            return $value
+        }
+    }
+    error "$path has no $cell $pin"
+}
+
+# char/cin.tcl on the CDL of make cells, as make writes
+# build/char/cin_schematic_tt.txt
+proc schematic_cin {cell pin} {
+    set netlists {}
+    foreach name [uskel::library::sized_cells] {
+        set path [file join $::root build cdl $name.cdl]
+        if {![file isfile $path]} {
+            error "$path is missing (make cells)"
+        }
+        lappend netlists $path
+    }
+    set out [file join $::scratch cin_schematic_tt.txt]
+    exec tclsh [file join $::root char cin.tcl] -out $out -work [file join $::scratch cin_work] \
+        tt {*}$netlists 2>@1
+    set value [cin_figure $out $cell $pin]
+    file delete -force $out [file join $::scratch cin_work]
+    return $value
+}
+
+proc cin_agrees {sized schematic} {
+    return [expr {abs($sized / $schematic - 1) <= 0.05}]
+}
+
+set schematic_a ""
+test size-cin-schematic {cin_upper within 5% of the buffer's A pin by char/cin.tcl} {
+    set ::schematic_a [schematic_cin uskel_buf_2 A]
+    set sized [expr {[dict get [record_of] cin_upper] * 1e15}]
+    puts "    cin_upper [format %.3f $sized] fF, char/cin.tcl A pin [format %.3f $::schematic_a] fF"
+    cin_agrees $sized $::schematic_a
+} 1
+
+# The charge bench of the nominal record, once at its drawn finger
+# counts and once with one finger for each device.
+proc charge_bench {record fingers} {
+    set parameters {iss 200e-6 swing 0.35 levels 1}
+    set sizes [dict filter $record key wpair wtail ltail rppd_l]
+    set saved $uskel::sizing::ratio
+    set uskel::sizing::ratio 4
+    try {
+        set deck [uskel::sizing::charge_deck $parameters $sizes]
+    } finally {
+        set uskel::sizing::ratio $saved
+    }
+    if {$fingers eq "one"} {
+        set deck [regsub -all {ng=[0-9]+} $deck ng=1]
+    }
+    set control [join {.control "tran 0.5p 1n" "meas tran charge integ i(va) from=0 to=1n"
+        "let cin = abs(charge) / 0.35" "print cin" .endc .end} \n]
+    return [dict get [spice_text [regsub {\.end\n$} $deck $control\n]] cin]
+}
+
+test size-cin-one-finger {one finger per device misses the schematic figure, the drawn counts meet it} {
+    set record [record_of]
+    set drawn [expr {[charge_bench $record drawn] * 1e15}]
+    set one [expr {[charge_bench $record one] * 1e15}]
+    puts "    charge bench: drawn fingers [format %.3f $drawn] fF, one finger [format %.3f $one] fF"
+    list [near $drawn [expr {[dict get $record cin_upper] * 1e15}] 1e-3] \
+        [cin_agrees $drawn $::schematic_a] [cin_agrees $one $::schematic_a]
+} {1 1 0}
+
+test size-cin-limit {5% apart passes, just past it fails, both ways} {
+    list [cin_agrees 10.499 10.0] [cin_agrees 10.501 10.0] \
+        [cin_agrees 9.501 10.0] [cin_agrees 9.499 10.0]
+} {1 0 1 0}
+
+foreach {name text pattern} {
+    missing-pin {uskel_buf_2  A_N   11.404}       {*has no uskel_buf_2 A}
+    garbled     {uskel_buf_2  A     11.4o5}       {*not a positive number*}
+    zero        {uskel_buf_2  A     0}            {*not a positive number*}
+} {
+    test size-cin-read-$name "a $name figure of cin.tcl fails" -setup {
+        set path [file join $scratch cin_$name.txt]
+        set channel [open $path w]
+        puts $channel "# Written by test_size.tcl\n$text"
+        close $channel
+    } -body {
+        cin_figure $path uskel_buf_2 A
+    } -cleanup {
+        file delete $path
+    } -returnCodes error -match glob -result $pattern
+}
+
+test size-cin-read-missing-file {a missing cin.tcl result fails} -body {
+    cin_figure [file join $scratch none.txt] uskel_buf_2 A
+} -returnCodes error -match glob -result {*none.txt is missing}
+
+# ---- the load, by bench/rppd.py ----------------------------------------
+
+test size-rppd-round {length and resistance of bench/rppd.py invert each other} {
+    lmap {ohms width} {1750 1.0 7000 1.0 350 2.0} {
+        near [uskel::sizing::rppd_res [uskel::sizing::rppd_length $ohms $width] $width] $ohms 1e-9
+    }
+} {1 1 1}
+
+test size-rppd-record {the drive-2 load is 6.540 um and 1750.2 ohm} {
+    set length [uskel::sizing::snap [uskel::sizing::rppd_length 1750.0 1.0] near]
+    list $length [format %.1f [uskel::sizing::rppd_res $length 1.0]]
+} {6.540 1750.2}
+
+test size-rppd-ends {just above the two contact ends has a length, just below fails} {
+    set ends [uskel::sizing::rppd_res 0 1.0]
+    set above [uskel::sizing::rppd_length [expr {$ends * 1.001}] 1.0]
+    set below [catch {uskel::sizing::rppd_length [expr {$ends * 0.999}] 1.0} message]
+    list [expr {$above > 0 && $above < 0.01}] $below [string match {*not more than the two contact ends*} $message]
+} {1 1 1}
+
+proc with_python {script body} {
+    set path [file join $::scratch fake_python]
+    set channel [open $path w]
+    puts $channel "#!/bin/sh\n$script"
+    close $channel
+    file attributes $path -permissions 0755
+    set had [info exists ::env(PYTHON_EXE)]
+    if {$had} { set old $::env(PYTHON_EXE) }
+    set ::env(PYTHON_EXE) $path
+    try {
+        return [uplevel 1 $body]
+    } finally {
+        if {$had} { set ::env(PYTHON_EXE) $old } else { unset ::env(PYTHON_EXE) }
+        file delete $path
+    }
+}
+
+test size-rppd-garbled {a garbled figure of bench/rppd.py fails} -body {
+    with_python {echo 1750.2x} { uskel::sizing::rppd_res 6.54 1.0 }
+} -returnCodes error -match glob -result {*printed '1750.2x', not a positive number}
+
+test size-rppd-exit {an exit status of 1 fails with the reader's message} -body {
+    with_python {echo "rppd: no model" >&2; exit 1} { uskel::sizing::rppd_length 1750 1.0 }
+} -returnCodes error -match glob -result {*rppd.py length * failed: rppd: no model}
+
+test size-rppd-nokit {a kit without the rppd model fails} -setup {
+    set old_root $env(PDK_ROOT)
+    set env(PDK_ROOT) [file join $scratch nokit]
+} -body {
+    uskel::sizing::rppd_res 6.54 1.0
+} -cleanup {
+    set env(PDK_ROOT) $old_root
+} -returnCodes error -match glob -result {*failed: rppd: *nokit*}
+
 # ---- hand calculations ------------------------------------------------
 
 # Tail, square law Id = k'/2 (W/L) Vov^2 with V_DSAT = a * Vov. k' and a
@@ -825,6 +1053,18 @@ test size-stack-1 {a stack that does not close is refused} -setup {
     set uskel::sizing::wmax $saved
 } -result {error 1 1 {} {}}
 
+test size-reset {a call refused after its searches leaves no search state} -setup {
+    set saved $uskel::sizing::wmax
+    set uskel::sizing::wmax 12.0
+} -body {
+    lassign [run_size {*}$nominal levels 2] status
+    list $status $uskel::sizing::memo $uskel::sizing::applied $uskel::sizing::stacks \
+        $uskel::sizing::pairs $uskel::sizing::session $uskel::sizing::ratio \
+        $uskel::sizing::tail_hint $uskel::sizing::lower_ratio
+} -cleanup {
+    set uskel::sizing::wmax $saved
+} -result {error {} {} {} {} {} 1 0 {}}
+
 # ---- ngspice missing, dying or talking nonsense ------------------------
 
 test size-ngspice-missing {PATH without ngspice fails} -setup {
@@ -873,6 +1113,173 @@ done}
 } -cleanup {
     set env(PATH) $old_path
 } -match glob -result {*cannot parse ngspice value "1.2.3e-4x"*}
+
+# ---- counts that end a run ------------------------------------------
+
+# A fake ngspice that echoes markers, prints N lines for "flood N",
+# prints an ngspice failure for "op", and at quit runs QUIT.
+proc counting_ngspice {quit} {
+    fake_ngspice [string map [list @QUIT@ $quit] {set -f
+while IFS= read -r line; do
+  case "$line" in
+    "flood "*) seq 1 "${line#flood }" ;;
+    "echo "*) printf '%s\n' "${line#echo }" ;;
+    op) echo "doAnalyses: iteration limit reached"; echo "run simulation(s) aborted" ;;
+    quit) @QUIT@ ;;
+  esac
+done}]
+}
+
+# an exchange with the fake as {ok LINES} or {error MESSAGE}, and the
+# outcome of closing its session
+proc fake_exchange {quit commands} {
+    counting_ngspice $quit
+    set old_path $::env(PATH)
+    set ::env(PATH) $::fake_bin:$old_path
+    try {
+        set uskel::sizing::session [uskel::sizing::session_open]
+    } finally {
+        set ::env(PATH) $old_path
+    }
+    set status [catch {uskel::sizing::send $commands} result]
+    set closed [catch {uskel::sizing::session_close $uskel::sizing::session} message]
+    uskel::sizing::reset
+    return [list [expr {$status ? "error" : "ok"}] $result [expr {$closed ? $message : "closed"}]]
+}
+
+test size-count-lines-inside {line_limit lines before the end marker are read} {
+    lassign [fake_exchange {exit 0} [list "flood $uskel::sizing::line_limit"]] status lines closed
+    list $status [llength $lines] [lindex $lines end] $closed
+} [list ok $uskel::sizing::line_limit $uskel::sizing::line_limit closed]
+
+test size-count-lines-past {one line more than line_limit fails} {
+    lassign [fake_exchange {exit 0} [list "flood [expr {$uskel::sizing::line_limit + 1}]"]] status message
+    list $status [string match "*more than $uskel::sizing::line_limit lines (line_limit)*" $message]
+} {error 1}
+
+test size-count-no-marker {an ngspice that ends without the end marker fails} {
+    lassign [fake_exchange {exit 0} {"flood 3" quit}] status message
+    list $status [string match "*ended after 3 lines, before the end marker (line_limit*" $message]
+} {error 1}
+
+test size-count-quit-inside {quit_reads lines after quit are read} {
+    lindex [fake_exchange "seq 1 $uskel::sizing::quit_reads; exit 0" {"flood 1"}] 2
+} closed
+
+test size-count-quit-past {one line more than quit_reads after quit fails} {
+    lindex [fake_exchange "seq 1 [expr {$uskel::sizing::quit_reads + 1}]; exit 0" {"flood 1"}] 2
+} "uskel::size: ngspice printed more than $uskel::sizing::quit_reads lines after quit (quit_reads) and was ended"
+
+test size-count-quit-never {an ngspice that talks on after quit is ended} {
+    string match "*more than $uskel::sizing::quit_reads lines after quit*" \
+        [lindex [fake_exchange {yes} {"flood 1"}] 2]
+} 1
+
+test size-count-iterations {an iteration limit reached names ngspice's limits} {
+    lassign [fake_exchange {exit 0} {op}] status message
+    list $status [string match "*reached its iteration limits (itl1 100, itl2 50, itl4 10)*iteration limit reached*" $message]
+} {error 1}
+
+test size-count-options {both benches and the charge bench carry the limits} {
+    set parameters [uskel::sizing::check_args $nominal]
+    set sizes {wpair 7.28 wlower 0 wtail 29.52 ltail 1.000 rppd_l 6.540}
+    lmap deck [list [uskel::sizing::bench_deck tt $parameters $sizes] \
+                    [uskel::sizing::bench_deck ss $parameters $sizes] \
+                    [uskel::sizing::charge_deck $parameters $sizes]] {
+        regexp -line {^\.option .*itl1=100 itl2=50 itl4=10$} $deck
+    }
+} {1 1 1}
+
+# time points the charge transient of the nominal record needs
+proc charge_points {record} {
+    set parameters {iss 200e-6 swing 0.35 levels 1}
+    set saved $uskel::sizing::ratio
+    set uskel::sizing::ratio 4
+    try {
+        set deck [uskel::sizing::charge_deck $parameters [dict filter $record key wpair wtail ltail rppd_l]]
+    } finally {
+        set uskel::sizing::ratio $saved
+    }
+    set control [join {.control "tran 0.5p 1n" "let points = length(time)" "print points" .endc .end} \n]
+    return [expr {int([dict get [spice_text [regsub {\.end\n$} $deck $control\n]] points])}]
+}
+
+# input_charge of the nominal record on a real session at STEPS
+proc charge_at {record steps} {
+    set saved $uskel::sizing::step_limit
+    set uskel::sizing::step_limit $steps
+    set uskel::sizing::ratio 4
+    set uskel::sizing::session [uskel::sizing::session_open]
+    try {
+        set status [catch {uskel::sizing::input_charge {iss 200e-6 swing 0.35 levels 1} \
+            [dict filter $record key wpair wtail ltail rppd_l]} result]
+    } finally {
+        uskel::sizing::session_close $uskel::sizing::session
+        uskel::sizing::reset
+        set uskel::sizing::step_limit $saved
+    }
+    return [list $status $result]
+}
+
+test size-count-steps {a charge transient of step_limit points passes, one point fewer fails} {
+    set record [record_of]
+    set points [charge_points $record]
+    lassign [charge_at $record $points] inside value
+    lassign [charge_at $record [expr {$points - 1}]] past message
+    puts "    charge transient: $points time points, step_limit $uskel::sizing::step_limit"
+    list $inside [near $value [dict get $record cin_upper] 1e-4] $past \
+        [string match "*needs more than [expr {$points - 1}] time points (step_limit)*" $message] \
+        [expr {$points < $uskel::sizing::step_limit}]
+} {0 1 1 1 1}
+
+# ---- counts of char/cin.tcl --------------------------------------------
+
+source [file join $root char cin.tcl]
+
+set rc_deck [join {"* cin.tcl count case" "V1 a 0 PWL(0 0 1n 1)" "R1 a b 1k" "C1 b 0 1p"} \n]
+
+# run_deck of cin.tcl on the RC deck held to STEPS time points
+proc rc_run {steps} {
+    set saved $uskel::cin::step_limit
+    set uskel::cin::step_limit $steps
+    try {
+        set text [join [concat [list $::rc_deck .control] [uskel::cin::transient "tran 1p 2n"] \
+            {"let points = length(time)" "echo \"result points $&points\"" .endc .end}] \n]
+        set status [catch {uskel::cin::run_deck [file join $::scratch cin_rc] rc $text} result]
+    } finally {
+        set uskel::cin::step_limit $saved
+        file delete -force [file join $::scratch cin_rc]
+    }
+    if {$status} {
+        return [list error $result]
+    }
+    return [list ok [dict get [uskel::cin::parse_results $result points] points]]
+}
+
+test size-cin-count-steps {cin.tcl: step_limit points pass, one point fewer fails} {
+    lassign [rc_run $uskel::cin::step_limit] status points
+    set points [expr {int($points)}]
+    lassign [rc_run $points] inside
+    lassign [rc_run [expr {$points - 1}]] past message
+    list $status $inside $past \
+        [string match "*needs more than [expr {$points - 1}] time points (step_limit)*" $message]
+} {ok ok error 1}
+
+test size-cin-count-iterations {cin.tcl: an iteration limit reached names ngspice's limits} -setup {
+    fake_ngspice {echo "doAnalyses: iteration limit reached"; echo "run simulation(s) aborted"; exit 1}
+    set old_path $env(PATH)
+    set env(PATH) $fake_bin:$old_path
+} -body {
+    uskel::cin::run_deck [file join $scratch cin_fake] fake "* fake\n.end\n"
+} -cleanup {
+    set env(PATH) $old_path
+    file delete -force [file join $scratch cin_fake]
+} -returnCodes error -match glob -result {ngspice reached its iteration limits (itl1 100, itl2 50, itl4 10) on *iteration limit reached*}
+
+test size-cin-count-options {cin.tcl decks carry ngspice's limits and the step stop} {
+    set head [uskel::cin::deck_head x {mos mos_tt res res_typ temperature 27 vdd 1.2} {}]
+    list [lsearch -inline $head .option*] [uskel::cin::transient "tran 1p 5.5n"]
+} [list ".option itl1=100 itl2=50 itl4=10" [list "stop after [expr {$uskel::cin::step_limit + 1}]" "tran 1p 5.5n"]]
 
 test size-clean {no temporary folder is left behind} {
     leftovers
