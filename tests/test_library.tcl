@@ -271,10 +271,10 @@ proc cell_record {own_tail other_tail} {
 }
 
 ::tcltest::test cell-1 {the wider two-level tail is drawn} -body {
-    set record [cell_record 29.52 33.28]
+    set record [cell_record 29.52 33.52]
     list [dict get $record wtail] [dict get $record wtail_own] [dict get $record tail_stack] \
         [dict get $record wref] [dict get $record cell]
-} -result {33.28 29.52 2 8.320 uskel_buf_2}
+} -result {33.52 29.52 2 8.380 uskel_buf_2}
 
 ::tcltest::test cell-2 {the wider own tail is kept} -body {
     set record [cell_record 33.28 29.52]

@@ -172,7 +172,7 @@ proc fake_tools {{code 1}} {
     set kit [file join $::tmp kit ihp-sg13g2 libs.tech ngspice]
     file mkdir $kit [file join $::tmp bin]
     write_case kit/ihp-sg13g2/libs.tech/ngspice/.spiceinit "* kit init\n"
-    foreach tool {ngspice timeout} {
+    foreach tool {ngspice} {
         set path [write_case bin/$tool "#!/bin/sh\nexit $code\n"]
         file attributes $path -permissions 0755
     }

@@ -295,7 +295,7 @@ test sizes-1 {the committed records give the pair and tail that circuit.tcl draw
     set sizes [sizes_of $one_path $two_path]
     list [drawn MSW1] [drawn MT] [list [format %.2f [dict get $sizes wb]] [dict get $sizes ngb]] \
         [list [format %.2f [dict get $sizes wt]] [dict get $sizes ngt]]
-} -result {{7.28 8} {33.28 8} {7.28 8} {33.28 8}}
+} -result {{7.28 8} {33.52 8} {7.28 8} {33.52 8}}
 
 test sizes-2 {a missing or garbled record fails} -body {
     list [fails {sizes_of [file join $scratch none.dict] $two_path} "sizing record *none.dict is missing"] \
