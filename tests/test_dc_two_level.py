@@ -8,6 +8,7 @@ import importlib.util
 import io
 import re
 import shutil
+import subprocess
 import sys
 import tempfile
 from pathlib import Path
@@ -419,14 +420,15 @@ def probed_swing_error(folder, vectors=("a0b0", "a1b0", "a0b1", "a1b1")):
     return max(errors)
 
 
-def planted(name, old, new):
-    """A copy of dc_figures.py with one line changed, loaded as a module of its own."""
-    text = (ROOT / "bench" / "dc_figures.py").read_text()
-    assert text.count(old) == 1, f"{old!r} is in dc_figures.py {text.count(old)} times"
-    folder = Path(tempfile.mkdtemp(prefix=f"{name}_", dir=WORK)) / "bench"
-    folder.mkdir()
-    path = folder / "dc_figures.py"
-    path.write_text(text.replace(old, new))
+def planted(name):
+    """A copy of dc_figures.py with the test bug tests/faults/NAME.patch, as a module of its own."""
+    folder = Path(tempfile.mkdtemp(prefix=f"{name}_", dir=WORK))
+    (folder / "bench").mkdir()
+    shutil.copy(ROOT / "bench" / "dc_figures.py", folder / "bench" / "dc_figures.py")
+    done = subprocess.run(["patch", "-p1", "--quiet", "-i", str(ROOT / "tests" / "faults" / f"{name}.patch")],
+                          cwd=folder, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    assert done.returncode == 0, f"{name}.patch does not apply: {done.stdout.strip()}"
+    path = folder / "bench" / "dc_figures.py"
     spec = importlib.util.spec_from_file_location(f"dc_figures_{name}", path)
     module = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(module)
@@ -434,12 +436,11 @@ def planted(name, old, new):
 
 
 def doubled_load():
-    return planted("doubled", "self.loads = {output: sum(", "self.loads = {output: 2 * sum(")
+    return planted("dc_figures_load_doubled")
 
 
 def swapped_load():
-    # Y_N's load is read for Y and the other way round.
-    return planted("swapped", "(cell.loads[low] * iss)", "(cell.loads[high] * iss)")
+    return planted("dc_figures_load_swapped")
 
 
 def lengthened_run(length):
