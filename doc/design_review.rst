@@ -367,7 +367,7 @@ One reader who had seen only the architecture plan, the locked limits and the ch
      - signoff ``lvs``
    * - 30
      - Any edit of the table reruns sizing
-     - Kept. The two stacks take about 32 s together, most of it the two-level stack, because the searches start at the narrowest drawn widths (Uskel plan changes, section 7)
+     - Kept. The two stacks take about 32 s together in ``make sizes``, most of it the two-level stack, because the searches start at the narrowest drawn widths (Uskel plan changes, section 7)
      - none
 
 7. Fresh review of the two-level cells

@@ -160,7 +160,7 @@ The cells are listed once, in ``tcl/library.tcl``, with the signal swing, the re
 
 Sizing is a make step of its own, one tclsh and one ngspice thread for each stack. ``tclsh tcl/record.tcl stack stack_200u_1`` runs ``uskel::size`` for one level and writes ``build/size/stack_200u_1.dict``, and ``stack_200u_2`` does the same for two levels. ``tclsh tcl/record.tcl cell CELL`` joins a cell's own stack with the tail of the other into ``build/size/CELL.dict``. Magic's build draws from that file, the CDL is written from the same circuit description, the Liberty writer takes its swing from the records, and ``doc/sizing_table.tcl`` writes the datasheet's sizing table. Nothing is sized inside Magic. A record is a Tcl dict, one key and value a line, below comment lines that name the command which wrote it.
 
-The sizing code is split by step under ``tcl/size/``: the ngspice session, the bench deck, the rules and their judgement, the searches and the record, with ``tcl/size.tcl`` as the one entry point. The two-level bench builds its four input vectors from one table. Every search starts at the narrowest drawn width and finds the answer itself, so no starting width is taken from an earlier result. That makes the two-level stack take about 28 s where it took about 11 s, and the records are byte for byte those of the earlier code. The input capacitance of a record, ``cin_upper``, is the charge into a buffer's input pin over the swing with every device at its drawn finger count, 11.38 fF at drive 2 against 11.40 fF from ``char/cin.tcl`` on the schematic (``tests/test_size.tcl``). The earlier bench changed the finger count of a one-finger device and read 15.17 fF, because the transient gate charge stayed that of one wide finger. Every ngspice run of the sizing and of ``char/cin.tcl`` is bounded by counts: ngspice's iteration limits (itl1, itl2 and itl4 at their defaults), a stop after 10,000 time steps in the sizing's charge transient and 20,000 in ``char/cin.tcl``, and at most 20,000 lines read from the session before its end marker.
+The sizing code is split by step under ``tcl/size/``: the ngspice session, the bench deck, the rules and their judgement, the searches and the record, with ``tcl/size.tcl`` as the one entry point. The two-level bench builds its four input vectors from one table. Every search starts at the narrowest drawn width and finds the answer itself, so no starting width is taken from an earlier result. That makes the two-level stack take about 28 s where it took about 11 s (``tclsh tcl/record.tcl stack stack_200u_2``, one run each), and the records of ``make sizes`` are byte for byte those of the earlier code. The input capacitance of a record, ``cin_upper``, is the charge into a buffer's input pin over the swing with every device at its drawn finger count, 11.38 fF at drive 2 against 11.40 fF from ``char/cin.tcl`` on the schematic (``tests/test_size.tcl``). The earlier bench changed the finger count of a one-finger device and its record read 15.17 fF, because the transient gate charge stayed that of one wide finger. Every ngspice run of the sizing and of ``char/cin.tcl`` is bounded by counts: ngspice's iteration limits (itl1, itl2 and itl4 at their defaults), a stop after 10,000 time steps in the sizing's charge transient and 20,000 in ``char/cin.tcl``, and at most 20,000 lines read from the session before its end marker.
 
 8. Two-level cells
 ------------------
