@@ -654,6 +654,63 @@ def _():
     near(values["tau_q_fall_ps"], 6.0 / math.log(4), 1e-3)
 
 
+# Q settles exponentially after each edge that moves it. The drivers'
+# inputs turn DRIVER_LEAD before the latch pins, and Q starts toward its
+# next state EARLY before the next pin crossing, as the extracted latch
+# does once its driver's edge reaches it.
+DRIVER_LEAD = 40e-12
+EARLY       = 5e-12
+MOVES       = {0: HALF, 1: -HALF, 4: HALF, 7: -HALF}
+
+
+def settling_file(directory, tau, early=EARLY, step=2e-12):
+    data, ticks = levels(0, DATA_EDGES), levels(1, CLOCK_EDGES)
+    lead = DRIVER_LEAD * 1e9
+    drive_data = levels(0, [(time - lead, level) for time, level in DATA_EDGES])
+    drive_clock = levels(1, [(time - lead, level) for time, level in CLOCK_EDGES])
+    starts = [(EVENT_TIMES[index] * 1e-9 + 10e-12 - early, level) for index, level in MOVES.items()]
+
+    def output(time):
+        value = -HALF
+        for (start, level), (stop, _) in zip(starts, starts[1:] + [(math.inf, None)]):
+            if time < start:
+                break
+            end = min(time, stop)
+            value = level + (value - level) * math.exp(-(end - start) / tau)
+        return value
+
+    lines = [" time  v(d)  v(d_n)  v(clk)  v(clk_n)  v(q)  v(q_n)  v(dd)  v(ddn)  v(dc)  v(dcn)"]
+    for k in range(round(STOP / step) + 1):
+        time = k * step
+        words = [time]
+        for difference in (value_at(data, time), value_at(ticks, time), output(time),
+                           value_at(drive_data, time), value_at(drive_clock, time)):
+            words += [VDD - HALF / 2 + difference / 2, VDD - HALF / 2 - difference / 2]
+        lines.append(" " + "  ".join(f"{word:.10e}" for word in words))
+    path = Path(directory) / "delay.data"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+class Settling(Simulator):
+    def __init__(self, tau, **limits):
+        super().__init__(**limits)
+        self.tau = tau
+
+    def __call__(self, deck, directory):
+        super().__call__(deck, directory)
+        if Path(deck).stem == "delay":
+            settling_file(directory, self.tau)
+
+
+@case("an output that starts toward its next state just before the next pin crossing settles with its own time constant")
+def _():
+    code, values, err = bench_run(Settling(200e-12, driven=1.777, ideal=2.6794))
+    assert code == 0, err
+    near(values["tau_q_rise_ps"], 200.0, 6.0)
+    near(values["tau_q_fall_ps"], 200.0, 6.0)
+
+
 @case("a toggle run that writes no file fails the bench")
 def _():
     code, values, err = bench_run(Simulator(driven=1.777, ideal=2.6794, write_toggle=False))
