@@ -16,7 +16,7 @@ vss    VSS 0 0
 * With CLK high, D rises and falls (D to Q). CLK then falls, D rises
 * while the latch holds, and CLK rises (CLK to Q, Q rising). The same
 * with D falling gives CLK to Q with Q falling. Every edge that moves Q
-* comes 1.5 ns after the edge before it, about seven output time
+* comes 1.5 ns after the edge before it, six to seven output time
 * constants at this load, and D moves 0.5 ns after CLK falls and 1 ns
 * before it rises.
 vdata  DATA  0 dc 0 pwl(0 0 200p 0 220p 1 1700p 1 1720p 0 3700p 0 3720p 1 6700p 1 6720p 0)
@@ -54,9 +54,11 @@ op
 wrdata swing_d1.data v(q) v(q_n)
 
 * ---- edges
-* A 5 ps step limit, as the buffer's delay run takes.
+* A 5 ps step limit, as the buffer's delay run takes. The drivers'
+* inputs are written too, because the settling fit must stop before
+* the next edge reaches Q through its driver.
 alter vdata dc = 0
 tran 5p 9.2n 0 5p
-wrdata delay.data v(d) v(d_n) v(clk) v(clk_n) v(q) v(q_n)
+wrdata delay.data v(d) v(d_n) v(clk) v(clk_n) v(q) v(q_n) v(dd) v(ddn) v(dc) v(dcn)
 .endc
 .end

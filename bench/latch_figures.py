@@ -29,10 +29,17 @@ EDGE_SPREAD     = 0.1
 FIT_FROM = 0.2
 FIT_TO   = 0.05
 
-# The fit takes the value at the next edge as final, so that edge must
+# The fit takes the value at its stop time as final, so the stop must
 # come at least this many time constants after the share FIT_TO is
 # reached, where an exponential has 0.25% of its step left.
 SETTLED = 3
+
+# The driver of the next edge starts to move Q before that edge crosses
+# at the latch pins, so the fit stops QUIET before the driver's input
+# crosses, ahead of the deck's 20 ps input ramp. The driver's input may
+# have moved no more than STILL of its step by then.
+QUIET = 20e-12
+STILL = 0.01
 
 # Input edges of the delay deck in time order, each with the output edge
 # that it must cause, or None where the output must hold.
@@ -46,6 +53,9 @@ EVENTS = (
     ("D",   "fall", None),
     ("CLK", "rise", "fall"),
 )
+
+# input pairs of the drivers of bench/dlat_2_ac.sp
+DRIVERS = {"D": ("DD", "DDN"), "CLK": ("DC", "DCN")}
 
 # the two latches of the divider, each with its clock pair at its pins
 LATCHES = (
@@ -115,12 +125,44 @@ def settling(times, values, start, stop):
     return tau
 
 
-def transparent_settling(events, times, taken):
+def driver_quiet(path, events, drivers=DRIVERS):
+    """For each input edge, a time before its driver's input starts to move."""
+    table = read_table(path)
+    times = table[1][table[0][0]]
+    inputs = {name: differential(table, pair, path) for name, pair in drivers.items()}
+    try:
+        edges = sorted((time, name, edge) for name, values in inputs.items()
+                       for time, edge in crossings.crossings(times, values, 0.0, "either"))
+    except crossings.WaveError as error:
+        raise FigureError(f"{path}: {error}") from None
+
+    found = [(name, edge) for _, name, edge in edges]
+    expected = [(name, edge) for _, name, edge in events]
+    if found != expected:
+        raise FigureError(f"{path}: driver input edges {found}, expected {expected}")
+
+    quiet = []
+    for index, ((time, name, edge), (pins, _, _)) in enumerate(zip(edges, events)):
+        if time >= pins:
+            raise FigureError(f"{path}: the {name} {edge} crosses at the driver's input at {time:g} s, "
+                              f"not before the latch pins at {pins:g} s")
+        values = inputs[name]
+        before = sample_at(times, values, (edges[index - 1][0] + time) / 2 if index else times[0])
+        after = sample_at(times, values, (edges[index + 1][0] + time) / 2 if index + 1 < len(edges) else times[-1])
+        moved = abs(sample_at(times, values, time - QUIET) - before) / abs(after - before)
+        if moved > STILL:
+            raise FigureError(f"{path}: the {name} driver's input has moved {moved * 100:.2f}% "
+                              f"of its step by {time - QUIET:g} s")
+        quiet.append(time - QUIET)
+    return quiet
+
+
+def transparent_settling(events, quiet, times, taken):
     """Time constants of the output after the D edges with CLK high, keyed by output edge."""
     found = {}
     for index, ((start, _, _), (name, _, wanted)) in enumerate(zip(events, EVENTS)):
         if name == "D" and wanted:
-            found[wanted] = settling(times, taken, start, events[index + 1][0])
+            found[wanted] = settling(times, taken, start, quiet[index + 1])
     return found
 
 
@@ -244,8 +286,9 @@ def figures(options):
                       header, netlist)
     run_ngspice(deck, folder)
     delays, events, times, taken = latch_delays(folder / "delay.data")
+    quiet = driver_quiet(folder / "delay.data", events)
     try:
-        settles = transparent_settling(events, times, taken)
+        settles = transparent_settling(events, quiet, times, taken)
     except FigureError as error:
         raise FigureError(f"{folder / 'delay.data'}: {error}") from None
     swing = dc_swing(folder, "positive", ("Q", "Q_N"), SWING_FILES)

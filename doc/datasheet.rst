@@ -209,7 +209,7 @@ The rppd resistance of an extracted instance (``postsim=1``) agrees with the kit
 
 Bench ``dlat_2_ac`` runs ``bench/latch_figures.py`` on three decks at each corner's own temperature, on the extracted uskel_dlat_2, uskel_buf_2 and uskel_bias, with VBN from uskel_bias fed with 50 uA. ``signoff sim signoff/uskel.toml dlat_2_ac --corner tt`` prints every figure of the table below, and ``signoff run`` judges ``delay_ps`` against row ``dlat_2_delay`` and ``toggle_ghz`` against row ``dlat_2_toggle``.
 
-For the delays (``bench/dlat_2_ac.sp``) D and CLK reach the latch through extracted uskel_buf_2 drivers from ideal 20 ps ramps, and each output carries four uskel_buf_2 inputs and 8 fF of wire, the rated load of a drive-2 output. With CLK high, D rises and falls, which gives D to Q. CLK then falls, D turns 0.5 ns later while the latch holds, and CLK rises 1 ns after that, which gives CLK to Q. Every edge that moves Q comes 1.5 ns after the edge before it, about seven output time constants. A delay runs from the differential crossing of the input at the latch pins to that of Q, and ``delay_ps`` is the largest of the four. The run fails when Q crosses at any other edge, for instance while the latch holds. ``tau_q_ps`` is the time constant of the differential output after each D edge, from the time it takes to go from 20% to 5% of its step left, which an exponential covers in ln 4 time constants.
+For the delays (``bench/dlat_2_ac.sp``) D and CLK reach the latch through extracted uskel_buf_2 drivers from ideal 20 ps ramps, and each output carries four uskel_buf_2 inputs and 8 fF of wire, the rated load of a drive-2 output. With CLK high, D rises and falls, which gives D to Q. CLK then falls, D turns 0.5 ns later while the latch holds, and CLK rises 1 ns after that, which gives CLK to Q. Every edge that moves Q comes 1.5 ns after the edge before it, six to seven output time constants. A delay runs from the differential crossing of the input at the latch pins to that of Q, and ``delay_ps`` is the largest of the four. The run fails when Q crosses at any other edge, for instance while the latch holds. ``tau_q_ps`` is the time constant of the differential output after each D edge, from the time it takes to go from 20% to 5% of its step left, which an exponential covers in ln 4 time constants. The step ends at the output's value 20 ps before the driver's input of the next edge crosses, because that driver moves Q before the edge crosses at the latch pins.
 
 For the toggle rate two latches form a divide-by-two, the master transparent on CLK high and the slave on CLK low, with the slave's outputs crossed back to the master's D. Each latch output drives one D pair and 2 fF of wire. In ``bench/dlat_2_toggle.sp`` an ideal differential square wave drives an extracted uskel_buf_2 with 2 fF of wire on each output, as the buffer's bench drives its input, and that driver feeds the clock buffer, a second uskel_buf_2. The clock buffer drives the CLK pair of the master and, crossed, that of the slave, a fan-out of 2 with 4 fF of wire on each output. ``bench/dlat_2_toggle_ideal.sp`` puts the ideal square wave on the latch pins instead. Each run lasts 26 clock periods with a time step of at most a fiftieth of a period. A rate passes when, for each latch, over the 16 periods after 8 settling periods:
 
@@ -239,8 +239,8 @@ The table below gives the figures from ``signoff sim signoff/uskel.toml dlat_2_a
      - 150.9 / 148.9
      - 165.3 / 163.1
    * - ``tau_q_rise_ps`` / ``tau_q_fall_ps``
-     - 187.2 / 206.0
-     - 197.0 / 227.8
+     - 213.3 / 213.4
+     - 233.5 / 232.2
    * - ``toggle_ghz``, clock through a clock buffer (at least 5)
      - 1.78
      - 1.49
@@ -253,9 +253,9 @@ The table below gives the figures from ``signoff sim signoff/uskel.toml dlat_2_a
 
 Both rows are missed and stand on ``signoff/pending``. Near each bisection's last step the swing test binds: the outputs cross once a period and their lags spread by less than 1% of a period, while the least half cycle falls through 80%. The clock buffer costs a third of the rate, because it drives two lower-pair pins of about 32 fF each. The same bench on the schematic netlists (``--schematic``) gives 149.6 ps, 2.50 GHz and 4.42 GHz at tt, and 160.3 ps, 2.18 GHz and 3.93 GHz at ss.
 
-Four figures were compared with a second measurement. ``tests/test_latch_checks.py`` runs the delay deck at tt on the extracted cells. ngspice's own ``meas`` on the same run gives every delay within 0.01 ps of the bench's, and the DC swing of 354.16 mV is R_L times the 200 uA tail (348.25 mV) within 1.7%. The time constant is held to 25% of R_L C, where R_L is the extracted rppd through the kit's model (1741.2 ohm) and C sums, for Q, the extracted capacitors on the net (14.85 fF) with its 6.40 fF of coupling to Q_N counted once more, the devices alone (20.98 fF, ``char/wirecap.py`` on the netlist without capacitors), four buffer pins from ``build/char/cin_tt.txt`` (56.84 fF) and the wire (8 fF). That gives 186.9 ps for the mean of Q and Q_N, against 187.2 ps for the rise and 206.0 ps for the fall. Two planted bugs, ``tests/faults/latch_settling_halved.patch`` and ``tests/faults/latch_delay_edge_before.patch``, each fail their comparison. The toggle rates were simulated again at the bench's rate and at 1.1 times it, with four times the step count and their own judging code, by ``python3 doc/study/dlat_2_toggle_check.py --corner tt --driven-ghz 1.7770 --ideal-ghz 2.6794`` and ``--corner ss --driven-ghz 1.4948 --ideal-ghz 2.3198``. Every rate of the bench passes all three tests there, its least half cycle at 80.0% to 80.5%, and every rate 1.1 times higher fails the swing test at 73.6% to 78.2% while it still crosses once a period. The DC swing of a latch on ideal inputs in that study is 354.20 mV at tt and 372.96 mV at ss.
+Four figures were compared with a second measurement. ``tests/test_latch_checks.py`` runs the delay deck at tt on the extracted cells. ngspice's own ``meas`` on the same run gives every delay within 0.01 ps of the bench's, and the DC swing of 354.16 mV is R_L times the 200 uA tail (348.25 mV) within 1.7%. The time constant is held to 20% of R_L C, where R_L is the extracted rppd through the kit's model (1741.2 ohm) and C sums, for Q, the extracted capacitors on the net (14.85 fF) with its 6.40 fF of coupling to Q_N counted once more, the devices alone (20.98 fF, ``char/wirecap.py`` on the netlist without capacitors), four buffer pins from ``build/char/cin_tt.txt`` (56.84 fF) and the wire (8 fF). That gives 186.9 ps for the mean of Q and Q_N, against 213.3 ps for the rise and 213.4 ps for the fall, which are 14% above it. Two planted bugs, ``tests/faults/latch_settling_halved.patch`` and ``tests/faults/latch_delay_edge_before.patch``, each fail their comparison. The toggle rates were simulated again at the bench's rate and at 1.1 times it, with four times the step count and their own judging code, by ``python3 doc/study/dlat_2_toggle_check.py --corner tt --driven-ghz 1.7770 --ideal-ghz 2.6794`` and ``--corner ss --driven-ghz 1.4948 --ideal-ghz 2.3198``. Every rate of the bench passes all three tests there, its least half cycle at 80.0% to 80.5%, and every rate 1.1 times higher fails the swing test at 73.6% to 78.2% while it still crosses once a period. The DC swing of a latch on ideal inputs in that study is 354.20 mV at tt and 372.96 mV at ss.
 
-The falling output settles 10% slower than the rising one at tt and 16% at ss, and the bench does not show why.
+The output settles alike on its rise and fall, within 0.6% at both corners.
 
 One delay run takes about 13 s and one toggle run 12 s to 18 s on one thread, so the bench's 25 runs take about 6 minutes per corner (345 s at tt and 366 s at ss, each alone on the machine). ``signoff run signoff/uskel.toml -j 2`` took 11.0 minutes with the bench and 4.0 minutes with its ``[[bench]]`` entry taken out of a copy of the configuration, and its spec check 562 s against 134 s.
 

@@ -441,3 +441,21 @@ One reader who had seen only the architecture plan, the locked limits and sectio
      - ``doc/study/review16/rppd_cap.sp``
 
 The reader found no output bus crossing a tail, N1 or N2 strap in any cell, two Via1 cuts on every load head and no DC current in a pin riser. Delay and toggle on the RC netlists, FN and S placements other than in pin access, and KLayout DRC of routed rows were not checked by the reader.
+
+9. Findings in the project's own figures
+----------------------------------------
+
+Some faults were found in the benches' figures after the reviews. The table below gives each case, what was done and what covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 30 26
+
+   * - #
+     - Case
+     - Action
+     - Covered by
+   * - 41
+     - The latch's settling fit ended at the next pin crossing, after that edge's driver had already moved Q, so ``tau_q`` read 12% (rise) and 3.5% (fall) low at tt
+     - The fit ends 20 ps before the driver's input crosses
+     - ``tests/test_latch_bench.py``

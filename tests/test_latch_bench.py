@@ -363,16 +363,27 @@ STOP        = 9.2e-9
 ARRIVALS    = {0: 100, 1: 110, 4: 140, 7: 130}
 EVENT_TIMES = [0.2, 1.7, 3.2, 3.7, 4.7, 6.2, 6.7, 7.7]
 
+# The drivers' inputs turn DRIVER_LEAD before the latch pins.
+DRIVER_LEAD = 40e-12
+
 
 def levels(start, edges, width=20e-12):
     flips = [(time * 1e-9, HALF if level else -HALF) for time, level in edges]
     return ramps(HALF if start else -HALF, flips, width)
 
 
-def delay_file(directory, arrivals=None, extra=(), settle=40e-12):
+def drivers(lead=DRIVER_LEAD, ramp=20e-12):
+    """The drivers' inputs, their ramps centred lead before those of the pins."""
+    shift = (lead + (ramp - 20e-12) / 2) * 1e9
+    return (levels(0, [(time - shift, level) for time, level in DATA_EDGES], ramp),
+            levels(1, [(time - shift, level) for time, level in CLOCK_EDGES], ramp))
+
+
+def delay_file(directory, arrivals=None, extra=(), settle=40e-12, driven=None, samples=()):
     """Q crosses arrivals[event] ps after the crossing of that input edge."""
     arrivals = ARRIVALS if arrivals is None else arrivals
     data, ticks = levels(0, DATA_EDGES), levels(1, CLOCK_EDGES)
+    drive_data, drive_clock = driven or drivers()
     flips = [((EVENT_TIMES[index] * 1e-9 + 10e-12 + delay * 1e-12 - settle / 2), None)
              for index, delay in arrivals.items()]
     flips += [(time, None) for time in extra]
@@ -381,12 +392,13 @@ def delay_file(directory, arrivals=None, extra=(), settle=40e-12):
         placed.append((time, sign * HALF))
         sign = -sign
     output = ramps(-HALF, placed, settle)
+    waves = (data, ticks, output, drive_data, drive_clock)
     times = sorted({k * 5e-12 for k in range(round(STOP / 5e-12) + 1)} |
-                   {time for wave in (data, ticks, output) for time, _ in wave if time <= STOP})
-    lines = [" time  v(d)  v(d_n)  v(clk)  v(clk_n)  v(q)  v(q_n)"]
+                   {time for wave in waves for time, _ in wave if time <= STOP} | set(samples))
+    lines = [" time  v(d)  v(d_n)  v(clk)  v(clk_n)  v(q)  v(q_n)  v(dd)  v(ddn)  v(dc)  v(dcn)"]
     for time in times:
         words = [time]
-        for wave in (data, ticks, output):
+        for wave in waves:
             difference = value_at(wave, time)
             words += [VDD - HALF / 2 + difference / 2, VDD - HALF / 2 - difference / 2]
         lines.append(" " + "  ".join(f"{word:.10e}" for word in words))
@@ -443,7 +455,7 @@ def _():
     path = delay_file(folder())
     lines = path.read_text().splitlines()
     header = lines[0].split()
-    swapped = [header[0], header[3], header[4], header[1], header[2], header[5], header[6]]
+    swapped = [header[0], header[3], header[4], header[1], header[2], *header[5:]]
     path.write_text("\n".join([" " + "  ".join(swapped), *lines[1:]]) + "\n")
     fails(lambda: latch_figures.latch_delays(path), "input edges")
 
@@ -467,6 +479,63 @@ def _():
     path = delay_file(folder())
     path.write_text(path.read_text().replace("v(clk_n)", "v(clkn)", 1))
     fails(lambda: latch_figures.latch_delays(path), "no column v(CLK_N)")
+
+
+# ---- driver inputs ------------------------------------------------
+
+def quiet_of(path):
+    _, events, _, _ = latch_figures.latch_delays(path)
+    return latch_figures.driver_quiet(path, events)
+
+
+@case("the fit stops 20 ps before each driver's input crosses")
+def _():
+    found = quiet_of(delay_file(folder()))
+    for time, quiet in zip(EVENT_TIMES, found):
+        near(quiet * 1e12, time * 1e3 + 10 - DRIVER_LEAD * 1e12 - 20, 1e-6)
+
+
+def near_quiet():
+    """Samples 0.01 ps apart around each time at which the fit stops."""
+    return [time * 1e-9 + 10e-12 - DRIVER_LEAD - latch_figures.QUIET + k * 1e-14
+            for time in EVENT_TIMES for k in range(-50, 51)]
+
+
+@case("a driver's input that has moved just under 1% of its step where the fit stops passes")
+def _():
+    # a 40.6 ps ramp about the crossing has moved 0.3 ps of it 20 ps before
+    path = delay_file(folder(), driven=drivers(ramp=40.6e-12), samples=near_quiet())
+    assert len(quiet_of(path)) == len(EVENT_TIMES)
+
+
+@case("a driver's input that has moved just over 1% of its step where the fit stops fails")
+def _():
+    # a 41 ps ramp about the crossing has moved 0.5 ps of it 20 ps before
+    path = delay_file(folder(), driven=drivers(ramp=41e-12), samples=near_quiet())
+    fails(lambda: quiet_of(path), "the D driver's input has moved 1.22% of its step by 1.5e-10 s")
+
+
+@case("a driver's input that crosses after the latch pins fails")
+def _():
+    fails(lambda: quiet_of(delay_file(folder(), driven=drivers(lead=-5e-12))),
+          "the D rise crosses at the driver's input at 2.15e-10 s, not before the latch pins at 2.1e-10 s")
+
+
+@case("driver input edges out of order fail")
+def _():
+    path = delay_file(folder())
+    lines = path.read_text().splitlines()
+    header = lines[0].split()
+    swapped = [*header[:7], header[9], header[10], header[7], header[8]]
+    path.write_text("\n".join([" " + "  ".join(swapped), *lines[1:]]) + "\n")
+    fails(lambda: quiet_of(path), "driver input edges")
+
+
+@case("a delay file without the clock driver's input fails")
+def _():
+    path = delay_file(folder())
+    path.write_text(path.read_text().replace("v(dcn)", "v(dc_n)", 1))
+    fails(lambda: quiet_of(path), "no column v(DCN)")
 
 
 # ---- settling -----------------------------------------------------
@@ -654,20 +723,16 @@ def _():
     near(values["tau_q_fall_ps"], 6.0 / math.log(4), 1e-3)
 
 
-# Q settles exponentially after each edge that moves it. The drivers'
-# inputs turn DRIVER_LEAD before the latch pins, and Q starts toward its
-# next state EARLY before the next pin crossing, as the extracted latch
-# does once its driver's edge reaches it.
-DRIVER_LEAD = 40e-12
+# Q settles exponentially after each edge that moves it, and starts
+# toward its next state EARLY before the next pin crossing, as the
+# extracted latch does once its driver's edge reaches it.
 EARLY       = 5e-12
 MOVES       = {0: HALF, 1: -HALF, 4: HALF, 7: -HALF}
 
 
 def settling_file(directory, tau, early=EARLY, step=2e-12):
     data, ticks = levels(0, DATA_EDGES), levels(1, CLOCK_EDGES)
-    lead = DRIVER_LEAD * 1e9
-    drive_data = levels(0, [(time - lead, level) for time, level in DATA_EDGES])
-    drive_clock = levels(1, [(time - lead, level) for time, level in CLOCK_EDGES])
+    drive_data, drive_clock = drivers()
     starts = [(EVENT_TIMES[index] * 1e-9 + 10e-12 - early, level) for index, level in MOVES.items()]
 
     def output(time):

@@ -39,10 +39,11 @@ LOADS = 4
 WIRE  = 8e-15
 ISS   = 200e-6
 
-# Agreements. The time constant is held to 25%, which a factor of 2
-# either way misses by far. The delays are held to 0.5 ps, a tenth of
-# the run's 5 ps step, and the DC swing to 3% of R_L * I_SS.
-TAU_AGREEMENT   = 0.25
+# Agreements. The time constant is held to 20%, which a factor of 2
+# either way misses by far and the drawn latch meets with 14% at tt.
+# The delays are held to 0.5 ps, a tenth of the run's 5 ps step, and
+# the DC swing to 3% of R_L * I_SS.
+TAU_AGREEMENT   = 0.20
 DELAY_AGREEMENT = 0.5e-12
 SWING_AGREEMENT = 0.03
 
@@ -160,7 +161,8 @@ def hand_tau():
 def taus(module=latch_figures):
     folder, _ = delay_run()
     _, events, times, taken = module.latch_delays(folder / "delay.data")
-    return module.transparent_settling(events, times, taken)
+    quiet = module.driver_quiet(folder / "delay.data", events)
+    return module.transparent_settling(events, quiet, times, taken)
 
 
 def tau_misses(found, hand):
@@ -169,7 +171,7 @@ def tau_misses(found, hand):
 
 # ---- cross-checks -------------------------------------------------
 
-@case("output time constant of the delay run is R_L C of the summed output capacitance within 25%")
+@case("output time constant of the delay run is R_L C of the summed output capacitance within 20%")
 def _():
     hand, found = hand_tau(), taus()
     for output, (total, parts) in node_capacitance().items():
