@@ -459,3 +459,7 @@ Some faults were found in the benches' figures after the reviews. The table belo
      - The latch's settling fit ended at the next pin crossing, after that edge's driver had already moved Q, so ``tau_q`` read 12% (rise) and 3.5% (fall) low at tt
      - The fit ends 20 ps before the driver's input crosses
      - ``tests/test_latch_bench.py``
+   * - 42
+     - Runs at ff, fs and raised VDD showed misses that pending did not name: the buffer's margin when fast and hot, and the swing at ss from 1.20 V up
+     - Rows added, in words
+     - ``signoff/pending``; README, section 2

@@ -25,11 +25,14 @@ A logic 1 on pin A means A is at VDD and A_N at VDD - 0.35 V. The table below gi
 |---|---|
 | VDD | 1.20 V nominal, 1.08 V to 1.32 V |
 | Temperature | -40 C to 120 C |
-| Swing | 350 mV (315 mV to 385 mV), load rppd 1.75 kohm at 200 uA |
+| Swing | 350 mV (315 mV to 385 mV at the tt and ss points that signoff checks, above 385 mV at ss from 1.20 V up, see `signoff/pending`), load rppd 1.75 kohm at 200 uA |
 | Reference current into uskel_bias | 50 uA, mirrored to 200 uA in each drive-2 tail |
-| Corners checked by signoff | tt (1.20 V, 27 C) and ss (1.08 V, 120 C, res_wcs, cap_wcs) |
+| Corners checked by signoff | tt (1.20 V, 27 C, res_typ, cap_typ) and ss (1.08 V, 120 C, res_wcs, cap_wcs) |
+| Corners of the specification not checked yet | ff, sf and fs with res_typ and cap_typ, at every VDD and temperature above |
 
-Every row cell sits on `uskel_site`, 0.48 um by 11.34 um. VSS and VDD are 1.44 um Metal1 rails on the bottom and top edges, VBN is a 0.48 um Metal2 rail centred 1.44 um above the bottom edge, and each signal pin is one 0.20 um by 0.72 um Metal2 stripe on a 0.48 um track, inside the band from y = 2.40 um to 9.60 um. Inputs enter on the left and outputs leave on the right, each true pin on the track left of its complement. One uskel_bias drives VBN for a block.
+Every row cell sits on `uskel_site`, 0.48 um by 11.34 um. VSS and VDD are 1.44 um Metal1 rails on the bottom and top edges, VBN is a 0.48 um Metal2 rail centred 1.44 um above the bottom edge, and each signal pin is one 0.20 um by 0.72 um Metal2 stripe on a 0.48 um track, inside the band from y = 2.40 um to 9.60 um. Inputs enter on the left and outputs leave on the right, each true pin on the track left of its complement. One uskel_bias drives VBN for a block. Each tail mirrors the reference against the VSS of its uskel_bias, so a VSS difference between a cell and its uskel_bias comes off the cell's tail current. A block must keep that difference to a few millivolts, or give each region its own uskel_bias.
+
+The swing follows the rppd corner, because nothing in the bias tracks R_L, and with res_bcs it falls below 315 mV.
 
 ## 3. Views
 
