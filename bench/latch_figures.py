@@ -68,23 +68,34 @@ SWING_FILES = ("swing_d0.data", "swing_d1.data")
 
 # ---- delay --------------------------------------------------------
 
+def input_edges(path, table, pairs, what):
+    """The differential inputs of pairs and their crossings in time order, as EVENTS lists them."""
+    times = table[1][table[0][0]]
+    inputs = {name: differential(table, pair, path) for name, pair in pairs.items()}
+    try:
+        edges = sorted((time, name, edge) for name, values in inputs.items()
+                       for time, edge in crossings.crossings(times, values, 0.0, "either"))
+    except crossings.WaveError as error:
+        raise FigureError(f"{path}: {error}") from None
+
+    found = [(name, edge) for _, name, edge in edges]
+    expected = [(name, edge) for name, edge, _ in EVENTS]
+    if found != expected:
+        raise FigureError(f"{path}: {what} edges {found}, expected {expected}")
+    return inputs, edges
+
+
 def latch_delays(path, data=("D", "D_N"), clock=("CLK", "CLK_N"), output=("Q", "Q_N")):
     """Delays keyed by (input, output edge) and the output's crossings, from the delay run."""
     table = read_table(path)
     times = table[1][table[0][0]]
-    inputs = {"D": differential(table, data, path), "CLK": differential(table, clock, path)}
+    _, events = input_edges(path, table, {"D": data, "CLK": clock}, "input")
     taken = differential(table, output, path)
     try:
-        events = sorted((time, name, edge) for name, values in inputs.items()
-                        for time, edge in crossings.crossings(times, values, 0.0, "either"))
         arrivals = crossings.crossings(times, taken, 0.0, "either")
     except crossings.WaveError as error:
         raise FigureError(f"{path}: {error}") from None
 
-    found = [(name, edge) for _, name, edge in events]
-    expected = [(name, edge) for name, edge, _ in EVENTS]
-    if found != expected:
-        raise FigureError(f"{path}: input edges {found}, expected {expected}")
     early = [time for time, _ in arrivals if time <= events[0][0]]
     if early:
         raise FigureError(f"{path}: the output crosses at {early[0]:g} s, before the first input edge")
@@ -129,17 +140,7 @@ def driver_quiet(path, events, drivers=DRIVERS):
     """For each input edge, a time before its driver's input starts to move."""
     table = read_table(path)
     times = table[1][table[0][0]]
-    inputs = {name: differential(table, pair, path) for name, pair in drivers.items()}
-    try:
-        edges = sorted((time, name, edge) for name, values in inputs.items()
-                       for time, edge in crossings.crossings(times, values, 0.0, "either"))
-    except crossings.WaveError as error:
-        raise FigureError(f"{path}: {error}") from None
-
-    found = [(name, edge) for _, name, edge in edges]
-    expected = [(name, edge) for _, name, edge in events]
-    if found != expected:
-        raise FigureError(f"{path}: driver input edges {found}, expected {expected}")
+    inputs, edges = input_edges(path, table, drivers, "driver input")
 
     quiet = []
     for index, ((time, name, edge), (pins, _, _)) in enumerate(zip(edges, events)):
