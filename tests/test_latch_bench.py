@@ -395,11 +395,16 @@ def delay_file(directory, arrivals=None, extra=(), settle=40e-12, driven=None, s
     waves = (data, ticks, output, drive_data, drive_clock)
     times = sorted({k * 5e-12 for k in range(round(STOP / 5e-12) + 1)} |
                    {time for wave in waves for time, _ in wave if time <= STOP} | set(samples))
+    return write_delay(directory, times, [lambda time, wave=wave: value_at(wave, time) for wave in waves])
+
+
+def write_delay(directory, times, columns):
+    """delay.data as the deck writes it, each column a differential value against time."""
     lines = [" time  v(d)  v(d_n)  v(clk)  v(clk_n)  v(q)  v(q_n)  v(dd)  v(ddn)  v(dc)  v(dcn)"]
     for time in times:
         words = [time]
-        for wave in waves:
-            difference = value_at(wave, time)
+        for column in columns:
+            difference = column(time)
             words += [VDD - HALF / 2 + difference / 2, VDD - HALF / 2 - difference / 2]
         lines.append(" " + "  ".join(f"{word:.10e}" for word in words))
     path = Path(directory) / "delay.data"
@@ -744,17 +749,9 @@ def settling_file(directory, tau, early=EARLY, step=2e-12):
             value = level + (value - level) * math.exp(-(end - start) / tau)
         return value
 
-    lines = [" time  v(d)  v(d_n)  v(clk)  v(clk_n)  v(q)  v(q_n)  v(dd)  v(ddn)  v(dc)  v(dcn)"]
-    for k in range(round(STOP / step) + 1):
-        time = k * step
-        words = [time]
-        for difference in (value_at(data, time), value_at(ticks, time), output(time),
-                           value_at(drive_data, time), value_at(drive_clock, time)):
-            words += [VDD - HALF / 2 + difference / 2, VDD - HALF / 2 - difference / 2]
-        lines.append(" " + "  ".join(f"{word:.10e}" for word in words))
-    path = Path(directory) / "delay.data"
-    path.write_text("\n".join(lines) + "\n")
-    return path
+    times = [k * step for k in range(round(STOP / step) + 1)]
+    ramped = [lambda time, wave=wave: value_at(wave, time) for wave in (data, ticks, drive_data, drive_clock)]
+    return write_delay(directory, times, [*ramped[:2], output, *ramped[2:]])
 
 
 class Settling(Simulator):

@@ -32,7 +32,7 @@ A logic 1 on pin A means A is at VDD and A_N at VDD - 0.35 V. The table below gi
 
 Every row cell sits on `uskel_site`, 0.48 um by 11.34 um. VSS and VDD are 1.44 um Metal1 rails on the bottom and top edges, VBN is a 0.48 um Metal2 rail centred 1.44 um above the bottom edge, and each signal pin is one 0.20 um by 0.72 um Metal2 stripe on a 0.48 um track, inside the band from y = 2.40 um to 9.60 um. Inputs enter on the left and outputs leave on the right, each true pin on the track left of its complement. One uskel_bias drives VBN for a block. Each tail mirrors the reference against the VSS of its uskel_bias, so a VSS difference between a cell and its uskel_bias comes off the cell's tail current. A block must keep that difference to a few millivolts, or give each region its own uskel_bias.
 
-The swing follows the rppd corner, because nothing in the bias tracks R_L, and with res_bcs it falls below 315 mV.
+The swing follows the rppd corner, because nothing in the bias tracks R_L. With res_bcs a 1 um by 6.54 um load is 1582.2 ohm against 1750.2 ohm with res_typ at 27 C (`python3 bench/rppd.py resistance --res bcs --width 1e-6 --length 6.54e-6`), so the swing falls below 315 mV wherever the tail carries less than 199 uA.
 
 ## 3. Views
 
